@@ -1,0 +1,112 @@
+Junrail design review
+=====================
+
+1. Method
+---------
+
+The plan was reviewed before any circuit existed, by reading and hand calculation, by reviewers who had only the specification, the plan and the locked limits. Each finding below was checked against the plan's own numbers, and the plan was changed before design. A second reading of the plan against the specification added the findings S1 to S6. No limit was eased for any finding.
+
+2. Findings
+-----------
+
+The table below lists every finding with its failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" means that the covering bench or part does not exist in this release, and the item stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A starved stack has a gm/Id of 5 to 18 /V, so a ring tuned only on nbias has Kv of 16 to 70 GHz/V, and the loop reaches 31 to 69 MHz bandwidth with up to 3 dB of peaking.
+     - blocker
+     - Each NMOS leg is split into a fixed part on nfix and a tuned part on nbias, sized from the measured gm/Id for Kv/f near 1.25 /V. The filter is designed from the measured Kv.
+     - vco bench (Kv at vmid per band and corner). The bandwidth and peaking part is not covered yet (model bench not built).
+   * - R2
+     - Frequency proportional to current with 4 to 11 units gives each band only 1.107 times of tuning, so 4.0 and 4.5 GHz fall into gaps.
+     - blocker
+     - Seven geometric thermometer legs about 15 % apart, each band tuning at least 1.3 times about vmid at every corner, and a last search window on the neighbour band.
+     - vco bench (fmin, fmax, reach and the overlap of all seven pairs at tt, ss, ff). The search part is not covered yet (controller not built).
+   * - R3
+     - With Icp R constant the damping falls to 0.8 at ff, and ff at N = 12 peaks at 2.31 dB.
+     - blocker
+     - R 7 kohm, C1 25 pF, C2 0.6 pF and a pump code table that holds Icp Kv/N constant from the measured Kv.
+     - Not covered yet (model bench not built).
+   * - R4
+     - Loss of reference timed by feedback edges ends at 8.4 periods, or never if the ring stalls.
+     - blocker
+     - Detection in the feedback domain at the PFD. Superseded by S1 and S4.
+     - Not covered yet (controller and model not built).
+   * - R5
+     - One first-stage buffer inverter moves the duty cycle 0.6 % sigma, so all 20 seeds fall inside 1.5 % with a probability of 0.2 to 0.45.
+     - blocker
+     - Duty budget in sigma, the first two buffer stages from six parallel unit instances per device, the ring legs from unit instances.
+     - Not covered yet (duty bench not built). The unit instances are in out_buffer.
+   * - R6
+     - The Gray count sampled on the edge that increments it reads 31, 32 or 33 at random, and the lock limit was shorter than lock_cfg windows.
+     - major
+     - Sample on the falling reference edge, lock limit 128 + 32 x (lock_cfg + 2) cycles.
+     - Not covered yet (controller not built).
+   * - R7
+     - A div_sel write while locked at 3.0 GHz moves band and nbias before the switch hands over, so clk_out carries pulses near 104 ps.
+     - major
+     - Return clk_out to the reference and wait for the switch before applying div_sel, force and band.
+     - Not covered yet (controller not built).
+   * - R8
+     - clock_switch had no reset, so a stopped ring with the PLL-side flop set leaves clk_out dead.
+     - major
+     - rst_n clears the PLL-side flops and selects the reference, and a timeout of 8 reference cycles clears the PLL enable.
+     - switch bench, power-up and stopped-clock cases.
+   * - R9
+     - The transistor loop run was budgeted at 30 minutes, equal to the sign-off run limit.
+     - major
+     - The loop bench probes 2 ns first, prints its rate and form, and sets its own minutes.
+     - loop bench (probe rate and form at every corner).
+   * - R10
+     - Pump mismatch near 15.7 % sigma gives 28 ps of static phase error at 3 sigma with a 60 ps reset.
+     - major
+     - Reset on-time held at 30 to 40 ps, mirror devices from three parallel unit stacks.
+     - PFD reset on-time measured per corner in the block runs. The 20-seed pump run is not covered yet.
+   * - R11
+     - CI target of 45 minutes against the specification's 30.
+     - minor
+     - CI target 30 minutes, longer sweeps as make targets.
+     - CI log wall time.
+   * - S1
+     - Search can leave the oscillator 14 % fast. DN is then still high at the falling feedback edge for about 20 cycles, so three DN samples set lor, park the pump and freeze the band, and lock never comes.
+     - blocker
+     - Loss of reference is detected by reference activity: a flop toggled by the reference is synchronised into the feedback domain, and lor is set after three feedback cycles without a toggle.
+     - Not covered yet (controller not built). The rule is part of the controller description in the datasheet.
+   * - S2
+     - Noise on nfix is missing from the jitter budget. The fixed legs make the frequency 3 to 7 times as sensitive to nfix as to nbias, and an unfiltered 2 uA diode alone gives about 8 ps rms.
+     - major
+     - The model carries noise from bias, nfix and pbias_gen. The nfix diode runs at four unit currents with a filter capacitor.
+     - Not covered yet (model bench not built).
+   * - S3
+     - Search counts with nbias at vmid, so an end band that could lock 14 % away from its vmid frequency is rejected by the count test and sets cal_fail.
+     - major
+     - No count test at the end bands. The loop is closed there and the lock timeout sets cal_fail.
+     - Not covered yet (controller not built). The rule is part of the controller description.
+   * - S4
+     - The lor flag reaches the status register only once the reference returns, so a user reads lor = 0 and lock = 1 while the reference is away.
+     - major
+     - The feedback-domain lor flop is an asynchronous controller output that forces lock low, and the lost_reference row is timed at that output.
+     - Not covered yet (controller and model not built).
+   * - S5
+     - A steady frequency error below 1/32 never gives a window off by 2, so lol is never asserted, and lock can be asserted on a target that the band cannot reach.
+     - major
+     - After lock the signed window errors are accumulated, and lol is asserted and lock cleared when the sum reaches plus or minus 2.
+     - Not covered yet (controller not built).
+   * - S6
+     - Duty cycle checked only at 4.0 GHz passes a skew that misses 51.5 % at 4.5 GHz.
+     - major
+     - The duty bench runs every seed at 3.0, 4.0 and 4.5 GHz, each in the band that search would choose, and reports the extremes over all runs.
+     - Not covered yet (duty bench not built).
+
+3. Checked and sound
+--------------------
+
+The reviews also checked and found sound the frequency table and counter rates, the Gray counter range, the unit current tracking resistor spread, the third pole, the reference noise share, the power budget, the cold-start sum, harmonic and false lock, and the handover between two running clocks.
