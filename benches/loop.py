@@ -23,6 +23,8 @@ PHASE_STEP = 100e-12
 GAIN_HOLD_NS = 1.6
 PROBE_NS = 2.0
 PRERUN_NS = 12.0
+PRERUNS = 4
+FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 WHOLE_LIMIT_MIN = 20.0
 POWER_CYCLES = 10
@@ -89,17 +91,25 @@ def main():
         raise spice.SpiceError("the two-run form is not built, so this corner has no loop figures")
     print("# form: whole transistor loop")
 
-    # open loop, for the feedback phase and the frequency
-    _, wave = run_pll(corner, "prerun", band, 1, nbias, PRERUN_NS)
-    clock = between(edges(wave, "v(xpll.vco_clk)", vmid), 2e-9, PRERUN_NS * 1e-9)
-    frequency = measure.frequency(clock)
+    # open loop at the start nbias, until the frequency is within tolerance
+    for attempt in range(PRERUNS):
+        _, wave = run_pll(corner, f"prerun{attempt}", band, 1, nbias, PRERUN_NS)
+        clock = between(edges(wave, "v(xpll.vco_clk)", vmid), 2e-9, PRERUN_NS * 1e-9)
+        frequency = measure.frequency(clock)
+        print(f"prerun{attempt}_nbias_v = {nbias:.5f}")
+        print(f"prerun{attempt}_fvco_ghz = {frequency / 1e9:.5f}")
+        if abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE:
+            break
+        if attempt:
+            kv = (frequency - last_frequency) / (nbias - last_nbias)
+        last_nbias, last_frequency = nbias, frequency
+        nbias += (F_TARGET - frequency) / kv
+    else:
+        raise measure.MeasureError(f"the open loop is still at {frequency / 1e9:.4f} GHz after {PRERUNS} runs")
     feedback = edges(wave, "v(xpll.fb)", vmid)
     if len(feedback) < 2:
         raise measure.MeasureError(f"the divider gave {len(feedback)} edges in {PRERUN_NS} ns open loop")
-    nbias += (F_TARGET - frequency) / kv
     first = feedback[0] if feedback[0] > 0.3e-9 else feedback[1]
-    print(f"prerun_fvco_ghz = {frequency / 1e9:.5f}")
-    print(f"nbias_start_v = {nbias:.5f}")
 
     # closed loop, reference leading the feedback by the step
     run, wave = run_pll(corner, "loop", band, 0, nbias, RUN_NS, (first - PHASE_STEP) * 1e9)

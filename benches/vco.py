@@ -13,8 +13,8 @@ BANDS = range(8)
 NBIAS_LOW = 0.20
 NBIAS_HIGH = 0.50
 KV_STEP = 0.010
-HOLD_NS = 1.6
-SETTLE_NS = 0.6
+HOLD_NS = 3.0
+SETTLE_NS = 1.0
 
 
 def steps(vmid):

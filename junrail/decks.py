@@ -8,6 +8,9 @@ from junrail import spice
 ROOT = Path(__file__).resolve().parent.parent
 LEGS = " ".join(f"en{k}" for k in range(1, 8))
 ENABLES = LEGS + " " + " ".join(f"enb{k}" for k in range(1, 8))
+# Levels above the leaf cells, which the sign-off netlist does not hold.
+PARENTS = ".include {}\n".format(ROOT / "circuits" / "ring_vco.sp")
+PLL = ".include {}\n".format(ROOT / "circuits" / "pll.sp")
 PLL_PORTS = ("ref_in clk_out band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 "
              "force park sel rst_n vdd 0")
 
@@ -41,7 +44,7 @@ def vco_tuning(corner, band, levels, hold_ns, output, max_step="2p"):
     vdd = corner.vdd
     stop = len(levels) * hold_ns
     return f"""Junrail oscillator tuning, band {band}
-{spice.include_lines(corner)}
+{spice.include_lines(corner)}{PARENTS}
 Vdd vdd 0 {vdd}
 Vnbias nbias 0 pwl({pwl_steps(levels, hold_ns)})
 {static_inputs(vdd, bits('band', band, 3) | bits('icp', 10, 4))}
@@ -72,8 +75,7 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
         reference = (f"Vref ref_s 0 pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
                      f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)")
     return f"""{title}
-{spice.include_lines(corner)}
-.include {ROOT / 'circuits' / 'pll.sp'}
+{spice.include_lines(corner)}{PARENTS}{PLL}
 Vdd vdd 0 {vdd}
 {reference}
 Rref ref_s ref_in 200

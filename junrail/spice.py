@@ -55,9 +55,11 @@ def write_spiceinit(folder):
 
 
 # ---------------------------------------------------------------- run
+# A singular matrix or a failed gmin step during the operating point is
+# only a warning when a later method converges, so the run's output files
+# and their stop time decide those cases.
 FATAL = re.compile(
-    r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-    r"no simulations run|singular matrix"
+    r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no simulations run"
 )
 
 
