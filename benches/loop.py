@@ -24,6 +24,7 @@ GAIN_HOLD_NS = 1.6
 PROBE_NS = 2.0
 PRERUN_NS = 12.0
 PRERUNS = 4
+PRERUN_REF_NS = 1.0
 FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 WHOLE_LIMIT_MIN = 20.0
@@ -93,7 +94,7 @@ def main():
 
     # open loop at the start nbias, until the frequency is within tolerance
     for attempt in range(PRERUNS):
-        _, wave = run_pll(corner, f"prerun{attempt}", band, 1, nbias, PRERUN_NS)
+        _, wave = run_pll(corner, f"prerun{attempt}", band, 1, nbias, PRERUN_NS, PRERUN_REF_NS)
         clock = between(edges(wave, "v(xpll.vco_clk)", vmid), 2e-9, PRERUN_NS * 1e-9)
         frequency = measure.frequency(clock)
         print(f"prerun{attempt}_nbias_v = {nbias:.5f}")
@@ -111,12 +112,19 @@ def main():
         raise measure.MeasureError(f"the divider gave {len(feedback)} edges in {PRERUN_NS} ns open loop")
     first = feedback[0] if feedback[0] > 0.3e-9 else feedback[1]
 
+    # reference buffer delay, from the source's mid-swing to the PFD input
+    reference = edges(wave, "v(xpll.ref)", vmid)
+    source = PRERUN_REF_NS * 1e-9 + 10e-12
+    delay = reference[reference > source][0] - source
+    print(f"ref_buffer_delay_ps = {delay * 1e12:.2f}")
+
     # closed loop, reference leading the feedback by the step
-    run, wave = run_pll(corner, "loop", band, 0, nbias, RUN_NS, (first - PHASE_STEP) * 1e9)
+    run, wave = run_pll(corner, "loop", band, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = edges(wave, "v(xpll.ref)", vmid)
     feedback = edges(wave, "v(xpll.fb)", vmid)
     times, errors = measure.phase_errors(reference, feedback)
+    print(f"step_ps = {errors[0] * 1e12:.2f}")
     print("# cycle   t_ns     error_ps")
     for index, (time, error) in enumerate(zip(times, errors)):
         print(f"# {index:5d}  {time * 1e9:7.2f}  {error * 1e12:8.2f}")

@@ -1,0 +1,91 @@
+Junrail PLL datasheet
+=====================
+
+1. Design
+---------
+
+Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the duty cycle is near 50 % without a correction circuit.
+
+The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller is not built in this release, so the loop benches preset its outputs as static inputs through 1 kohm source impedances.
+
+2. Ports
+--------
+
+The top netlist (circuits/pll.sp) has the ports below.
+
+=========== ========= ==========================================================
+Port        Direction Function
+=========== ========= ==========================================================
+ref_in      in        250 MHz reference
+clk_out     out       output clock, the reference or the PLL clock, 20 fF load
+band0..2    in        oscillator band, 0 to 7
+icp0..3     in        pump code, Icp = code x 2 uA
+div_sel0..1 in        N = 12, 14, 16, 18 for div_sel = 0 to 3
+force       in        connects nbias to vmid and parks the pump, for band search
+park        in        opens both pump current switches, so C1 holds nbias
+sel         in        high selects the PLL clock at clk_out
+rst_n       in        low clears the PLL side of the clock switch and selects the reference
+vdd, vss    supply    0.7 V +-5 %
+=========== ========= ==========================================================
+
+3. Blocks
+---------
+
+Each block is one subcircuit file in circuits/. The table gives the devices of each, which set the simulation time of the whole loop.
+
+============== ======= ============================================================================
+Block          Devices Design
+============== ======= ============================================================================
+ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
+pfd            42      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2
+charge_pump    33      current steering, three unit stacks a side, unity-gain replica on the dummy
+bias           22      unit current (VDD/2)/R, binary resistor DAC for the pump, nfix diode at 4 units
+loop_filter    0       R 7 kohm, C1 25 pF, C2 0.6 pF, each scaled by the corner
+band_decoder   48      binary to seven thermometer enables, both polarities
+pbias_gen      45      fixed and tuned currents summed into nleg, replica half cell, amplifier, 1.5 pF to vdd
+mc_inverter    27      pbias stack, slvt switches, base leg and seven enabled legs on nleg
+ring_vco       143     five mc_inverter stages and equal dummy loads on ph1 to ph4
+out_buffer     28      four-stage taper, the first two stages from six parallel unit instances
+tspc_div2      13      TSPC divide by 2 with an output taper
+prog_counter   56      four TSPC flops with next-state gates in the first stage, self-starting
+clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
+============== ======= ============================================================================
+
+The whole PLL has 524 BSIM-CMG devices.
+
+The plan put a fixed part on nfix and a tuned part on nbias into every leg of every stage. That needed about 258 devices for the ring alone. pbias_gen instead adds a fixed current (a mirror of nfix) and a tuned current (a degenerated slvt stack on nbias) once, and mirrors the sum into the diode that sets nleg. Every leg of the ring and of the replica mirrors nleg, so every band tunes by the same ratio, as the split legs would.
+
+4. Loop
+-------
+
+The loop filter and pump code follow the oscillator gain that the loop bench measures at vmid of the band in use. At tt in band 4 that gain is 3.55 GHz/V at 3.58 GHz, and the loop locks 4.0 GHz at nbias = 0.420 V, where the local gain is 5.8 GHz/V. With Icp = 20 uA (code 10) and N = 16, the natural frequency is sqrt(Icp Kv / (N C1)) = 2.1 to 2.7 MHz and the damping R C1 wn / 2 = 1.2 to 1.5 over that range of gain. This is a hand calculation from the measured gains, not the model, which is not built. The filter keeps the plan's values because the measured gain lies within 0.7 to 1.4 of the plan's 5 GHz/V.
+
+5. Lock criterion
+-----------------
+
+The loop bench decides lock from the rising edges at the two PFD inputs. The last two windows of eight reference cycles must each hold exactly one feedback edge per reference cycle, counted over cycles centred on the reference edges. The phase error t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The static phase error is the mean of |t(fb) - t(ref)| over the last window. A run that does not lock prints locked = 0 and no phase error or power.
+
+6. Benches
+----------
+
+The benches are run by the sign-off command at tt, ss and ff. The table lists them with the figures they print.
+
+======= ============= ==================================================================================
+Bench   Kind          Figures
+======= ============= ==================================================================================
+vco     command       per band fmin, fmax, f and Kv at vmid, reach from vmid, overlap of all seven pairs
+loop    command       Kv at vmid, probe rate and form, locked, static phase error, power, phase error per cycle
+switch  deck and post narrowest clk_out pulse over 21 cases as a share of the faster clock's period
+======= ============= ==================================================================================
+
+The loop bench measures the oscillator gain at vmid, then probes 2 ns of the whole netlist and prints the rate and the projected minutes. At ss and ff, where the projection passes 20 minutes, it needs the two-run form, which is not built yet, so those corners print no loop figures. At tt it always runs the whole transistor loop. Open-loop pre-runs of the whole netlist with the pump parked find the nbias that gives 4.0 GHz within 0.03 %, the phase of the first feedback edge and the delay of the reference buffer. The closed run then starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns.
+
+7. Results
+----------
+
+RESULTS_TABLE
+
+8. Open items
+-------------
+
+Every row that is not met, and every part of the specification that is not built, is listed with its reason in signoff/pending, which CI prints after every run. The controller's rules from the design review are kept in doc/controller.rst, and each design failure met so far is in doc/failures.rst.
