@@ -19,7 +19,7 @@ SETTLE_NS = 1.0
 
 def steps(vmid):
     """Tuning points, with the pair about vmid for the gain."""
-    return [NBIAS_LOW, 0.25, 0.30, vmid - KV_STEP, vmid + KV_STEP, 0.40, 0.45, NBIAS_HIGH]
+    return [NBIAS_LOW, 0.275, vmid - KV_STEP, vmid + KV_STEP, 0.425, NBIAS_HIGH]
 
 
 # ---------------------------------------------------------------- measure
@@ -89,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SpiceError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "vco")

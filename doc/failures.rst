@@ -15,6 +15,18 @@ Each note below is a failure met while the first transistor loop was built, with
 1.3 Lock counting across a reference edge
    Counting feedback edges over each reference cycle [ref_k, ref_k+1) called a locked loop with near-zero phase error unlocked, because sub-picosecond jitter moved an edge across the reference edge. The lock decision counts over cycles centred on each reference edge.
 
+1.4 Open-loop frequency taken at one nbias and used at another
+   The first closed run started from an nbias corrected by the gain at vmid, but took the phase of the first feedback edge from a pre-run at the old nbias. The oscillator started 3.5 % fast, the phase error reached 450 ps and the loop had not settled by 200 ns. The bench now repeats the open-loop pre-run with a secant step until the frequency is within 0.03 %, and takes the feedback phase from the last pre-run, which runs at the closed run's own nbias.
+
+1.5 Wire loads missing from the tuning deck
+   The tuning deck put no wire load on the nets between blocks, while the top netlist puts 0.15 fF on each, so the whole loop ran 7.6 % slower than the tuning curves said. The tuning deck now loads every net between blocks as the top netlist does.
+
+1.6 Operating point at ff
+   At ff (-40 C) the operating point of the tuning deck failed on the band decoder and the counter's dynamic nodes, and .nodeset values for the decoder did not help. Every bench deck now sets rshunt to 100 Gohm, which adds at most 7 pA to a node.
+
+1.7 Reference step smaller than set
+   The first closed run showed a 67 ps step at the PFD instead of 100 ps, because the reference buffer delays the source edge by about 33 ps. The bench measures that delay in the pre-run and places the source edge by it.
+
 2. Phase detector
 -----------------
 
@@ -32,6 +44,9 @@ Each note below is a failure met while the first transistor loop was built, with
 
 2.5 Reference edges too fast
    The PFD's ref input is light, so the reference buffer gave 5 ps edges even with a 1-fin output stage. A 10 kohm series resistor sets 16 to 22 ps at tt, matching the counter's feedback edges.
+
+2.6 No operating point
+   The dynamic PFD has no DC solution, so its own benches start with uic. In the loop the other blocks set the operating point and the PFD nodes follow.
 
 3. Bias and charge pump
 -----------------------
@@ -62,3 +77,45 @@ Each note below is a failure met while the first transistor loop was built, with
 
 4.3 No operating point at ff
    At ff (-40 C) the operating point failed on the floating dynamic nodes of the TSPC counter. Benches start the counter from .ic values on its flop outputs, or with uic.
+
+5. Oscillator
+-------------
+
+5.1 Device budget of split legs
+   A fixed and a tuned stack in every leg of every stage needed about 258 devices before the decoder and dummies, which the whole-loop run time could not carry. pbias_gen sums the fixed and tuned currents once and mirrors them into nleg, and each leg is one stack on nleg.
+
+5.2 Switches limiting the top band
+   With lvt switches, the switches and not the stacks limited the current at band 7, which then spanned only 1.28 times. The switches are slvt.
+
+5.3 Duty cycle falling with band
+   Charge on the enabled legs' internal nodes speeds the falling edge, so the duty cycle fell to 48.5 % at band 7 at tt. The in=out replica cannot see this because its stacks sit in triode. A pull-up of 48 fins and a 6-fin NMOS switch partly offset it, and about 49.1 % at tt and 48.5 % at ff remain at the top bands. This stays open.
+
+5.4 Tuned share too small, then too large
+   A tuned share of one slvt fin against six fixed fins reached only 13.6 % down at ss band 7. A larger undegenerated share gave Kv/f of 1.9 /V. A degenerated tuned stack (8 fins, 10 kohm) against 9 fixed fins gives 1.4 to 1.6 /V and the reach at every corner.
+
+5.5 Mirror too narrow at ss
+   With 47 uA through a 10-fin PMOS mirror, the reach up at ss band 7 fell to 12.5 %. The mirror is 24 fins.
+
+5.6 Convergence at ff
+   With a 5 ps maximum step some ff sweeps aborted with "timestep too small" at node nfix. The tuning bench uses a 2 ps step. The whole loop at ff has not been run.
+
+6. Output buffer and clock switch
+---------------------------------
+
+6.1 Buffer duty at ss
+   The buffer moved the duty cycle by -1.45 % at ss and 4.5 GHz, because its last stage had a fanout near 15 and odd and even stage delays no longer cancelled the P and N shift. An even taper brings it to -0.09 %.
+
+6.2 Dynamic flops lose state
+   lvt leakage at ss and 125 C is 2.2 to 6.2 nA a fin, which drains a 0.5 fF node in about 100 ps. The switch uses static flops, and the 8-cycle timeout became a charge-sharing counter to fit the device budget. It clears after 5.75 to 7.8 cycles over the corners, which stays open.
+
+6.3 Short PLL pulses through the output gate
+   PLL pulses came out 7 % short through the output gate. The PMOS stack is 11 fins, and the reference-side device next to the enable is 2 fins, which leaves about 1.5 % of alternation at the reference rate.
+
+6.4 Timestep failures in the switch bench
+   ngspice stopped with "timestep too small" when the latches flipped with a 5 ps maximum step. The switch deck uses a 2 ps step and runs its 21 cases one after another.
+
+6.5 Short first pulse from a preset state
+   With the PLL clock running from 0 ns, the first output pulse at ss was 99 ps, from the preset flop state rather than a handover. The bench starts the PLL clock 0.55 ns after the switch has settled.
+
+6.6 PLL pulses too short through the switch at ss
+   At ss (0.665 V, 125 C) the switch bench gave steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse was 38.77 % of the period against the 45 % row, while tt (47.51 %) and ff (48.40 %) passed. The OAI22 output gate drove the 20 fF load itself through two series devices, and its rise was slower than its fall at ss. The gate is now small and drives two inverters, whose skews cancel. One handover at 4.0 GHz then gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff.

@@ -11,6 +11,10 @@ ENABLES = LEGS + " " + " ".join(f"enb{k}" for k in range(1, 8))
 # Levels above the leaf cells, which the sign-off netlist does not hold.
 PARENTS = ".include {}\n".format(ROOT / "circuits" / "ring_vco.sp")
 PLL = ".include {}\n".format(ROOT / "circuits" / "pll.sp")
+# The operating point at -40 C does not converge on the band decoder and
+# the dynamic nodes of the counter without a path to ground on every node.
+# 100 Gohm adds at most 7 pA a node, against nanoamperes of leakage.
+SHUNT = ".options rshunt=1e11\n"
 PLL_PORTS = ("ref_in clk_out band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 "
              "force park sel rst_n vdd 0")
 
@@ -28,6 +32,15 @@ def wire_loads(nets):
 
 def bits(prefix, value, count):
     return {f"{prefix}{k}": (value >> k) & 1 for k in range(count)}
+
+
+def decoder_nodeset(vdd, band, prefix=""):
+    """Thermometer levels of the band decoder, which help its operating point at -40 C."""
+    levels = []
+    for leg in range(1, 8):
+        high = vdd if band >= leg else 0.0
+        levels.append(f"v({prefix}en{leg})={high:.4f} v({prefix}enb{leg})={vdd - high:.4f}")
+    return ".nodeset " + " ".join(levels)
 
 
 def pwl_steps(levels, hold_ns):
@@ -55,7 +68,8 @@ Xring nleg pbias {LEGS} ph0 ph1 ph2 ph3 ph4 vdd 0 ring_vco
 Xbuffer ph0 clk vdd 0 out_buffer
 Cload clk 0 {{20f*cscale}}
 {wire_loads(["vmid", "nfix", "pcp", "ncp", "pbias", "nleg", "ph0", "ph1", "ph2", "ph3", "ph4", "clk"] + ENABLES.split())}
-.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0
+{decoder_nodeset(vdd, band)}
+{SHUNT}.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0
 .tran 1p {stop:.3f}n 0 {max_step}
 .control
 run
@@ -82,7 +96,7 @@ Rref ref_s ref_in 200
 {static_inputs(vdd, levels)}
 Xpll {PLL_PORTS} pll
 Cload clk_out 0 {{20f*cscale}}
-.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
+{SHUNT}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
 + v(xpll.ph0)=0 v(xpll.ph1)={vdd} v(xpll.ph2)=0 v(xpll.ph3)={vdd} v(xpll.ph4)=0
 .tran 1p {stop_ns}n 0 {max_step}
 .control

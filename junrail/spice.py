@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -108,3 +109,14 @@ def include_lines(corner):
 
 
 WRDATA = "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+
+
+def bench(main, name):
+    """Run a bench's main and exit non-zero, with the reason, when it can't give its figures."""
+    from junrail.measure import MeasureError
+
+    try:
+        main()
+    except (MeasureError, SpiceError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
