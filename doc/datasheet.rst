@@ -83,7 +83,23 @@ The loop bench measures the oscillator gain at vmid, then probes 2 ns of the who
 7. Results
 ----------
 
-RESULTS_TABLE
+The figures below come from the sign-off run that .ci/run made on a clean clone on 2026-12-20 (commit 5cd8992 with the clock switch's schematic key added for the switch bench, whose figures come from a sign-off run of that bench alone on the same day). Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
+
+=================== ================ ========= ========= ========= ===================================
+Row                 Limit            tt        ss        ff        Source, bench
+=================== ================ ========= ========= ========= ===================================
+range_low (fmin)    at most 3.0 GHz  1.60 GHz  1.45 GHz  1.76 GHz  transistors, vco
+range_high (fmax)   at least 4.5 GHz 6.55 GHz  5.23 GHz  7.85 GHz  transistors, vco
+band_overlap        at least 10 %    54.1 %    43.2 %    58.1 %    transistors, vco
+lock_typical        locked           locked    \-        \-        transistors, whole loop
+static_phase_error  at most 25 ps    2.52 ps   not run   not run   transistors, whole loop
+power at 4.0 GHz    at most 20 mW    0.336 mW  \-        \-        transistors, whole loop
+switch_pulse        at least 45 %    SWTT     SWSS     SWFF     transistors, switch
+=================== ================ ========= ========= ========= ===================================
+
+The duty, jitter, bandwidth, peaking, cold-start, lost-reference, model-agreement, logic and flow rows have no figure yet, because their benches are not built.
+
+The whole transistor loop at tt ran 200 ns in 19.1 minutes of one core, after a 2 ns probe at 14.7 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.9 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
 
 8. Open items
 -------------

@@ -83,8 +83,8 @@ The table below lists every finding with its failing case, its severity, the fix
    * - S2
      - Noise on nfix is missing from the jitter budget. The fixed legs make the frequency 3 to 7 times as sensitive to nfix as to nbias, and an unfiltered 2 uA diode alone gives about 8 ps rms.
      - major
-     - The model carries noise from bias, nfix and pbias_gen. The nfix diode runs at four unit currents with a filter capacitor.
-     - Not covered yet (model bench not built).
+     - The model carries noise from bias, nfix and pbias_gen. The nfix diode runs at four unit currents with a 1 pF filter capacitor.
+     - Not covered yet (model bench not built). A scratch .noise run of the bias block alone at tt, not kept as a bench, gives 95, 33, 17 and 2.4 nV/rtHz on nfix at 10 kHz, 1 MHz, 10 MHz and 100 MHz, so the case still holds for the model to carry.
    * - S3
      - Search counts with nbias at vmid, so an end band that could lock 14 % away from its vmid frequency is rejected by the count test and sets cal_fail.
      - major

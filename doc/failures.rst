@@ -24,7 +24,10 @@ Each note below is a failure met while the first transistor loop was built, with
 1.6 Operating point at ff
    At ff (-40 C) the operating point of the tuning deck failed on the band decoder and the counter's dynamic nodes, and .nodeset values for the decoder did not help. Every bench deck now sets rshunt to 100 Gohm, which adds at most 7 pA to a node.
 
-1.7 Reference step smaller than set
+1.7 Whole-netlist operating point at ff
+   At ff the operating point of the whole PLL netlist still fails with the shunt, with "timestep too small" at ref_in, so the loop bench's probe stops there. This is open. ss and ff need the two-run form in any case, and its transistor run starts in lock from .ic values.
+
+1.8 Reference step smaller than set
    The first closed run showed a 67 ps step at the PFD instead of 100 ps, because the reference buffer delays the source edge by about 33 ps. The bench measures that delay in the pre-run and places the source edge by it.
 
 2. Phase detector
