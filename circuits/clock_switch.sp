@@ -125,31 +125,20 @@ Nclear_bar_p  clear_b     clear       vdd         vdd   pmos_lvt   l=20n nfin=2
 
 * ---------------------------------------------------------------- output mux
 
-* mux_out = (ref and enable) or (pll and enable), as one OAI22 on the
-* inverted clocks and enables. Both paths switch through two series devices.
-Nmux_n1       mux_out     ref_bar        mux_mid   vss   nmos_lvt   l=20n nfin=1
-Nmux_n2       mux_out     ref_enable_b   mux_mid   vss   nmos_lvt   l=20n nfin=3
-Nmux_n3       mux_mid     pll_bar        vss       vss   nmos_lvt   l=20n nfin=3
-Nmux_n4       mux_mid     pll_enable_b   vss       vss   nmos_lvt   l=20n nfin=2
-Nmux_p1       mux_out     ref_bar        mux_ref   vdd   pmos_lvt   l=20n nfin=2
-Nmux_p2       mux_ref     ref_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=2
-Nmux_p3       mux_out     pll_bar        mux_pll   vdd   pmos_lvt   l=20n nfin=4     $ PLL pull-up stack, about 4/3 of the NMOS path
-Nmux_p4       mux_pll     pll_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=4
-
-* output driver
-* The OAI22 driving 20 fF itself shortened the PLL high pulse to 112 ps at
-* ss. Two inverters after a small gate cancel most of the rise and fall
-* skew at every corner.
-Ndrive1_n     drive_b     mux_out        vss       vss   nmos_lvt   l=20n nfin=3     $ taper of about 3 into the last stage
-Ndrive1_p     drive_b     mux_out        vdd       vdd   pmos_lvt   l=20n nfin=4
-Ndrive2_n     out         drive_b        vss       vss   nmos_lvt   l=20n nfin=8     $ 20 fF load
-Ndrive2_p     out         drive_b        vdd       vdd   pmos_lvt   l=20n nfin=11    $ P/N ratio sets the PLL duty
+* out = (ref and enable) or (pll and enable), as one OAI22 on the inverted
+* clocks and enables. Both paths switch through two series devices.
+Nmux_n1       out         ref_bar        mux_mid   vss   nmos_lvt   l=20n nfin=2     $ small, it modulates the PLL fall
+Nmux_n2       out         ref_enable_b   mux_mid   vss   nmos_lvt   l=20n nfin=8
+Nmux_n3       mux_mid     pll_bar        vss       vss   nmos_lvt   l=20n nfin=8
+Nmux_n4       mux_mid     pll_enable_b   vss       vss   nmos_lvt   l=20n nfin=4
+Nmux_p1       out         ref_bar        mux_ref   vdd   pmos_lvt   l=20n nfin=4
+Nmux_p2       mux_ref     ref_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=4
+Nmux_p3       out         pll_bar        mux_pll   vdd   pmos_lvt   l=20n nfin=11    $ sets the PLL duty
+Nmux_p4       mux_pll     pll_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=11
 
 * ---------------------------------------------------------------- wire loads
 
 Cw_ref_bar          ref_bar          vss   {cwire}
-Cw_mux_out          mux_out          vss   {cwire}
-Cw_drive_b          drive_b          vss   {cwire}
 Cw_pll_bar          pll_bar          vss   {cwire}
 Cw_select_bar       select_bar       vss   {cwire}
 Cw_select_mid       select_mid       vss   {cwire}

@@ -48,10 +48,10 @@ ring_vco       143     five mc_inverter stages and equal dummy loads on ph1 to p
 out_buffer     28      four-stage taper, the first two stages from six parallel unit instances
 tspc_div2      13      TSPC divide by 2 with an output taper
 prog_counter   56      four TSPC flops with next-state gates in the first stage, self-starting
-clock_switch   94      two falling-edge flops a domain, output gate and driver, charge-sharing timeout
+clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
 ============== ======= ============================================================================
 
-The whole PLL has 528 BSIM-CMG devices.
+The whole PLL has 524 BSIM-CMG devices.
 
 The plan put a fixed part on nfix and a tuned part on nbias into every leg of every stage. That needed about 258 devices for the ring alone. pbias_gen instead adds a fixed current (a mirror of nfix) and a tuned current (a degenerated slvt stack on nbias) once, and mirrors the sum into the diode that sets nleg. Every leg of the ring and of the replica mirrors nleg, so every band tunes by the same ratio, as the split legs would.
 

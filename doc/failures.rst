@@ -121,4 +121,6 @@ Each note below is a failure met while the first transistor loop was built, with
    With the PLL clock running from 0 ns, the first output pulse at ss was 99 ps, from the preset flop state rather than a handover. The bench starts the PLL clock 0.55 ns after the switch has settled.
 
 6.6 PLL pulses too short through the switch at ss
-   At ss (0.665 V, 125 C) the switch bench gave steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse was 38.77 % of the period against the 45 % row, while tt (47.51 %) and ff (48.40 %) passed. The OAI22 output gate drove the 20 fF load itself through two series devices, and its rise was slower than its fall at ss. The gate is now small and drives two inverters, whose skews cancel. One handover at 4.0 GHz then gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff.
+   At ss (0.665 V, 125 C) the switch bench gives steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse is 38.77 % of the period against the 45 % row. tt (47.51 %) and ff (48.40 %) pass. The OAI22 output gate drives the 20 fF load itself through two series devices, and its rise is slower than its fall at ss.
+
+   Attempt 1: a small OAI22 driving two inverters, whose skews cancel, gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff on one 4.0 GHz handover, and 48.28 % over the whole deck at ss. In the whole deck, though, ngspice stopped with "timestep too small" at tt and found no operating point at ff, so the change was taken back and the row stays in the pending list. The next attempt must keep the driver and find what the new nodes do to the solver.
