@@ -63,7 +63,7 @@ The loop filter and pump code follow the oscillator gain that the loop bench mea
 5. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. The last two windows of eight reference cycles must each hold exactly one feedback edge per reference cycle, counted over cycles centred on the reference edges. The phase error t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The static phase error is the mean of |t(fb) - t(ref)| over the last window. A run that does not lock prints locked = 0 and no phase error or power.
+The loop bench decides lock from the rising edges at the two PFD inputs. The last two windows of eight reference cycles must each hold exactly one feedback edge per reference cycle, counted over cycles centred on the reference edges. The phase error t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The static phase error is the mean magnitude of t(fb) - t(ref) over the last window. A run that does not lock prints locked = 0 and no phase error or power.
 
 6. Benches
 ----------
@@ -83,23 +83,25 @@ The loop bench measures the oscillator gain at vmid, then probes 2 ns of the who
 7. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone on 2026-12-20 (commit 5cd8992 with the clock switch's schematic key added for the switch bench, whose figures come from a sign-off run of that bench alone on the same day). Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit 880aac1 on 2026-12-20. Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
 
-=================== ================ ========= ========= ========= ===================================
+=================== ================ ========= ========= ========= ====================================
 Row                 Limit            tt        ss        ff        Source, bench
-=================== ================ ========= ========= ========= ===================================
+=================== ================ ========= ========= ========= ====================================
 range_low (fmin)    at most 3.0 GHz  1.60 GHz  1.45 GHz  1.76 GHz  transistors, vco
 range_high (fmax)   at least 4.5 GHz 6.55 GHz  5.23 GHz  7.85 GHz  transistors, vco
 band_overlap        at least 10 %    54.1 %    43.2 %    58.1 %    transistors, vco
 lock_typical        locked           locked    \-        \-        transistors, whole loop
-static_phase_error  at most 25 ps    2.52 ps   not run   not run   transistors, whole loop
-power at 4.0 GHz    at most 20 mW    0.336 mW  \-        \-        transistors, whole loop
-switch_pulse        at least 45 %    SWTT     SWSS     SWFF     transistors, switch
-=================== ================ ========= ========= ========= ===================================
+static_phase_error  at most 25 ps    2.30 ps   not run   not run   transistors, whole loop
+power at 4.0 GHz    at most 20 mW    0.332 mW  \-        \-        transistors, whole loop
+switch_pulse        at least 45 %    47.5 %    38.8 %    48.4 %    transistors, switch (ss unmet)
+=================== ================ ========= ========= ========= ====================================
 
 The duty, jitter, bandwidth, peaking, cold-start, lost-reference, model-agreement, logic and flow rows have no figure yet, because their benches are not built.
 
-The whole transistor loop at tt ran 200 ns in 19.1 minutes of one core, after a 2 ns probe at 14.7 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.9 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
+The whole transistor loop at tt ran 200 ns in 19.5 minutes of one core, after a 2 ns probe at 10.9 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.65 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
+
+The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png, drawn by doc/plots/make_plots.py from the same run, show the tuning curves of all eight bands and the lock transient at tt. The tuning curves kink at vmid because the vco bench measures each step before pbias_gen has settled, which the pending list records.
 
 8. Open items
 -------------

@@ -5,20 +5,20 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 ## 1. Block diagram
 
 ```
- ref_in --+--> ref_buffer --> pfd ==up/dn==> charge_pump --+--> loop_filter --nbias--+
-          |                    ^                |  (steering, park, force)          |
-          |                    | fb            bias (unit current, pump DAC, nfix)  v
-          |                    |                                   pbias_gen --nleg, pbias--> ring_vco (band<2:0>)
-          |                    +-- prog_counter <-- tspc_div2 <-- out_buffer <-- ph0 ----+
-          |                        (6..9)                            (20 fF)
-          +-----------------------------------------------> clock_switch <-- out_buffer
-                                                               ^ sel, rst_n      |
-                                                               +--> clk_out
+ ref_in --+--> ref_buffer --> pfd ==up/dn==> charge_pump --+--> loop_filter
+          |                    ^                 ^         |
+          |                    | fb     bias ----+         +-- nbias --> pbias_gen --nleg, pbias--> ring_vco
+          |                    |   (unit current, pump DAC,                                       (band<2:0>)
+          |                    |    nfix, vmid)                                                        |
+          |                    +-- prog_counter <-- tspc_div2 <--+                                     | ph0
+          |                        (6..9)                        +-- out_buffer (20 fF) <--------------+
+          |                                                      |
+          +-------------------------------------------> clock_switch (sel, rst_n) --> clk_out
 ```
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone on 2026-12-20 (commit 5cd8992 with the clock switch's schematic key added for the switch bench, whose figures come from a sign-off run of that bench alone on the same day). Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit 880aac1 on 2026-12-20. Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
 
 | Row                         | Limit            | tt          | ss          | ff          | Source, run                         |
 |-----------------------------|------------------|-------------|-------------|-------------|-------------------------------------|
@@ -26,12 +26,12 @@ The figures below come from the sign-off run that .ci/run made on a clean clone 
 | range_high (fmax)           | at least 4.5 GHz | 6.55 GHz    | 5.23 GHz    | 7.85 GHz    | transistors, vco bench              |
 | band_overlap                | at least 10 %    | 54.1 %      | 43.2 %      | 58.1 %      | transistors, vco bench              |
 | lock_typical                | locked           | locked      | -           | -           | transistors, whole loop, loop bench |
-| static_phase_error          | at most 25 ps    | 2.52 ps     | not run     | not run     | transistors, whole loop, loop bench |
-| power at 4.0 GHz            | at most 20 mW    | 0.336 mW    | -           | -           | transistors, whole loop, loop bench |
-| switch_pulse                | at least 45 %    | SWTT        | SWSS        | SWFF        | transistors, switch bench           |
+| static_phase_error          | at most 25 ps    | 2.30 ps     | not run     | not run     | transistors, whole loop, loop bench |
+| power at 4.0 GHz            | at most 20 mW    | 0.332 mW    | -           | -           | transistors, whole loop, loop bench |
+| switch_pulse                | at least 45 %    | 47.5 %      | 38.8 % (unmet) | 48.4 %    | transistors, switch bench           |
 | duty, jitter, bandwidth, peaking, cold start, lost reference, model agreement, logic, flow | | not built | | | pending |
 
-The whole transistor loop at tt ran 200 ns in 19.1 minutes of one core, after a 2 ns probe at 14.7 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.9 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
+The whole transistor loop at tt ran 200 ns in 19.5 minutes of one core, after a 2 ns probe at 10.9 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.65 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
 
 ## 3. Use
 
