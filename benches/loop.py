@@ -10,8 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from junrail import decks, measure, spice  # noqa: E402
 
 # ---------------------------------------------------------------- presets
-# Band whose vmid frequency lies nearest 4.0 GHz in the vco bench at each
-# corner, and the N = 16 row of the pump code table.
+# Preset band at each corner and the N = 16 row of the pump code table.
+# Band 4 holds 4.0 GHz at tt (2.87 to 4.25 GHz) and band 5 at ss (3.08 to
+# 4.08 GHz) in the vco bench. Band 3 at ff tops out at 3.98 GHz, which the
+# pending list records.
 BAND = {"tt": 4, "ss": 5, "ff": 3}
 ICP_CODE = 10
 DIV_SEL = 2

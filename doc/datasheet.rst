@@ -51,14 +51,14 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
 ============== ======= ============================================================================
 
-The whole PLL has 524 BSIM-CMG devices.
+The whole PLL has 524 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of section 7 come from the sign-off run.
 
 The plan put a fixed part on nfix and a tuned part on nbias into every leg of every stage. That needed about 258 devices for the ring alone. pbias_gen instead adds a fixed current (a mirror of nfix) and a tuned current (a degenerated slvt stack on nbias) once, and mirrors the sum into the diode that sets nleg. Every leg of the ring and of the replica mirrors nleg, so every band tunes by the same ratio, as the split legs would.
 
 4. Loop
 -------
 
-The loop filter and pump code follow the oscillator gain that the loop bench measures at vmid of the band in use. At tt in band 4 that gain is 3.55 GHz/V at 3.58 GHz, and the loop locks 4.0 GHz at nbias = 0.420 V, where the local gain is 5.8 GHz/V. With Icp = 20 uA (code 10) and N = 16, the natural frequency is sqrt(Icp Kv / (N C1)) = 2.1 to 2.7 MHz and the damping R C1 wn / 2 = 1.2 to 1.5 over that range of gain. This is a hand calculation from the measured gains, not the model, which is not built. The filter keeps the plan's values because the measured gain lies within 0.7 to 1.4 of the plan's 5 GHz/V.
+The loop filter and pump code follow the oscillator gain that the loop bench measures at vmid of the band in use. In the sign-off run of section 7, at tt in band 4, that gain is 3.55 GHz/V at 3.58 GHz, and the loop locks 4.0 GHz at nbias = 0.420 V, where the local gain is 5.8 GHz/V. With Icp = 20 uA (code 10) and N = 16, the natural frequency is sqrt(Icp Kv / (N C1)) = 2.1 to 2.7 MHz and the damping R C1 wn / 2 = 1.2 to 1.5 over that range of gain. This is a hand calculation from the measured gains, not the model, which is not built. The filter keeps the plan's values because the measured gain lies within 0.7 to 1.4 of the plan's 5 GHz/V.
 
 5. Lock criterion
 -----------------

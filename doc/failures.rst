@@ -1,7 +1,7 @@
 Junrail design failures
 =======================
 
-Each note below is a failure met while the first transistor loop was built, with its cause and its fix. Notes are grouped by block, in the order the blocks went into the loop.
+Each note below is a failure met while the first transistor loop was built, with its cause and its fix. Notes are grouped by block, in the order the blocks went into the loop. Their figures come from block runs made while designing, in scratch decks that are not kept in the project, unless a note names a bench of the sign-off configuration.
 
 1. Loop bench
 -------------
@@ -29,6 +29,9 @@ Each note below is a failure met while the first transistor loop was built, with
 
 1.8 Reference step smaller than set
    The first closed run showed a 67 ps step at the PFD instead of 100 ps, because the reference buffer delays the source edge by about 33 ps. The bench measures that delay in the pre-run and places the source edge by it.
+
+1.9 Solver warnings taken as failures
+   The bench runner first failed any run whose log mentioned a failed gmin step or a singular matrix, though ngspice then converged by another method and finished. Those words are no longer fatal. A run now fails on an error, an abort or a too-small step, and on a missing or truncated output file.
 
 2. Phase detector
 -----------------
@@ -120,7 +123,10 @@ Each note below is a failure met while the first transistor loop was built, with
 6.5 Short first pulse from a preset state
    With the PLL clock running from 0 ns, the first output pulse at ss was 99 ps, from the preset flop state rather than a handover. The bench starts the PLL clock 0.55 ns after the switch has settled.
 
-6.6 PLL pulses too short through the switch at ss
+6.6 Switch deck under the sign-off command
+   The switch deck set its sources with alterparam values of {vdd}, which ngspice could not resolve after a reset in the sign-off run, so the deck stopped at the reset cases. The case parameters are now 0 or 1 and the sources multiply them by vdd. The sign-off run also needs the clock switch's schematic key, because the deck sets .ic values on its inner nodes.
+
+6.7 PLL pulses too short through the switch at ss
    At ss (0.665 V, 125 C) the switch bench gives steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse is 38.77 % of the period against the 45 % row. tt (47.51 %) and ff (48.40 %) pass. The OAI22 output gate drives the 20 fF load itself through two series devices, and its rise is slower than its fall at ss.
 
    Attempt 1: a small OAI22 driving two inverters, whose skews cancel, gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff on one 4.0 GHz handover, and 48.28 % over the whole deck at ss. In the whole deck, though, ngspice stopped with "timestep too small" at tt and found no operating point at ff, so the change was taken back and the row stays in the pending list. The next attempt must keep the driver and find what the new nodes do to the solver.
