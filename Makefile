@@ -4,39 +4,34 @@
 PYTHON  ?= python3
 CONFIG  := signoff/junrail.toml
 CORNER  ?= tt
+PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all test signoff sim-vco sim-loop sim-switch behavioural wires plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch wires plots clean
 
 all: test
 
+# ---------------------------------------------------------------- set-up
+setup:
+	$(PIP) -r requirements.txt
+
 # ---------------------------------------------------------------- checks
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
-sim-vco:
-	signoff sim $(CONFIG) vco --corner $(CORNER)
-
-sim-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-
-sim-switch:
-	signoff sim $(CONFIG) switch --corner $(CORNER)
+sim-vco sim-model sim-loop sim-pbias sim-switch: setup
+	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER)
 
 # ---------------------------------------------------------------- studies
-# Behavioural loop used to settle the loop bench and the lock criterion.
-behavioural:
-	$(PYTHON) behavioural/check.py
-
 # Every corner again with doubled wire loads.
-wires:
+wires: setup
 	for corner in tt ss ff; do \
 	    signoff sim $(CONFIG) vco --corner $$corner --at cwire=0.3e-15; \
 	done
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots/make_plots.py
 
 clean:

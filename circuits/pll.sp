@@ -10,15 +10,15 @@ Xrefbuf    ref_in ref                                            vdd vss ref_buf
 Xpfd       ref fb up upb dn dnb                                  vdd vss pfd
 
 * ---------------------------------------------------------------- pump, bias and filter
-Xbias      icp0 icp1 icp2 icp3 vmid nfix pcp ncp                    vdd vss bias
+Xbias      icp0 icp1 icp2 icp3 force vmid nfix pcp ncp           vdd vss bias
 Xpump      up upb dn dnb park force vmid nbias pcp ncp           vdd vss charge_pump
 Xfilter    nbias                                                 vss     loop_filter
 
 * ---------------------------------------------------------------- oscillator
 Xdecoder   band0 band1 band2 en1 en2 en3 en4 en5 en6 en7
 +          enb1 enb2 enb3 enb4 enb5 enb6 enb7                    vdd vss band_decoder
-Xpbias     nbias nfix vmid en1 en2 en3 en4 en5 en6 en7 pbias nleg vdd vss pbias_gen
-Xring      nleg pbias en1 en2 en3 en4 en5 en6 en7 ph0 ph1 ph2 ph3 ph4 vdd vss ring_vco
+Xpbias     nbias nfix vmid en1 en2 en3 en4 en5 en6 en7 force pbias vdd vss pbias_gen
+Xring      nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 ph0 ph1 ph2 ph3 ph4 vdd vss ring_vco
 Xbuffer    ph0 vco_clk                                           vdd vss out_buffer
 Cload      vco_clk vss {20f*cscale}
 
@@ -42,7 +42,6 @@ Cw_pcp     pcp     vss {cwire}
 Cw_ncp     ncp     vss {cwire}
 Cw_nbias   nbias   vss {cwire}
 Cw_pbias   pbias   vss {cwire}
-Cw_nleg    nleg    vss {cwire}
 Cw_ph0     ph0     vss {cwire}
 Cw_ph1     ph1     vss {cwire}
 Cw_ph2     ph2     vss {cwire}

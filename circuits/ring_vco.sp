@@ -1,14 +1,14 @@
 * ------------------------------------------------------------------
 * ring_vco.sp  five-stage matched-current ring oscillator
 * ------------------------------------------------------------------
-.subckt ring_vco nleg pbias en1 en2 en3 en4 en5 en6 en7 ph0 ph1 ph2 ph3 ph4 vdd vss
+.subckt ring_vco nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 ph0 ph1 ph2 ph3 ph4 vdd vss
 
 * ---------------------------------------------------------------- ring
-X0  ph4 ph0 nleg pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
-X1  ph0 ph1 nleg pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
-X2  ph1 ph2 nleg pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
-X3  ph2 ph3 nleg pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
-X4  ph3 ph4 nleg pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+X0  ph4 ph0 nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+X1  ph0 ph1 nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+X2  ph1 ph2 nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+X3  ph2 ph3 nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+X4  ph3 ph4 nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
 
 * ---------------------------------------------------------------- dummy loads
 * ph1 to ph4 carry a copy of the out_buffer first stage that ph0 drives.

@@ -6,7 +6,7 @@ The controller is not built in this release. This page holds the behaviour that 
 1. Sequence
 -----------
 
-After reset the sequencer waits 32 reference cycles for bias and replica to settle. It then runs the band search, closes the loop and detects lock. Band search forces nbias to vmid and decides the band bits from the top, each over 8 cycles of settling and 32 counted cycles. One more window is spent on the neighbour band, and the band whose count is nearer 32 is kept.
+After reset the sequencer holds force high and waits for bias and replica to settle. The wait is set by the bias as built, not by the 32 cycles first planned: vmid settles with a 250 ns time constant (10 kohm divider, 50 pF), and from power-up pbias leaves vdd at about 0.25 V/us in fast mode, so the wait must cover about 2 us (500 reference cycles) before the first band count (failure notes, 7.15). force stays high through the wait and the whole band search, because it also bypasses the nfix filter, whose own time constant is 10 us. It then runs the band search, closes the loop and detects lock. Band search forces nbias to vmid and decides the band bits from the top, each over 8 cycles of settling and 32 counted cycles. One more window is spent on the neighbour band, and the band whose count is nearer 32 is kept.
 
 The feedback count is a Gray-coded 7-bit counter sampled on the falling reference edge, which lies 2 ns from any feedback edge in lock, and then synchronised. Lock is asserted after lock_cfg consecutive 32-cycle windows that count exactly 32.
 

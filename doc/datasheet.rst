@@ -39,33 +39,78 @@ Block          Devices Design
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
 pfd            42      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2
 charge_pump    33      current steering, three unit stacks a side, unity-gain replica on the dummy
-bias           22      unit current (VDD/2)/R, binary resistor DAC for the pump, nfix diode at 4 units
-loop_filter    0       R 7 kohm, C1 25 pF, C2 0.6 pF, each scaled by the corner
+bias           37      unit current (VDD/2)/R, pump DAC, nfix diode (160 units) and its 16 kHz filter, vmid
+loop_filter    0       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner
 band_decoder   48      binary to seven thermometer enables, both polarities
-pbias_gen      45      fixed and tuned currents summed into nleg, replica half cell, amplifier, 1.5 pF to vdd
-mc_inverter    27      pbias stack, slvt switches, base leg and seven enabled legs on nleg
-ring_vco       143     five mc_inverter stages and equal dummy loads on ph1 to ph4
+pbias_gen      87      replica half cell (one mc_inverter), two-mode amplifier, start legs, 200 pF to vdd
+mc_inverter    53      four pull-up unit stacks, slvt switches, base leg and seven band legs, split
+ring_vco       273     five mc_inverter stages and equal dummy loads on ph1 to ph4
 out_buffer     28      four-stage taper, the first two stages from six parallel unit instances
 tspc_div2      13      TSPC divide by 2 with an output taper
 prog_counter   56      four TSPC flops with next-state gates in the first stage, self-starting
 clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
 ============== ======= ============================================================================
 
-The whole PLL has 524 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of section 7 come from the sign-off run.
+The whole PLL has 711 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
-The plan put a fixed part on nfix and a tuned part on nbias into every leg of every stage. That needed about 258 devices for the ring alone. pbias_gen instead adds a fixed current (a mirror of nfix) and a tuned current (a degenerated slvt stack on nbias) once, and mirrors the sum into the diode that sets nleg. Every leg of the ring and of the replica mirrors nleg, so every band tunes by the same ratio, as the split legs would.
+Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
+
+pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, and 32 more in fast mode, so the amplifier starts with pbias at vdd.
+
+nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
 4. Loop
 -------
 
-The loop filter and pump code follow the oscillator gain that the loop bench measures at vmid of the band in use. In the sign-off run of section 7, at tt in band 4, that gain is 3.55 GHz/V at 3.58 GHz, and the loop locks 4.0 GHz at nbias = 0.420 V, where the local gain is 5.8 GHz/V. With Icp = 20 uA (code 10) and N = 16, the natural frequency is sqrt(Icp Kv / (N C1)) = 2.1 to 2.7 MHz and the damping R C1 wn / 2 = 1.2 to 1.5 over that range of gain. This is a hand calculation from the measured gains, not the model, which is not built. The filter keeps the plan's values because the measured gain lies within 0.7 to 1.4 of the plan's 5 GHz/V.
+The loop filter and the pump code table come from the model of section 5, fed with the model bench's measured Kv, pump currents and nbias-to-frequency dynamics at tt, ss and ff. Band search keeps Kv/f nearly the same in every band, so Icp Kv / N hardly moves with N, and one code, 14 (Icp = 28 uA at tt), serves N = 12 to 18. The resistor and C1 were chosen for the least worst-corner jitter among the filters whose bandwidth lies within 6 to 12 MHz and peaking within 1.5 dB for every N and corner. The zero lies near 570 kHz and the ripple pole near 46 MHz. The register reset values are in junrail/registers.py, which the benches read.
 
-5. Lock criterion
+5. Model
+--------
+
+junrail/model.py is a linear phase-domain model of the loop, in the terms of the architecture's section 3. Its inputs are all measured by the model bench at the corner it runs, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and none is read from another bench or a cache.
+
+Open-loop gain, with Z(s) the filter impedance and D(s) the oscillator's nbias-to-frequency dynamics, one at DC:
+
+    L(s) = Icp Kv D(s) Z(s) / (N s),    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),    Cs = C1 C2 / (C1 + C2)
+
+    D(s) = a + (1 - a) / (1 + s tau)
+
+Kv is in Hz/V and s in rad/s, so the 2 pi of the phase detector (Icp / 2 pi) and of the oscillator (2 pi Kv) cancel. a is the share of the frequency step that follows nbias at once (the tuned stacks), and tau the replica loop's time constant, with which pbias then takes the rest. The closed loop is H = L / (1 + L) and the error transfer E = 1 / (1 + L). Bandwidth is the highest frequency where |H| falls through 1/sqrt(2), and peaking is the largest |H| in dB.
+
+Phase noise at the output, each source through its own transfer:
+
+* reference, S_ref N^2 |H|^2, with the reference floor assumed at -150 dBc/Hz (S_ref = 2 x 10^(-15) rad^2/Hz) at every offset;
+* pump, S_i (2 pi N / Icp)^2 |H|^2, with S_i the pump's output noise during its on-time times t_on f_ref;
+* loop resistor, 4 k T R through the filter divider to nbias, then (Kv / f)^2 |D|^2 |E|^2;
+* vmid, nfix and pbias_gen, each as frequency noise S_f (Hz^2/Hz) from .noise of their own devices, (1 / f)^2 S_f |E|^2;
+* ring, the free-running phase noise S_phi |E|^2, with S_phi from the impulse sensitivity of the stage's output node and the cyclostationary noise of every device of one stage, taken at 16 points of the cycle, times five stages, after "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), section III.
+
+Jitter is sqrt(2 integral of L(f)) from 10 kHz to 100 MHz, over 2 pi 4.0 GHz, and each source's share is given alone.
+
+The model's inputs and the measurements that give them:
+
+================================= =================================================================================
+Input                             Measurement in the model bench
+================================= =================================================================================
+band kept by search               f at vmid of all eight bands from settled points, the band nearest N x 250 MHz
+Kv at lock                        two settled points 10 mV either side of the lock nbias, each from its own operating point
+a, tau                            held-bias runs for the nbias and pbias sensitivities, and an AC run of the replica loop (pbias over nbias), fitted with one pole
+Icp, UP and DN                    DC currents of every code at the lock nbias of every N, at 0.25 and 0.45 V and vmid
+t_on                              PFD reset on-time with the reference and feedback edges aligned
+R, C1, C2                         AC impedance of loop_filter at the corner, fitted
+pump noise                        .noise of the pump at the lock nbias, code of N = 16
+vmid, nfix, pbias noise           .noise of the bias and pbias_gen to a source Knfix v(nfix) + Kpbias v(pbias), split by device
+ring noise                        charge kicks of alternating sign, 24 in one transient at 200 steps a cycle, and .noise at 16 bias points of the cycle
+================================= =================================================================================
+
+Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are computed for N = 12, 14, 16 and 18, each in its own band, at its lock nbias and with its register pump code. The step response that the loop bench compares with the transistors is the same loop followed edge by edge: the earlier of the two edges turns its source on, both sources stay on for the on-time after the later edge, and the pump's UP to DN mismatch and the static current into nbias act throughout.
+
+6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. The last two windows of eight reference cycles must each hold exactly one feedback edge per reference cycle, counted over cycles centred on the reference edges. The phase error t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The static phase error is the mean magnitude of t(fb) - t(ref) over the last window. A run that does not lock prints locked = 0 and no phase error or power.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). A run that does not lock prints locked = 0 and no phase error or power.
 
-6. Benches
+7. Benches
 ----------
 
 The benches are run by the sign-off command at tt, ss and ff. The table lists them with the figures they print.
@@ -73,37 +118,60 @@ The benches are run by the sign-off command at tt, ss and ff. The table lists th
 ======= ============= ==================================================================================
 Bench   Kind          Figures
 ======= ============= ==================================================================================
-vco     command       per band fmin, fmax, f and Kv at vmid, reach from vmid, overlap of all seven pairs
-loop    command       Kv at vmid, probe rate and form, locked, static phase error, power, phase error per cycle
+vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
+pbias   command       unity-gain frequency and phase margin of the replica loop in every band and both modes
+model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source
+loop    command       the model's inputs at N = 16, then the whole transistor loop: locked, settled phase error,
+                      power, and the model's and the transistors' phase error per cycle
 switch  deck and post narrowest clk_out pulse over 21 cases as a share of the faster clock's period
 ======= ============= ==================================================================================
 
-The loop bench measures the oscillator gain at vmid, then probes 2 ns of the whole netlist and prints the rate and the projected minutes. At ss and ff, where the projection passes 20 minutes, it needs the two-run form, which is not built yet, so those corners print no loop figures. At tt it always runs the whole transistor loop. Open-loop pre-runs of the whole netlist with the pump parked find the nbias that gives 4.0 GHz within 0.03 %, the phase of the first feedback edge and the delay of the reference buffer. The closed run then starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns.
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone, presets the band that search would keep and the register pump code, and probes 2 ns of the whole netlist to print the rate and the projected minutes. At ss and ff, where the projection passes 20 minutes, it needs the two-run form, which is not built yet, so those corners print no loop figures. At tt it always runs the whole transistor loop. A 4 ns open-loop run with the pump parked gives a snapshot of the running ring at a rising edge of ph0, and every later run starts the ring's phases from it, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17). Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz within 0.03 %, the phase of the first feedback edge and the delay of the reference buffer. The closed run then starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step.
 
-7. Results
+8. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit 880aac1 on 2026-12-20. Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit @COMMIT@ on 2026-12-20. The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. Rows without a figure are listed in signoff/pending.
 
 =================== ================ ========= ========= ========= ====================================
 Row                 Limit            tt        ss        ff        Source, bench
 =================== ================ ========= ========= ========= ====================================
-range_low (fmin)    at most 3.0 GHz  1.60 GHz  1.45 GHz  1.76 GHz  transistors, vco
-range_high (fmax)   at least 4.5 GHz 6.55 GHz  5.23 GHz  7.85 GHz  transistors, vco
-band_overlap        at least 10 %    54.1 %    43.2 %    58.1 %    transistors, vco
-lock_typical        locked           locked    \-        \-        transistors, whole loop
-static_phase_error  at most 25 ps    2.30 ps   not run   not run   transistors, whole loop
-power at 4.0 GHz    at most 20 mW    0.332 mW  \-        \-        transistors, whole loop
-switch_pulse        at least 45 %    47.5 %    38.8 %    48.4 %    transistors, switch (ss unmet)
+range_low (fmin)    at most 3.0 GHz  @fmin@
+range_high (fmax)   at least 4.5 GHz @fmax@
+band_overlap        at least 10 %    @ovl@
+pbias_phase_margin  at least 45 deg  @pm@
+jitter              at most 4 ps     @jit@
+bandwidth_low       at least 5 MHz   @bwl@
+bandwidth_high      at most 15 MHz   @bwh@
+peaking             at most 2 dB     @pk@
+lock_typical        locked           @lock@
+static_phase_error  at most 25 ps    @spe@
+model_agreement     at most 20 %     @agree@
+power at 4.0 GHz    at most 20 mW    @pow@
+switch_pulse        at least 45 %    @sw@
 =================== ================ ========= ========= ========= ====================================
 
-The duty, jitter, bandwidth, peaking, cold-start, lost-reference, model-agreement, logic and flow rows have no figure yet, because their benches are not built.
+The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below.
 
-The whole transistor loop at tt ran 200 ns in 19.5 minutes of one core, after a 2 ns probe at 10.9 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.65 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
+========== ======== ======== ========
+Source     tt (ps)  ss (ps)  ff (ps)
+========== ======== ======== ========
+@shares@
+========== ======== ======== ========
 
-The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png, drawn by doc/plots/make_plots.py from the same run, show the tuning curves of all eight bands and the lock transient at tt. The tuning curves kink at vmid because the vco bench measures each step before pbias_gen has settled, which the pending list records.
+The ring is the largest share at every corner, and the loop resistor the next. The bias sources (pbias_gen, nfix and vmid) together give less than either. The model's inputs at N = 16 in the same run are listed below.
 
-8. Open items
+================================= ========= ========= =========
+Input at N = 16                   tt        ss        ff
+================================= ========= ========= =========
+@inputs@
+================================= ========= ========= =========
+
+@loopnote@
+
+The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png, drawn by doc/plots/make_plots.py from the same run, show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
+
+9. Open items
 -------------
 
 Every row that is not met, and every part of the specification that is not built, is listed with its reason in signoff/pending, which CI prints after every run. The controller's rules from the design review are kept in doc/controller.rst, and each design failure met so far is in doc/failures.rst.

@@ -24,7 +24,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - A starved stack has a gm/Id of 5 to 18 /V, so a ring tuned only on nbias has Kv of 16 to 70 GHz/V, and the loop reaches 31 to 69 MHz bandwidth with up to 3 dB of peaking.
      - blocker
      - Each NMOS leg is split into a fixed part on nfix and a tuned part on nbias, sized from the measured gm/Id for Kv/f near 1.25 /V. The filter is designed from the measured Kv.
-     - vco bench (Kv at vmid per band and corner). The bandwidth and peaking part is not covered yet (model bench not built).
+     - vco bench (settled Kv per band and corner) and model bench (bandwidth and peaking over N at tt, ss and ff from the settled Kv at each lock point).
    * - R2
      - Frequency proportional to current with 4 to 11 units gives each band only 1.107 times of tuning, so 4.0 and 4.5 GHz fall into gaps.
      - blocker
@@ -33,8 +33,8 @@ The table below lists every finding with its failing case, its severity, the fix
    * - R3
      - With Icp R constant the damping falls to 0.8 at ff, and ff at N = 12 peaks at 2.31 dB.
      - blocker
-     - R 7 kohm, C1 25 pF, C2 0.6 pF and a pump code table that holds Icp Kv/N constant from the measured Kv.
-     - Not covered yet (model bench not built).
+     - Filter and pump code table designed from the measured Kv and oscillator dynamics of every N at every corner (datasheet section 4).
+     - model bench at tt, ss and ff (model.bw_min_mhz, model.bw_max_mhz, model.peaking_max_db).
    * - R4
      - Loss of reference timed by feedback edges ends at 8.4 periods, or never if the ring stalls.
      - blocker
@@ -106,7 +106,52 @@ The table below lists every finding with its failing case, its severity, the fix
      - The duty bench runs every seed at 3.0, 4.0 and 4.5 GHz, each in the band that search would choose, and reports the extremes over all runs.
      - Not covered yet (duty bench not built).
 
-3. Checked and sound
+3. Review of the first transistor loop
+-------------------------------------
+
+The first loop that locked on transistors at tt was reviewed by reading every netlist and bench and by short runs of single blocks. The table below lists the findings, their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The leg current was summed once in pbias_gen and mirrored to every stage through nleg, so the noise of that chain, about 20 times the loop resistor's referred to nbias, was common to all stages and gave about 14 ps rms.
+     - blocker
+     - Split legs in every stage, the tuned stacks straight on nbias and the fixed stacks on a filtered nfix, and a slow-mode replica amplifier whose noise lies below the loop bandwidth. Every bias source is carried in the model.
+     - model bench at tt, ss and ff in the sign-off run (jitter by source: nfix, pbias, vmid, pump, resistor, ring, reference). The bias itself was rebuilt against the model's shares (failure notes, 7.14).
+   * - T2
+     - The ring drew 41 uW, so its thermal floor alone gave about 2 ps outside an 8 MHz loop.
+     - blocker
+     - Ring current raised to about 2 mA at 4 GHz, sized from the model's ring share.
+     - model bench jitter at every corner, loop bench power at tt.
+   * - T3
+     - Both oscillator gain figures were read before pbias_gen had settled, and the pbias pole was in no loop design.
+     - major
+     - Settled tuning points from each level's own operating point, and the nbias-to-frequency dynamics (fast share and replica pole) measured and put in the loop gain.
+     - vco bench (settled Kv per band) and model bench (fast share, replica time constant, bandwidth and peaking with them), at tt, ss and ff in the sign-off run.
+   * - T4
+     - The static phase error was read from a transient still settling, and the bench preset a band that search would not choose.
+     - major
+     - The settled error is the fitted final value of the tail, the remaining error is projected and printed, and the bench presets the band that search would keep.
+     - loop bench at tt in the sign-off run (loop.spe_abs_ps, spe_remaining_ps). ss and ff need the two-run form, which is not built.
+   * - T5
+     - No bench measured the phase margin of the pbias amplifier.
+     - major
+     - pbias bench, every band, both amplifier modes.
+     - pbias bench at tt, ss and ff in the sign-off run (pbias.pm_deg).
+   * - T6
+     - The ring's pull-up stacks, base legs, replica and the pump's reference stacks were single instances, so one 15 mV offset moved a starved current by 16 to 26 %.
+     - major
+     - Pull-up stacks as four parallel unit stacks, base legs as two, the replica the same cell, and the pump's reference stacks in bias as three units like the pump's own.
+     - Not covered yet (duty bench and 20-seed pump run not built).
+
+4. Checked and sound
 --------------------
 
 The reviews also checked and found sound the frequency table and counter rates, the Gray counter range, the unit current tracking resistor spread, the third pole, the reference noise share, the power budget, the cold-start sum, harmonic and false lock, and the handover between two running clocks.

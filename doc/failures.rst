@@ -130,3 +130,62 @@ Each note below is a failure met while the first transistor loop was built, with
    At ss (0.665 V, 125 C) the switch bench gives steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse is 38.77 % of the period against the 45 % row. tt (47.51 %) and ff (48.40 %) pass. The OAI22 output gate drives the 20 fF load itself through two series devices, and its rise is slower than its fall at ss.
 
    Attempt 1: a small OAI22 driving two inverters, whose skews cancel, gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff on one 4.0 GHz handover, and 48.28 % over the whole deck at ss. In the whole deck, though, ngspice stopped with "timestep too small" at tt and found no operating point at ff, so the change was taken back and the row stays in the pending list. The next attempt must keep the driver and find what the new nodes do to the solver.
+
+7. Oscillator for low noise
+---------------------------
+
+The notes below were met while the oscillator was rebuilt with split legs at about 2 mA, the nfix filter and the two-mode replica amplifier were added, and the model bench was written. Their figures come from scratch block runs unless a note names a bench.
+
+7.1 Frequency far too high after scaling
+   Scaling every ring width 32 times raised band 0 from 2.0 to 3.6 GHz, because the out_buffer input, the dummies and the wire loads did not scale with it. The switches were made 1.6 times wider and then the whole cell 1.5 times wider, which restored the band plan at about 2 mA.
+
+7.2 Tuned stacks without degeneration
+   Undegenerated slvt tuned stacks gave Kv/f from 1.5 to 2.1 over the corners, and the 14 % downward reach at ss needed at least 1.37, which put ff above 1.6. A resistor under each tuned stack makes the tuned current follow 1/R as the fixed current does. lvt tuned stacks (Kv/f 2.2 to 3.4) and a uniform strong degeneration (upward reach at ff band 7 of 13.6 %) were tried and dropped, and the band legs now carry less degeneration than the base leg.
+
+7.3 Duty cycle falling with band
+   With the enables above the stacks, the enabled legs shared charge with pd on every falling edge, and the duty cycle fell from 51.2 % in band 0 to 49.3 % in band 7 at tt. The enables now sit below the stacks, so every leg hangs on pd in every band, and the duty cycle stays within 50.0 to 50.4 % in every band and corner (vco bench).
+
+7.4 Top band short at ss
+   Once Kv was trimmed, the top band reached only 4.61 GHz at ss. Band leg 7 was widened by half, which gives 4.86 GHz.
+
+7.5 First replica amplifiers
+   A PMOS-input amplifier of single devices had a loop gain of 9 and left the replica 36 mV off vmid. One wide load mirror for both modes then gave a 6.6 mV pbias step between the modes at ss. The amplifier is now a stacked NMOS pair with a small slow-mode mirror and a wide mirror switched in by force, with its tail copied from pbias through rvt devices, which holds the slow-mode unity-gain frequency within 0.34 to 0.89 MHz over the corners.
+
+7.6 Loop gain read as the wrong sign
+   The pbias bench first read a loop-gain phase of -180 degrees at DC as inverted feedback. It comes from the ring's gate leakage into pbias and the pbias-driven tail, which put an open-loop pole in the right half plane near 300 Hz. The closed loop is stable, and the bench unwraps the phase from the low end so that a loop of the wrong sign would give a negative margin.
+
+7.7 Abort at nfix when legs switch
+   Switching four legs on with 20 ps edges stopped the transient with "timestep too small" at nfix. The decks drive band inputs with 100 ps edges.
+
+7.8 Operating point at ff
+   At ff one tuning point (band 1, vmid + 10 mV) found no operating point with 100 Gohm shunts. The tuning and pbias decks use 10 Gohm, which adds at most 0.1 mV across the nfix filter.
+
+7.9 Frequency window at ss
+   At 1.5 GHz a 1 ns window held fewer than two clock periods. The vco bench pools the edges of all five ring phases, and the model bench measures over 1.5 ns after 0.5 ns.
+
+7.10 Gate current of the running ring, misread
+   Every bias check was first made at the operating point, where the ring is static. The first model bench then took the mean current into each held bias net over the 1.5 ns of a held-bias run, and read about 234 nA into pbias and 34 nA into nfix at tt, band 6, against 4 nA and 0.1 nA static. After the first whole-loop run at tt settled 63 ps off (loop bench, build/signoff/sim_loop_tt), that current was taken for the cause and the bias was redesigned against it (7.14). Later runs of the same mean gave values of either sign from -300 to +340 nA between bands and corners (model bench runs m_tt and m_ss). In 1.5 ns of a ring still settling, about a femtocoulomb moving through the bias nets' gate capacitance reads as hundreds of nanoamperes, so the mean could not resolve gate current at all. The bench now prints the static current into each held net, from the start of the run. The cause of the 63 ps offset is not established by that run.
+
+7.11 Kick charge of one sign
+   The first impulse sensitivity runs kicked ph0 with positive charge only, about 3 uA on average. At ff this shifted the ring's frequency during the run, and the period taken from the first free edges then piled up a phase error from kick to kick, so the impulse sensitivity at ff had a large false mean (model bench at ff). Kicks now alternate in sign, and the period is fitted by least squares over all settled edges.
+
+7.12 Noise summary counted twice
+   The .noise summary holds the total output density beside each device's share, and the first reader took the total for one more device, which doubled the pump noise. The reader skips it.
+
+7.13 Whole-loop run time
+   The new ring has twice the devices of the first, and the whole loop runs at about 11 s of CPU a simulated nanosecond at tt against 5.9 before. The loop form of the model bench measures only N = 16 and uses 8 ns open-loop pre-runs to keep within its minutes.
+
+7.14 Bias noise above the ring's
+   The first model bench runs put pbias_gen's noise above the ring's own: at ss the jitter shares were pbias 2.63 ps, ring 1.62 ps and vmid 1.51 ps of 3.65 ps (model bench at ss, before the changes below). The replica amplifier ran on about 0.4 uA in slow mode, and vmid came from a 200 kohm divider with a 1 pF capacitor whose pole lay near the loop bandwidth. The amplifier is now about 12 times wider at the same current density (input pair, mirrors, tail), with 200 pF on pbias in place of 12 pF, so its unity-gain frequency stays near 0.5 MHz while its noise falls. vmid comes from a 10 kohm divider with 50 pF, pole near 640 kHz. The nfix filter became 100 kohm with 100 pF (pole near 16 kHz) in place of 3 Mohm with 10 pF, so that gate current moves nfix by well under a millivolt. In the model bench runs after the changes, the pbias, vmid and nfix shares at ss are 0.69, 0.21 and 0.28 ps and the jitter is 2.10 ps with the first filter; the pbias bench gives phase margins of 87 to 89 degrees at the three corners.
+
+7.15 pbias held at vdd
+   With the tail of the replica amplifier copied from pbias, pbias at vdd turns every tail source off, and nothing then pulls pbias down. A transient with vdd ramped from 0 to 0.7 V in 20 ns at tt, force low, showed it: Cp held pbias at vdd, and pbias was still at 0.699 V after 600 ns, with the replica far below vmid (scratch run). One nfix unit stack now always feeds the tail, and 32 more in fast mode. In the same transient with force high, pbias leaves vdd at about 0.25 V/us and reaches 0.59 V by 600 ns, so band search must wait for it (controller description).
+
+7.16 Slow-mode operating point at ff
+   With the wider amplifier, the slow-mode operating point at ff and -40 C was not found from the default start in some bands (pbias bench, bands 3 and 5), while fast mode converged. Starting values for pbias and the amplifier's internal nodes (.nodeset) near the settled slow mode let every band converge, and they do not move the solution.
+
+7.17 Whole-loop start biased by the ring's first cycles
+   The second whole-loop run at tt (loop bench, run l_tt, first form) did not settle within 200 ns: the phase error stayed 13 to 18 ps off the model's for most of the run, the fit projected 2.6 ps still to settle, and model_agreement read 31 %. A run of the same deck without the phase step showed the cause. Started from a static pattern, the ring's first cycles put about 5 mV on nbias, which drained into C1 over some 10 ns. The pre-runs measured their frequency while nbias was still raised, so the closed run started about 5 MHz slow, and the proportional path then held the phase error near 28 ps while C1 slowly took up the difference. The pump's off-state leakage (35 pA) and the replica's view of the nbias ripple (an RC on the replica's nbias input changed nothing) were ruled out by scratch runs. Starting the ring's phases from a rising edge of ph0 in a short open-loop run removes the kick (nbias within 0.5 mV of C1 from the first cycle), and every pre-run and the closed run now start from that snapshot.
+
+7.18 Lock decided by the projected remainder
+   The lock decision first also required the fitted tail to project at most 2.5 ps still to settle. The replica's slow pole leaves a tail of several picoseconds with a time constant of some 300 ns after any step, which the model shows as well, so a loop that holds one feedback edge in every reference cycle and moves by well under a picosecond a cycle would never read as locked within a 200 ns run. Lock is decided by the last two windows of eight cycles, as before the model bench (exact counts, a spread of at most 5 ps and a drift of at most 2.5 ps between the windows), and the fit must leave at most 2.5 ps rms. The settled error is the fit's final value, and the remainder it projects is printed beside it.

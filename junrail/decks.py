@@ -43,6 +43,16 @@ def decoder_nodeset(vdd, band, prefix=""):
     return ".nodeset " + " ".join(levels)
 
 
+# Starting values near the settled slow mode of pbias_gen. At ff and
+# -40 C its slow-mode operating point is not found from the default start.
+REPLICA_START = {"pbias": 0.43, "xpbias.da": 0.43, "xpbias.tail": 0.28, "xpbias.tb": 0.10}
+
+
+def replica_nodeset(prefix=""):
+    """Starting values of pbias_gen's amplifier, which help its operating point at -40 C."""
+    return ".nodeset " + " ".join(f"v({prefix}{net})={value:.2f}" for net, value in REPLICA_START.items())
+
+
 def pwl_steps(levels, hold_ns):
     points = []
     for index, level in enumerate(levels):
@@ -52,36 +62,63 @@ def pwl_steps(levels, hold_ns):
 
 
 # ---------------------------------------------------------------- oscillator
+PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4"]
+# At ff some tuning points find no operating point with 100 Gohm shunts,
+# with the trouble reported at the band decoder inputs, while 10 Gohm
+# converges every one. It adds at most 0.1 mV across the nfix filter.
+TUNING_SHUNT = ".options rshunt=1e10\n"
+TUNING_NETS = ["vmid", "nfix", "pcp", "ncp", "pbias", "clk"] + PHASES + ENABLES.split()
+
+
 def vco_tuning(corner, band, levels, hold_ns, output, max_step="2p"):
-    """ring_vco with its bias, decoder, pbias_gen and output buffer, nbias stepped."""
+    """ring_vco with its bias, decoder, pbias_gen and output buffer, force low.
+
+    Every nbias level starts from its own operating point and runs hold_ns.
+    Each is written to output with {level} replaced by its index. The ring
+    has its own supply, vring, so its current can be read alone.
+    """
     vdd = corner.vdd
-    stop = len(levels) * hold_ns
+    values = " ".join(f"{level:.5f}" for level in levels)
+    probes = " ".join(f"v({net})" for net in ["clk"] + PHASES)
+    name = output.replace("{level}", "{$&level}")
     return f"""Junrail oscillator tuning, band {band}
 {spice.include_lines(corner)}{PARENTS}
 Vdd vdd 0 {vdd}
-Vnbias nbias 0 pwl({pwl_steps(levels, hold_ns)})
-{static_inputs(vdd, bits('band', band, 3) | bits('icp', 10, 4))}
-Xbias icp0 icp1 icp2 icp3 vmid nfix pcp ncp vdd 0 bias
+Vring vdd_ring 0 {vdd}
+Vnbias nbias 0 {levels[0]:.5f}
+{static_inputs(vdd, bits('band', band, 3) | bits('icp', 10, 4) | {'force': 0})}
+Xbias icp0 icp1 icp2 icp3 force vmid nfix pcp ncp vdd 0 bias
 Xdecoder band0 band1 band2 {ENABLES} vdd 0 band_decoder
-Xpbias nbias nfix vmid {LEGS} pbias nleg vdd 0 pbias_gen
-Xring nleg pbias {LEGS} ph0 ph1 ph2 ph3 ph4 vdd 0 ring_vco
+Xpbias nbias nfix vmid {LEGS} force pbias vdd 0 pbias_gen
+Xring nbias nfix pbias {LEGS} ph0 ph1 ph2 ph3 ph4 vdd_ring 0 ring_vco
 Xbuffer ph0 clk vdd 0 out_buffer
 Cload clk 0 {{20f*cscale}}
-{wire_loads(["vmid", "nfix", "pcp", "ncp", "pbias", "nleg", "ph0", "ph1", "ph2", "ph3", "ph4", "clk"] + ENABLES.split())}
+{wire_loads(TUNING_NETS)}
 {decoder_nodeset(vdd, band)}
-{SHUNT}.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0
-.tran 1p {stop:.3f}n 0 {max_step}
+{replica_nodeset()}
+{TUNING_SHUNT}.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0
 .control
-run
-{spice.WRDATA}wrdata {output} v(clk) v(nbias)
+{spice.WRDATA}let level = 0
+foreach value {values}
+alter vnbias $value
+tran 1p {hold_ns:.3f}n 0 {max_step}
+wrdata {name} {probes} i(vring)
+let level = level + 1
+end
 .endc
 .end
 """
 
 
 # ---------------------------------------------------------------- whole loop
-def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p"):
+def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
+        columns=()):
+    """The whole PLL from its operating point, with the ring's phases held there at phases."""
     vdd = corner.vdd
+    if phases is None:
+        phases = [0.0, vdd, 0.0, vdd, 0.0]
+    start = " ".join(f"v(xpll.{net})={value:.4f}" for net, value in zip(PHASES, phases))
+    extra = "".join(f" {column}" for column in columns)
     period_ns = 1e9 / f_ref
     if ref_delay_ns is None:
         reference = "Vref ref_s 0 0"
@@ -97,11 +134,11 @@ Rref ref_s ref_in 200
 Xpll {PLL_PORTS} pll
 Cload clk_out 0 {{20f*cscale}}
 {SHUNT}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
-+ v(xpll.ph0)=0 v(xpll.ph1)={vdd} v(xpll.ph2)=0 v(xpll.ph3)={vdd} v(xpll.ph4)=0
++ {start}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
 run
-{spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.vco_clk) v(xpll.nbias) i(vdd)
+{spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.vco_clk) v(xpll.nbias) i(vdd){extra}
 .endc
 .end
 """

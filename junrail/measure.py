@@ -43,7 +43,7 @@ def _parse_rows(path, body, width, first_line):
     return np.array(rows, dtype=float).reshape(-1, width)
 
 
-def read_wrdata(path, t_stop=None):
+def read_wrdata(path, t_stop=None, scale="time"):
     """Read a wrdata file (wr_singlescale, wr_vecnames) into named columns."""
     path = Path(path)
     if not path.is_file():
@@ -60,8 +60,8 @@ def read_wrdata(path, t_stop=None):
     names = lines[body_start].split()
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: header is missing (set wr_vecnames)")
-    if names[0] != "time" or len(names) < 2:
-        raise MeasureError(f"{path}: header must start with 'time' and name one vector or more")
+    if names[0] != scale or len(names) < 2:
+        raise MeasureError(f"{path}: header must start with '{scale}' and name one vector or more")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: header repeats a vector name")
 
@@ -336,3 +336,87 @@ def worst_min(values):
 def worst_max(values):
     """Largest of a non-empty sequence."""
     return float(np.max(_values(values)))
+
+
+# ------------------------------------------------------------------
+# Settling fit
+# ------------------------------------------------------------------
+
+@dataclass
+class Settling:
+    final: float
+    amplitude: float
+    tau: float
+    remaining: float
+    residual: float
+
+
+def _exponential_fit(t, e, tau):
+    basis = np.column_stack((np.ones_like(t), np.exp(-(t - t[0]) / tau)))
+    coefficients, *_ = np.linalg.lstsq(basis, e, rcond=None)
+    residual = float(np.sqrt(np.mean((e - basis @ coefficients) ** 2)))
+    return coefficients, residual
+
+
+def fit_settling(t, e, tau_min=1e-9, tau_max=20e-6):
+    """Fit e(t) = final + amplitude exp(-(t - t0) / tau) to a settling tail.
+
+    remaining is |e(t_end) - final| on the fitted curve, the error still to
+    come after the last sample. tau is searched on a log grid and then
+    refined, with final and amplitude solved by least squares at each tau.
+    """
+    t, e = _waveform(t, e)
+    if len(t) < 6:
+        raise MeasureError(f"{len(t)} points are too few to fit a settling tail")
+    taus = np.geomspace(tau_min, tau_max, 121)
+    residuals = [_exponential_fit(t, e, tau)[1] for tau in taus]
+    best = int(np.argmin(residuals))
+
+    # golden-section refinement in log tau
+    low, high = np.log(taus[max(best - 1, 0)]), np.log(taus[min(best + 1, len(taus) - 1)])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _exponential_fit(t, e, np.exp(left))[1] <= _exponential_fit(t, e, np.exp(right))[1]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp(0.5 * (low + high)))
+    (final, amplitude), residual = _exponential_fit(t, e, tau)
+    remaining = abs(amplitude) * np.exp(-(t[-1] - t[0]) / tau)
+    return Settling(float(final), float(amplitude), tau, float(remaining), residual)
+
+
+@dataclass
+class SettledLock:
+    locked: bool
+    final_ps: float
+    remaining_ps: float
+    tau_ns: float
+    residual_ps: float
+    reason: str
+
+
+def settled_lock(ref_edges, fb_edges, tail_from, window_cycles=8, settle_ps=5.0, fit_ps=2.5):
+    """Lock judged by the last windows of reference cycles, and the settled error by a fit.
+
+    lock_decision judges the last two windows (exact counts, spread and
+    drift). The phase error from tail_from on is fitted with fit_settling,
+    whose final value is the settled phase error, and the fit must leave
+    at most fit_ps rms. The error the fit projects still to come is given,
+    not judged: a slow tail from the replica pole can leave several
+    picoseconds after a loop has locked.
+    """
+    decision = lock_decision(ref_edges, fb_edges, window_cycles=window_cycles, settle_ps=settle_ps)
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges")
+    times, errors = phase_errors(ref, fb)
+    tail = times >= tail_from
+    fit = fit_settling(times[tail], errors[tail])
+    result = dict(final_ps=fit.final * 1e12, remaining_ps=fit.remaining * 1e12, tau_ns=fit.tau * 1e9,
+                  residual_ps=fit.residual * 1e12)
+    if not decision.locked:
+        return SettledLock(False, reason=decision.reason, **result)
+    if fit.residual * 1e12 > fit_ps:
+        return SettledLock(False, reason=f"the tail fits an exponential only to {fit.residual * 1e12:.3f} ps rms", **result)
+    return SettledLock(True, reason="locked", **result)

@@ -12,6 +12,8 @@ from junrail.measure import (
     average_power,
     crossings,
     cycle_counts,
+    fit_settling,
+    settled_lock,
     duty_cycles,
     duty_from_edges,
     frequency,
@@ -352,3 +354,86 @@ def test_worst_empty_and_nan():
             pick([])
         with pytest.raises(MeasureError):
             pick([49.0, float("nan"), 50.0])
+
+
+# ------------------------------------------------------------------
+# Settling fit
+# ------------------------------------------------------------------
+
+def test_settling_known_tail():
+    t = np.arange(40) * REF_PERIOD
+    e = 2.5 * PS - 8.0 * PS * np.exp(-t / 60e-9)
+    fit = fit_settling(t, e)
+    assert fit.final / PS == pytest.approx(2.5, abs=0.01)
+    assert fit.amplitude / PS == pytest.approx(-8.0, abs=0.02)
+    assert fit.tau == pytest.approx(60e-9, rel=0.01)
+    assert fit.remaining / PS == pytest.approx(8.0 * np.exp(-t[-1] / 60e-9), rel=0.02)
+
+
+def test_settling_sign_of_final():
+    t = np.arange(40) * REF_PERIOD
+    fit = fit_settling(t, -3.0 * PS + 5.0 * PS * np.exp(-t / 30e-9))
+    assert fit.final / PS == pytest.approx(-3.0, abs=0.01)
+
+
+def test_settling_slow_tail_projects_its_remainder():
+    t = np.arange(50) * REF_PERIOD
+    e = 1.0 * PS + 4.0 * PS * np.exp(-t / 400e-9)
+    fit = fit_settling(t, e)
+    assert fit.final / PS == pytest.approx(1.0, abs=0.05)
+    assert fit.remaining / PS == pytest.approx(4.0 * np.exp(-t[-1] / 400e-9), rel=0.05)
+    assert fit.remaining > 2.0 * PS
+
+
+def test_settling_needs_points():
+    with pytest.raises(MeasureError):
+        fit_settling(np.arange(4) * REF_PERIOD, np.zeros(4))
+    with pytest.raises(MeasureError):
+        fit_settling(np.arange(10) * REF_PERIOD, np.r_[np.zeros(9), np.nan])
+
+
+def test_settled_lock_known_tail():
+    ref = ref_train(60)
+    t = ref - ref[0]
+    fb = ref + (3.0 - 10.0 * np.exp(-t / 50e-9)) * PS
+    result = settled_lock(ref, fb, tail_from=ref[10])
+    assert result.locked, result.reason
+    assert result.final_ps == pytest.approx(3.0, abs=0.01)
+    assert result.tau_ns == pytest.approx(50.0, rel=0.01)
+
+
+def test_settled_lock_slow_tail_projects_remainder():
+    ref = ref_train(60)
+    t = ref - ref[0]
+    fb = ref + (1.0 + 20.0 * np.exp(-t / 400e-9)) * PS
+    result = settled_lock(ref, fb, tail_from=ref[10])
+    assert result.locked, result.reason
+    assert result.final_ps == pytest.approx(1.0, abs=0.05)
+    assert result.remaining_ps > 2.5
+
+
+def test_settled_lock_still_drifting():
+    ref = ref_train(60)
+    t = ref - ref[0]
+    fb = ref + (1.0 + 0.5 * np.arange(len(ref))) * PS
+    result = settled_lock(ref, fb, tail_from=ref[10])
+    assert not result.locked
+    assert "drifts" in result.reason
+
+
+def test_settled_lock_tail_not_exponential():
+    ref = ref_train(60)
+    t = ref - ref[0]
+    ringing = np.where(np.arange(len(ref)) < 40, 8.0 * np.sin(2 * np.pi * t / 40e-9), 0.0)
+    fb = ref + (1.0 + ringing) * PS
+    result = settled_lock(ref, fb, tail_from=ref[10])
+    assert not result.locked
+    assert "fits an exponential" in result.reason
+
+
+def test_settled_lock_slip():
+    ref = ref_train(60)
+    fb = np.delete(ref + 2.0 * PS, 55)
+    result = settled_lock(ref, fb, tail_from=ref[10])
+    assert not result.locked
+    assert "feedback edges" in result.reason

@@ -61,14 +61,18 @@ def lock(corner="tt"):
     feedback = measure.crossings(wave["time"], wave["v(xpll.fb)"], level, "rise")
     times, errors = measure.phase_errors(reference, feedback)
 
+    step = np.loadtxt(folder / "step.txt", skiprows=1)
+
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
-    upper.plot(times * 1e9, errors * 1e12, marker=".", linewidth=1)
+    upper.plot(times * 1e9, errors * 1e12, marker=".", linewidth=1, label="transistors")
+    upper.plot(step[:, 0] * 1e9, step[:, 2] * 1e12, linewidth=1, label="model")
     upper.axhline(0, color="0.5", linewidth=0.8)
     upper.set_ylabel("t(fb) - t(ref) (ps)")
     upper.set_title(f"Lock transient, whole transistor loop, {corner}, N = 16")
     upper.grid(True, alpha=0.3)
-    step = max(1, len(wave["time"]) // 20000)
-    lower.plot(wave["time"][::step] * 1e9, wave["v(xpll.nbias)"][::step], linewidth=0.8)
+    upper.legend(fontsize=7)
+    every = max(1, len(wave["time"]) // 20000)
+    lower.plot(wave["time"][::every] * 1e9, wave["v(xpll.nbias)"][::every], linewidth=0.8)
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("nbias (V)")
     lower.grid(True, alpha=0.3)
@@ -76,6 +80,28 @@ def lock(corner="tt"):
     save(figure, f"lock_{corner}.png", folder)
 
 
+# ---------------------------------------------------------------- phase noise by source
+def phase_noise(corner="tt"):
+    folder = run_folder("model", corner)
+    path = folder / "phase_noise.txt"
+    names = path.read_text().splitlines()[0].split()[1:]
+    data = np.loadtxt(path, skiprows=1)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    total = np.sum(data[:, 1:], axis=1)
+    for column, name in enumerate(names, start=1):
+        axes.semilogx(data[:, 0], 10 * np.log10(data[:, column] / 2), linewidth=1, label=name)
+    axes.semilogx(data[:, 0], 10 * np.log10(total / 2), color="k", linewidth=1.6, label="total")
+    axes.set_xlabel("offset from 4.0 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at the output, model, {corner}")
+    axes.set_ylim(bottom=max(np.min(10 * np.log10(total / 2)) - 60, -200))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, f"phase_noise_{corner}.png", folder)
+
+
 if __name__ == "__main__":
     tuning()
     lock()
+    phase_noise()

@@ -1,0 +1,574 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# model.py  block measurements, loop model and transistor loop
+# ------------------------------------------------------------------
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from junrail import blocks, decks, isf, measure, model, registers, spice  # noqa: E402
+from junrail.rawfile import noise_by_device  # noqa: E402
+
+F_REF = 250e6
+N_VALUES = (12, 14, 16, 18)
+NOISE_N = 16
+BANDS = range(8)
+NBIAS_RANGE = (0.20, 0.50)
+KV_PRIOR = 1.25                  # Kv/f, 1/V, for the first guess of the lock nbias
+LOCK_STEP = 0.010                # V, either side of the lock point
+SENSE_STEP = 0.010               # V, held-bias sensitivities
+
+TUNE_NS = 2.0
+TUNE_FROM_NS = 0.5
+TUNE_STEP_PS = 2
+
+KICKS = 24
+KICK_SPACING = 3 + 1 / KICKS     # periods, so the kicks step through the cycle
+KICK_SHARE = 0.02                # of the charge a stage moves each cycle
+KICK_START_NS = 0.3
+FREE_PERIODS = 3.5              # free-running periods before the first kick
+ISF_STEPS = 200                  # time steps a cycle
+SNAPSHOTS = 16
+HARMONICS = 6
+
+L_REF_DBC = -150.0
+F_LOW, F_HIGH = 10e3, 100e6
+UNIT_CURRENT = 2e-6
+CELSIUS = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
+
+# noise groups, by instance prefix of the bias deck
+GROUPS = {
+    "vmid":  ("r.xbias.rmidtop", "r.xbias.rmidbot"),
+    "nfix":  ("n.xbias.", "r.xbias."),
+    "pbias": ("n.xpbias.", "r.xpbias."),
+}
+
+
+@dataclass
+class Point:
+    nbias: float
+    frequency: float
+    pbias: float
+    nfix: float
+    ring_current: float
+
+
+@dataclass
+class Lock:
+    n: int
+    band: int
+    nbias: float
+    kv: float
+    pbias: float
+    nfix: float
+    ring_current: float
+    kv_fast: float = 0.0
+    k_pbias: float = 0.0
+    k_nfix: float = 0.0
+    period: float = 0.0
+    replica: tuple = field(default=None)
+    dynamics: model.Dynamics = None
+    tau: float = 0.0
+    leakage: dict = field(default_factory=dict)
+
+
+def temperature(corner):
+    value = os.environ.get("SIGNOFF_TEMP")
+    celsius = float(value) if value else CELSIUS[corner.name]
+    return celsius + 273.15
+
+
+def window(wave, column, level, start, stop):
+    edges = measure.crossings(wave["time"], wave[column], level, "rise")
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+# ---------------------------------------------------------------- oscillator, settled
+def settled_points(corner, band, levels, name):
+    text = blocks.settled_tuning(corner, band, levels, TUNE_NS, TUNE_STEP_PS, name)
+    outputs = [f"{name}_{index}.txt" for index in range(len(levels))]
+    spice.run_deck(corner.folder, name, text, outputs)
+    points = []
+    for level, output in zip(levels, outputs):
+        wave = measure.read_wrdata(corner.folder / output, t_stop=TUNE_NS * 1e-9)
+        edges = window(wave, "v(clk)", corner.vdd / 2, TUNE_FROM_NS * 1e-9, TUNE_NS * 1e-9)
+        late = wave["time"] >= TUNE_FROM_NS * 1e-9
+        points.append(Point(level, measure.frequency(edges), float(np.mean(wave["v(pbias)"][late])),
+                            float(np.mean(wave["v(nfix)"][late])), float(abs(np.mean(wave["i(vring)"][late])))))
+    return points
+
+
+def search_bands(corner, values):
+    """Frequency at vmid of every band, and the band that search keeps for each N."""
+    vmid = corner.vdd / 2
+    fvmid = {band: settled_points(corner, band, [vmid], f"vmid{band}")[0].frequency for band in BANDS}
+    chosen = {n: min(BANDS, key=lambda band: abs(fvmid[band] - n * F_REF)) for n in values}
+    return fvmid, chosen
+
+
+def lock_points(corner, fvmid, chosen):
+    """Settled Kv and bias at the lock point of every N in its search band."""
+    vmid = corner.vdd / 2
+    locks = {}
+    for n in chosen:
+        band, target = chosen[n], n * F_REF
+        guess = vmid + (target / fvmid[band] - 1) / KV_PRIOR
+        levels = [guess - LOCK_STEP, guess + LOCK_STEP]
+        low, high = settled_points(corner, band, levels, f"lock{n}")
+        kv = (high.frequency - low.frequency) / (high.nbias - low.nbias)
+        if kv <= 0:
+            raise measure.MeasureError(f"N = {n}, band {band}: settled Kv of {kv:.4g} Hz/V is not positive")
+        nbias = low.nbias + (target - low.frequency) / kv
+        if not NBIAS_RANGE[0] <= nbias <= NBIAS_RANGE[1]:
+            raise measure.MeasureError(f"N = {n}, band {band}: lock needs nbias = {nbias:.4f} V, outside the pump's range")
+        if abs(nbias - guess) > 3 * LOCK_STEP:
+            low, high = settled_points(corner, band, [nbias - LOCK_STEP, nbias + LOCK_STEP], f"lock{n}b")
+            kv = (high.frequency - low.frequency) / (high.nbias - low.nbias)
+            nbias = low.nbias + (target - low.frequency) / kv
+        share = (nbias - low.nbias) / (high.nbias - low.nbias)
+        blend = lambda a, b: a + share * (b - a)  # noqa: E731
+        locks[n] = Lock(n, band, nbias, kv, blend(low.pbias, high.pbias), blend(low.nfix, high.nfix),
+                        blend(low.ring_current, high.ring_current))
+    return locks
+
+
+# ---------------------------------------------------------------- oscillator, bias held
+def held_frequencies(corner, band, runs, name, run_ns=TUNE_NS, step_ps=TUNE_STEP_PS, kicks=None, columns=None):
+    text = blocks.held_ring(corner, band, runs, run_ns, step_ps, name, kicks=kicks, columns=columns)
+    outputs = [f"{name}_{index}.txt" for index in range(len(runs))]
+    spice.run_deck(corner.folder, name, text, outputs)
+    return [measure.read_wrdata(corner.folder / output, t_stop=run_ns * 1e-9) for output in outputs]
+
+
+def sensitivities(corner, lock, with_nfix):
+    base = (lock.nbias, lock.nfix, lock.pbias)
+    runs = [base, (lock.nbias + SENSE_STEP, lock.nfix, lock.pbias), (lock.nbias, lock.nfix, lock.pbias + SENSE_STEP)]
+    if with_nfix:
+        runs.append((lock.nbias, lock.nfix + SENSE_STEP, lock.pbias))
+    waves = held_frequencies(corner, lock.band, runs, f"held{lock.n}")
+    vmid = corner.vdd / 2
+    frequencies = [measure.frequency(window(wave, "v(clk)", vmid, TUNE_FROM_NS * 1e-9, TUNE_NS * 1e-9)) for wave in waves]
+    lock.period = 1 / frequencies[0]
+
+    # Static current into each held bias node, mostly gate current, from the
+    # start of the run. A mean over the running cycles cannot resolve it:
+    # 1.5 ns of a ring still settling moves about a femtocoulomb through the
+    # gate capacitance, which reads as hundreds of nanoamperes.
+    for net in ("nbias", "nfix", "pbias"):
+        lock.leakage[net] = -float(waves[0][f"i(v{net})"][0])
+    lock.kv_fast = (frequencies[1] - frequencies[0]) / SENSE_STEP
+    lock.k_pbias = (frequencies[2] - frequencies[0]) / SENSE_STEP
+    if with_nfix:
+        lock.k_nfix = (frequencies[3] - frequencies[0]) / SENSE_STEP
+    return frequencies[0]
+
+
+def replica_response(corner, lock, snapshot, prefix):
+    """pbias over nbias through the replica loop, and the bias noise referred to frequency."""
+    text = blocks.bias_response(corner, lock.band, lock.nbias, snapshot, lock.k_nfix, lock.k_pbias, prefix)
+    spice.run_deck(corner.folder, prefix, text, [f"{prefix}_ac.txt", f"{prefix}_noise.raw"])
+    wave = measure.read_wrdata(corner.folder / f"{prefix}_ac.txt", scale="frequency")
+    response = wave["pbias_re"] + 1j * wave["pbias_im"]
+    return wave["frequency"], response
+
+
+def fit_dynamics(lock, frequency, response):
+    """D(s) = (Kv_fast + K_p H(s)) / D(0), fitted as a fast share and one pole."""
+    total = lock.kv_fast + lock.k_pbias * response
+    dynamics = total / total[0]
+    fast = lock.kv_fast / total[0].real
+    slow = (dynamics - fast) / (1 - fast)
+
+    # one pole: slow = 1 / (1 + j w tau), fitted where the slow part is above 0.1
+    usable = np.abs(slow) > 0.1
+    w = 2 * np.pi * frequency[usable]
+    taus = np.geomspace(1e-10, 1e-4, 400)
+    errors = [np.sum(np.abs(slow[usable] - 1 / (1 + 1j * w * tau)) ** 2) for tau in taus]
+    tau = float(taus[int(np.argmin(errors))])
+    lock.tau = tau
+    lock.dynamics = model.fast_slow(fast, tau)
+    lock.replica = (frequency, dynamics)
+    worst = np.max(np.abs(dynamics[usable] - lock.dynamics.response(frequency[usable])))
+    return fast, tau, float(worst), float(total[0].real)
+
+
+# ---------------------------------------------------------------- ring noise
+def ring_isf(corner, lock):
+    """Impulse sensitivity of ph0 from charge kicks, and snapshots of one free cycle."""
+    period = lock.period
+    charge = KICK_SHARE * lock.ring_current / 5 / (1 / period)
+    start = KICK_START_NS * 1e-9 + FREE_PERIODS * period
+    kicks = isf.kick_times(start, period, KICKS, KICK_SPACING)
+    stop_ns = (kicks[-1] + 5 * period) * 1e9
+    step_ps = period / ISF_STEPS * 1e12
+    charges = isf.kick_charges(KICKS, charge)
+    wave = held_frequencies(corner, lock.band, [(lock.nbias, lock.nfix, lock.pbias)], "isf", run_ns=round(stop_ns, 3),
+                            step_ps=round(step_ps, 3), kicks=isf.kick_pwl(kicks, charges, 4e-12),
+                            columns=[f"v({net})" for net in blocks.PHASES])[0]
+    level = corner.vdd / 2
+    edges = measure.crossings(wave["time"], wave["v(ph0)"], level, "rise")
+    free = edges[(edges > KICK_START_NS * 1e-9) & (edges < start)]
+    if len(free) < 3:
+        raise measure.MeasureError(f"{len(free)} free-running edges before the first kick")
+    period = float(np.mean(np.diff(free)))
+    positions, gamma = isf.isf_from_edges(edges, kicks, period, charges)
+
+    # snapshots of every phase node through one free cycle
+    times = free[-2] + period * np.arange(SNAPSHOTS) / SNAPSHOTS
+    snapshots = [[float(np.interp(time, wave["time"], wave[f"v({net})"])) for net in blocks.PHASES] for time in times]
+    return period, charge, positions, gamma, snapshots
+
+
+def ring_noise(corner, lock, period, positions, gamma, snapshots, offsets):
+    fit, residual = isf.fourier_fit(positions, gamma, HARMONICS)
+    x = np.arange(SNAPSHOTS) / SNAPSHOTS
+    text = blocks.ring_noise_snapshots(corner, lock.band, (lock.nbias, lock.nfix, lock.pbias), snapshots, "ringnoise")
+    spice.run_deck(corner.folder, "ringnoise", text, [f"ringnoise_{k}.raw" for k in range(SNAPSHOTS)])
+
+    stage = {}
+    held = []
+    for index in range(SNAPSHOTS):
+        frequency, devices = noise_by_device(corner.folder / f"ringnoise_{index}.raw", "n.xring.")
+        held.append(sum(density**2 for density in devices.values()))
+        for name, density in devices.items():
+            if name.startswith(blocks.DRIVER_PREFIX):
+                stage.setdefault(name, np.zeros((SNAPSHOTS, len(frequency))))[index] = density**2
+    if not stage:
+        raise measure.MeasureError(f"no device of {blocks.DRIVER_PREFIX} in the ring noise")
+    carrier = 1 / period
+    sources = []
+    for psd in stage.values():
+        at_offsets = np.array([np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(row))) for row in psd])
+        at_carrier = np.array([np.exp(np.interp(np.log(carrier), np.log(frequency), np.log(row))) for row in psd])
+        sources.append(model.DeviceNoise(at_offsets, at_carrier))
+    share = float(np.mean([sum(p[k] for p in stage.values()) / held[k] for k in range(SNAPSHOTS)], axis=0)[0])
+    s_phi = model.ring_phase_noise(offsets, carrier, x, fit(x), sources, 5)
+    return s_phi, residual, share, len(stage)
+
+
+def bias_noise(corner, prefix, offsets):
+    """Frequency noise (Hz^2/Hz) of nfix, pbias and vmid, each group from its own devices."""
+    frequency, devices = noise_by_device(corner.folder / f"{prefix}_noise.raw", "")
+    psd = {group: np.zeros(len(frequency)) for group in GROUPS}
+    for name, density in devices.items():
+        for group, heads in GROUPS.items():
+            if name.startswith(heads):
+                psd[group] += density**2
+                break
+    return {group: np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(values, 1e-60))))
+            for group, values in psd.items()}
+
+
+# ---------------------------------------------------------------- pump, detector, filter
+def pump_currents(corner, outputs):
+    codes = range(1, 16)
+    text = blocks.pump_currents(corner, codes, outputs, "icp")
+    path = corner.folder / "icp.txt"
+    path.unlink(missing_ok=True)
+    spice.run_deck(corner.folder, "icp", text, ["icp.txt"])
+    table = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 5 or fields[0] != "icp":
+            raise measure.MeasureError(f"icp.txt: cannot read '{line}'")
+        current = float(fields[4])
+        if not abs(current) < 1e-3:
+            raise measure.MeasureError(f"icp.txt: '{line}' is not a pump current")
+        table[(int(fields[1]), fields[2], round(float(fields[3]), 5))] = current
+    expected = len(codes) * 2 * len(outputs)
+    if len(table) != expected:
+        raise measure.MeasureError(f"icp.txt holds {len(table)} currents, {expected} expected")
+    return table
+
+
+def pump_noise(corner, code, output, on_time):
+    spice.run_deck(corner.folder, "pumpnoise", blocks.pump_noise(corner, code, output, "pumpnoise"), ["pumpnoise.raw"])
+    frequency, devices = noise_by_device(corner.folder / "pumpnoise.raw", "")
+    total = sum(density**2 for density in devices.values())
+    return frequency, total * on_time * F_REF
+
+
+def pfd_on_time(corner):
+    period_ns, cycles = 4.0, 3
+    spice.run_deck(corner.folder, "pfd", blocks.pfd_on_time(corner, period_ns, cycles, "pfd"), ["pfd.txt"])
+    wave = measure.read_wrdata(corner.folder / "pfd.txt", t_stop=period_ns * cycles * 1e-9)
+    level = corner.vdd / 2
+    widths = []
+    for column in ("v(up)", "v(dn)"):
+        highs, _ = measure.pulse_widths(wave["time"], wave[column], level)
+        rises = measure.crossings(wave["time"], wave[column], level, "rise")
+        last = highs[rises[:len(highs)] > (cycles - 1) * period_ns * 1e-9]
+        if len(last) != 1:
+            raise measure.MeasureError(f"{column}: {len(last)} pulses in the last cycle, 1 expected")
+        widths.append(float(last[0]))
+    return widths
+
+
+def filter_values(corner):
+    spice.run_deck(corner.folder, "filter", blocks.filter_impedance(corner, "filter"), ["filter.txt"])
+    wave = measure.read_wrdata(corner.folder / "filter.txt", scale="frequency")
+    s = 2j * np.pi * wave["frequency"]
+    impedance = wave["z_re"] + 1j * wave["z_im"]
+
+    # Y = s C2 + 1 / (R + 1 / (s C1)): C2 from the top of the sweep, then R and
+    # C1 from the series branch at mid band, then C2 again without that branch
+    admittance = 1 / impedance
+    c2 = admittance[-1].imag / s[-1].imag
+    middle = len(s) // 2
+    for _ in range(3):
+        branch = 1 / (admittance[middle] - s[middle] * c2)
+        r, c1 = branch.real, -1 / (s[middle].imag * branch.imag)
+        c2 = (admittance[-1] - 1 / (r + 1 / (s[-1] * c1))).imag / s[-1].imag
+    fitted = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    if np.max(np.abs(fitted / impedance - 1)) > 0.01:
+        raise measure.MeasureError("the loop filter is not R in series with C1, beside C2")
+    return float(r), float(c1), float(c2)
+
+
+# ---------------------------------------------------------------- main
+def main():
+    loop_form = "--loop" in sys.argv
+    corner = spice.corner_from_env()
+    vmid = corner.vdd / 2
+    print(f"# {'loop' if loop_form else 'model'} bench at {corner.name}")
+
+    # oscillator, for N = 16 alone in the loop form
+    values = (NOISE_N,) if loop_form else N_VALUES
+    fvmid, chosen = search_bands(corner, values)
+    for band in BANDS:
+        print(f"band{band}_fvmid_ghz = {fvmid[band] / 1e9:.4f}")
+    locks = lock_points(corner, fvmid, chosen)
+    for n, lock in locks.items():
+        sensitivities(corner, lock, with_nfix=(n == NOISE_N))
+        print(f"n{n}_band = {lock.band}")
+        print(f"n{n}_nbias_v = {lock.nbias:.4f}")
+        print(f"n{n}_kv_ghz_per_v = {lock.kv / 1e9:.4f}")
+        print(f"n{n}_kv_fast_ghz_per_v = {lock.kv_fast / 1e9:.4f}")
+        print(f"n{n}_kpbias_ghz_per_v = {lock.k_pbias / 1e9:.4f}")
+        for net, current in lock.leakage.items():
+            print(f"n{n}_{net}_static_load_na = {current * 1e9:.3f}")
+
+    # replica loop dynamics, and bias noise at N = 16
+    rest = [0.0, corner.vdd, 0.0, corner.vdd, 0.0]
+    for n, lock in locks.items():
+        frequency, response = replica_response(corner, lock, rest, f"bias{n}")
+        fast, tau, worst, kv_sum = fit_dynamics(lock, frequency, response)
+        print(f"n{n}_fast_share = {fast:.4f}")
+        print(f"n{n}_replica_tau_ns = {tau * 1e9:.3f}")
+        print(f"n{n}_dynamics_fit_error = {worst:.4f}")
+        print(f"n{n}_kv_from_sensitivities_ghz_per_v = {kv_sum / 1e9:.4f}")
+
+    # pump, detector and filter
+    on_up, on_dn = pfd_on_time(corner)
+    print(f"pfd_on_up_ps = {on_up * 1e12:.2f}")
+    print(f"pfd_on_dn_ps = {on_dn * 1e12:.2f}")
+    outputs = sorted({0.25, round(vmid, 5), 0.45} | {round(float(lock.nbias), 5) for lock in locks.values()})
+    currents = pump_currents(corner, outputs)
+    for code in range(1, 16):
+        for state in ("up", "dn"):
+            row = " ".join(f"{abs(currents[(code, state, level)]) * 1e6:7.3f}" for level in outputs)
+            print(f"# icp code {code:2d} {state}: {row} uA at nbias {' '.join(f'{level:.4f}' for level in outputs)} V")
+    r, c1, c2 = filter_values(corner)
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+
+    # loop per N
+    loops = {}
+    for n, lock in locks.items():
+        code = registers.PUMP_CODE[n]
+        level = round(lock.nbias, 5)
+        up, dn = abs(currents[(code, "up", level)]), abs(currents[(code, "dn", level)])
+        loops[n] = model.LoopParameters(icp=(up + dn) / 2, r=r, c1=c1, c2=c2, n=n, kv=lock.kv, f_ref=F_REF,
+                                        dynamics=lock.dynamics)
+        print(f"n{n}_icp_ua = {(up + dn) / 2 * 1e6:.4f}")
+        print(f"n{n}_icp_mismatch_pct = {100 * (up - dn) / ((up + dn) / 2):.3f}")
+        print(f"n{n}_bw_mhz = {model.bandwidth_hz(loops[n]) / 1e6:.4f}")
+        print(f"n{n}_peaking_db = {model.peaking_db(loops[n]):.4f}")
+    if loop_form:
+        run_loop(corner, locks[NOISE_N], loops[NOISE_N], currents, (on_up + on_dn) / 2)
+        return
+    spread = model.loop_spread(list(loops.values()))
+    print(f"bw_min_mhz = {spread.least_bandwidth_hz / 1e6:.4f}")
+    print(f"bw_max_mhz = {spread.greatest_bandwidth_hz / 1e6:.4f}")
+    print(f"peaking_max_db = {spread.greatest_peaking_db:.4f}")
+
+    # noise at N = 16
+    lock, loop = locks[NOISE_N], loops[NOISE_N]
+    offsets = np.geomspace(F_LOW, F_HIGH, 81)
+    period, charge, positions, gamma, snapshots = ring_isf(corner, lock)
+    print(f"isf_kick_fc = {charge * 1e15:.4f}")
+    print(f"isf_gamma_peak_rad_per_pc = {np.max(np.abs(gamma)) / 1e12:.3f}")
+    s_ring, residual, share, devices = ring_noise(corner, lock, period, positions, gamma, snapshots, offsets)
+    print(f"isf_fit_residual = {residual:.4f}")
+    print(f"ring_stage_devices = {devices}")
+    print(f"ring_noise_stage_share = {share:.4f}")
+    print(f"ring_pn_1mhz_dbc = {10 * np.log10(np.interp(1e6, offsets, s_ring) / 2):.2f}")
+
+    frequency, s_pump = pump_noise(corner, registers.PUMP_CODE[NOISE_N], lock.nbias, (on_up + on_dn) / 2)
+    s_pump = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(s_pump)))
+    bias = bias_noise(corner, f"bias{NOISE_N}", offsets)
+
+    sources = {
+        "reference": model.reference_noise(loop, offsets, L_REF_DBC),
+        "pump": model.pump_noise(loop, offsets, s_pump),
+        "resistor": model.resistor_noise(loop, offsets, temperature(corner)),
+        "ring": model.oscillator_noise(loop, offsets, s_ring),
+    }
+    for group, s_f in bias.items():
+        sources[group] = model.oscillator_input_noise(loop, offsets, s_f, 1.0)
+    shares, total = model.jitter_shares(offsets, sources, NOISE_N * F_REF, F_LOW, F_HIGH)
+    print(f"# jitter from {F_LOW:.0f} Hz to {F_HIGH:.0f} Hz at {NOISE_N * F_REF / 1e9:.1f} GHz, "
+          f"reference floor assumed at {L_REF_DBC:.0f} dBc/Hz")
+    for name, value in shares.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_rms_ps = {total * 1e12:.4f}")
+    np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([offsets] + list(sources.values())),
+               header="offset_hz " + " ".join(sources), comments="")
+
+
+# ---------------------------------------------------------------- whole transistor loop
+PHASE_STEP = 100e-12
+PROBE_NS = 2.0
+PRERUN_NS = 8.0
+PRERUNS = 4
+PRERUN_REF_NS = 1.0
+SNAPSHOT_NS = 4.0
+SNAPSHOT_DELAYS = (3e-12, 6e-12, 10e-12, 15e-12)
+FREQUENCY_TOLERANCE = 3e-4
+RUN_NS = 200.0
+TAIL_FROM_NS = 60.0
+WHOLE_LIMIT_MIN = 20.0
+POWER_CYCLES = 10
+
+
+def loop_inputs(lock, park):
+    n = lock.n
+    values = (blocks.bits("band", lock.band, 3) | blocks.bits("icp", registers.PUMP_CODE[n], 4)
+              | blocks.bits("div_sel", registers.DIV_SEL[n], 2))
+    return values | {"force": 0, "park": park, "sel": 1, "rst_n": 1}
+
+
+def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=()):
+    output = f"{name}.txt"
+    text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns, output,
+                     phases=phases, columns=columns)
+    result = spice.run_deck(corner.folder, name, text, [output])
+    return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
+
+
+def rising(wave, column, level):
+    return measure.crossings(wave["time"], wave[column], level, "rise")
+
+
+def run_loop(corner, lock, loop, currents, on_time):
+    vmid = corner.vdd / 2
+    target = lock.n * F_REF
+    print(f"# whole transistor loop: band {lock.band}, pump code {registers.PUMP_CODE[lock.n]}, N = {lock.n}")
+
+    # probe
+    probe, _ = run_pll(corner, "probe", lock, 1, lock.nbias, PROBE_NS)
+    rate = probe.cpu_seconds / PROBE_NS
+    projected = rate * (RUN_NS + PRERUNS * PRERUN_NS) / 60
+    print(f"probe_s_per_ns = {rate:.2f}")
+    print(f"projected_min = {projected:.1f}")
+    if corner.name != "tt" and projected > WHOLE_LIMIT_MIN:
+        print(f"# form: two-run form needed at {projected:.0f} min projected, and it is not built")
+        raise spice.SpiceError("the two-run form is not built, so this corner has no loop figures")
+    print("# form: whole transistor loop")
+
+    # Running snapshot of the ring. Started from a static pattern, the ring
+    # dumps about 5 mV on nbias in its first cycles, which takes some 10 ns
+    # to drain into C1 and biases the pre-runs' frequency. Every later run
+    # starts its phases from a rising edge of ph0 in this run instead.
+    # The operating point with the phases held there is not always found,
+    # so a few points just after the edge are tried in turn.
+    phase_columns = [f"v(xpll.{net})" for net in decks.PHASES]
+    _, snapshot = run_pll(corner, "snapshot", lock, 1, lock.nbias, SNAPSHOT_NS, columns=phase_columns)
+    edge = rising(snapshot, "v(xpll.ph0)", vmid)[-1]
+    starts = [[float(np.interp(edge + delay, snapshot["time"], snapshot[column])) for column in phase_columns]
+              for delay in SNAPSHOT_DELAYS]
+
+    # open loop at the start nbias, until the frequency is within tolerance
+    nbias, kv = lock.nbias, lock.kv
+    for attempt in range(PRERUNS):
+        while True:
+            phases = starts[0]
+            try:
+                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias, PRERUN_NS, PRERUN_REF_NS, phases)
+                break
+            except spice.SpiceError:
+                if attempt or len(starts) == 1:
+                    raise
+                print("# the operating point failed with the ring held at " + " ".join(f"{v:.4f}" for v in phases))
+                starts.pop(0)
+        if attempt == 0:
+            print("ring_start_v = " + " ".join(f"{value:.4f}" for value in phases))
+        clock = rising(wave, "v(xpll.vco_clk)", vmid)
+        frequency = measure.frequency(clock[(clock > 2e-9)])
+        print(f"prerun{attempt}_nbias_v = {nbias:.5f}")
+        print(f"prerun{attempt}_fvco_ghz = {frequency / 1e9:.5f}")
+        if abs(frequency / target - 1) < FREQUENCY_TOLERANCE:
+            break
+        if attempt:
+            kv = (frequency - last_frequency) / (nbias - last_nbias)
+        last_nbias, last_frequency = nbias, frequency
+        nbias += (target - frequency) / kv
+    else:
+        raise measure.MeasureError(f"the open loop is still at {frequency / 1e9:.4f} GHz after {PRERUNS} runs")
+    feedback = rising(wave, "v(xpll.fb)", vmid)
+    if len(feedback) < 2:
+        raise measure.MeasureError(f"the divider gave {len(feedback)} edges in {PRERUN_NS} ns open loop")
+    first = feedback[0] if feedback[0] > 0.3e-9 else feedback[1]
+
+    # reference buffer delay, from the source's mid-swing to the PFD input
+    reference = rising(wave, "v(xpll.ref)", vmid)
+    source = PRERUN_REF_NS * 1e-9 + 10e-12
+    delay = reference[reference > source][0] - source
+    print(f"ref_buffer_delay_ps = {delay * 1e12:.2f}")
+
+    # closed loop, reference leading the feedback by the step
+    run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases)
+    print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
+    reference = rising(wave, "v(xpll.ref)", vmid)
+    feedback = rising(wave, "v(xpll.fb)", vmid)
+    times, errors = measure.phase_errors(reference, feedback)
+    step = errors[0]
+    print(f"step_ps = {step * 1e12:.2f}")
+
+    # model of the same step
+    code = registers.PUMP_CODE[lock.n]
+    level = round(lock.nbias, 5)
+    mismatch = abs(currents[(code, "up", level)]) - abs(currents[(code, "dn", level)])
+    predicted = model.step_events(loop, step, len(errors), t_on=on_time, mismatch=mismatch,
+                                  leakage=lock.leakage["nbias"]).error
+    difference = np.abs(predicted - errors)
+    print("# cycle   t_ns   transistors_ps   model_ps")
+    for index, (time, error, guess) in enumerate(zip(times, errors, predicted)):
+        print(f"# {index:5d}  {time * 1e9:7.2f}  {error * 1e12:9.3f}  {guess * 1e12:9.3f}")
+    print(f"step_error_pct = {100 * np.max(difference) / abs(step):.3f}")
+    np.savetxt(corner.folder / "step.txt", np.column_stack([times, errors, predicted]),
+               header="time_s transistors_s model_s", comments="")
+
+    # settled phase error and lock
+    result = measure.settled_lock(reference, feedback, tail_from=times[0] + TAIL_FROM_NS * 1e-9)
+    print(f"# lock decision: {result.reason}")
+    print(f"spe_tau_ns = {result.tau_ns:.2f}")
+    print(f"spe_remaining_ps = {result.remaining_ps:.3f}")
+    print(f"spe_fit_residual_ps = {result.residual_ps:.3f}")
+    print(f"locked = {1 if result.locked else 0}")
+    if not result.locked:
+        return
+    print(f"spe_abs_ps = {abs(result.final_ps):.3f}")
+    power = measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd,
+                                  reference[-1 - POWER_CYCLES], reference[-1])
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    spice.bench(main, "model")

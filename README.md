@@ -18,20 +18,13 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit 880aac1 on 2026-12-20. Every figure is from transistors in ngspice, none from the model or an extracted layout. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit @COMMIT@ on 2026-12-20. Range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Rows without a figure are listed in signoff/pending.
 
-| Row                         | Limit            | tt          | ss          | ff          | Source, run                         |
-|-----------------------------|------------------|-------------|-------------|-------------|-------------------------------------|
-| range_low (fmin)            | at most 3.0 GHz  | 1.60 GHz    | 1.45 GHz    | 1.76 GHz    | transistors, vco bench              |
-| range_high (fmax)           | at least 4.5 GHz | 6.55 GHz    | 5.23 GHz    | 7.85 GHz    | transistors, vco bench              |
-| band_overlap                | at least 10 %    | 54.1 %      | 43.2 %      | 58.1 %      | transistors, vco bench              |
-| lock_typical                | locked           | locked      | -           | -           | transistors, whole loop, loop bench |
-| static_phase_error          | at most 25 ps    | 2.30 ps     | not run     | not run     | transistors, whole loop, loop bench |
-| power at 4.0 GHz            | at most 20 mW    | 0.332 mW    | -           | -           | transistors, whole loop, loop bench |
-| switch_pulse                | at least 45 %    | 47.5 %      | 38.8 % (unmet) | 48.4 %    | transistors, switch bench           |
-| duty, jitter, bandwidth, peaking, cold start, lost reference, model agreement, logic, flow | | not built | | | pending |
+| Row                 | Limit            | tt | ss | ff | Source, bench |
+|---------------------|------------------|----|----|----|---------------|
+@mdrows@
 
-The whole transistor loop at tt ran 200 ns in 19.5 minutes of one core, after a 2 ns probe at 10.9 s/ns (including the operating point) and four open-loop pre-runs. It started with a phase step of 89.8 ps at the PFD. The phase error fell below 4 ps after 48 ns and then moved by about 0.4 ps every 16 ns, to 2.65 ps at 192 ns, which is the slow tail of the integrating path. The lock decision holds on the last two windows.
+@mdloop@
 
 ## 3. Use
 
@@ -45,7 +38,9 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is vco, loop or switch).
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is vco, pbias, model, loop or switch), or `make sim-BENCH CORNER=tt`.
+
+Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip, so they need nothing else set up beyond ngspice, the sign-off command and the ASAP7 kit under PDK_ROOT.
 
 ## 4. Files
 
@@ -54,11 +49,10 @@ The table below lists the folders of the project.
 | Folder      | Contents                                                          |
 |-------------|-------------------------------------------------------------------|
 | circuits/   | one subcircuit a file, and the top netlist pll.sp                  |
-| benches/    | the vco and loop command benches and the switch deck               |
-| junrail/    | Python package: waveform extractors, ngspice runs, bench decks     |
-| behavioural/| behavioural loop used to settle the loop bench, not the product    |
+| benches/    | the vco, pbias and model command benches (the model bench's second form is the loop bench) and the switch deck |
+| junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, register reset values |
 | signoff/    | sign-off configuration, the copied locked limits, the pending list |
-| tests/      | pytest cases, with test inputs in tests/cases/                     |
+| tests/      | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/        | datasheet, design review, failure notes, controller rules, plots   |
 
-Python 3.11 with numpy runs the benches, pytest runs the tests, and matplotlib draws the plots (`make plots`). scipy is not used yet.
+Python 3.11 with numpy and scipy runs the benches and the model, pytest runs the tests, and matplotlib draws the plots (`make plots`).
