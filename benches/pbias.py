@@ -20,7 +20,7 @@ DC_PHASE_LIMIT_DEG = 45.0
 
 
 # ---------------------------------------------------------------- deck
-def deck(corner, band, outputs):
+def deck(corner, band, outputs, start=True):
     """pbias_gen with the ring as its load, nbias at vmid, one AC run a mode."""
     vdd = corner.vdd
     runs = []
@@ -41,7 +41,7 @@ Xbuffer ph0 clk vdd 0 out_buffer
 Cload clk 0 {{20f*cscale}}
 {decks.wire_loads(decks.TUNING_NETS)}
 {decks.decoder_nodeset(vdd, band)}
-{decks.replica_nodeset()}
+{decks.replica_nodeset() if start else ''}
 {decks.TUNING_SHUNT}.control
 {spice.WRDATA}alter @v.xpbias.vsense[acmag] = 1
 {chr(10).join(runs)}
@@ -125,8 +125,15 @@ def main():
     rows = []
     cpu = 0.0
     for band in BANDS:
+        # The operating point is found from the replica's starting values at
+        # ff, and in some bands at tt only without them, so both are tried.
         outputs = {mode: f"loop_{band}_{mode}.txt" for mode in MODES}
-        result = spice.run_deck(corner.folder, f"loop_{band}", deck(corner, band, outputs), outputs.values())
+        try:
+            result = spice.run_deck(corner.folder, f"loop_{band}", deck(corner, band, outputs), outputs.values())
+        except spice.SpiceError:
+            print(f"# band {band}: no operating point from the replica's starting values, tried without them")
+            result = spice.run_deck(corner.folder, f"loop_{band}_plain", deck(corner, band, outputs, start=False),
+                                    outputs.values())
         cpu += result.cpu_seconds
         levels = operating_pbias(result.log, len(MODES))
         for (mode, output), pbias in zip(outputs.items(), levels):
