@@ -20,6 +20,11 @@ DC_PHASE_LIMIT_DEG = 45.0
 
 
 # ---------------------------------------------------------------- deck
+def ring_nodeset(vdd):
+    """The ring's phases near their trip point, where its static operating point lies."""
+    return ".nodeset " + " ".join(f"v({net})={vdd / 2:.3f}" for net in decks.PHASES)
+
+
 def deck(corner, band, outputs, start=True):
     """pbias_gen with the ring as its load, nbias at vmid, one AC run a mode."""
     vdd = corner.vdd
@@ -42,6 +47,7 @@ Cload clk 0 {{20f*cscale}}
 {decks.wire_loads(decks.TUNING_NETS)}
 {decks.decoder_nodeset(vdd, band)}
 {decks.replica_nodeset() if start else ''}
+{ring_nodeset(vdd) if start else ''}
 {decks.TUNING_SHUNT}.control
 {spice.WRDATA}alter @v.xpbias.vsense[acmag] = 1
 {chr(10).join(runs)}
@@ -125,13 +131,13 @@ def main():
     rows = []
     cpu = 0.0
     for band in BANDS:
-        # The operating point is found from the replica's starting values at
-        # ff, and in some bands at tt only without them, so both are tried.
+        # Starting values for the replica and the ring's phases find every
+        # operating point tried at tt and ff. Without them is the fallback.
         outputs = {mode: f"loop_{band}_{mode}.txt" for mode in MODES}
         try:
             result = spice.run_deck(corner.folder, f"loop_{band}", deck(corner, band, outputs), outputs.values())
         except spice.SpiceError:
-            print(f"# band {band}: no operating point from the replica's starting values, tried without them")
+            print(f"# band {band}: no operating point from the starting values, tried without them")
             result = spice.run_deck(corner.folder, f"loop_{band}_plain", deck(corner, band, outputs, start=False),
                                     outputs.values())
         cpu += result.cpu_seconds
