@@ -131,24 +131,24 @@ The loop bench is the model bench's second form (benches/model.py --loop). It me
 8. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit @COMMIT@ on 2026-12-20. The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit 2d2981c on 2026-12-20. The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. Rows without a figure are listed in signoff/pending.
 
 =================== ================ ========= ========= ========= ====================================
 Row                 Limit            tt        ss        ff        Source, bench
 =================== ================ ========= ========= ========= ====================================
-range_low (fmin)    at most 3.0 GHz  @fmin@
-range_high (fmax)   at least 4.5 GHz @fmax@
-band_overlap        at least 10 %    @ovl@
-pbias_phase_margin  at least 45 deg  @pm@
-jitter              at most 4 ps     @jit@
-bandwidth_low       at least 5 MHz   @bwl@
-bandwidth_high      at most 15 MHz   @bwh@
-peaking             at most 2 dB     @pk@
-lock_typical        locked           @lock@
-static_phase_error  at most 25 ps    @spe@
-model_agreement     at most 20 %     @agree@
-power at 4.0 GHz    at most 20 mW    @pow@
-switch_pulse        at least 45 %    @sw@
+range_low (fmin)    at most 3.0 GHz  1.72 GHz  1.49 GHz  1.91 GHz  transistors, vco bench
+range_high (fmax)   at least 4.5 GHz 5.81 GHz  4.96 GHz  6.50 GHz  transistors, vco bench
+band_overlap        at least 10 %    62.8 %    56.0 %    66.6 %    transistors, vco bench
+pbias_phase_margin  at least 45 deg  88.2 deg  88.9 deg  87.2 deg  transistors, pbias bench
+jitter              at most 4 ps     1.52 ps   1.77 ps   1.31 ps   model, model bench
+bandwidth_low       at least 5 MHz   8.56 MHz  6.90 MHz  10.06 MHz model, model bench
+bandwidth_high      at most 15 MHz   8.86 MHz  8.22 MHz  11.50 MHz model, model bench
+peaking             at most 2 dB     0.76 dB   0.74 dB   1.06 dB   model, model bench
+lock_typical        locked           locked    \-        \-        transistors, loop bench
+static_phase_error  at most 25 ps    1.27 ps   not run   not run   transistors, loop bench
+model_agreement     at most 20 %     8.1 %     not run   not run   model and transistors, loop bench
+power at 4.0 GHz    at most 20 mW    2.606 mW  \-        \-        transistors, loop bench
+switch_pulse        at least 45 %    47.5 %    38.8 %    48.4 %    transistors, switch bench (ss unmet)
 =================== ================ ========= ========= ========= ====================================
 
 The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below.
@@ -156,7 +156,14 @@ The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the re
 ========== ======== ======== ========
 Source     tt (ps)  ss (ps)  ff (ps)
 ========== ======== ======== ========
-@shares@
+ring       1.16     1.34     1.01
+resistor   0.75     0.93     0.61
+pbias_gen  0.50     0.55     0.45
+nfix       0.25     0.26     0.26
+pump       0.22     0.24     0.21
+vmid       0.14     0.19     0.11
+reference  0.10     0.09     0.11
+total      1.52     1.77     1.31
 ========== ======== ======== ========
 
 The ring is the largest share at every corner, and the loop resistor the next. The bias sources (pbias_gen, nfix and vmid) together give less than either. The model's inputs at N = 16 in the same run are listed below.
@@ -164,10 +171,21 @@ The ring is the largest share at every corner, and the loop resistor the next. T
 ================================= ========= ========= =========
 Input at N = 16                   tt        ss        ff
 ================================= ========= ========= =========
-@inputs@
+band kept by search               5         7         4
+lock nbias (V)                    0.388     0.284     0.412
+Kv (GHz/V)                        5.07      5.72      5.13
+fast share a                      0.72      0.58      0.77
+replica time constant (ns)        308       421       139
+Icp, code 14 (uA)                 27.5      22.1      35.8
+UP less DN (%)                    2.0       2.4       2.4
+PFD on-time, UP (ps)              33.5      35.4      34.5
+R (kohm)                          7.00      8.40      5.60
+C1 (pF)                           40.0      48.0      32.0
+bandwidth (MHz)                   8.86      8.09      10.06
+ring L(1 MHz), free (dBc/Hz)      -87.8     -87.3     -88.3
 ================================= ========= ========= =========
 
-@loopnote@
+The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 25.8 minutes of one core, after a 2 ns probe at 19.1 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.9 ps at the PFD. The fitted tail settles to 1.27 ps with a time constant of 5 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 8.1 % of the step. It comes from the model's replica pole, which predicts an undershoot to about -8 ps near 100 ns that the transistors do not show (they settle near -1.3 ps by 80 ns).
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png, drawn by doc/plots/make_plots.py from the same run, show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 

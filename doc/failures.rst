@@ -182,7 +182,7 @@ The notes below were met while the oscillator was rebuilt with split legs at abo
    With the tail of the replica amplifier copied from pbias, pbias at vdd turns every tail source off, and nothing then pulls pbias down. A transient with vdd ramped from 0 to 0.7 V in 20 ns at tt, force low, showed it: Cp held pbias at vdd, and pbias was still at 0.699 V after 600 ns, with the replica far below vmid (scratch run). One nfix unit stack now always feeds the tail, and 32 more in fast mode. In the same transient with force high, pbias leaves vdd at about 0.25 V/us and reaches 0.59 V by 600 ns, so band search must wait for it (controller description).
 
 7.16 Slow-mode operating point at ff
-   With the wider amplifier, the slow-mode operating point at ff and -40 C was not found from the default start in some bands (pbias bench, bands 3 and 5), while fast mode converged. Starting values for pbias and the amplifier's internal nodes (.nodeset) near the settled slow mode let every band converge, and they do not move the solution.
+   With the wider amplifier, the slow-mode operating point at ff and -40 C was not found from the default start in some bands (pbias bench, bands 3 and 5), while fast mode converged. Starting values (.nodeset) for pbias and the amplifier's internal nodes near the settled slow mode let every band converge at ff, but in the first clean-clone run they made band 6 at tt fail, and without them that band's operating point took longer than the bench's 10 minutes. With the ring's five phases started at VDD/2 as well, where the static ring rests, every band tried at tt and ff (bands 3, 5 and 6) converged within a minute in scratch runs. The pbias bench now uses both sets of starting values, and falls back to none if they fail. Starting values do not move a solution that is found.
 
 7.17 Whole-loop start biased by the ring's first cycles
    The second whole-loop run at tt (loop bench, run l_tt, first form) did not settle within 200 ns: the phase error stayed 13 to 18 ps off the model's for most of the run, the fit projected 2.6 ps still to settle, and model_agreement read 31 %. A run of the same deck without the phase step showed the cause. Started from a static pattern, the ring's first cycles put about 5 mV on nbias, which drained into C1 over some 10 ns. The pre-runs measured their frequency while nbias was still raised, so the closed run started about 5 MHz slow, and the proportional path then held the phase error near 28 ps while C1 slowly took up the difference. The pump's off-state leakage (35 pA) and the replica's view of the nbias ripple (an RC on the replica's nbias input changed nothing) were ruled out by scratch runs. Starting the ring's phases from a rising edge of ph0 in a short open-loop run removes the kick (nbias within 0.5 mV of C1 from the first cycle), and every pre-run and the closed run now start from that snapshot.
