@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from junrail import blocks, decks, isf, measure, model, registers, spice  # noqa: E402
+from junrail import blocks, decks, isf, measure, model, registers, spice, startup, timedomain  # noqa: E402
 from junrail.rawfile import noise_by_device  # noqa: E402
 
 F_REF = 250e6
@@ -22,6 +22,11 @@ NBIAS_RANGE = (0.20, 0.50)
 KV_PRIOR = 1.25                  # Kv/f, 1/V, for the first guess of the lock nbias
 LOCK_STEP = 0.010                # V, either side of the lock point
 SENSE_STEP = 0.010               # V, held-bias sensitivities
+VMID_STEP = 0.010                # V, either side of vmid
+TABLE_ENDS = (0.10, 0.55)        # V, more table points in the bands that search keeps
+TABLE_CODES = range(1, 16)
+NUDGE, NUDGES = 0.0005, 2         # V, tries of the settled points
+NO_LOCK_US = 6.0                 # the real-number run's own limit
 
 TUNE_NS = 2.0
 TUNE_FROM_NS = 0.5
@@ -67,6 +72,8 @@ class Lock:
     pbias: float
     nfix: float
     ring_current: float
+    points: list = field(default_factory=list)
+    fast: float = 0.0
     kv_fast: float = 0.0
     k_pbias: float = 0.0
     k_nfix: float = 0.0
@@ -90,9 +97,21 @@ def window(wave, column, level, start, stop):
 
 # ---------------------------------------------------------------- oscillator, settled
 def settled_points(corner, band, levels, name):
-    text = blocks.settled_tuning(corner, band, levels, TUNE_NS, TUNE_STEP_PS, name)
     outputs = [f"{name}_{index}.txt" for index in range(len(levels))]
-    spice.run_deck(corner.folder, name, text, outputs)
+
+    # The operating point of the running ring now and then fails at one
+    # level (band 7 at ff, 10 mV below vmid), while a level half a
+    # millivolt away converges. The caller reads the levels it got.
+    for attempt in range(NUDGES + 1):
+        text = blocks.settled_tuning(corner, band, levels, TUNE_NS, TUNE_STEP_PS, name)
+        try:
+            spice.run_deck(corner.folder, name, text, outputs)
+            break
+        except spice.SpiceError:
+            if attempt == NUDGES:
+                raise
+            print(f"# band {band}, {name}: operating point failed, levels moved by {NUDGE * 1e3:.1f} mV")
+            levels = [level + NUDGE for level in levels]
     points = []
     for level, output in zip(levels, outputs):
         wave = measure.read_wrdata(corner.folder / output, t_stop=TUNE_NS * 1e-9)
@@ -106,9 +125,13 @@ def settled_points(corner, band, levels, name):
 def search_bands(corner, values):
     """Frequency at vmid of every band, and the band that search keeps for each N."""
     vmid = corner.vdd / 2
-    fvmid = {band: settled_points(corner, band, [vmid], f"vmid{band}")[0].frequency for band in BANDS}
+    fvmid, table = {}, {}
+    for band in BANDS:
+        low, high = settled_points(corner, band, [vmid - VMID_STEP, vmid + VMID_STEP], f"vmid{band}")
+        fvmid[band] = low.frequency + (vmid - low.nbias) * (high.frequency - low.frequency) / (high.nbias - low.nbias)
+        table[band] = [(low.nbias, low.frequency), (high.nbias, high.frequency)]
     chosen = {n: min(BANDS, key=lambda band: abs(fvmid[band] - n * F_REF)) for n in values}
-    return fvmid, chosen
+    return fvmid, chosen, table
 
 
 def lock_points(corner, fvmid, chosen):
@@ -133,7 +156,8 @@ def lock_points(corner, fvmid, chosen):
         share = (nbias - low.nbias) / (high.nbias - low.nbias)
         blend = lambda a, b: a + share * (b - a)  # noqa: E731
         locks[n] = Lock(n, band, nbias, kv, blend(low.pbias, high.pbias), blend(low.nfix, high.nfix),
-                        blend(low.ring_current, high.ring_current))
+                        blend(low.ring_current, high.ring_current),
+                        points=[(low.nbias, low.frequency), (high.nbias, high.frequency)])
     return locks
 
 
@@ -339,9 +363,11 @@ def main():
 
     # oscillator, for N = 16 alone in the loop form
     values = (NOISE_N,) if loop_form else N_VALUES
-    fvmid, chosen = search_bands(corner, values)
+    fvmid, chosen, table = search_bands(corner, values)
     for band in BANDS:
         print(f"band{band}_fvmid_ghz = {fvmid[band] / 1e9:.4f}")
+        (low, f_low), (high, f_high) = table[band]
+        print(f"band{band}_kv_vmid_ghz_per_v = {(f_high - f_low) / (high - low) / 1e9:.4f}")
     locks = lock_points(corner, fvmid, chosen)
     for n, lock in locks.items():
         sensitivities(corner, lock, with_nfix=(n == NOISE_N))
@@ -358,6 +384,7 @@ def main():
     for n, lock in locks.items():
         frequency, response = replica_response(corner, lock, rest, f"bias{n}")
         fast, tau, worst, kv_sum = fit_dynamics(lock, frequency, response)
+        lock.fast = fast
         print(f"n{n}_fast_share = {fast:.4f}")
         print(f"n{n}_replica_tau_ns = {tau * 1e9:.3f}")
         print(f"n{n}_dynamics_fit_error = {worst:.4f}")
@@ -430,6 +457,62 @@ def main():
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([offsets] + list(sources.values())),
                header="offset_hz " + " ".join(sources), comments="")
+
+    # cold start and lost reference, real-number loop around the controller.
+    # Counts of 32 cycles can tip search to a neighbour of the band nearest
+    # in frequency, so the neighbours get the whole tuning range too.
+    kept = {band + shift for band in chosen.values() for shift in (-1, 0, 1)} & set(BANDS)
+    for band in sorted(kept):
+        table[band] += [(point.nbias, point.frequency)
+                        for point in settled_points(corner, band, list(TABLE_ENDS), f"table{band}")]
+    for lock in locks.values():
+        table[lock.band] += lock.points
+    pump = {code: (abs(currents[(code, "up", round(vmid, 5))]), abs(currents[(code, "dn", round(vmid, 5))]))
+            for code in TABLE_CODES}
+    time_domain(corner, table, (r, c1, c2), (on_up + on_dn) / 2, locks[NOISE_N], pump)
+
+
+# ---------------------------------------------------------------- cold start and lost reference
+def time_domain(corner, table, filter_values, t_on, lock, pump):
+    """Cold start to the lock flag and last reference edge to lor, worst over N."""
+    path = corner.folder / "loop_table.txt"
+    timedomain.write_table(path, corner.vdd / 2, filter_values, t_on, lock.fast, lock.tau, pump, table,
+                           notes=[f"loop table of the {corner.name} corner, written by the model bench",
+                                  f"replica dynamics from the lock point of N = {lock.n}, pump currents at vmid"])
+    image = timedomain.compile_bench(corner.folder)
+    lock_times, lor_periods = [], []
+    for n in N_VALUES:
+        figures, failures = timedomain.run_case(image, corner.folder, "reference_stop", path, n, log_name=f"lor{n}")
+        for line in failures:
+            print(f"# N = {n}: {line}")
+        locked = not any("no lock before" in line for line in failures)
+        lock_us = figures["lock_time_ns"] / 1e3 if locked else NO_LOCK_US
+        if not locked:
+            print(f"# N = {n}: no lock flag, so the lock time is printed as the run's limit of {NO_LOCK_US} us")
+        if figures["lor_periods"] >= 1e3:
+            print(f"# N = {n}: no lor within 32 reference periods")
+        print(f"n{n}_lock_time_us = {lock_us:.4f}")
+        print(f"n{n}_search_band = {int(figures['band'])}")
+        print(f"n{n}_lor_periods = {figures['lor_periods']:.3f}")
+        print(f"n{n}_c1_droop_mv = {figures.get('c1_droop_mv', float('nan')):.3f}")
+        lock_times.append(lock_us)
+        lor_periods.append(figures["lor_periods"])
+
+    # The real-number loop starts its search at the end of the start wait.
+    # Where the measured settling of the bias is longer, search would have
+    # to wait that much more, and the lock time carries the difference.
+    sensitivities = {"nbias": lock.kv_fast, "nfix": lock.k_nfix, "pbias": lock.k_pbias}
+    settling = startup.bias_settling(corner, sensitivities, 1 / lock.period)
+    for part, value in settling["parts_ns"].items():
+        print(f"start_{part}_ns = {value:.1f}")
+    wait_ns = timedomain.start_cycles() * timedomain.T_REF * 1e9
+    shortfall = max(0.0, settling["settle_ns"] - wait_ns)
+    print(f"start_settle_ns = {settling['settle_ns']:.1f}")
+    print(f"start_wait_ns = {wait_ns:.1f}")
+    if shortfall:
+        print(f"# the bias settles {shortfall:.0f} ns after the start wait ends, added to every lock time")
+    print(f"lock_time_us = {measure.worst_max(lock_times) + shortfall / 1e3:.4f}")
+    print(f"lor_periods = {measure.worst_max(lor_periods):.3f}")
 
 
 # ---------------------------------------------------------------- whole transistor loop

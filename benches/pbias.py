@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------
 # pbias.py  loop gain of the pbias_gen replica loop
 # ------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -19,14 +20,93 @@ POINTS_PER_DECADE = 40
 DC_PHASE_LIMIT_DEG = 45.0
 
 
+# ---------------------------------------------------------------- sense copy
+# pbias_gen's amplifier reads rep on its input gates. The bench needs an AC
+# source in series with those gates, which does not belong in the product,
+# so it runs a renamed copy of the subcircuit from the netlist it is given
+# with the input gates on a new net, sense, and a 0 V source from rep to
+# it. The gates draw no current, so the loop gain read is that of the
+# broken loop.
+CELL = "pbias_gen"
+COPY = "pbias_gen_sense"
+INPUT_GATE = "rep"
+SENSE_NET = "sense"
+SENSE_LINES = ("* The bench's AC source in series with the amplifier's input gates.\n"
+               f"Vsense  {SENSE_NET}  {INPUT_GATE}  0\n")
+
+
+def netlist_text(path, seen=None):
+    """The netlist with every .include replaced by the text it names."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise measure.MeasureError(f"{path} includes itself")
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}, named by the bench's netlist, is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1))
+            lines.append(netlist_text(target if target.is_absolute() else path.parent / target, seen))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def sense_copy(netlist):
+    """Text of the renamed copy of pbias_gen with the input gates on sense, from netlist.
+
+    Raises MeasureError when the subcircuit, or any device gate on rep,
+    or a free name for the new net and source, is not found.
+    """
+    text = netlist_text(netlist)
+    pattern = rf"^\.subckt\s+{CELL}\b(.*?)^\.ends\b[^\n]*$"
+    found = re.findall(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{netlist}: {len(found)} definitions of .subckt {CELL}, one expected")
+    body = re.sub(r"\n\+", " ", found[0])
+    lines = body.split("\n")
+    header, devices = lines[0], lines[1:]
+    elements = [line.split("$")[0].split() for line in devices if line.strip() and not line.lstrip().startswith("*")]
+    if any(fields[0].lower() == "vsense" or SENSE_NET in fields[1:] for fields in elements):
+        raise measure.MeasureError(f"{netlist}: {CELL} already holds Vsense or a net named {SENSE_NET}")
+
+    edited = 0
+    out = []
+    for line in devices:
+        fields = line.split()
+        # a transistor (N ... d g s b model) whose gate is rep is an input gate
+        if fields and fields[0][0] in "Nn" and len(fields) >= 6 and fields[2] == INPUT_GATE:
+            out.append(re.sub(rf"^(\s*\S+\s+\S+\s+){INPUT_GATE}(?=\s)", rf"\g<1>{SENSE_NET}", line))
+            edited += 1
+        else:
+            out.append(line)
+    if edited == 0:
+        raise measure.MeasureError(f"{netlist}: no transistor gate of {CELL} on {INPUT_GATE}, "
+                                   "so the amplifier input was not found")
+    return (f"* copy of {CELL} made by benches/pbias.py: {edited} input gates moved from "
+            f"{INPUT_GATE} to {SENSE_NET}\n.subckt {COPY}{header}\n{SENSE_LINES}"
+            + "\n".join(out) + f"\n.ends {COPY}\n")
+
+
+def write_sense_copy(corner):
+    """Write the copy into the bench's run folder and return its path."""
+    path = Path(corner.folder) / f"{COPY}.sp"
+    path.write_text(sense_copy(corner.netlist))
+    return path
+
+
 # ---------------------------------------------------------------- deck
 def ring_nodeset(vdd):
     """The ring's phases near their trip point, where its static operating point lies."""
     return ".nodeset " + " ".join(f"v({net})={vdd / 2:.3f}" for net in decks.PHASES)
 
 
-def deck(corner, band, outputs, start=True):
-    """pbias_gen with the ring as its load, nbias at vmid, one AC run a mode."""
+def deck(corner, band, outputs, start=True, copy=None):
+    """pbias_gen's sense copy with the ring as its load, nbias at vmid, one AC run a mode."""
+    copy = Path(copy) if copy else Path(corner.folder) / f"{COPY}.sp"
     vdd = corner.vdd
     runs = []
     for mode, force in MODES.items():
@@ -34,13 +114,13 @@ def deck(corner, band, outputs, start=True):
                     f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}\n"
                     f"wrdata {outputs[mode]} v(xpbias.rep) v(xpbias.sense)")
     return f"""Junrail pbias loop gain, band {band}
-{spice.include_lines(corner)}{decks.PARENTS}
+{spice.include_lines(corner)}{decks.PARENTS}.include {copy}
 Vdd vdd 0 {vdd}
 Vnbias nbias 0 {vdd / 2:.5f}
 {decks.static_inputs(vdd, decks.bits('band', band, 3) | decks.bits('icp', 10, 4) | {'force': 0})}
 Xbias icp0 icp1 icp2 icp3 force vmid nfix pcp ncp vdd 0 bias
 Xdecoder band0 band1 band2 {decks.ENABLES} vdd 0 band_decoder
-Xpbias nbias nfix vmid {decks.LEGS} force pbias vdd 0 pbias_gen
+Xpbias nbias nfix vmid {decks.LEGS} force pbias vdd 0 {COPY}
 Xring nbias nfix pbias {decks.LEGS} ph0 ph1 ph2 ph3 ph4 vdd 0 ring_vco
 Xbuffer ph0 clk vdd 0 out_buffer
 Cload clk 0 {{20f*cscale}}
@@ -128,6 +208,7 @@ def main():
           "loop broken at the amplifier input gate")
     print("# band  mode  pbias_V  dc_gain  ugf_MHz  pm_deg")
 
+    copy = write_sense_copy(corner)
     rows = []
     cpu = 0.0
     for band in BANDS:

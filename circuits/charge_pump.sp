@@ -78,12 +78,14 @@ Ntgn    out      force    vmid     vss  nmos_lvt  l=20n nfin=16  $ lvt keeps the
 Ntgp    out      forceb   vmid     vdd  pmos_lvt  l=20n nfin=16
 
 * Stiffen vmid while forced
-* The bias divider is too weak to move C1 through R1 in a search
-* window, so a low-value divider is switched onto vmid for that time.
-Nstfp   stiff_top forceb  vdd      vdd  pmos_rvt  l=20n nfin=32  $ 32 to 24 fins equalises on-resistance at tt
-Rstftop stiff_top vmid    {1k*rscale}
-Rstfbot vmid     stiff_bot {1k*rscale}
-Nstfn   stiff_bot force   vss      vss  nmos_rvt  l=20n nfin=24
+* The bias divider is too weak to charge C1 in the start wait, so a
+* low-value divider is switched onto vmid while forced. At 1 kohm a side
+* vmid took 520 ns at ss to come within 2 mV after power-up, most of the
+* start wait.
+Nstfp   stiff_top forceb  vdd      vdd  pmos_rvt  l=20n nfin=64  $ 64 to 48 fins equalises on-resistance at tt
+Rstftop stiff_top vmid    {500*rscale}                         $ 0.7 mA, only while forced
+Rstfbot vmid     stiff_bot {500*rscale}
+Nstfn   stiff_bot force   vss      vss  nmos_rvt  l=20n nfin=48
 
 * ------------------------------------------------------------------
 * Wire loads

@@ -6,20 +6,15 @@
 * ---------------------------------------------------------------- replica half cell
 Xrep    rep    rep    nbias  nfix   pbias  en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
 
-* The amplifier reads rep through a 0 V source. The pbias bench gives it
-* an AC magnitude to inject in series with the input gate, which draws
-* no current, so the loop gain it reads is that of the broken loop.
-Vsense  sense  rep    0
-
 * ---------------------------------------------------------------- mode
 Nfrcp   forceb force  vdd    vdd  pmos_lvt   l=20n nfin=1
 Nfrcn   forceb force  vss    vss  nmos_lvt   l=20n nfin=1
 
 * ---------------------------------------------------------------- input pair
-Nia1    da     sense  ia1    vss  nmos_slvt  l=20n nfin=240 $ wide: low input noise, and tail headroom in fast mode
-Nia2    ia1    sense  tail   vss  nmos_slvt  l=20n nfin=240
-Nia3    da     sense  ia3    vss  nmos_slvt  l=20n nfin=240
-Nia4    ia3    sense  tail   vss  nmos_slvt  l=20n nfin=240
+Nia1    da     rep    ia1    vss  nmos_slvt  l=20n nfin=240 $ wide: low input noise, and tail headroom in fast mode
+Nia2    ia1    rep    tail   vss  nmos_slvt  l=20n nfin=240
+Nia3    da     rep    ia3    vss  nmos_slvt  l=20n nfin=240
+Nia4    ia3    rep    tail   vss  nmos_slvt  l=20n nfin=240
 Nib1    pbias  vmid   ib1    vss  nmos_slvt  l=20n nfin=240
 Nib2    ib1    vmid   tail   vss  nmos_slvt  l=20n nfin=240
 Nib3    pbias  vmid   ib3    vss  nmos_slvt  l=20n nfin=240
@@ -65,20 +60,23 @@ Nta2    ta     tb     vss    vss  nmos_lvt   l=20n nfin=2400
 * With pbias at vdd every tail source above is off and the amplifier
 * would hold there, as it does when vdd ramps with Cp holding pbias to
 * it. nfix stacks keep a tail current flowing whatever pbias is: one
-* unit always, so the amplifier can always pull pbias down, and 32 more
-* in fast mode, so that pbias leaves vdd at about 0.25 V/us.
+* unit always, so the amplifier can always pull pbias down, and 320 more
+* in fast mode. With 32 (about 50 uA) pbias left vdd at only 0.25 V/us
+* after a supply ramp and took over a microsecond to reach the replica's
+* level. With 320 (about 500 uA into Cp once nfix is up) it gets there
+* about 100 ns after the ramp at tt. The switch is off in slow mode, so
+* the slow amplifier keeps its current and noise.
 Nst1    tail   nfix   st     vss  nmos_lvt   l=20n nfin=1   $ one ring leg unit, about 1.6 uA
 Nst2    st     nfix   vss    vss  nmos_lvt   l=20n nfin=1
-Nsf0    tail   force  sf0    vss  nmos_lvt   l=20n nfin=32  $ fast mode only
-Nsf1    sf0    nfix   sf1    vss  nmos_lvt   l=20n nfin=32  $ about 50 uA, a twentieth of the fast tail
-Nsf2    sf1    nfix   vss    vss  nmos_lvt   l=20n nfin=32
+Nsf0    tail   force  sf0    vss  nmos_rvt   l=20n nfin=320 $ fast mode only; rvt, low leakage into the slow tail at 125 C
+Nsf1    sf0    nfix   sf1    vss  nmos_lvt   l=20n nfin=320 $ about 500 uA, half the fast tail, for a start within 300 ns
+Nsf2    sf1    nfix   vss    vss  nmos_lvt   l=20n nfin=320
 
 * ---------------------------------------------------------------- compensation
 Cp      pbias  vdd    {200p*cscale}                         $ dominant pole, and pbias follows vdd
 
 * ---------------------------------------------------------------- wire load
 Cw_rep    rep    vss {cwire}
-Cw_sense  sense  vss {cwire}
 Cw_forceb forceb vss {cwire}
 Cw_ia1    ia1    vss {cwire}
 Cw_ia3    ia3    vss {cwire}

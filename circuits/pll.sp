@@ -12,7 +12,7 @@ Xpfd       ref fb up upb dn dnb                                  vdd vss pfd
 * ---------------------------------------------------------------- pump, bias and filter
 Xbias      icp0 icp1 icp2 icp3 force vmid nfix pcp ncp           vdd vss bias
 Xpump      up upb dn dnb park force vmid nbias pcp ncp           vdd vss charge_pump
-Xfilter    nbias                                                 vss     loop_filter
+Xfilter    nbias force                                           vdd vss loop_filter
 
 * ---------------------------------------------------------------- oscillator
 Xdecoder   band0 band1 band2 en1 en2 en3 en4 en5 en6 en7

@@ -29,7 +29,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Frequency proportional to current with 4 to 11 units gives each band only 1.107 times of tuning, so 4.0 and 4.5 GHz fall into gaps.
      - blocker
      - Seven geometric thermometer legs about 15 % apart, each band tuning at least 1.3 times about vmid at every corner, and a last search window on the neighbour band.
-     - vco bench (fmin, fmax, reach and the overlap of all seven pairs at tt, ss, ff). The search part is not covered yet (controller not built).
+     - vco bench (fmin, fmax, reach and the overlap of all seven pairs at tt, ss, ff). Search and its neighbour window: logic bench, cases cold_tt_n12 to cold_ff_n18 (cold start at every N with the oscillator tables of tt, ss and ff), and the model bench's cold start at every N and corner.
    * - R3
      - With Icp R constant the damping falls to 0.8 at ff, and ff at N = 12 peaks at 2.31 dB.
      - blocker
@@ -39,7 +39,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Loss of reference timed by feedback edges ends at 8.4 periods, or never if the ring stalls.
      - blocker
      - Detection in the feedback domain at the PFD. Superseded by S1 and S4.
-     - Not covered yet (controller and model not built).
+     - logic bench, cases reference_stop_tt_n12, n16 and n18 (lor within 8 periods, lock cleared, pump parked, band frozen, and the return of the reference), and the model bench's lost_reference row (model.lor_periods, worst over N at tt, ss and ff, with the C1 droop).
    * - R5
      - One first-stage buffer inverter moves the duty cycle 0.6 % sigma, so all 20 seeds fall inside 1.5 % with a probability of 0.2 to 0.45.
      - blocker
@@ -49,12 +49,12 @@ The table below lists every finding with its failing case, its severity, the fix
      - The Gray count sampled on the edge that increments it reads 31, 32 or 33 at random, and the lock limit was shorter than lock_cfg windows.
      - major
      - Sample on the falling reference edge, lock limit 128 + 32 x (lock_cfg + 2) cycles.
-     - Not covered yet (controller not built).
+     - logic bench, case offsets: feedback edges from -100 to +100 ps about the reference edges in 2 ps steps with 2 ps rms jitter, and lock_cfg 2 to 7 at +-1 ps, each locking within lock_cfg + 1 windows.
    * - R7
      - A div_sel write while locked at 3.0 GHz moves band and nbias before the switch hands over, so clk_out carries pulses near 104 ps.
      - major
      - Return clk_out to the reference and wait for the switch before applying div_sel, force and band.
-     - Not covered yet (controller not built).
+     - logic bench, case restart_div_sel (band, force and div_sel hold while sel is high and for 10 reference cycles after it falls). The transistor replay at 3.0 GHz is not built (restart_replay on the pending list).
    * - R8
      - clock_switch had no reset, so a stopped ring with the PLL-side flop set leaves clk_out dead.
      - major
@@ -78,8 +78,8 @@ The table below lists every finding with its failing case, its severity, the fix
    * - S1
      - Search can leave the oscillator 14 % fast. DN is then still high at the falling feedback edge for about 20 cycles, so three DN samples set lor, park the pump and freeze the band, and lock never comes.
      - blocker
-     - Loss of reference is detected by reference activity: a flop toggled by the reference is synchronised into the feedback domain, and lor is set after three feedback cycles without a toggle.
-     - Not covered yet (controller not built). The rule is part of the controller description in the datasheet.
+     - Loss of reference is detected by reference activity, synchronised into the feedback domain, and lor is set after three feedback cycles without activity. As built, the activity is a 3-bit Gray count of reference cycles on the falling edge (failure notes 8.1 and 8.2).
+     - logic bench, case fast_14pct_n12 (band 0 14 % fast at vmid, N = 12: lock without lor).
    * - S2
      - Noise on nfix is missing from the jitter budget. The fixed legs make the frequency 3 to 7 times as sensitive to nfix as to nbias, and an unfiltered 2 uA diode alone gives about 8 ps rms.
      - major
@@ -89,17 +89,17 @@ The table below lists every finding with its failing case, its severity, the fix
      - Search counts with nbias at vmid, so an end band that could lock 14 % away from its vmid frequency is rejected by the count test and sets cal_fail.
      - major
      - No count test at the end bands. The loop is closed there and the lock timeout sets cal_fail.
-     - Not covered yet (controller not built). The rule is part of the controller description.
+     - logic bench, cases reachable_band7_n18 and reachable_band0_n12 (lock in the end band 5 % from vmid) and unreachable_n18 (cal_fail with the pump parked). The logic fault end_band_count_test puts the count test back and is caught by the logic bench.
    * - S4
      - The lor flag reaches the status register only once the reference returns, so a user reads lor = 0 and lock = 1 while the reference is away.
      - major
      - The feedback-domain lor flop is an asynchronous controller output that forces lock low, and the lost_reference row is timed at that output.
-     - Not covered yet (controller and model not built).
+     - logic bench, cases reference_stop_tt_n12, n16 and n18 (lor at the output, lock low and the pump parked while the reference is away), and the model bench's lost_reference row.
    * - S5
      - A steady frequency error below 1/32 never gives a window off by 2, so lol is never asserted, and lock can be asserted on a target that the band cannot reach.
      - major
      - After lock the signed window errors are accumulated, and lol is asserted and lock cleared when the sum reaches plus or minus 2.
-     - Not covered yet (controller not built).
+     - logic bench, case slow_error_n16 (pump held, reference 0.5 % fast, a sixth of a count a window: lol within 40 windows).
    * - S6
      - Duty cycle checked only at 4.0 GHz passes a skew that misses 51.5 % at 4.5 GHz.
      - major

@@ -336,8 +336,9 @@ run
 def filter_impedance(corner, prefix):
     """Impedance of the loop filter seen from nbias, 1 A of AC current in."""
     return f"""{header(corner, "Junrail loop filter impedance")}
+Vdd vdd 0 {corner.vdd}
 Iin 0 nbias dc 0 ac 1
-{instance("filter", "loop_filter", {"nbias": "nbias"})}
+{instance("filter", "loop_filter", {"nbias": "nbias", "force": "0"})}
 Rdc nbias 0 1e15
 .control
 ac dec 10 1k 10g

@@ -8,7 +8,7 @@ from junrail.measure import MeasureError
 
 
 def test_ports_read_from_the_file():
-    assert blocks.ports("loop_filter") == ["nbias", "vss"]
+    assert blocks.ports("loop_filter") == ["nbias", "force", "vdd", "vss"]
     assert blocks.ports("pfd")[:2] == ["ref", "fb"]
 
 
