@@ -76,6 +76,8 @@ def cases(folder):
     for corner in CORNERS:
         for n in N_VALUES:
             named.append((f"cold_{corner}_n{n}", "cold", TABLES / f"{corner}.txt", n))
+    for n in (12, 18):
+        named.append((f"cold_ss_n{n}_lock_cfg7", "cold", TABLES / "ss.txt", n))
     for n in (12, 16, 18):
         named.append((f"reference_stop_tt_n{n}", "reference_stop", tt, n))
     named += [
@@ -104,7 +106,9 @@ def main():
     failures, unknown, missed = 0, 0, []
     for name, case, table, n in named:
         band = (7 if "band7" in name else 0) if case == "reachable" else None
-        figures, lines = timedomain.run_case(image, folder, case, table, n, log_name=name, band=band)
+        lock_cfg = 7 if name.endswith("lock_cfg7") else None
+        figures, lines = timedomain.run_case(image, folder, case, table, n, log_name=name, band=band,
+                                             lock_cfg=lock_cfg)
         failures += int(figures["failures"])
         unknown += int(figures["reset_unknown"])
         state = "pass" if not lines else "FAIL"

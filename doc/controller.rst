@@ -118,3 +118,31 @@ lor      status copy of the lor flop, once the reference  write 1 (the lor outpu
 cal_done lock or cal_fail at the end of a sequence        restart
 cal_fail lock timeout after a search                      restart
 ======== ================================================ ====================================================
+
+9. Verification
+---------------
+
+The controller is clean under verilator --lint-only -Wall and synthesises in Yosys with no latch (tests/test_rtl.py). The logic bench (benches/logic.py, tb/logic_bench.sv) closes it around the real-number loop of tb/analog_loop.sv and runs the cases below, each in its own Icarus run. Every case also counts the output bits at X or Z during and after its resets. A failed check is counted in logic.failures, and a case that fails stays in the bench.
+
+======================== ============================================================================ ==========
+Case                     Check                                                                        Review
+======================== ============================================================================ ==========
+cold_tt_n12 to ff_n18    cold start from C1 at 0 V to lock, exact count over 16 windows, no lor       R2, R6
+cold_ss_n12_lock_cfg7,   cold start at ss with lock_cfg 7, the longest lock detection                  R6
+n18
+reference_stop_tt_n12,   reference stopped in lock: lor within 8 periods, lock low, pump parked,      R4, S4
+n16, n18                 band held for 200 ns; after its return, status lor, lock again, same band,
+                         clk_out still on the PLL clock
+unreachable_n18          oscillator 0.55 times as fast: cal_fail, cal_done, pump parked, sel low      S3
+reachable_band7_n18      band 7 5 % slow at vmid: lock in band 7                                       S3
+reachable_band0_n12      band 0 5 % fast at vmid: lock in band 0                                       S3
+fast_14pct_n12           band 0 14 % fast at vmid: lock, and lor never set                             S1
+slow_error_n16           pump held after lock, reference 0.5 % fast: lol within 40 windows             S5
+offsets                  ideal feedback -100 to +100 ps about the reference in 2 ps steps with 2 ps    R6
+                         rms jitter, and lock_cfg 2 to 7: lock within lock_cfg + 1 windows of closing
+restart_div_sel          div_sel written while the PLL clock is selected: band, force and div_sel      R7
+                         hold while sel is high and 10 cycles after it falls; lock at N = 12
+reset_in_search          reset during search: reset values at once, then lock                          \-
+======================== ============================================================================ ==========
+
+The cold start cases use the tables of tt, ss and ff. The other cases use the tt table, scaled where the case needs a band off its target. The logic fault (tests/faults/end_band_count_test.patch) puts the count test back at the end bands, and the logic bench fails it in both reachable cases.

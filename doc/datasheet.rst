@@ -6,7 +6,7 @@ Junrail PLL datasheet
 
 Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the duty cycle is near 50 % without a correction circuit.
 
-The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller is not built in this release, so the loop benches preset its outputs as static inputs through 1 kohm source impedances.
+The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller (rtl/, junrail_ctrl) is synthesizable SystemVerilog on the reference clock. It starts the PLL from reset, searches the band, closes the loop and flags lock, loss of lock and loss of reference. Its ports, registers and sequence are in doc/controller.rst. The transistor loop bench presets the controller's outputs as static inputs through 1 kohm source impedances, and the controller is verified in its own logic bench around a real-number model of the loop.
 
 2. Ports
 --------
@@ -21,7 +21,7 @@ clk_out     out       output clock, the reference or the PLL clock, 20 fF load
 band0..2    in        oscillator band, 0 to 7
 icp0..3     in        pump code, Icp = code x 2 uA
 div_sel0..1 in        N = 12, 14, 16, 18 for div_sel = 0 to 3
-force       in        connects nbias to vmid and parks the pump, for band search
+force       in        connects nbias and C1 to vmid and parks the pump, for the start wait and band search
 park        in        opens both pump current switches, so C1 holds nbias
 sel         in        high selects the PLL clock at clk_out
 rst_n       in        low clears the PLL side of the clock switch and selects the reference
@@ -40,7 +40,7 @@ ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 
 pfd            42      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2
 charge_pump    33      current steering, three unit stacks a side, unity-gain replica on the dummy
 bias           37      unit current (VDD/2)/R, pump DAC, nfix diode (160 units) and its 16 kHz filter, vmid
-loop_filter    0       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner
+loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
 band_decoder   48      binary to seven thermometer enables, both polarities
 pbias_gen      87      replica half cell (one mc_inverter), two-mode amplifier, start legs, 200 pF to vdd
 mc_inverter    53      four pull-up unit stacks, slvt switches, base leg and seven band legs, split
@@ -51,13 +51,13 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
 ============== ======= ============================================================================
 
-The whole PLL has 711 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 715 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
-pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, and 32 more in fast mode, so the amplifier starts with pbias at vdd.
+pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias reaches its level about 150 ns after a supply ramp.
 
-nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
+nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % about 200 to 300 ns after a supply ramp (failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
 4. Loop
 -------
@@ -120,13 +120,19 @@ Bench   Kind          Figures
 ======= ============= ==================================================================================
 vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
 pbias   command       unity-gain frequency and phase margin of the replica loop in every band and both modes
-model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source
+model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source,
+                      the start-up settling, and the cold start and lost reference of the real-number loop
 loop    command       the model's inputs at N = 16, then the whole transistor loop: locked, settled phase error,
                       power, and the model's and the transistors' phase error per cycle
 switch  deck and post narrowest clk_out pulse over 21 cases as a share of the faster clock's period
+logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ==================================================================================
 
 The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone, presets the band that search would keep and the register pump code, and probes 2 ns of the whole netlist to print the rate and the projected minutes. At ss and ff, where the projection passes 20 minutes, it needs the two-run form, which is not built yet, so those corners print no loop figures. At tt it always runs the whole transistor loop. A 4 ns open-loop run with the pump parked gives a snapshot of the running ring at a rising edge of ph0, and every later run starts the ring's phases from it, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17). Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz within 0.03 %, the phase of the first feedback edge and the delay of the reference buffer. The closed run then starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step.
+
+The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: two points about vmid in every band, the lock points, and points at 0.10 and 0.55 V in the bands that search keeps and their neighbours. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
+
+The logic bench (benches/logic.py) compiles the controller with the real-number loop and runs its named cases, one Icarus run each, with the tables of tt, ss and ff in tb/tables/, which make tables copies from model bench runs. It prints the number of failed checks over all cases and the number of output bits at X or Z during and after each reset. The cases are listed in doc/controller.rst, section 9.
 
 8. Results
 ----------

@@ -44,8 +44,11 @@ def decoder_nodeset(vdd, band, prefix=""):
 
 
 # Starting values near the settled slow mode of pbias_gen. At ff and
-# -40 C its slow-mode operating point is not found from the default start.
-REPLICA_START = {"pbias": 0.43, "xpbias.da": 0.43, "xpbias.tail": 0.28, "xpbias.tb": 0.10}
+# -40 C its slow-mode operating point is not found from the default start,
+# and with the 320-fin start stacks band 7 needs their inner nodes at 0 V,
+# where they rest while force is low.
+REPLICA_START = {"pbias": 0.43, "xpbias.da": 0.43, "xpbias.tail": 0.28, "xpbias.tb": 0.10,
+                 "xpbias.sf0": 0.0, "xpbias.sf1": 0.0}
 
 
 def replica_nodeset(prefix=""):

@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------
-# startup.py  settling of the bias, the forced nbias and the ring from power-up
+# startup.py  settling from power-up with force high
 # ------------------------------------------------------------------
-# The controller holds force and park high from reset through its start
-# wait and the band search, so the start wait must cover the settling
-# measured here at the slowest corner. One transient at a corner: the
-# supply ramps from 0 to VDD in RAMP_NS, time zero of every figure is the
-# end of the ramp (reset release), the bias settles for start_ns, and then
-# the band steps 4 to 0, 0 to 7 and 7 to 3, each held band_ns, still with
-# force high.
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -187,6 +180,11 @@ def _band_bit(bit, vdd, steps):
     return f"Vband{bit} band{bit}_s 0 pwl({pwl})\nRband{bit} band{bit}_s band{bit} 1k"
 
 
+def _transient(stop_ns, max_step_ps, output, probes):
+    return (f"{decks.TUNING_SHUNT}.save {probes}\n.tran 1p {stop_ns:g}n 0 {max_step_ps:g}p uic\n"
+            f".control\nrun\n{spice.WRDATA}wrdata {output} {probes}\n.endc\n.end\n")
+
+
 # 5 ps steps as in the loop bench: with 20 ps the run stopped at "timestep
 # too small" as the ring started (tt, scratch run).
 def deck(corner, output, start_ns=START_NS, band_ns=BAND_NS, max_step_ps=5.0):
@@ -213,14 +211,7 @@ Cload vco_clk 0 {{20f*cscale}}
 {decks.wire_loads(WIRE_NETS)}
 * A 20 fC kick at the end of the ramp breaks the ring's symmetric start.
 Ikick 0 ph0 pulse(0 10u {RAMP_NS:g}n 10p 10p 2n 1)
-{decks.TUNING_SHUNT}.save {probes}
-.tran 1p {stop_ns:g}n 0 {max_step_ps:g}p uic
-.control
-run
-{spice.WRDATA}wrdata {output} {probes}
-.endc
-.end
-"""
+{_transient(stop_ns, max_step_ps, output, probes)}"""
 
 
 # ---------------------------------------------------------------- run
@@ -338,14 +329,7 @@ Xfilter nbias force vdd 0 loop_filter
 Xdecoder band0 band1 band2 {decks.ENABLES} vdd 0 band_decoder
 Xpbias nbias nfix vmid {decks.LEGS} force pbias vdd 0 pbias_gen
 {decks.wire_loads([net for net in WIRE_NETS if net not in decks.PHASES and net != "vco_clk"])}
-{decks.TUNING_SHUNT}.save {probes}
-.tran 1p {stop_ns:g}n 0 {max_step_ps:g}p uic
-.control
-run
-{spice.WRDATA}wrdata {output} {probes}
-.endc
-.end
-"""
+{_transient(stop_ns, max_step_ps, output, probes)}"""
 
 
 def bias_settling(corner, sensitivities, frequency, folder=None, start_ns=BIAS_START_NS, name="startup"):

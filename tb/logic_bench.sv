@@ -82,6 +82,8 @@ module logic_bench;
         ideal_fb <= #(delay + REF_PERIOD / 2.0) 1'b0;
     end
 
+    int lock_windows = 3;
+
     // ---------------------------------------------------------------- checks
     integer failures = 0;
     integer reset_unknown = 0;
@@ -188,6 +190,8 @@ module logic_bench;
             // div_sel before the sequence has left its start wait
             write_register(4'h1, 8'(divider_code(n)));
         end
+        if (lock_windows != 3)
+            write_register(4'h4, 8'(lock_windows));
         wait_lock(6000.0, locked, lock_ns);
     endtask
 
@@ -415,6 +419,7 @@ module logic_bench;
         if (!$value$plusargs("table=%s", table_file)) table_file = "";
         if (!$value$plusargs("n=%d", divide_n)) divide_n = 16;
         if (!$value$plusargs("band=%d", end_band)) end_band = 7;
+        if (!$value$plusargs("lock_cfg=%d", lock_windows)) lock_windows = 3;
         void'($value$plusargs("seed=%d", seed));
 
         if      (case_name == "cold")           case_cold(table_file, divide_n);

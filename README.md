@@ -1,6 +1,6 @@
 # Junrail
 
-Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on the ASAP7 FinFET kit at 0.7 V. Its oscillator is a five-stage ring of matched-current inverters, whose replica bias loop holds the pull-up current equal to the pull-down current, so the output duty cycle is 50 % without a correction circuit. A 250 MHz reference, a TSPC divide-by-2 and a programmable counter of 6 to 9 give N = 12, 14, 16 or 18 and an output of 3.0 to 4.5 GHz. The design is pre-layout on the kit's predictive models, and nothing is drawn. Every block is a hand-written ngspice subcircuit of the kit's BSIM-CMG devices.
+Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on the ASAP7 FinFET kit at 0.7 V. Its oscillator is a five-stage ring of matched-current inverters, whose replica bias loop holds the pull-up current equal to the pull-down current, so the output duty cycle is 50 % without a correction circuit. A 250 MHz reference, a TSPC divide-by-2 and a programmable counter of 6 to 9 give N = 12, 14, 16 or 18 and an output of 3.0 to 4.5 GHz. The design is pre-layout on the kit's predictive models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit of the kit's BSIM-CMG devices. A SystemVerilog controller on the reference clock starts the loop from reset, searches the oscillator band, and flags lock, loss of lock and loss of reference (doc/controller.rst).
 
 ## 1. Block diagram
 
@@ -50,9 +50,9 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is vco, pbias, model, loop or switch), or `make sim-BENCH CORNER=tt`.
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is vco, pbias, model, loop or switch), or `make sim-BENCH CORNER=tt`. The logic bench has no corner: `make sim-logic`. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
 
-Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip, so they need nothing else set up beyond ngspice, the sign-off command and the ASAP7 kit under PDK_ROOT.
+Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts.
 
 ## 4. Files
 
@@ -61,10 +61,12 @@ The table below lists the folders of the project.
 | Folder      | Contents                                                          |
 |-------------|-------------------------------------------------------------------|
 | circuits/   | one subcircuit a file, and the top netlist pll.sp                  |
-| benches/    | the vco, pbias and model command benches (the model bench's second form is the loop bench) and the switch deck |
-| junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, register reset values |
+| rtl/        | the controller in SystemVerilog, one module a file, listed in sources.f |
+| tb/         | the controller's testbench, the real-number loop, and the oscillator tables of tt, ss and ff |
+| benches/    | the vco, pbias, model and logic command benches (the model bench's second form is the loop bench) and the switch deck |
+| junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, start-up settling, real-number loop runs, register reset values |
 | signoff/    | sign-off configuration, the copied locked limits, the pending list |
 | tests/      | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/        | datasheet, design review, failure notes, controller rules, plots   |
+| doc/        | datasheet, controller, design review, failure notes, plots         |
 
 Python 3.11 with numpy and scipy runs the benches and the model, pytest runs the tests, and matplotlib draws the plots (`make plots`).
