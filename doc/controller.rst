@@ -54,7 +54,7 @@ Address Name      Bits                                                    Reset 
 0xb     pump_n18  3:0 pump code for N = 18                                14                     RW
 ======= ========= ======================================================= ====================== ======
 
-start_cal reads as 0 and restarts the sequence when written as 1. A write to div_sel also restarts the sequence, and only the restart applies the new value. Writing 1 to status bit 1 or 2 clears the sticky lol or lor bit. The plan's register table gave ctrl a reset value of 0. ctrl resets with enable set instead, so that the PLL starts from reset alone, as a clock source of the chip must.
+start_cal reads as 0 and restarts the sequence when written as 1. A write to div_sel also restarts the sequence, and only the restart applies the new value. Writing 1 to status bit 1 or 2 clears the sticky lol or lor bit. The register table of "Junrail architecture" (section 6) gives ctrl a reset value of 0. ctrl resets with enable set instead, so that the PLL starts from reset alone, as a clock source of the chip must.
 
 3. Sequence
 -----------

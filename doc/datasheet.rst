@@ -137,7 +137,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit 2d2981c on 2026-12-20. The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit feb1bef on 2026-12-21 (run feb1bef). The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. The cold start and lost reference figures are from the real-number loop around the controller RTL, fed with the same run's measurements, and the logic figures from the controller's own testbench. Rows without a figure are listed in signoff/pending.
 
 =================== ================ ========= ========= ========= ====================================
 Row                 Limit            tt        ss        ff        Source, bench
@@ -145,15 +145,19 @@ Row                 Limit            tt        ss        ff        Source, bench
 range_low (fmin)    at most 3.0 GHz  1.72 GHz  1.49 GHz  1.91 GHz  transistors, vco bench
 range_high (fmax)   at least 4.5 GHz 5.81 GHz  4.96 GHz  6.50 GHz  transistors, vco bench
 band_overlap        at least 10 %    62.8 %    56.0 %    66.6 %    transistors, vco bench
-pbias_phase_margin  at least 45 deg  88.2 deg  88.9 deg  87.2 deg  transistors, pbias bench
+pbias_phase_margin  at least 45 deg  87.7 deg  88.7 deg  86.0 deg  transistors, pbias bench
 jitter              at most 4 ps     1.52 ps   1.77 ps   1.31 ps   model, model bench
-bandwidth_low       at least 5 MHz   8.56 MHz  6.90 MHz  10.06 MHz model, model bench
-bandwidth_high      at most 15 MHz   8.86 MHz  8.22 MHz  11.50 MHz model, model bench
+bandwidth_low       at least 5 MHz   8.56 MHz  6.89 MHz  10.06 MHz model, model bench
+bandwidth_high      at most 15 MHz   8.80 MHz  8.22 MHz  11.50 MHz model, model bench
 peaking             at most 2 dB     0.76 dB   0.74 dB   1.06 dB   model, model bench
+cold_start          at most 2 us     1.40 us   1.52 us   1.52 us   model and RTL, model bench
+lost_reference      at most 8        6.73      6.56      7.10      model and RTL, model bench (periods)
+logic_bench         no failure       0 of 25   \-        \-        RTL, logic bench
+logic_reset         no unknown       0         \-        \-        RTL, logic bench
 lock_typical        locked           locked    \-        \-        transistors, loop bench
-static_phase_error  at most 25 ps    1.27 ps   not run   not run   transistors, loop bench
-model_agreement     at most 20 %     8.1 %     not run   not run   model and transistors, loop bench
-power at 4.0 GHz    at most 20 mW    2.606 mW  \-        \-        transistors, loop bench
+static_phase_error  at most 25 ps    1.32 ps   not run   not run   transistors, loop bench
+model_agreement     at most 20 %     7.8 %     not run   not run   model and transistors, loop bench
+power at 4.0 GHz    at most 20 mW    2.607 mW  \-        \-        transistors, loop bench
 switch_pulse        at least 45 %    47.5 %    38.8 %    48.4 %    transistors, switch bench (ss unmet)
 =================== ================ ========= ========= ========= ====================================
 
@@ -187,11 +191,27 @@ UP less DN (%)                    2.0       2.4       2.4
 PFD on-time, UP (ps)              33.5      35.4      34.5
 R (kohm)                          7.00      8.40      5.60
 C1 (pF)                           40.0      48.0      32.0
-bandwidth (MHz)                   8.86      8.09      10.06
+bandwidth (MHz)                   8.80      8.08      10.06
 ring L(1 MHz), free (dBc/Hz)      -87.8     -87.3     -88.3
 ================================= ========= ========= =========
 
-The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 25.8 minutes of one core, after a 2 ns probe at 19.1 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.9 ps at the PFD. The fitted tail settles to 1.27 ps with a time constant of 5 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 8.1 % of the step. It comes from the model's replica pole, which predicts an undershoot to about -8 ps near 100 ns that the transistors do not show (they settle near -1.3 ps by 80 ns).
+The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 27.0 minutes of one core, after a 2 ns probe at 17.5 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.5 ps at the PFD. The fitted tail settles to 1.32 ps with a time constant of 3.6 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 7.8 % of the step. It comes from the model's replica pole, which predicts an undershoot of several picoseconds near 100 ns that the transistors do not show.
+
+The controller's time-domain figures of the same run are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value. The droop is that of C1 over the 200 ns that the reference stays away.
+
+================================= ========= ========= =========
+Real-number loop and start-up     tt        ss        ff
+================================= ========= ========= =========
+lock time N = 12, 14 (us)         1.40 1.40 1.40 1.40 1.40 1.52
+lock time N = 16, 18 (us)         1.38 1.40 1.38 1.52 1.38 1.40
+bands kept, N = 12 to 18          3 4 5 6   5 6 7 7   2 3 4 5
+lor after the last edge (periods) 6.73      6.56      7.10
+C1 droop while away (mV)          15.3      10.1      26.6
+start-up settling (ns)            210       302       131
+start wait (ns)                   512       512       512
+================================= ========= ========= =========
+
+The bands that search keeps at ss and ff differ from the band nearest in frequency at vmid for some N (for example band 5 in place of 4 at ss, N = 12), because a 32-cycle count is exact only to one count. Every band reaches 15 % either side of vmid (vco bench), so the loop locks there too. The logic bench passed all 25 of its cases (0 failed checks, 0 unknown outputs after reset) in 5.5 minutes of one core.
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png, drawn by doc/plots/make_plots.py from the same run, show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 

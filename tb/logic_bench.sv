@@ -284,7 +284,7 @@ module logic_bench;
         check(!lor, "lor output still set after relock");
     endtask
 
-    // S3, and the specification's case of a calibration that cannot succeed
+    // S3, and a calibration that cannot succeed
     task automatic case_unreachable(input string table_file, input int n);
         bit  locked;
         real lock_ns;

@@ -18,25 +18,29 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit 2d2981c on 2026-12-20. Range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit feb1bef on 2026-12-21 (run feb1bef). Range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows without a figure are listed in signoff/pending.
 
 | Row                 | Limit            | tt | ss | ff | Source, bench |
 |---------------------|------------------|----|----|----|---------------|
 | range_low (fmin) | at most 3.0 GHz | 1.72 GHz | 1.49 GHz | 1.91 GHz | transistors, vco bench |
 | range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.50 GHz | transistors, vco bench |
 | band_overlap | at least 10 % | 62.8 % | 56.0 % | 66.6 % | transistors, vco bench |
-| pbias_phase_margin | at least 45 deg | 88.2 deg | 88.9 deg | 87.2 deg | transistors, pbias bench |
+| pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | transistors, pbias bench |
 | jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.31 ps | model, model bench |
-| bandwidth_low | at least 5 MHz | 8.56 MHz | 6.90 MHz | 10.06 MHz | model, model bench |
-| bandwidth_high | at most 15 MHz | 8.86 MHz | 8.22 MHz | 11.50 MHz | model, model bench |
+| bandwidth_low | at least 5 MHz | 8.56 MHz | 6.89 MHz | 10.06 MHz | model, model bench |
+| bandwidth_high | at most 15 MHz | 8.80 MHz | 8.22 MHz | 11.50 MHz | model, model bench |
 | peaking | at most 2 dB | 0.76 dB | 0.74 dB | 1.06 dB | model, model bench |
+| cold_start | at most 2 us | 1.40 us | 1.52 us | 1.52 us | model and RTL, model bench |
+| lost_reference | at most 8 periods | 6.73 | 6.56 | 7.10 | model and RTL, model bench |
+| logic_bench | no failed check | 0 (25 cases) | - | - | RTL, logic bench |
+| logic_reset | no unknown output | 0 | - | - | RTL, logic bench |
 | lock_typical | locked | locked | - | - | transistors, loop bench |
-| static_phase_error | at most 25 ps | 1.27 ps | not run | not run | transistors, loop bench |
-| model_agreement | at most 20 % | 8.1 % | not run | not run | model and transistors, loop bench |
-| power at 4.0 GHz | at most 20 mW | 2.606 mW | - | - | transistors, loop bench |
+| static_phase_error | at most 25 ps | 1.32 ps | not run | not run | transistors, loop bench |
+| model_agreement | at most 20 % | 7.8 % | not run | not run | model and transistors, loop bench |
+| power at 4.0 GHz | at most 20 mW | 2.607 mW | - | - | transistors, loop bench |
 | switch_pulse | at least 45 % | 47.5 % | 38.8 % (unmet) | 48.4 % | transistors, switch bench |
 
-The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 25.8 minutes of one core, after a 2 ns probe at 19.1 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.9 ps at the PFD. The fitted tail settles to 1.27 ps with a time constant of 5 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 8.1 % of the step. It comes from the model's replica pole, which predicts an undershoot to about -8 ps near 100 ns that the transistors do not show (they settle near -1.3 ps by 80 ns).
+The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 27.0 minutes of one core, after a 2 ns probe at 17.5 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.5 ps at the PFD. The fitted tail settles to 1.32 ps with a time constant of 3.6 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 7.8 % of the step. It comes from the model's replica pole, which predicts an undershoot of several picoseconds near 100 ns that the transistors do not show.
 
 ## 3. Use
 
