@@ -55,9 +55,9 @@ The whole PLL has 715 BSIM-CMG devices. The design figures in this section come 
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
-pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias reaches its level about 150 ns after a supply ramp.
+pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
 
-nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % about 200 to 300 ns after a supply ramp (failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
+nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
 4. Loop
 -------

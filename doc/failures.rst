@@ -202,7 +202,7 @@ The notes below were met while the controller RTL, its logic bench around the re
    With a target that no band reaches, fb_clk ran near half the reference, so a toggle had moved twice between samples and read as quiet. lor was set, the loop was parked and released every few hundred nanoseconds, and the lock timeout never ran out, so cal_fail never came (logic bench, case unreachable_n18). The activity is now a 3-bit Gray count of reference cycles, which aliases only below an eighth of the reference.
 
 8.3 Start-up held by C1 through the forced vmid
-   After a 50 ns supply ramp with force high, the 32-fin fast-mode start stacks in pbias_gen gave only about 50 uA into Cp, and pbias took 760 ns at tt to settle (start-up run without the ring, junrail/startup.py). The stacks are now 320 fins behind an rvt switch, off in slow mode, and pbias reaches its level about 150 ns after the ramp. The slowest term was then vmid. C1 charged through R1 from the stiffened vmid, which held vmid up to 14 mV low for about a microsecond (1.22 us at ss to come within 2 mV). A switch across R1, closed by force, now precharges C1 from vmid, and the vmid stiffener is 500 ohm a side in place of 1 kohm. The ring's frequency, taken from the bias through its held-bias sensitivities, is then within 0.5 % of its final value 194, 271 and 118 ns after the ramp at tt, ss and ff (scratch runs of the model bench's start-up deck with estimated sensitivities), inside the start wait of 128 cycles (512 ns). A run of the whole oscillator at tt showed band steps settling within 18 ns (band 0 to 7) and 10 ns (7 to 3), under the 8 cycles of search. That run costs about 4 CPU seconds a simulated nanosecond, so band steps at ss and ff were not run.
+   After a 50 ns supply ramp with force high, the 32-fin fast-mode start stacks in pbias_gen gave only about 50 uA into Cp, and pbias took 760 ns at tt to settle (scratch start-up run without the ring, junrail/startup.py). The stacks are now 320 fins behind an rvt switch, off in slow mode, and pbias reaches its level about 150 ns after the ramp at tt in the same scratch run. The slowest term was then vmid. C1 charged through R1 from the stiffened vmid, which held vmid up to 14 mV low for about a microsecond (1.22 us at ss to come within 2 mV). A switch across R1, closed by force, now precharges C1 from vmid, and the vmid stiffener is 500 ohm a side in place of 1 kohm. The ring's frequency, taken from the bias through its held-bias sensitivities, is then within 0.5 % of its final value 194, 271 and 118 ns after the ramp at tt, ss and ff (scratch runs of the model bench's start-up deck with estimated sensitivities), inside the start wait of 128 cycles (512 ns). A run of the whole oscillator at tt showed band steps settling within 18 ns (band 0 to 7) and 10 ns (7 to 3), under the 8 cycles of search. That run costs about 4 CPU seconds a simulated nanosecond, so band steps at ss and ff were not run.
 
 8.4 Operating point at ff with the wide start stacks
    With the 320-fin start stacks of 8.3, the slow-mode operating point of the running ring at ff was not found in band 7 at vmid or 10 mV either side, and in band 6 only at the second try (model bench, make tables run). The same deck with 32-fin stacks converged. Starting values of 0 V for the stacks' inner nodes, where they rest while force is low, let band 7 converge at once (scratch runs), and they are now part of the replica's starting values in every deck. The model bench also moves all levels of a failed settled run by 0.5 mV and tries again, twice at most, and uses the levels it got.
