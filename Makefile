@@ -6,7 +6,7 @@ CONFIG  := signoff/junrail.toml
 CORNER  ?= tt
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-logic tables wires plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic tables wires crossings plots clean
 
 all: test
 
@@ -21,7 +21,7 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-sim-vco sim-model sim-loop sim-pbias sim-switch: setup
+sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider: setup
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER)
 
 sim-logic: setup
@@ -38,11 +38,27 @@ tables: setup
 	done
 
 # ---------------------------------------------------------------- studies
+# Outside CI. Both read the figures at 1x wire load from the last
+# sign-off run, so run `make signoff` first on the same commit.
+STUDY_BENCHES := loop model duty switch vco ripple pump pbias divider
+CROSS_BENCHES := model switch vco pump pbias divider
+SIGNED        := build/signoff/junrail/spec/values.csv
+JOBS          ?= $(shell nproc)
+
 # Every corner again with doubled wire loads.
 wires: setup
-	for corner in tt ss ff; do \
-	    signoff sim $(CONFIG) vco --corner $$corner --at cwire=0.3e-15; \
-	done
+	test -f $(SIGNED) || { echo "no sign-off run in build/signoff to compare with" >&2; exit 1; }
+	signoff sim $(CONFIG) $(STUDY_BENCHES) --corner tt,ss,ff -j $(JOBS) --at cwire=0.3e-15 --out build/wires
+	$(PYTHON) -m junrail.margins signoff/junrail.limits.toml $(SIGNED) build/wires/spec/values.csv \
+	    > build/wires/margins.rst
+	cat build/wires/margins.rst
+
+# The shortest bench of each block at the crossings of the ranges.
+crossings: setup
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ss -j $(JOBS) --at temp=-40  --out build/crossings/ss_cold
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ff -j $(JOBS) --at temp=125  --out build/crossings/ff_hot
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.665 --out build/crossings/tt_low
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.735 --out build/crossings/tt_high
 
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py

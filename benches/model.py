@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from junrail import blocks, decks, isf, measure, model, registers, spice, startup, timedomain  # noqa: E402
+from junrail import blocks, decks, isf, measure, mismatch, model, registers, spice, startup, timedomain  # noqa: E402
 from junrail.rawfile import noise_by_device  # noqa: E402
 
 F_REF = 250e6
@@ -98,20 +98,8 @@ def window(wave, column, level, start, stop):
 # ---------------------------------------------------------------- oscillator, settled
 def settled_points(corner, band, levels, name):
     outputs = [f"{name}_{index}.txt" for index in range(len(levels))]
+    levels, _ = blocks.run_settled(corner, band, levels, TUNE_NS, TUNE_STEP_PS, name, NUDGE, NUDGES)
 
-    # The operating point of the running ring now and then fails at one
-    # level (band 7 at ff, 10 mV below vmid), while a level half a
-    # millivolt away converges. The caller reads the levels it got.
-    for attempt in range(NUDGES + 1):
-        text = blocks.settled_tuning(corner, band, levels, TUNE_NS, TUNE_STEP_PS, name)
-        try:
-            spice.run_deck(corner.folder, name, text, outputs)
-            break
-        except spice.SpiceError:
-            if attempt == NUDGES:
-                raise
-            print(f"# band {band}, {name}: operating point failed, levels moved by {NUDGE * 1e3:.1f} mV")
-            levels = [level + NUDGE for level in levels]
     points = []
     for level, output in zip(levels, outputs):
         wave = measure.read_wrdata(corner.folder / output, t_stop=TUNE_NS * 1e-9)
@@ -523,11 +511,27 @@ PRERUNS = 4
 PRERUN_REF_NS = 1.0
 SNAPSHOT_NS = 4.0
 SNAPSHOT_DELAYS = (3e-12, 6e-12, 10e-12, 15e-12)
+CLEAR_AFTER = 20e-12             # s, the early reference pulse after an early feedback edge
 FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 TAIL_FROM_NS = 60.0
-WHOLE_LIMIT_MIN = 20.0
+WHOLE_LIMIT_MIN = 60.0
+# The form is fixed by corner, from the projections of earlier runs: at
+# ff the whole loop projected 61 to 81 minutes of one core, at ss 35 to
+# 43 and at tt 36. A projection moves by a quarter with the machine's
+# load, so deciding on it in every run would change the form from run
+# to run near the limit, and a whole run at ff would pass the bench's
+# time limit. The bench still prints the projection and says when it
+# disagrees.
+FORMS = {"tt": "whole", "ss": "whole", "ff": "two-run"}
 POWER_CYCLES = 10
+# At ff the ring's dummy loads switch in a few picoseconds, and with a
+# 5 ps largest step the transient stops at one of them with "timestep too
+# small" within 2 ns. The settling run has no ring and keeps 5 ps.
+MAX_STEP = {"ff": "2p"}
+# A study run with --seed offsets every device of these blocks, as the
+# pump bench's seeds do.
+PUMP_BLOCKS = ("charge_pump", "bias", "pfd")
 
 
 def loop_inputs(lock, park):
@@ -537,10 +541,23 @@ def loop_inputs(lock, park):
     return values | {"force": 0, "park": park, "sel": 1, "rst_n": 1}
 
 
-def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=()):
+def pump_seed():
+    """The seed of a study run with mismatch in the pump path (--seed N), or None."""
+    if "--seed" not in sys.argv:
+        return None
+    index = sys.argv.index("--seed") + 1
+    if index >= len(sys.argv) or not sys.argv[index].isdigit():
+        raise measure.MeasureError("--seed needs a whole number")
+    return int(sys.argv[index])
+
+
+def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clear_ns=None):
     output = f"{name}.txt"
     text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns, output,
-                     phases=phases, columns=columns)
+                     max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns, clear_ns=clear_ns)
+    seed = pump_seed()
+    if seed is not None:
+        text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
     result = spice.run_deck(corner.folder, name, text, [output])
     return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
 
@@ -551,52 +568,76 @@ def rising(wave, column, level):
 
 def run_loop(corner, lock, loop, currents, on_time):
     vmid = corner.vdd / 2
-    target = lock.n * F_REF
     print(f"# whole transistor loop: band {lock.band}, pump code {registers.PUMP_CODE[lock.n]}, N = {lock.n}")
+    if pump_seed() is not None:
+        print(f"# study run: charge_pump, bias and pfd offset by seed {pump_seed()}")
 
-    # probe
+    # Probe, then a running snapshot of the ring. Both pay the operating
+    # point, so the difference of their CPU gives the rate a simulated
+    # nanosecond, and the projection adds one operating point a run.
+    #
+    # Started from a static pattern, the ring dumps about 5 mV on nbias in
+    # its first cycles, which takes some 10 ns to drain into C1 and biases
+    # the pre-runs' frequency. Every later run starts its phases from a
+    # rising edge of ph0 in the snapshot instead. The operating point with
+    # the phases held there is not always found, so a few points just after
+    # the edge are tried in turn.
     probe, _ = run_pll(corner, "probe", lock, 1, lock.nbias, PROBE_NS)
-    rate = probe.cpu_seconds / PROBE_NS
-    projected = rate * (RUN_NS + PRERUNS * PRERUN_NS) / 60
-    print(f"probe_s_per_ns = {rate:.2f}")
-    print(f"projected_min = {projected:.1f}")
-    if corner.name != "tt" and projected > WHOLE_LIMIT_MIN:
-        print(f"# form: two-run form needed at {projected:.0f} min projected, and it is not built")
-        raise spice.SpiceError("the two-run form is not built, so this corner has no loop figures")
-    print("# form: whole transistor loop")
-
-    # Running snapshot of the ring. Started from a static pattern, the ring
-    # dumps about 5 mV on nbias in its first cycles, which takes some 10 ns
-    # to drain into C1 and biases the pre-runs' frequency. Every later run
-    # starts its phases from a rising edge of ph0 in this run instead.
-    # The operating point with the phases held there is not always found,
-    # so a few points just after the edge are tried in turn.
     phase_columns = [f"v(xpll.{net})" for net in decks.PHASES]
-    _, snapshot = run_pll(corner, "snapshot", lock, 1, lock.nbias, SNAPSHOT_NS, columns=phase_columns)
+    held, snapshot = run_pll(corner, "snapshot", lock, 1, lock.nbias, SNAPSHOT_NS, columns=phase_columns)
+    rate = max(held.cpu_seconds - probe.cpu_seconds, 0.0) / (SNAPSHOT_NS - PROBE_NS)
+    start_cost = max(probe.cpu_seconds - rate * PROBE_NS, 0.0)
+    projected = ((PRERUNS + 1) * start_cost + rate * (RUN_NS + PRERUNS * PRERUN_NS)) / 60
+    print(f"probe_s_per_ns = {rate:.2f}")
+    print(f"probe_start_s = {start_cost:.1f}")
+    print(f"projected_min = {projected:.1f}")
     edge = rising(snapshot, "v(xpll.ph0)", vmid)[-1]
     starts = [[float(np.interp(edge + delay, snapshot["time"], snapshot[column])) for column in phase_columns]
               for delay in SNAPSHOT_DELAYS]
 
-    # open loop at the start nbias, until the frequency is within tolerance
+    form = FORMS.get(corner.name, "whole")
+    if (projected > WHOLE_LIMIT_MIN) != (form == "two-run"):
+        print(f"# the projection of {projected:.0f} min against {WHOLE_LIMIT_MIN:.0f} would choose the other form")
+    if form == "whole":
+        print("# form: whole transistor loop")
+        whole_loop(corner, lock, loop, currents, on_time, starts)
+    else:
+        print(f"# form: two-run form, the whole loop projects {projected:.0f} min against {WHOLE_LIMIT_MIN:.0f}")
+        two_run(corner, lock, starts)
+
+
+def open_loop(corner, lock, starts, tolerance):
+    """Pre-runs at the start nbias until the ring is within tolerance of N f_ref.
+
+    Returns nbias, the ring's starting phases, the first feedback edge of
+    the last pre-run and the reference buffer's delay.
+    """
+    vmid = corner.vdd / 2
+    target = lock.n * F_REF
     nbias, kv = lock.nbias, lock.kv
     for attempt in range(PRERUNS):
-        while True:
-            phases = starts[0]
+        # A failed operating point is tried again from the next snapshot
+        # point, and then with nbias moved by half a millivolt.
+        tries = [(start, shift) for shift in (0.0, NUDGE, -NUDGE) for start in range(len(starts))]
+        for start, shift in tries:
+            phases = starts[start]
             try:
-                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias, PRERUN_NS, PRERUN_REF_NS, phases)
+                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias + shift, PRERUN_NS, PRERUN_REF_NS, phases)
                 break
             except spice.SpiceError:
-                if attempt or len(starts) == 1:
-                    raise
-                print("# the operating point failed with the ring held at " + " ".join(f"{v:.4f}" for v in phases))
-                starts.pop(0)
+                print(f"# the operating point failed at nbias {nbias + shift:.5f} V with the ring held at "
+                      + " ".join(f"{v:.4f}" for v in phases))
+        else:
+            raise spice.SpiceError(f"no operating point for pre-run {attempt} in {len(tries)} tries")
+        starts.insert(0, starts.pop(start))
+        nbias += shift
         if attempt == 0:
             print("ring_start_v = " + " ".join(f"{value:.4f}" for value in phases))
         clock = rising(wave, "v(xpll.vco_clk)", vmid)
         frequency = measure.frequency(clock[(clock > 2e-9)])
         print(f"prerun{attempt}_nbias_v = {nbias:.5f}")
         print(f"prerun{attempt}_fvco_ghz = {frequency / 1e9:.5f}")
-        if abs(frequency / target - 1) < FREQUENCY_TOLERANCE:
+        if abs(frequency / target - 1) < tolerance:
             break
         if attempt:
             kv = (frequency - last_frequency) / (nbias - last_nbias)
@@ -615,10 +656,26 @@ def run_loop(corner, lock, loop, currents, on_time):
     delay = reference[reference > source][0] - source
     print(f"ref_buffer_delay_ps = {delay * 1e12:.2f}")
 
+    # A feedback edge from the divider's starting state, ahead of the first
+    # reference edge, would hold DN for a whole reference period. One early
+    # reference pulse, just after it, clears the detector.
+    clear = None
+    if feedback[0] < first:
+        clear = (feedback[0] + CLEAR_AFTER - delay) * 1e9
+        print(f"early_fb_edge_ps = {feedback[0] * 1e12:.1f}")
+    return nbias, phases, first, delay, clear
+
+
+def whole_loop(corner, lock, loop, currents, on_time, starts):
+    vmid = corner.vdd / 2
+    nbias, phases, first, delay, clear = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE)
+
     # closed loop, reference leading the feedback by the step
-    run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases)
+    run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases,
+                        clear_ns=clear)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = rising(wave, "v(xpll.ref)", vmid)
+    reference = reference[reference > first - PHASE_STEP - delay]
     feedback = rising(wave, "v(xpll.fb)", vmid)
     times, errors = measure.phase_errors(reference, feedback)
     step = errors[0]
@@ -648,9 +705,88 @@ def run_loop(corner, lock, loop, currents, on_time):
     if not result.locked:
         return
     print(f"spe_abs_ps = {abs(result.final_ps):.3f}")
-    power = measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd,
-                                  reference[-1 - POWER_CYCLES], reference[-1])
+    loop_tail(corner, wave, reference, times[0] + TAIL_FROM_NS * 1e-9)
+
+
+def loop_tail(corner, wave, reference, tail_from):
+    """Power over the last reference cycles and the reference spur of the locked tail."""
+    vmid = corner.vdd / 2
+    cycles = min(POWER_CYCLES, len(reference) - 1)
+    power = measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd, reference[-1 - cycles], reference[-1])
     print(f"power_mw = {power * 1e3:.4f}")
+    clock = rising(wave, "v(xpll.vco_clk)", vmid)
+    spur = measure.reference_spur_dbc(clock, F_REF, tail_from)
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_below_carrier_db = {-spur:.2f}")
+
+
+# ---------------------------------------------------------------- two-run form
+SETTLING_START = 0.75            # reference cycles of divided phase at t = 0, first fb edge at 1 ns
+# The replica pole leaves a slow tail of a few picoseconds that is not one
+# exponential (at ff it crosses zero near 400 ns), so the settling run is
+# long and judged by its last two windows, not by a fit.
+SETTLING_NS = 600.0
+SETTLING_REF_DELAY_PS = 25.0     # reference buffer delay assumed for the step
+HELD_CYCLES = 10
+HELD_TOLERANCE = 5e-5            # of N f_ref, so the open-loop error drifts under 2 ps in the held run
+HELD_WINDOW = 4                  # reference cycles, two windows judged
+
+
+def two_run(corner, lock, starts):
+    """Settling run with the oscillator and divider as equations, then ten reference cycles on transistors."""
+    vmid = corner.vdd / 2
+    target = lock.n * F_REF
+
+    # settling run: same step, same preset codes
+    oscillator = decks.Oscillator(nbias=lock.nbias, frequency=target, kv=lock.kv, kv_fast=lock.kv_fast,
+                                  tau=lock.tau, n=lock.n)
+    first = (1 - SETTLING_START) / F_REF
+    ref_delay = first - PHASE_STEP - SETTLING_REF_DELAY_PS * 1e-12
+    text = decks.pll_settling(corner, "Junrail loop bench, settling run", loop_inputs(lock, 0), oscillator,
+                              SETTLING_NS, ref_delay * 1e9, "settling.txt", max_step="5p", cycles=SETTLING_START)
+    if pump_seed() is not None:
+        text, _ = mismatch.scatter(text, PUMP_BLOCKS, pump_seed())
+    run = spice.run_deck(corner.folder, "settling", text, ["settling.txt"])
+    print(f"settling_cpu_min = {run.cpu_seconds / 60:.1f}")
+    wave = measure.read_wrdata(corner.folder / "settling.txt", t_stop=SETTLING_NS * 1e-9)
+    reference = rising(wave, "v(xpll.ref)", vmid)
+    feedback = rising(wave, "v(xpll.fb)", vmid)
+    times, errors = measure.phase_errors(reference, feedback)
+    print(f"settling_step_ps = {errors[0] * 1e12:.2f}")
+    print("# cycle   t_ns   settling_ps")
+    for index in range(0, len(errors), 8):
+        print(f"# {index:5d}  {times[index] * 1e9:7.2f}  {errors[index] * 1e12:9.3f}")
+    settled = measure.lock_decision(reference, feedback)
+    final = float(np.mean(errors[-8:]))
+    print(f"# settling run: {settled.reason}")
+    print(f"settling_spe_ps = {final * 1e12:.3f}")
+    print(f"settling_drift_ps = {settled.drift_ps:.3f}")
+    if not settled.locked:
+        print("locked = 0")
+        return
+
+    # transistors, started at the settled phase error with the ring on frequency
+    nbias, phases, first, delay, clear = open_loop(corner, lock, starts, HELD_TOLERANCE)
+    stop_ns = (first + (HELD_CYCLES + 0.5) / F_REF) * 1e9
+    ref_delay = first - final - delay
+    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clear_ns=clear)
+    print(f"held_cpu_min = {run.cpu_seconds / 60:.1f}")
+    reference = rising(wave, "v(xpll.ref)", vmid)
+    reference = reference[reference > ref_delay]
+    feedback = rising(wave, "v(xpll.fb)", vmid)
+    times, errors = measure.phase_errors(reference, feedback)
+    print("# cycle   t_ns   transistors_ps")
+    for index, (time, error) in enumerate(zip(times, errors)):
+        print(f"# {index:5d}  {time * 1e9:7.2f}  {error * 1e12:9.3f}")
+    held = measure.lock_decision(reference, feedback, window_cycles=HELD_WINDOW)
+    print(f"# held run: {held.reason}")
+    print(f"held_spread_ps = {held.spread_ps:.3f}")
+    print(f"held_drift_ps = {held.drift_ps:.3f}")
+    print(f"locked = {1 if held.locked else 0}")
+    if not held.locked:
+        return
+    print(f"spe_abs_ps = {held.spe_abs_ps:.3f}")
+    loop_tail(corner, wave, reference, reference[1])
 
 
 if __name__ == "__main__":

@@ -35,16 +35,20 @@ Ndn2b   dn_src   ncp      dn_mid2  vss  nmos_lvt  l=20n nfin=8
 Ndn3a   dn_mid3  ncp      vss      vss  nmos_lvt  l=20n nfin=8
 Ndn3b   dn_src   ncp      dn_mid3  vss  nmos_lvt  l=20n nfin=8
 
+* park and force break
+* Series switches, as in UP, so that the cascode gate holds its level
+* through park and force and DN returns at once.
+Ndnpark dn_hold  parkb    dn_src   vss  nmos_rvt  l=20n nfin=48  $ rvt for leakage at 125 C
+Ndnforc dn_cas   forceb   dn_hold  vss  nmos_rvt  l=20n nfin=48
+
 * cascode and steering
-Ndncas  dn_sw    dn_bias  dn_src   vss  nmos_lvt  l=20n nfin=32  $ lvt, since it is the park cut-off and slvt leaks hot
+Ndncas  dn_sw    dn_bias  dn_cas   vss  nmos_lvt  l=20n nfin=32
 Ndnout  out      dn       dn_sw    vss  nmos_slvt l=20n nfin=8   $ matches the UP pair load on the PFD
 Ndndum  dummy    dnb      dn_sw    vss  nmos_slvt l=20n nfin=8
 
-* DN park on the cascode gate
-* Pulling the cascode gate low cuts DN without a series switch, which
-* would need an inverted park signal.
-Ndnpark dn_bias  park     vss      vss  nmos_lvt  l=20n nfin=1   $ only fights the 210 kohm divider
-Ndnforc dn_bias  force    vss      vss  nmos_lvt  l=20n nfin=1
+* park inverter
+Nprkinp parkb    park     vdd      vdd  pmos_lvt  l=20n nfin=1   $ static control, minimum size
+Nprkinn parkb    park     vss      vss  nmos_lvt  l=20n nfin=1
 
 * ------------------------------------------------------------------
 * Cascode gates
@@ -102,6 +106,9 @@ Cw_dn_mid2   dn_mid2   vss {cwire}
 Cw_dn_mid3   dn_mid3   vss {cwire}
 Cw_dn_src    dn_src    vss {cwire}
 Cw_dn_sw     dn_sw     vss {cwire}
+Cw_dn_hold   dn_hold   vss {cwire}
+Cw_dn_cas    dn_cas    vss {cwire}
+Cw_parkb     parkb     vss {cwire}
 Cw_up_bias   up_bias   vss {cwire}
 Cw_dn_bias   dn_bias   vss {cwire}
 Cw_dummy     dummy     vss {cwire}

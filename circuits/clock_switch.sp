@@ -125,16 +125,24 @@ Nclear_bar_p  clear_b     clear       vdd         vdd   pmos_lvt   l=20n nfin=2
 
 * ---------------------------------------------------------------- output mux
 
-* out = (ref and enable) or (pll and enable), as one OAI22 on the inverted
-* clocks and enables. Both paths switch through two series devices.
-Nmux_n1       out         ref_bar        mux_mid   vss   nmos_lvt   l=20n nfin=2     $ small, it modulates the PLL fall
-Nmux_n2       out         ref_enable_b   mux_mid   vss   nmos_lvt   l=20n nfin=8
-Nmux_n3       mux_mid     pll_bar        vss       vss   nmos_lvt   l=20n nfin=8
+* mux = (ref and enable) or (pll and enable), as a small OAI22 on the
+* inverted clocks and enables. It drives only the buffer pair, and the skews
+* of the four stages from pll to out cancel in pairs, which keeps the PLL
+* duty cycle near 50 % at every corner.
+Nmux_n1       mux         ref_bar        mux_mid   vss   nmos_lvt   l=20n nfin=2     $ small, it modulates the PLL fall
+Nmux_n2       mux         ref_enable_b   mux_mid   vss   nmos_lvt   l=20n nfin=4
+Nmux_n3       mux_mid     pll_bar        vss       vss   nmos_lvt   l=20n nfin=4
 Nmux_n4       mux_mid     pll_enable_b   vss       vss   nmos_lvt   l=20n nfin=4
-Nmux_p1       out         ref_bar        mux_ref   vdd   pmos_lvt   l=20n nfin=4
-Nmux_p2       mux_ref     ref_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=4
-Nmux_p3       out         pll_bar        mux_pll   vdd   pmos_lvt   l=20n nfin=11    $ sets the PLL duty
-Nmux_p4       mux_pll     pll_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=11
+Nmux_p1       mux         ref_bar        mux_ref   vdd   pmos_lvt   l=20n nfin=3
+Nmux_p2       mux_ref     ref_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=3
+Nmux_p3       mux         pll_bar        mux_pll   vdd   pmos_lvt   l=20n nfin=5
+Nmux_p4       mux_pll     pll_enable_b   vdd       vdd   pmos_lvt   l=20n nfin=5
+
+* buffer pair
+Nout_bar_n    out_bar     mux            vss       vss   nmos_lvt   l=20n nfin=6
+Nout_bar_p    out_bar     mux            vdd       vdd   pmos_lvt   l=20n nfin=6
+Nout_n        out         out_bar        vss       vss   nmos_lvt   l=20n nfin=8
+Nout_p        out         out_bar        vdd       vdd   pmos_lvt   l=20n nfin=10
 
 * ---------------------------------------------------------------- wire loads
 
@@ -172,5 +180,7 @@ Cw_clear_b          clear_b          vss   {cwire}
 Cw_mux_mid          mux_mid          vss   {cwire}
 Cw_mux_ref          mux_ref          vss   {cwire}
 Cw_mux_pll          mux_pll          vss   {cwire}
+Cw_mux              mux              vss   {cwire}
+Cw_out_bar          out_bar          vss   {cwire}
 
 .ends clock_switch

@@ -13,9 +13,9 @@ The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is
 
 The top netlist (circuits/pll.sp) has the ports below.
 
-=========== ========= ==========================================================
+=========== ========= ====================================================================================
 Port        Direction Function
-=========== ========= ==========================================================
+=========== ========= ====================================================================================
 ref_in      in        250 MHz reference
 clk_out     out       output clock, the reference or the PLL clock, 20 fF load
 band0..2    in        oscillator band, 0 to 7
@@ -26,19 +26,19 @@ park        in        opens both pump current switches, so C1 holds nbias
 sel         in        high selects the PLL clock at clk_out
 rst_n       in        low clears the PLL side of the clock switch and selects the reference
 vdd, vss    supply    0.7 V +-5 %
-=========== ========= ==========================================================
+=========== ========= ====================================================================================
 
 3. Blocks
 ---------
 
 Each block is one subcircuit file in circuits/. The table gives the devices of each, which set the simulation time of the whole loop.
 
-============== ======= ============================================================================
+============== ======= ================================================================================================
 Block          Devices Design
-============== ======= ============================================================================
+============== ======= ================================================================================================
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
 pfd            42      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2
-charge_pump    33      current steering, three unit stacks a side, unity-gain replica on the dummy
+charge_pump    35      current steering, three unit stacks a side, series park and force switches, replica on the dummy
 bias           37      unit current (VDD/2)/R, pump DAC, nfix diode (160 units) and its 16 kHz filter, vmid
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
 band_decoder   48      binary to seven thermometer enables, both polarities
@@ -48,10 +48,10 @@ ring_vco       273     five mc_inverter stages and equal dummy loads on ph1 to p
 out_buffer     28      four-stage taper, the first two stages from six parallel unit instances
 tspc_div2      13      TSPC divide by 2 with an output taper
 prog_counter   56      four TSPC flops with next-state gates in the first stage, self-starting
-clock_switch   90      two falling-edge flops a domain, output gate, charge-sharing 8-cycle timeout
-============== ======= ============================================================================
+clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
+============== ======= ================================================================================================
 
-The whole PLL has 715 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 721 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
@@ -89,9 +89,9 @@ Jitter is sqrt(2 integral of L(f)) from 10 kHz to 100 MHz, over 2 pi 4.0 GHz, an
 
 The model's inputs and the measurements that give them:
 
-================================= =================================================================================
+================================= ================================================================================================================================
 Input                             Measurement in the model bench
-================================= =================================================================================
+================================= ================================================================================================================================
 band kept by search               f at vmid of all eight bands from settled points, the band nearest N x 250 MHz
 Kv at lock                        two settled points 10 mV either side of the lock nbias, each from its own operating point
 a, tau                            held-bias runs for the nbias and pbias sensitivities, and an AC run of the replica loop (pbias over nbias), fitted with one pole
@@ -101,34 +101,55 @@ R, C1, C2                         AC impedance of loop_filter at the corner, fit
 pump noise                        .noise of the pump at the lock nbias, code of N = 16
 vmid, nfix, pbias noise           .noise of the bias and pbias_gen to a source Knfix v(nfix) + Kpbias v(pbias), split by device
 ring noise                        charge kicks of alternating sign, 24 in one transient at 200 steps a cycle, and .noise at 16 bias points of the cycle
-================================= =================================================================================
+================================= ================================================================================================================================
 
 Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are computed for N = 12, 14, 16 and 18, each in its own band, at its lock nbias and with its register pump code. The step response that the loop bench compares with the transistors is the same loop followed edge by edge: the earlier of the two edges turns its source on, both sources stay on for the on-time after the later edge, and the pump's UP to DN mismatch and the static current into nbias act throughout.
 
 6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. The error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). A run that does not lock prints locked = 0 and no phase error or power.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of |e|. A run that does not lock prints locked = 0 and no phase error, power or spur.
 
 7. Benches
 ----------
 
-The benches are run by the sign-off command at tt, ss and ff. The table lists them with the figures they print.
+The benches are run by the sign-off command at tt, ss and ff. The table lists them with the figures they print. Every command bench also prints its own CPU time (bench_cpu_min).
 
-======= ============= ==================================================================================
+======= ============= ===================================================================================================
 Bench   Kind          Figures
-======= ============= ==================================================================================
-vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
-pbias   command       unity-gain frequency and phase margin of the replica loop in every band and both modes
+======= ============= ===================================================================================================
+loop    command       the model's inputs at N = 16, then the transistor loop in the form its run time allows: locked,
+                      settled phase error, power, reference spur, and in the whole form the model's and the
+                      transistors' phase error per cycle
 model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source,
                       the start-up settling, and the cold start and lost reference of the real-number loop
-loop    command       the model's inputs at N = 16, then the whole transistor loop: locked, settled phase error,
-                      power, and the model's and the transistors' phase error per cycle
-switch  deck and post narrowest clk_out pulse over 21 cases as a share of the faster clock's period
+duty    command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
+                      nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
+switch  deck and post narrowest clk_out pulse over 24 cases as a share of the faster clock's period, the steady PLL
+                      pulses through the switch and the timeout of a stopped PLL clock
+vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
+ripple  command       peak-to-peak time error at clk for 10 mV of 50 MHz ripple on every supply, nbias held
+pump    command       pump headroom over 0.20 to 0.50 V, and over 20 mismatch seeds the UP to DN mismatch, the
+                      reset on-time and the static phase error they give
+pbias   command       unity-gain frequency and phase margin of the replica loop in every band and both modes
+divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 7.0 GHz for every div_sel, and the
+                      highest input frequency that still counts exactly
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
-======= ============= ==================================================================================
+======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone, presets the band that search would keep and the register pump code, and probes 2 ns of the whole netlist to print the rate and the projected minutes. At ss and ff, where the projection passes 20 minutes, it needs the two-run form, which is not built yet, so those corners print no loop figures. At tt it always runs the whole transistor loop. A 4 ns open-loop run with the pump parked gives a snapshot of the running ring at a rising edge of ph0, and every later run starts the ring's phases from it, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17). Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz within 0.03 %, the phase of the first feedback edge and the delay of the reference buffer. The closed run then starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step.
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. At tt, and wherever the projection stays within 60 minutes of one core, it runs the whole transistor loop. Elsewhere it makes the two-run form, and it prints which form it made. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector idle. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz, the phase of the first feedback edge and the delay of the reference buffer. Where the divider's starting state gives a feedback edge ahead of that one, the closed run gets one early reference pulse just after it, which clears the detector (failure notes, 9.13).
+
+In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
+
+The two-run form first runs a settling run of 600 ns, in which the reference buffer, detector, pump, bias and filter are the transistors of pll.sp and the oscillator and divider are equations fitted at the corner: the frequency follows nbias at once by the fast share of Kv and through the replica pole by the rest, the divided phase is integrated, and fb is a 20 ps edge at every whole cycle. It starts with the same 100 ps step and ends with the settled phase error. The transistor run then starts in lock: the pre-runs come within 0.005 % of 4.0 GHz, and the whole netlist runs ten reference cycles with the reference placed at the settled phase error from the feedback edge. Its power and spur come from those ten cycles. The two-run form makes no transistor step, so it prints no step_error_pct.
+
+The duty bench offsets every transistor of ring_vco, pbias_gen and out_buffer by its own threshold shift (delvtrand), drawn with 15 mV sigma from a seed and the instance's path, for the 20 named seeds 101 to 120 (junrail/mismatch.py). For N = 12, 16 and 18 it takes the band that search keeps at the corner from nominal runs at vmid, and the nbias that gives N x 250 MHz from settled nominal points. Each seed's bias (bias, band decoder and pbias_gen) is solved as an operating point from the nominal one, and the ring and buffer then run with nbias, nfix and pbias held, from the nominal ring solution, with a 2 ps step, and the duty cycle is read at clk over a whole period after 0.2 ns. The seeds are not retuned, so each runs at its own frequency near the target. Runs with the offsets in one block alone, over 8 seeds at N = 16, give each block's share of the spread.
+
+The pump bench measures the UP and DN current of every code from 0.20 to 0.50 V at the pump output, and over the same 20 seeds, with every transistor of charge_pump, bias and pfd offset, the UP to DN mismatch of code 14 at 0.20 V, vmid and 0.50 V, the detector's reset on-time, and the static phase error they give in lock, t_on (I_dn - I_up) / min(I_up, I_dn). The worst seed is also run in the whole transistor loop at ss (section 8), by the loop bench with --seed.
+
+The ripple bench holds nbias at the point that gives 4.0 GHz in the band search keeps, puts 10 mV of 50 MHz sine on every supply from 4 ns on, and fits the rising edges of clk over two ripple periods with a line and a 50 MHz sine. The peak-to-peak of the time error about the line is the figure. The divider bench drives tspc_div2 and prog_counter from an ideal clock and counts the input edges in every feedback period for every div_sel.
+
+The switch bench runs clock_switch alone between a reference and a PLL clock from ideal sources through inverters: handovers in both directions at 4.5 GHz at eight phases, at 4.0 GHz and 3.0 GHz at four phases each, a PLL clock that steps from 3.0 to 4.5 GHz and back while the reference is selected, power-up with the PLL clock held at 0 V and at VDD and the flops preset, and a PLL clock that stops while selected. The narrowest pulse of every case is taken as a share of the faster clock's period. The bench also prints the last high and low PLL pulses of the 4.0 GHz cases and the timeout, counted in reference cycles from the first reference rise after sel falls to the clearing of the PLL side, and one period more.
 
 The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: two points about vmid in every band, the lock points, and points at 0.10 and 0.55 V in the bands that search keeps and their neighbours. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
 

@@ -72,6 +72,18 @@ Each note below is a failure met while the first transistor loop was built, with
 3.5 Forced level 22 mV low
    The PMOS and NMOS switches that stiffen vmid during force had unequal on-resistance. They are now 32 and 24 fins.
 
+3.6 DN cascode gate slow after park and force
+   Park and force cut DN by pulling its cascode gate to ground, so after either the gate came back through the 210 kohm divider and about 52 fF, and DN took 17.9 ns at ss to return within 2 % while UP returned at once (scratch transient, code 14, output held at vmid). DN is now cut by two series rvt switches, as UP is, and its cascode gate never moves. DN returns within 0.16 ns after park and 0.21 ns after force.
+
+3.7 Parked leakage through the DN cascode
+   With DN steered to the output, as the detector leaves it once the reference stops, the lvt DN cascode with its gate at 0 V leaked 77 to 96 nA into nbias at ss and 125 C over 0.2 to 0.5 V. The 47 nA of 3.4 was taken in one steering state only. With the series rvt switches of 3.6 the DN-steered leakage is 12.5 nA, and the UP-steered leakage is 39.5 nA, unchanged.
+
+3.8 UP headroom at ss, three attempts
+   At ss with nbias at 0.5 V the worst UP current (code 15) is 14.6 % below its vmid value (pump bench), outside the 10 % of the design review, and code 10 is 9.6 % low. The drops in series at 0.5 V (steering 32 mV, park and force switches 14 mV, cascode 17 mV) leave about 0.1 V across the unit stacks. Removing the UP park and force switches gave -12.4 %, an UP cascode gate at 0.5 VDD gave -12.1 %, and three-device unit stacks gave -14.1 % (scratch sweeps). A regulated UP cascode held the stack drain at 3/4 VDD and reached -10.8 %, but moved code 1's UP to DN ratio by 10 %, and with the DN reference drain regulated as well its input devices fell into triode near 0.57 V. The regulator was taken out, and the row stays open (pump_headroom).
+
+3.9 Unit stacks and pump mismatch
+   Every matching group of the pump path (UP sources, DN reference, ncp diode, DN sources) is already three parallel unit stacks, yet the up-down mismatch has a sigma of 16 to 20 % over the 20 seeds (pump bench), not the 12 % of the design review. Per-device sensitivities put each of the four groups near 11.7 % with its three stacks, because the stacks run at an effective gm/Id near 19 /V, and the four together near 23 %. Meeting 12 % would need about eight stacks a group (some 40 more devices) or UP servoed to DN through the dummy branch, and neither is built. The static phase error sigma this gives is 7.5 ps at tt and 6.2 ps at ss, worst seed 16.3 ps (seed 112).
+
 4. Dividers
 -----------
 
@@ -130,6 +142,21 @@ Each note below is a failure met while the first transistor loop was built, with
    At ss (0.665 V, 125 C) the switch bench gives steady PLL pulses of 112 ps high and 138 ps low at 4.0 GHz from a 125/125 ps input, and a first pulse of 97 ps after each handover, so the narrowest pulse is 38.77 % of the period against the 45 % row. tt (47.51 %) and ff (48.40 %) pass. The OAI22 output gate drives the 20 fF load itself through two series devices, and its rise is slower than its fall at ss.
 
    Attempt 1: a small OAI22 driving two inverters, whose skews cancel, gave 48.32 % at ss, 48.51 % at tt and 48.76 % at ff on one 4.0 GHz handover, and 48.28 % over the whole deck at ss. In the whole deck, though, ngspice stopped with "timestep too small" at tt and found no operating point at ff, so the change was taken back and the row stays in the pending list. The next attempt must keep the driver and find what the new nodes do to the solver.
+
+6.8 Output gate replaced by a gate and a buffer pair
+   The repair of 6.7 moved the OAI22 behind an inverter pair, so the gate drives only an internal node. With equal sizes the PLL duty through the switch fell to 42.9 % at ss (scratch run). Sizing the gate's PLL-side PMOS to 5 fins and the pair to 6/6 and 8/10 fins made the skews of the four stages from pll to out cancel in pairs, and the switch bench at ss now gives 47.68 % for its narrowest pulse (the 4.5 GHz handovers), steady PLL pulses of 122.6 ps high and 127.4 ps low, and a whole first pulse of 121.9 ps after a handover.
+
+6.9 Switch deck stopped above a 2 ps step
+   With the buffered output, a 5 or 10 ps largest step stopped the switch deck with "timestep too small" where a synchroniser flipped, with every node named at once. gear integration, tighter tolerances, KLU, a larger gmin and shunt resistors all stopped at the same point, and a 2 ps step runs. The deck keeps 2 ps, which costs 8 to 10 minutes of one core a corner.
+
+6.10 Smooth PLL source aborted at ss
+   A continuous-phase behavioural source for the case in which the PLL clock changes frequency while deselected stopped two ss runs at a reference edge. The case now chains three pulse trains (3.0, 4.5 and 3.0 GHz), which passes.
+
+6.11 PLL duty moved by the reference
+   The 2-fin ref_bar device in the gate's pull-down still moves the PLL fall with the reference level. At 4.5 GHz at tt the PLL pulses are 114/108 ps while the reference is high and 112/110 ps while it is low (scratch run). A wider device and a retune would remove it, and neither is done.
+
+6.12 Power-up case without an operating point at ff
+   With the buffer pair of 6.8, the power-up case with pll held high and rst_n low found no operating point at ff and -40 C, where the starting values put the flops in the PLL-selected state while the reset pulls them the other way (switch bench at ff, scratch run of the bench). 10 Gohm shunts on every node, as the loop decks use, let it converge, and the switch deck now sets them.
 
 7. Oscillator for low noise
 ---------------------------
@@ -206,3 +233,54 @@ The notes below were met while the controller RTL, its logic bench around the re
 
 8.4 Operating point at ff with the wide start stacks
    With the 320-fin start stacks of 8.3, the slow-mode operating point of the running ring at ff was not found in band 7 at vmid or 10 mV either side, and in band 6 only at the second try (model bench, make tables run). The same deck with 32-fin stacks converged. Starting values of 0 V for the stacks' inner nodes, where they rest while force is low, let band 7 converge at once (scratch runs), and they are now part of the replica's starting values in every deck. The model bench also moves all levels of a failed settled run by 0.5 mV and tries again, twice at most, and uses the levels it got.
+
+9. Corners, mismatch and wire loads
+-----------------------------------
+
+The notes below were met while the loop was taken to ss and ff, the duty cycle and the pump were run under mismatch, and the switch was repaired at ss. Figures come from scratch runs unless a note names a bench.
+
+9.1 Whole loop stopped at ff
+   The loop deck at ff found no operating point with 100 Gohm shunts (singular matrix at the precharge switch of loop_filter). With 10 Gohm, as the tuning decks use, the operating point was found, but the transient stopped with "timestep too small" at the first vco_clk edge. ngspice named ref_in, which was not the cause: a run of tspc_div2 and prog_counter alone at ff failed the same way, because the operating point left the divider's floating nodes part-way. Starting values for the divider's precharge state let the run go on, and it then stopped at 1.5 ns at a ring dummy node that switches in a few picoseconds. gear integration, a damped trapezoidal rule and a higher iteration limit did not help, while a largest step of 2 or 3 ps did, and with a 2 ps step the divider alone runs at ff without starting values. The loop deck now uses 10 Gohm shunts at every corner, starts the divider in its precharge state and runs ff with a 2 ps largest step.
+
+9.2 Run time projected from the operating point
+   The loop bench projected its run time from the CPU of a 2 ns probe, which is mostly the operating point. At tt it projected 54 minutes for a run that took 18, and at ss it projected 66 minutes and stopped. The bench now takes the rate from the difference of the probe and the 4 ns snapshot run, and adds one operating point a run. At ss this projects 35 minutes (8.6 s/ns), so ss runs the whole loop.
+
+9.3 Settling run started with both detector halves fired
+   The first settling run of the two-run form lost 100 mV of nbias in the first reference cycle. The detector's operating point had both halves part-way fired, the first reference edge cleared UP, and DN stayed on until the next reference edge. The loop decks now start the detector idle, both halves armed and not fired.
+
+9.4 Replica tail fitted as one exponential
+   At ff the settling run's phase error falls to -7 ps near 90 ns, crosses zero near 400 ns and settles near +1.9 ps by 600 ns, a tail set by the replica pole (139 ns at ff). Fitted with one exponential from 60 ns, the fit ran to its longest time constant and gave a final value of 819 ps over 200 ns and 200 ps over 600 ns, while every check of lock passed. The settling run now lasts 600 ns and is judged by its last two windows, and its mean error over the last window starts the transistor run.
+
+9.5 Duty cycle spread by single-instance ring and replica devices
+   The first duty bench run at tt gave a clk duty of 45.7 to 56.6 % over the 20 seeds at 3.0, 4.0 and 4.5 GHz, and the ring's own ph0 duty 46.4 to 56.1 % (duty bench, scratch run of the bench at tt). Runs with mismatch in one block at a time at 4.0 GHz, over 8 seeds, put 1.73 % sigma on the ring, 1.32 % on the replica and 0.29 % on the buffer, against the plan's 0.3, 0.2 and 0.25 %. The ring's PMOS and NMOS switches (615 and 460 fins), its legs and its pull-up stacks are single instances or four-stack groups, so each seed offsets them by a whole 15 mV. In the replica, the pull-up stacks move pbias by 6.1 mV sigma and the amplifier by 3.2 mV (8.7 mV together, scratch operating-point runs), and 1 mV of pbias moves the clk duty by about 0.16 %. Reaching the budget from unit instances would need about twenty times the averaging in the replica alone, some 500 more devices over ring and replica. The rows stay open (duty_low, duty_high), and a duty-cycle corrector at the buffer is being studied.
+
+9.6 Buffer taper mismatch
+   The buffer's 0.29 % sigma comes mostly (0.23 %) from its single-instance third and final stages (6 seeds at tt, 4.0 GHz). Splitting them into 6 + 6 and 4 + 4 units of the same total fins is nominally identical, but the held-bias deck's operating point then diverged, so the split was reverted (see 9.7).
+
+9.7 Held-bias operating point diverged
+   The duty bench's ring-and-buffer deck, with nbias, nfix and pbias held and the ring's phases set by .ic, went from gmin stepping to about 1e15 V on the buffer nodes and then stopped with "timestep too small" at the ring's first pull-up node. It happened at tt with the split buffer and at ss in band 6 with the committed one.
+
+9.8 Slow operating point of the replica
+   pbias_gen's operating point from the default start took about 4 s, because gmin stepping failed at the start stacks. Started from every node voltage of the nominal operating point, the same pbias is found in about 0.05 s, so the duty bench solves each seed's bias that way.
+
+9.9 Duty step noise
+   With a 3 ps largest step, the clk duty wandered by 0.08 % from period to period, and by up to 0.2 % with 5 ps. A 2 ps step agrees with 1 ps within 0.01 %, and the duty bench uses it.
+
+9.10 Supply sensitivity of the ring
+   With nbias held and 10 mV of 50 MHz ripple on every supply, the ring's frequency swings by 105 MHz peak at tt (10.5 MHz/mV), which gives 168 ps of peak-to-peak time error against the stretch row's 20 ps (ripple bench, scratch run of the bench at tt, 152 ps at ss). The frequency falls as the supply rises, by 2.6 % for a 1.4 % supply step, nearly twice what the swing alone would give. pbias follows its supply within 0.01 mV and nfix and vmid move by under 0.1 mV, so the bias is not the path, and the sensitivity is the ring's own. A regulated ring supply or a pull-down current that rises with the supply would be needed, and neither is built.
+
+9.11 Ripple deck stopped at ff
+   At ff the ripple deck first stopped with "timestep too small" at the band inputs, which were driven through 1 kohm. Driven from ideal sources, it then stopped at 14 ns at vmid with a 5 ps step. The ripple deck uses 2.5 ps at ff.
+
+9.12 Duty-cycle corrector, a study
+   A corrector at the buffer was studied in scratch decks, outside the project. ph0 is coupled through 10 fF into the first stage, whose input is biased through 300 kohm from a control node. The averages of clk and of its complement (300 kohm and 10 fF each) are compared by a pair of 32 single-fin units a side and a degenerated stage of 8 units a side, which drive the control node through 500 kohm and 0.6 pF. Fed from an ideal 56 % trapezoid with the ring's edges at tt and 4.0 GHz, it held clk at 50.37 % and settled within 0.1 % in about 170 ns, and two seeds moved it by 0.06 % and 0.004 %. From the unit counts, its own offset would leave about 0.28 % of duty sigma. The first build, with a stage gain near 10 and 1 pF, moved too slowly (still 1.5 % off after 100 ns), and sensing clk against the third stage left 50.91 %, because the final stage skews the average of its slow input. The study did not run the duty bench, the other frequencies and corners, 20 seeds, a band change or the corrector's noise, and the corrector adds 62 devices to the buffer, so it is not adopted yet. The duty bench's short held runs could not see it either, since it settles in about 200 ns.
+
+9.13 Feedback edge before the first reference edge
+   With the divider started in its precharge state, the counter gave a feedback edge 60 ps into every run, a whole reference period before the edge the step was set against. In the closed runs that edge fired DN, which stayed on until the first reference edge, so nbias fell by 50 mV at ss before the loop saw its step. The ss loop slipped a cycle and settled 400 ps off, and the ff transistor run of the two-run form lost lock (loop bench, scratch runs of the bench at ss and ff). Without the divider's starting values the operating point with the ring held at its snapshot was not found at ss in any of twelve tries (loop bench, scratch run of the bench at ss), so they stay. Where a pre-run shows a feedback edge ahead of the one the step is set against, the closed run now gets one early reference pulse 20 ps after it, which clears the detector, and the analysis starts at the first periodic reference edge.
+
+
+9.14 Duty decks without starting values
+   The held ring-and-buffer decks of the duty bench stopped at ss (band 6) and at ff (seed 108, N = 16, a pull-up node of the ring at -18 kV) with "timestep too small". Every held deck now starts the buffer and the ring's dummy loads from the logic levels that the held phases give, and every seed run from the nominal solution of the ring and buffer at its N, read from the nominal run's log. The tt figures moved only in their last printed digit (duty bench, scratch runs of the bench at tt, ss and ff).
+
+9.15 Seed windows too short at ss
+   Seed 110 runs 32 % slow at ss, so a window of 2.3 nominal periods held fewer than two rising clk edges. Such a run is repeated with windows of 2.3 of its own periods, and the bench says so.

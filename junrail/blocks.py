@@ -134,6 +134,25 @@ Cload clk 0 {{20f*cscale}}
 """
 
 
+
+def run_settled(corner, band, levels, run_ns, step_ps, name, nudge, tries):
+    """settled_tuning at the levels, moved by nudge after each failed run, tries times at most.
+
+    The operating point of the running ring now and then fails at one level
+    (band 7 at ff, 10 mV below vmid), while a level half a millivolt away
+    converges. Returns the levels that ran and the CPU seconds.
+    """
+    outputs = [f"{name}_{index}.txt" for index in range(len(levels))]
+    for attempt in range(tries + 1):
+        text = settled_tuning(corner, band, levels, run_ns, step_ps, name)
+        try:
+            return levels, spice.run_deck(corner.folder, name, text, outputs).cpu_seconds
+        except spice.SpiceError:
+            if attempt == tries:
+                raise
+            print(f"# band {band}, {name}: operating point failed, levels moved by {nudge * 1e3:.1f} mV")
+            levels = [level + nudge for level in levels]
+
 def held_ring(corner, band, runs, run_ns, step_ps, prefix, kicks=None, columns=None):
     """The ring alone with nbias, nfix and pbias held by sources.
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # decks.py  ngspice decks shared by the command benches
 # ------------------------------------------------------------------
+from dataclasses import dataclass
 from pathlib import Path
 
 from junrail import spice
@@ -13,8 +14,10 @@ PARENTS = ".include {}\n".format(ROOT / "circuits" / "ring_vco.sp")
 PLL = ".include {}\n".format(ROOT / "circuits" / "pll.sp")
 # The operating point at -40 C does not converge on the band decoder and
 # the dynamic nodes of the counter without a path to ground on every node.
-# 100 Gohm adds at most 7 pA a node, against nanoamperes of leakage.
-SHUNT = ".options rshunt=1e11\n"
+# 100 Gohm was not enough for the whole loop at ff, so 10 Gohm is used as
+# in the tuning decks. It adds at most 74 pA a node, against nanoamperes
+# of leakage, and about 0.01 ps of phase error through the 27 uA pump.
+SHUNT = ".options rshunt=1e10\n"
 PLL_PORTS = ("ref_in clk_out band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 "
              "force park sel rst_n vdd 0")
 
@@ -114,9 +117,36 @@ end
 
 
 # ---------------------------------------------------------------- whole loop
+# The divide-by-2 starts in its precharge state with vco_clk low. From
+# the operating point alone its floating nodes come out part-way, and with
+# the ring held at a snapshot the operating point is then not found at ss.
+DIVIDER_START = {"x1": 1, "a": 1, "b": 1, "q": 0, "y1": 0, "y2": 0}
+# The detector starts idle, both halves armed and not fired. Its
+# operating point can settle with both halves part-way fired, and the
+# first edges then leave one pump current on for a whole reference cycle.
+DETECTOR_START = {"armed_up": 1, "fired_up": 1, "armed_dn": 1, "fired_dn": 1}
+
+
+def divider_start(vdd):
+    return " ".join(f"v(xpll.xdiv2.{net})={vdd * level:.4f}" for net, level in DIVIDER_START.items())
+
+
+def detector_start(vdd):
+    return " ".join(f"v(xpll.xpfd.{net})={vdd * level:.4f}" for net, level in DETECTOR_START.items())
+
+
+def band_of(levels):
+    return sum(int(levels.get(f"band{k}", 0)) << k for k in range(3))
+
+
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=()):
-    """The whole PLL from its operating point, with the ring's phases held there at phases."""
+        columns=(), clear_ns=None):
+    """The whole PLL from its operating point, with the ring's phases held there at phases.
+
+    clear_ns adds one reference pulse before the periodic ones, which clears
+    the detector after a feedback edge that the divider's starting state
+    gives before the first reference edge.
+    """
     vdd = corner.vdd
     if phases is None:
         phases = [0.0, vdd, 0.0, vdd, 0.0]
@@ -126,8 +156,12 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     if ref_delay_ns is None:
         reference = "Vref ref_s 0 0"
     else:
-        reference = (f"Vref ref_s 0 pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
-                     f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)")
+        reference = (f"Vref ref_s ref_k pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
+                     f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)\n")
+        if clear_ns is None:
+            reference += "Vclear ref_k 0 0"
+        else:
+            reference += f"Vclear ref_k 0 pulse(0 {vdd} {max(clear_ns, 0.0):.5f}n 20p 20p 0.5n 1u)"
     return f"""{title}
 {spice.include_lines(corner)}{PARENTS}{PLL}
 Vdd vdd 0 {vdd}
@@ -136,12 +170,97 @@ Rref ref_s ref_in 200
 {static_inputs(vdd, levels)}
 Xpll {PLL_PORTS} pll
 Cload clk_out 0 {{20f*cscale}}
+{decoder_nodeset(vdd, band_of(levels), prefix="xpll.")}
+{replica_nodeset(prefix="xpll.")}
 {SHUNT}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
 + {start}
++ {divider_start(vdd)}
++ {detector_start(vdd)}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
 run
 {spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.vco_clk) v(xpll.nbias) i(vdd){extra}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- settling run of the two-run form
+# Blocks of pll.sp that the settling run replaces by a behavioural
+# oscillator and divider. Reference path, detector, pump, bias and filter
+# stay transistors, with pll.sp's own connections and wire loads.
+BEHAVIOURAL = ("xdecoder", "xpbias", "xring", "xbuffer", "cload", "xdiv2", "xcounter", "xswitch")
+EDGE_GAIN = 70                   # tanh gain on the divided phase, 20 ps 10-90 % edges at 250 MHz
+SCALE = 1e-9                     # F, the equations' capacitors, so their currents stay small
+
+
+@dataclass
+class Oscillator:
+    """Settled tuning about the lock point and the replica pole, at one corner."""
+    nbias: float                 # V, lock point
+    frequency: float             # Hz, at the lock point
+    kv: float                    # Hz/V, settled
+    kv_fast: float               # Hz/V, the part that does not wait for pbias
+    tau: float                   # s, replica pole
+    n: int
+
+
+def settling_subcircuit(oscillator):
+    """pll.sp with its oscillator, divider and switch replaced by equations."""
+    text = (ROOT / "circuits" / "pll.sp").read_text()
+    lines, dropping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == "+" or line.startswith("+"):
+            if not dropping:
+                lines.append(line)
+            continue
+        dropping = first in BEHAVIOURAL
+        if not dropping:
+            lines.append(line)
+    body = "\n".join(lines)
+    if ".subckt pll " not in body or ".ends pll" not in body:
+        raise spice.SpiceError("circuits/pll.sp has no .subckt pll ... .ends pll")
+    body = body.replace(".subckt pll ", ".subckt pll_settling ").replace(".ends pll", ".ends pll_settling")
+
+    # Frequency follows nbias at once by kv_fast and through the replica
+    # pole by the rest. The divided phase is integrated in reference
+    # cycles, so the node stays within a few hundred volts.
+    fast, slow = oscillator.kv_fast, oscillator.kv - oscillator.kv_fast
+    equations = f"""
+* ---------------------------------------------------------------- behavioural oscillator and divider
+Efollow   nbias_copy vss  nbias vss 1
+Rreplica  nbias_copy slow {oscillator.tau / SCALE:.6e}
+Creplica  slow       vss  {SCALE:g}
+Gcycles   vss cycles value={{({oscillator.frequency:.6e} + {fast:.6e}*(v(nbias)-{oscillator.nbias:.6f})
++ + {slow:.6e}*(v(slow)-{oscillator.nbias:.6f})) * {SCALE / oscillator.n:.6e}}}
+Ccycles   cycles     vss  {SCALE:g}
+Bfb       fb         vss  V={{v(vdd,vss)/2*(1+tanh({EDGE_GAIN}*sin(2*pi*v(cycles))))}}
+"""
+    return body.replace(".ends pll_settling", equations + ".ends pll_settling")
+
+
+def pll_settling(corner, title, levels, oscillator, stop_ns, ref_delay_ns, output, max_step="5p", cycles=0.75):
+    """The settling run: transistor reference path, detector, pump, bias and filter around the equations."""
+    vdd = corner.vdd
+    period_ns = 1e9 * oscillator.n / oscillator.frequency
+    return f"""{title}
+{spice.include_lines(corner)}
+{settling_subcircuit(oscillator)}
+Vdd vdd 0 {vdd}
+Vref ref_s 0 pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p {period_ns / 2 - 0.02:.4f}n {period_ns:.6f}n)
+Rref ref_s ref_in 200
+{static_inputs(vdd, levels)}
+Xpll {PLL_PORTS} pll_settling
+Cload clk_out 0 {{20f*cscale}}
+{SHUNT}.ic v(xpll.nbias)={oscillator.nbias:.5f} v(xpll.xfilter.zero)={oscillator.nbias:.5f}
++ v(xpll.slow)={oscillator.nbias:.5f} v(xpll.cycles)={cycles:.4f}
++ {detector_start(vdd)}
+.tran 1p {stop_ns}n 0 {max_step}
+.control
+run
+{spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.nbias) v(xpll.cycles)
 .endc
 .end
 """

@@ -420,3 +420,35 @@ def settled_lock(ref_edges, fb_edges, tail_from, window_cycles=8, settle_ps=5.0,
     if fit.residual * 1e12 > fit_ps:
         return SettledLock(False, reason=f"the tail fits an exponential only to {fit.residual * 1e12:.3f} ps rms", **result)
     return SettledLock(True, reason="locked", **result)
+
+
+# ---------------------------------------------------------------- reference spur
+def reference_spur_dbc(edges, f_ref, t_from, harmonics=3):
+    """Largest reference-spur pair of a clock, in dBc, from its rising edges.
+
+    The time error of every edge against a straight line, with a quadratic
+    removed for the remaining drift, is projected on the reference frequency
+    and its first harmonics over whole reference periods from t_from. A
+    periodic time error of amplitude A at f_m gives sidebands of pi f0 A,
+    relative to the carrier, on either side.
+    """
+    edges = _edges(edges, "clock edges")
+    edges = edges[edges >= t_from]
+    periods = int(np.floor((edges[-1] - edges[0]) * f_ref)) if len(edges) >= 2 else 0
+    if periods < 4:
+        raise MeasureError(f"{periods} whole reference periods of clock edges after t_from, at least 4 needed")
+    edges = edges[edges <= edges[0] + periods / f_ref]
+    index = np.arange(len(edges))
+    f0 = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # time error against the fitted line and drift
+    fit = np.polyfit(index, edges, 2)
+    error = edges - np.polyval(fit, index)
+
+    worst = 0.0
+    for harmonic in range(1, harmonics + 1):
+        phasor = 2 * np.mean(error * np.exp(-2j * np.pi * harmonic * f_ref * edges))
+        worst = max(worst, np.pi * f0 * abs(phasor))
+    if worst <= 0:
+        raise MeasureError("the clock edges carry no time error at all, which no simulation gives")
+    return 20 * np.log10(worst)

@@ -120,3 +120,7 @@ def bench(main, name):
     except (MeasureError, SpiceError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # the bench's own CPU, simulators included
+    spent = os.times()
+    print(f"bench_cpu_min = {(spent.user + spent.system + spent.children_user + spent.children_system) / 60:.2f}")

@@ -22,6 +22,7 @@ from junrail.measure import (
     phase_errors,
     pulse_widths,
     read_wrdata,
+    reference_spur_dbc,
     worst_max,
     worst_min,
 )
@@ -437,3 +438,43 @@ def test_settled_lock_slip():
     result = settled_lock(ref, fb, tail_from=ref[10])
     assert not result.locked
     assert "feedback edges" in result.reason
+
+
+# ---------------------------------------------------------------- reference spur
+def spur_edges(amplitude, f_mod=250e6, f0=4.0e9, count=4000, drift=0.0):
+    index = np.arange(count)
+    ideal = index / f0
+    return ideal + amplitude * np.sin(2 * np.pi * f_mod * ideal + 0.3) + drift * ideal ** 2
+
+
+def test_spur_of_known_modulation():
+    amplitude = 0.5e-12
+    expected = 20 * np.log10(np.pi * 4.0e9 * amplitude)
+    assert reference_spur_dbc(spur_edges(amplitude), 250e6, 0.0) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_halves_with_amplitude():
+    big = reference_spur_dbc(spur_edges(1e-12), 250e6, 0.0)
+    small = reference_spur_dbc(spur_edges(0.5e-12), 250e6, 0.0)
+    assert big - small == pytest.approx(6.02, abs=0.05)
+
+
+def test_spur_ignores_drift_and_other_tones():
+    edges = spur_edges(0.2e-12, drift=2e-3)
+    edges += 3e-12 * np.sin(2 * np.pi * 37e6 * edges)
+    expected = 20 * np.log10(np.pi * 4.0e9 * 0.2e-12)
+    assert reference_spur_dbc(edges, 250e6, 0.0) == pytest.approx(expected, abs=1.0)
+
+
+def test_spur_takes_worst_harmonic():
+    edges = spur_edges(0.1e-12)
+    edges += 0.4e-12 * np.sin(2 * np.pi * 500e6 * edges)
+    expected = 20 * np.log10(np.pi * 4.0e9 * 0.4e-12)
+    assert reference_spur_dbc(edges, 250e6, 0.0) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_needs_whole_periods():
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(spur_edges(1e-12, count=40), 250e6, 0.0)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(np.arange(10) / 4e9, 250e6, 0.0)

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------
+# test_decks.py  whole-loop and settling-run decks
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from junrail import decks, spice
+
+OSCILLATOR = decks.Oscillator(nbias=0.39, frequency=4.0e9, kv=5.0e9, kv_fast=3.5e9, tau=300e-9, n=16)
+
+
+def corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    return spice.Corner(name="tt", vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                        folder=tmp_path)
+
+
+def test_settling_subcircuit_keeps_the_loop_and_drops_the_oscillator():
+    text = decks.settling_subcircuit(OSCILLATOR)
+    instances = {line.split()[0].lower() for line in text.splitlines() if line[:1] in ("X", "x")}
+    assert instances == {"xrefbuf", "xpfd", "xbias", "xpump", "xfilter"}
+    assert ".subckt pll_settling " in text and text.rstrip().endswith(".ends pll_settling")
+    assert "Cw_nbias" in text
+
+
+def test_settling_equations_follow_the_oscillator():
+    text = decks.settling_subcircuit(OSCILLATOR)
+    assert "3.000000e+02" in text                       # tau / 1 nF
+    assert "3.500000e+09*(v(nbias)-0.390000)" in text    # fast share on nbias
+    assert "1.500000e+09*(v(slow)-0.390000)" in text     # the rest through the replica pole
+    assert "6.250000e-11" in text                        # 1 nF / N
+
+
+def test_settling_deck_starts_at_the_lock_point(tmp_path):
+    text = decks.pll_settling(corner(tmp_path), "title", {"park": 0}, OSCILLATOR, 600.0, 0.875, "out.txt")
+    assert "v(xpll.slow)=0.39000" in text and "v(xpll.cycles)=0.7500" in text
+    assert "v(xpll.xpfd.fired_dn)=0.7000" in text
+    assert "pulse(0 0.7 0.87500n" in text and "4.000000n)" in text
+
+
+def test_clear_pulse_only_when_asked(tmp_path):
+    plain = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt")
+    cleared = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt", clear_ns=0.06)
+    assert "Vclear ref_k 0 0\n" in plain
+    assert "Vclear ref_k 0 pulse(0 0.7 0.06000n" in cleared
+    assert "v(xpll.xdiv2.q)=0.0000" in plain
+
+
+def test_pll_without_its_subcircuit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "ROOT", Path(tmp_path))
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "pll.sp").write_text("* empty\n")
+    with pytest.raises(spice.SpiceError):
+        decks.settling_subcircuit(OSCILLATOR)

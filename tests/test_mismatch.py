@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------
+# test_mismatch.py  per-instance threshold offsets
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from junrail import mismatch
+from junrail.measure import MeasureError
+
+CELLS = """* cells
+.subckt unit a b vdd vss
+Nn  a b vss vss nmos_lvt l=20n nfin=2  $ comment
+Np  a b vdd vdd pmos_lvt l=20n
++ nfin=3
+R1  a vss {1k*rscale}
+.ends unit
+.subckt pair a b c vdd vss
+X1 a b vdd vss unit
+X2 b c vdd vss unit
+.ends pair
+.subckt top in out vdd vss
+Xp in mid vdd vss pair
+Xu mid out vdd vss unit
+.ends top
+"""
+
+
+def deck(tmp_path, instances):
+    (tmp_path / "cells.sp").write_text(CELLS)
+    return f"title\n.include cells.sp\n{instances}\n.control\nrun\n.endc\n.end\n"
+
+
+def test_every_instance_gets_its_own_offset(tmp_path):
+    text, offsets = mismatch.scatter(deck(tmp_path, "Xa i o vdd 0 pair\nXb o z vdd 0 pair"), ["pair"], 101,
+                                     folder=tmp_path)
+    assert sorted(offsets) == sorted(f"{top}.{sub}.{device}" for top in ("xa", "xb")
+                                     for sub in ("x1", "x2") for device in ("nn", "np"))
+    assert len(set(offsets.values())) == 8
+    assert text.count("delvtrand=") == 8
+    assert "Xa i o vdd 0 pair__xa" in text and "R1 a vss {1k*rscale}" in text
+    assert text.index("pair__xa") < text.index(".control")
+
+
+def test_offsets_fixed_by_seed_and_path(tmp_path):
+    text = deck(tmp_path, "Xa i o vdd 0 pair")
+    _, first = mismatch.scatter(text, ["pair"], 101, folder=tmp_path)
+    _, again = mismatch.scatter(text, ["pair"], 101, folder=tmp_path)
+    _, other = mismatch.scatter(text, ["pair"], 102, folder=tmp_path)
+    assert first == again
+    assert all(first[key] != other[key] for key in first)
+
+
+def test_nested_block_alone(tmp_path):
+    text, offsets = mismatch.scatter(deck(tmp_path, "Xt i o vdd 0 top"), ["pair"], 101, folder=tmp_path)
+    assert sorted(offsets) == ["xt.xp.x1.nn", "xt.xp.x1.np", "xt.xp.x2.nn", "xt.xp.x2.np"]
+    assert "top__xt" in text and "unit__xt_xu" not in text
+
+
+def test_draws_have_the_sigma():
+    values = [mismatch.offset(seed, f"x.n{k}", 0.015) for seed in range(5) for k in range(400)]
+    assert np.std(values) == pytest.approx(0.015, rel=0.05)
+    assert abs(np.mean(values)) < 0.002
+
+
+def test_missing_block_or_file_fails(tmp_path):
+    text = deck(tmp_path, "Xa i o vdd 0 pair")
+    with pytest.raises(MeasureError):
+        mismatch.scatter(text, ["ring"], 101, folder=tmp_path)
+    with pytest.raises(MeasureError):
+        mismatch.scatter(text, ["top"], 101, folder=tmp_path)
+    with pytest.raises(MeasureError):
+        mismatch.scatter("title\n.include absent.sp\nXa i o vdd 0 pair\n.end\n", ["pair"], 101, folder=tmp_path)

@@ -54,7 +54,9 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is vco, pbias, model, loop or switch), or `make sim-BENCH CORNER=tt`. The logic bench has no corner: `make sim-logic`. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias or divider), or `make sim-BENCH CORNER=tt`. The logic bench has no corner: `make sim-logic`. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
+
+Two studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/.
 
 Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts.
 
@@ -67,8 +69,8 @@ The table below lists the folders of the project.
 | circuits/   | one subcircuit a file, and the top netlist pll.sp                  |
 | rtl/        | the controller in SystemVerilog, one module a file, listed in sources.f |
 | tb/         | the controller's testbench, the real-number loop, and the oscillator tables of tt, ss and ff |
-| benches/    | the vco, pbias, model and logic command benches (the model bench's second form is the loop bench) and the switch deck |
-| junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, start-up settling, real-number loop runs, register reset values |
+| benches/    | the command benches (model, whose second form is the loop bench, duty, vco, ripple, pump, pbias, divider and logic) and the switch deck |
+| junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, per-instance mismatch, start-up settling, real-number loop runs, register reset values, the wire-load margin table |
 | signoff/    | sign-off configuration, the copied locked limits, the pending list |
 | tests/      | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/        | datasheet, controller, design review, failure notes, plots         |
