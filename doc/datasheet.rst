@@ -137,7 +137,7 @@ divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. At tt, and wherever the projection stays within 60 minutes of one core, it runs the whole transistor loop. Elsewhere it makes the two-run form, and it prints which form it made. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector idle. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz, the phase of the first feedback edge and the delay of the reference buffer. Where the divider's starting state gives a feedback edge ahead of that one, the closed run gets one early reference pulse just after it, which clears the detector (failure notes, 9.13).
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner and printed: the whole transistor loop at tt and ss, whose runs have projected 35 to 43 minutes of one core, and the two-run form at ff, where the whole loop projected 61 to 81 minutes against the limit of 60. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz, the phase of the first feedback edge and the delay of the reference buffer. Where the divider's starting state gives a feedback edge ahead of that one, the closed run gets one early reference pulse just after it, which clears the detector (failure notes, 9.13).
 
 In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
 

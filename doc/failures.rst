@@ -284,3 +284,7 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 
 9.15 Seed windows too short at ss
    Seed 110 runs 32 % slow at ss, so a window of 2.3 nominal periods held fewer than two rising clk edges. Such a run is repeated with windows of 2.3 of its own periods, and the bench says so.
+
+9.16 Transistor run of the two-run form at ff
+   The ten reference cycles on transistors at ff started with a phase error of 335 ps in place of the settled 2.8 ps, and slipped a cycle (loop bench, scratch run of the bench at ff). nbias fell by 140 mV before the first reference edge, because fb starts high at ff and the detector's DN half, held armed by its starting value, fired at once. The detector now starts with neither half fired and its armed nodes left to the operating point.
+

@@ -121,10 +121,12 @@ end
 # the operating point alone its floating nodes come out part-way, and with
 # the ring held at a snapshot the operating point is then not found at ss.
 DIVIDER_START = {"x1": 1, "a": 1, "b": 1, "q": 0, "y1": 0, "y2": 0}
-# The detector starts idle, both halves armed and not fired. Its
-# operating point can settle with both halves part-way fired, and the
-# first edges then leave one pump current on for a whole reference cycle.
-DETECTOR_START = {"armed_up": 1, "fired_up": 1, "armed_dn": 1, "fired_dn": 1}
+# The detector starts with neither half fired. Its operating point can
+# settle with both halves part-way fired, and the first edges then leave
+# one pump current on for a whole reference cycle. The armed nodes are
+# left to the operating point, because fb can start high, and a half
+# held armed with its clock high fires at once.
+DETECTOR_START = {"fired_up": 1, "fired_dn": 1}
 
 
 def divider_start(vdd):

@@ -36,7 +36,7 @@ def test_settling_equations_follow_the_oscillator():
 def test_settling_deck_starts_at_the_lock_point(tmp_path):
     text = decks.pll_settling(corner(tmp_path), "title", {"park": 0}, OSCILLATOR, 600.0, 0.875, "out.txt")
     assert "v(xpll.slow)=0.39000" in text and "v(xpll.cycles)=0.7500" in text
-    assert "v(xpll.xpfd.fired_dn)=0.7000" in text
+    assert "v(xpll.xpfd.fired_dn)=0.7000" in text and "armed_dn" not in text
     assert "pulse(0 0.7 0.87500n" in text and "4.000000n)" in text
 
 
