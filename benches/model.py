@@ -551,15 +551,31 @@ def pump_seed():
     return int(sys.argv[index])
 
 
-def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clear_ns=None):
+# the starting-value set of the last run that converged
+STARTS = {"set": 0}
+
+
+def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clear_ns=None,
+            fixed=False):
+    """One loop deck, trying the starting-value sets in turn, or only the last good one when fixed."""
     output = f"{name}.txt"
-    text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns, output,
-                     max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns, clear_ns=clear_ns)
-    seed = pump_seed()
-    if seed is not None:
-        text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
-    result = spice.run_deck(corner.folder, name, text, [output])
-    return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
+    sets = [STARTS["set"]] if fixed else list(range(len(decks.START_SETS)))
+    for index in sets:
+        text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
+                         output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
+                         clear_ns=clear_ns, start_set=index)
+        seed = pump_seed()
+        if seed is not None:
+            text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
+        try:
+            result = spice.run_deck(corner.folder, name, text, [output])
+        except spice.SpiceError:
+            if index == sets[-1]:
+                raise
+            print(f"# {name}: no operating point with starting values {decks.START_SETS[index]}, next set")
+            continue
+        STARTS["set"] = index
+        return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
 
 
 def rising(wave, column, level):
@@ -672,7 +688,7 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
 
     # closed loop, reference leading the feedback by the step
     run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases,
-                        clear_ns=clear)
+                        clear_ns=clear, fixed=True)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = rising(wave, "v(xpll.ref)", vmid)
     reference = reference[reference > first - PHASE_STEP - delay]
@@ -769,7 +785,7 @@ def two_run(corner, lock, starts):
     nbias, phases, first, delay, clear = open_loop(corner, lock, starts, HELD_TOLERANCE)
     stop_ns = (first + (HELD_CYCLES + 0.5) / F_REF) * 1e9
     ref_delay = first - final - delay
-    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clear_ns=clear)
+    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clear_ns=clear, fixed=True)
     print(f"held_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = rising(wave, "v(xpll.ref)", vmid)
     reference = reference[reference > ref_delay]

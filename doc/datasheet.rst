@@ -236,7 +236,14 @@ The bands that search keeps at ss and ff differ from the band nearest in frequen
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png, drawn by doc/plots/make_plots.py from the same run, show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 
-9. Open items
--------------
+9. Wire loads and crossings
+---------------------------
+
+On ASAP7 nothing analog is drawn, so in place of extraction every bench is to be rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V). `make wires` and `make crossings` do this, and `make wires` writes each row's margin at 1x and 2x wire load against the sign-off run of the same commit. Neither was run for this datasheet, because the duty rows call for a duty-cycle corrector at the buffer (section 8), which would change the figures of every bench after it. Both stay on the pending list.
+
+The divider bench alone was run at the four crossings while it was written (on the circuits of commit 2db5f99, with six counted periods a case). It counted exactly at 1.4, 4.0 and 7.0 GHz for every div_sel at every crossing, and counted exactly up to 11.75 GHz, the highest frequency tried, at tt, ss, ff and every crossing. The PFD's reset on-time was measured at two crossings while the PFD was designed and is 86 ps at ss and -40 C, outside its 30 to 40 ps aim, which stays listed.
+
+10. Open items
+--------------
 
 Every row that is not met, and every part of the specification that is not built, is listed with its reason in signoff/pending, which CI prints after every run. The controller's rules from the design review are kept in doc/controller.rst, and each design failure met so far is in doc/failures.rst.

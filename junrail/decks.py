@@ -129,6 +129,13 @@ DIVIDER_START = {"x1": 1, "a": 1, "b": 1, "q": 0, "y1": 0, "y2": 0}
 DETECTOR_START = {"fired_up": 1, "fired_dn": 1}
 
 
+# Starting-value sets for the loop decks, tried in turn. The operating
+# point of the whole netlist is fragile: at ss with the ring held at a
+# snapshot it is found only with the divider's starting values, and at tt
+# with the ring's static pattern only without them.
+START_SETS = (("divider", "detector"), ("detector",), ("divider",), ())
+
+
 def divider_start(vdd):
     return " ".join(f"v(xpll.xdiv2.{net})={vdd * level:.4f}" for net, level in DIVIDER_START.items())
 
@@ -142,7 +149,7 @@ def band_of(levels):
 
 
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clear_ns=None):
+        columns=(), clear_ns=None, start_set=0):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
     clear_ns adds one reference pulse before the periodic ones, which clears
@@ -153,6 +160,8 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     if phases is None:
         phases = [0.0, vdd, 0.0, vdd, 0.0]
     start = " ".join(f"v(xpll.{net})={value:.4f}" for net, value in zip(PHASES, phases))
+    parts = {"divider": divider_start(vdd), "detector": detector_start(vdd)}
+    extra_start = "".join(f"\n+ {parts[name]}" for name in START_SETS[start_set])
     extra = "".join(f" {column}" for column in columns)
     period_ns = 1e9 / f_ref
     if ref_delay_ns is None:
@@ -175,9 +184,7 @@ Cload clk_out 0 {{20f*cscale}}
 {decoder_nodeset(vdd, band_of(levels), prefix="xpll.")}
 {replica_nodeset(prefix="xpll.")}
 {SHUNT}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
-+ {start}
-+ {divider_start(vdd)}
-+ {detector_start(vdd)}
++ {start}{extra_start}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
 run
