@@ -527,7 +527,8 @@ FORMS = {"tt": "whole", "ss": "whole", "ff": "two-run"}
 POWER_CYCLES = 10
 # At ff the ring's dummy loads switch in a few picoseconds, and with a
 # 5 ps largest step the transient stops at one of them with "timestep too
-# small" within 2 ns. The settling run has no ring and keeps 5 ps.
+# small" within 2 ns. The settling run, which has no ring, stopped the
+# same way at 545 ns with 5 ps, so it runs at 2 ps there too.
 MAX_STEP = {"ff": "2p"}
 # A study run with --seed offsets every device of these blocks, as the
 # pump bench's seeds do.
@@ -759,7 +760,8 @@ def two_run(corner, lock, starts):
     first = (1 - SETTLING_START) / F_REF
     ref_delay = first - PHASE_STEP - SETTLING_REF_DELAY_PS * 1e-12
     text = decks.pll_settling(corner, "Junrail loop bench, settling run", loop_inputs(lock, 0), oscillator,
-                              SETTLING_NS, ref_delay * 1e9, "settling.txt", max_step="5p", cycles=SETTLING_START)
+                              SETTLING_NS, ref_delay * 1e9, "settling.txt", max_step=MAX_STEP.get(corner.name, "5p"),
+                              cycles=SETTLING_START)
     if pump_seed() is not None:
         text, _ = mismatch.scatter(text, PUMP_BLOCKS, pump_seed())
     run = spice.run_deck(corner.folder, "settling", text, ["settling.txt"])
