@@ -45,20 +45,21 @@ CROSS_BENCHES := model switch vco pump pbias divider
 SIGNED        := build/signoff/junrail/spec/values.csv
 JOBS          ?= $(shell nproc)
 
-# Every corner again with doubled wire loads.
+# Every corner again with doubled wire loads. signoff sim exits 1 when a
+# row is missed, as the duty rows are, and the table is still written.
 wires: setup
 	test -f $(SIGNED) || { echo "no sign-off run in build/signoff to compare with" >&2; exit 1; }
-	signoff sim $(CONFIG) $(STUDY_BENCHES) --corner tt,ss,ff -j $(JOBS) --at cwire=0.3e-15 --out build/wires
+	-signoff sim $(CONFIG) $(STUDY_BENCHES) --corner tt,ss,ff -j $(JOBS) --at cwire=0.3e-15 --out build/wires
 	$(PYTHON) -m junrail.margins signoff/junrail.limits.toml $(SIGNED) build/wires/spec/values.csv \
 	    > build/wires/margins.rst
 	cat build/wires/margins.rst
 
 # The shortest bench of each block at the crossings of the ranges.
 crossings: setup
-	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ss -j $(JOBS) --at temp=-40  --out build/crossings/ss_cold
-	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ff -j $(JOBS) --at temp=125  --out build/crossings/ff_hot
-	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.665 --out build/crossings/tt_low
-	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.735 --out build/crossings/tt_high
+	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ss -j $(JOBS) --at temp=-40  --out build/crossings/ss_cold
+	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ff -j $(JOBS) --at temp=125  --out build/crossings/ff_hot
+	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.665 --out build/crossings/tt_low
+	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.735 --out build/crossings/tt_high
 
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py

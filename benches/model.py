@@ -512,6 +512,7 @@ PRERUN_REF_NS = 1.0
 SNAPSHOT_NS = 4.0
 SNAPSHOT_DELAYS = (3e-12, 6e-12, 10e-12, 15e-12)
 CLEAR_AFTER = 20e-12             # s, the early reference pulse after an early feedback edge
+START_NS = 0.02                  # short runs that try an operating point
 FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 TAIL_FROM_NS = 60.0
@@ -623,6 +624,27 @@ def run_loop(corner, lock, loop, currents, on_time):
         two_run(corner, lock, starts)
 
 
+def choose_start(corner, lock, nbias, starts):
+    """The first starting-value set and snapshot point whose operating point is found parked and closed.
+
+    The pre-runs run parked and the closed run does not, and both must
+    start from the same set, so that the closed run's first feedback edge
+    is the pre-run's.
+    """
+    for index in range(len(decks.START_SETS)):
+        for start, phases in enumerate(starts):
+            STARTS["set"] = index
+            try:
+                for park in (1, 0):
+                    run_pll(corner, f"start{index}{start}{park}", lock, park, nbias, START_NS, None, phases, fixed=True)
+            except spice.SpiceError:
+                continue
+            print(f"start_set = {index}")
+            starts.insert(0, starts.pop(start))
+            return
+    raise spice.SpiceError("no starting-value set gives an operating point both parked and closed")
+
+
 def open_loop(corner, lock, starts, tolerance):
     """Pre-runs at the start nbias until the ring is within tolerance of N f_ref.
 
@@ -632,6 +654,7 @@ def open_loop(corner, lock, starts, tolerance):
     vmid = corner.vdd / 2
     target = lock.n * F_REF
     nbias, kv = lock.nbias, lock.kv
+    choose_start(corner, lock, nbias, starts)
     for attempt in range(PRERUNS):
         # A failed operating point is tried again from the next snapshot
         # point, and then with nbias moved by half a millivolt.
@@ -639,7 +662,8 @@ def open_loop(corner, lock, starts, tolerance):
         for start, shift in tries:
             phases = starts[start]
             try:
-                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias + shift, PRERUN_NS, PRERUN_REF_NS, phases)
+                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias + shift, PRERUN_NS, PRERUN_REF_NS, phases,
+                                  fixed=True)
                 break
             except spice.SpiceError:
                 print(f"# the operating point failed at nbias {nbias + shift:.5f} V with the ring held at "

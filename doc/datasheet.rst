@@ -4,7 +4,7 @@ Junrail PLL datasheet
 1. Design
 ---------
 
-Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the duty cycle is near 50 % without a correction circuit.
+Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the nominal duty cycle is near 50 % without a correction circuit. Under the specification's threshold mismatch the duty cycle spreads by about 2 % sigma, mostly from the ring's and the replica's single-instance devices, and the duty rows are not met (section 8).
 
 The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller (rtl/, junrail_ctrl) is synthesizable SystemVerilog on the reference clock. It starts the PLL from reset, searches the band, closes the loop and flags lock, loss of lock and loss of reference. Its ports, registers and sequence are in doc/controller.rst. The transistor loop bench presets the controller's outputs as static inputs through 1 kohm source impedances, and the controller is verified in its own logic bench around a real-number model of the loop.
 

@@ -289,5 +289,5 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
    The ten reference cycles on transistors at ff started with a phase error of 335 ps in place of the settled 2.8 ps, and slipped a cycle (loop bench, scratch run of the bench at ff). nbias fell by 140 mV before the first reference edge, because fb starts high at ff and the detector's DN half, held armed by its starting value, fired at once. The detector now starts with neither half fired and its armed nodes left to the operating point.
 
 9.17 Operating point of the whole loop by corner
-   Each fix of 9.1, 9.13 and 9.16 moved the operating point of the whole netlist somewhere else. The divider's starting values are needed at ss with the ring held at its snapshot, and with them the operating point at tt with the ring's static pattern is not found (first clean-clone run of this form, loop bench at tt, and scratch operating points at tt, ss and ff). The loop decks now try starting-value sets in turn (divider and detector, detector alone, divider alone, none), and the closed run and the transistor run of the two-run form use the set with which the last pre-run converged, so that their first feedback edge is the pre-run's.
+   Each fix of 9.1, 9.13 and 9.16 moved the operating point of the whole netlist somewhere else. The divider's starting values are needed at ss with the ring held at its snapshot, and with them the operating point at tt with the ring's static pattern is not found (first clean-clone run of this form, loop bench at tt, and scratch operating points at tt, ss and ff). The loop decks now try starting-value sets in turn (divider and detector, detector alone, divider alone, none), and the closed run and the transistor run of the two-run form use the set with which the last pre-run converged, so that their first feedback edge is the pre-run's. In the clean-clone run of commit 6a320ae the closed run at tt then found no operating point with the set of its pre-runs, because the pre-runs run parked and the closed run does not. The bench now tries each set and snapshot point with two 20 ps runs, parked and closed, and keeps the first pair that converges for the pre-runs and the closed run alike.
 
