@@ -158,67 +158,72 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit feb1bef on 2026-12-21 (run feb1bef). The range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. The cold start and lost reference figures are from the real-number loop around the controller RTL, fed with the same run's measurements, and the logic figures from the controller's own testbench. Rows without a figure are listed in signoff/pending.
+The figures below come from two runs. The sign-off run that .ci/run made on a clean clone of commit 6a320ae on 2026-12-21 (run 6a320ae) gave every bench but the loop bench, whose closed run at tt found no operating point there (failure notes, 9.17). The loop bench was then rerun at tt, ss and ff by the sign-off command (signoff sim) on commit f6e8f4e (run f6e8f4e), which differs from 6a320ae only in how the loop bench chooses its starting values. The range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. The cold start and lost reference figures are from the real-number loop around the controller RTL, fed with the same run's measurements, and the logic figures from the controller's own testbench. Rows not met are listed in signoff/pending.
 
-=================== ================ ========= ========= ========= ====================================
-Row                 Limit            tt        ss        ff        Source, bench
-=================== ================ ========= ========= ========= ====================================
-range_low (fmin)    at most 3.0 GHz  1.72 GHz  1.49 GHz  1.91 GHz  transistors, vco bench
-range_high (fmax)   at least 4.5 GHz 5.81 GHz  4.96 GHz  6.50 GHz  transistors, vco bench
-band_overlap        at least 10 %    62.8 %    56.0 %    66.6 %    transistors, vco bench
-pbias_phase_margin  at least 45 deg  87.7 deg  88.7 deg  86.0 deg  transistors, pbias bench
-jitter              at most 4 ps     1.52 ps   1.77 ps   1.31 ps   model, model bench
-bandwidth_low       at least 5 MHz   8.56 MHz  6.89 MHz  10.06 MHz model, model bench
-bandwidth_high      at most 15 MHz   8.80 MHz  8.22 MHz  11.50 MHz model, model bench
-peaking             at most 2 dB     0.76 dB   0.74 dB   1.06 dB   model, model bench
-cold_start          at most 2 us     1.40 us   1.52 us   1.52 us   model and RTL, model bench
-lost_reference      at most 8        6.73      6.56      7.10      model and RTL, model bench (periods)
-logic_bench         no failure       0 of 25   \-        \-        RTL, logic bench
-logic_reset         no unknown       0         \-        \-        RTL, logic bench
-lock_typical        locked           locked    \-        \-        transistors, loop bench
-static_phase_error  at most 25 ps    1.32 ps   not run   not run   transistors, loop bench
-model_agreement     at most 20 %     7.8 %     not run   not run   model and transistors, loop bench
-power at 4.0 GHz    at most 20 mW    2.607 mW  \-        \-        transistors, loop bench
-switch_pulse        at least 45 %    47.5 %    38.8 %    48.4 %    transistors, switch bench (ss unmet)
-=================== ================ ========= ========= ========= ====================================
+========================== ================= ======== ======== ========= ===========================
+Row                        Limit             tt       ss       ff        Source, bench
+========================== ================= ======== ======== ========= ===========================
+range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transistors, vco
+range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.50 GHz  transistors, vco
+band_overlap               at least 10 %     62.8 %   56.0 %   66.6 %    transistors, vco
+pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
+jitter                     at most 4 ps      1.52 ps  1.77 ps  1.31 ps   model, model
+bandwidth_low              at least 5 MHz    8.54 MHz 6.88 MHz 10.04 MHz model, model
+bandwidth_high             at most 15 MHz    8.79 MHz 8.20 MHz 11.49 MHz model, model
+peaking                    at most 2 dB      0.76 dB  0.75 dB  1.06 dB   model, model
+cold_start                 at most 2 us      1.40 us  1.52 us  1.52 us   model and RTL, model
+lost_reference             at most 8 periods 6.73     6.56     7.10      model and RTL, model
+logic_bench                no failed check   0        \-       \-        RTL, logic
+logic_reset                no unknown        0        \-       \-        RTL, logic
+lock_typical, lock_corners locked (1)        0        1        1         transistors, loop
+static_phase_error         at most 25 ps     none     4.42 ps  0.91 ps   transistors, loop
+model_agreement            at most 20 %      1563.1 % 14.4 %   two-run   model and transistors, loop
+power at 4.0 GHz           at most 20 mW     none     \-       \-        transistors, loop
+duty_low                   at least 48.5 %   45.66 %  46.42 %  45.27 %   transistors, duty (unmet)
+duty_high                  at most 51.5 %    56.65 %  55.78 %  57.58 %   transistors, duty (unmet)
+mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
+mismatch_seeds             at least 20       20       20       20        duty
+switch_pulse               at least 45 %     48.58 %  47.68 %  48.52 %   transistors, switch
+reference_spur (stretch)   at least 35 dB    none     69.4 dB  62.5 dB   transistors, loop
+supply_ripple (stretch)    at most 20 ps     168 ps   152 ps   178 ps    transistors, ripple (unmet)
+========================== ================= ======== ======== ========= ===========================
 
-The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below.
+The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (run 6a320ae).
 
-========== ======== ======== ========
-Source     tt (ps)  ss (ps)  ff (ps)
-========== ======== ======== ========
-ring       1.16     1.34     1.01
-resistor   0.75     0.93     0.61
-pbias_gen  0.50     0.55     0.45
-nfix       0.25     0.26     0.26
-pump       0.22     0.24     0.21
-vmid       0.14     0.19     0.11
-reference  0.10     0.09     0.11
-total      1.52     1.77     1.31
-========== ======== ======== ========
+========= ======= ======= =======
+Source    tt (ps) ss (ps) ff (ps)
+========= ======= ======= =======
+ring      1.17    1.34    1.01
+resistor  0.75    0.93    0.61
+pbias_gen 0.50    0.55    0.45
+nfix      0.25    0.26    0.26
+pump      0.22    0.24    0.21
+vmid      0.14    0.19    0.11
+reference 0.10    0.09    0.11
+========= ======= ======= =======
 
-The ring is the largest share at every corner, and the loop resistor the next. The bias sources (pbias_gen, nfix and vmid) together give less than either. The model's inputs at N = 16 in the same run are listed below.
+The model's inputs at N = 16, from the loop bench of run f6e8f4e, are listed below.
 
-================================= ========= ========= =========
-Input at N = 16                   tt        ss        ff
-================================= ========= ========= =========
-band kept by search               5         7         4
-lock nbias (V)                    0.388     0.284     0.412
-Kv (GHz/V)                        5.07      5.72      5.13
-fast share a                      0.72      0.58      0.77
-replica time constant (ns)        308       421       139
-Icp, code 14 (uA)                 27.5      22.1      35.8
-UP less DN (%)                    2.0       2.4       2.4
-PFD on-time, UP (ps)              33.5      35.4      34.5
-R (kohm)                          7.00      8.40      5.60
-C1 (pF)                           40.0      48.0      32.0
-bandwidth (MHz)                   8.80      8.08      10.06
-ring L(1 MHz), free (dBc/Hz)      -87.8     -87.3     -88.3
-================================= ========= ========= =========
+============================ ===== ===== =====
+Input at N = 16              tt    ss    ff
+============================ ===== ===== =====
+band kept by search          5     7     4
+lock nbias (V)               0.387 0.284 0.412
+Kv (GHz/V)                   5.04  5.72  5.13
+fast share a                 0.72  0.58  0.77
+replica time constant (ns)   308   421   139
+Icp, code 14 (uA)            27.4  22.1  35.8
+UP less DN (%)               2.4   2.9   2.7
+PFD on-time, UP (ps)         33.4  35.4  34.3
+R (kohm)                     7.00  8.40  5.60
+C1 (pF)                      40.0  48.0  32.0
+bandwidth (MHz)              8.79  8.06  10.04
+ring L(1 MHz), free (dBc/Hz) -87.8 -87.3 -88.3
+============================ ===== ===== =====
 
-The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 27.0 minutes of one core, after a 2 ns probe at 17.5 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.5 ps at the PFD. The fitted tail settles to 1.32 ps with a time constant of 3.6 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 7.8 % of the step. It comes from the model's replica pole, which predicts an undershoot of several picoseconds near 100 ns that the transistors do not show.
+In run f6e8f4e the whole transistor loop at tt (N = 16, band 5, pump code 14) did not lock: the divider's starting state gave two feedback edges before its count settled, the reference was placed against the second, and the loop started about 400 ps off and had not settled by 200 ns (failure notes, 9.18). At ss (band 7) the whole loop ran 200 ns in 27.2 minutes of one core, started with a step of 93.3 ps and settles to 4.42 ps with a time constant of 4.5 ns, and the largest difference of the model's and the transistors' phase error is 14.4 % of the step. At ff (band 4) the bench made the two-run form: the settling run settles to 2.78 ps by 600 ns (drift 0.046 ps between its last windows), and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.91 ps over their last window (spread 0.52 ps, drift 0.38 ps). The loop bench's CPU was 47.5, 39.2 and 46.1 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 69.4 dB below the carrier at ss and 62.5 dB at ff (ten cycles). Earlier decks locked at tt: 1.32 ps, 7.8 % model agreement and 2.607 mW in run feb1bef.
 
-The controller's time-domain figures of the same run are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value. The droop is that of C1 over the 200 ns that the reference stays away.
+The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
 ================================= ========= ========= =========
 Real-number loop and start-up     tt        ss        ff
@@ -227,14 +232,79 @@ lock time N = 12, 14 (us)         1.40 1.40 1.40 1.40 1.40 1.52
 lock time N = 16, 18 (us)         1.38 1.40 1.38 1.52 1.38 1.40
 bands kept, N = 12 to 18          3 4 5 6   5 6 7 7   2 3 4 5
 lor after the last edge (periods) 6.73      6.56      7.10
-C1 droop while away (mV)          15.3      10.1      26.6
+C1 droop while away, N = 12 (mV)  15.3      10.0      25.3
 start-up settling (ns)            210       302       131
 start wait (ns)                   512       512       512
 ================================= ========= ========= =========
 
-The bands that search keeps at ss and ff differ from the band nearest in frequency at vmid for some N (for example band 5 in place of 4 at ss, N = 12), because a 32-cycle count is exact only to one count. Every band reaches 15 % either side of vmid (vco bench), so the loop locks there too. The logic bench passed all 25 of its cases (0 failed checks, 0 unknown outputs after reset) in 5.5 minutes of one core.
+The duty bench of run 6a320ae gives the figures below. The nominal duty cycle is within 0.6 % of 50 % at every frequency and corner, and the ring's own duty at ph0 in the top bands at vmid is near 50.3 to 50.9 %, so the 48.5 % of the first ring at ff is gone. Under mismatch the spread is about 1.8 to 1.9 % sigma, mostly from the ring's and the replica's single-instance devices, and every corner misses both duty rows (failure notes, 9.5). A duty-cycle corrector at the buffer has been studied (failure notes, 9.12) and is not built.
 
-The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png, drawn by doc/plots/make_plots.py from the same run, show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
+================================ ============== ============== ==============
+Duty bench                       tt             ss             ff
+================================ ============== ============== ==============
+N = 12: band, nbias (V)          3, 0.392       4, 0.384       2, 0.380
+N = 12: clk nominal (%)          50.09          50.07          50.32
+N = 12: clk over seeds (%)       46.14 to 56.65 46.61 to 55.78 46.03 to 57.58
+N = 16: band, nbias (V)          5, 0.387       7, 0.284       4, 0.412
+N = 16: clk nominal (%)          50.01          50.52          49.91
+N = 16: clk over seeds (%)       45.66 to 55.69 47.05 to 54.60 45.53 to 56.85
+N = 18: band, nbias (V)          6, 0.387       7, 0.375       5, 0.401
+N = 18: clk nominal (%)          49.99          50.14          49.97
+N = 18: clk over seeds (%)       45.81 to 55.22 46.42 to 54.12 45.27 to 56.14
+ph0 over seeds (%)               46.43 to 56.10 47.16 to 55.80 45.81 to 57.22
+ring ph0 at vmid, bands 6, 7 (%) 50.60, 50.74   50.83, 50.95   50.30, 50.42
+sigma, ring (%)                  1.73           1.28           1.98
+sigma, replica (%)               1.32           1.16           1.39
+sigma, buffer (%)                0.29           0.40           0.22
+sigma, all (%)                   1.94           1.80           1.93
+================================ ============== ============== ==============
+
+The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on the circuits of commit 2db5f99, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 112 is the worst at every corner, and a loop bench run at ss with it (--seed 112, every device of charge_pump, bias and pfd offset, on commit 2db5f99, a study outside the sign-off run) locked with a static phase error of 9.68 ps against 4.38 ps without mismatch in the same code (loop bench at ss on 2db5f99), 2.31 mW and a spur 68.4 dB below the carrier. The seed also moves nfix, so the loop locked at nbias 0.395 V in place of 0.285 V.
+
+=============================== ============ ============ ============
+Pump bench                      tt           ss           ff
+=============================== ============ ============ ============
+headroom, worst code (%)        5.13         14.63        3.98
+UP less DN at vmid, code 14 (%) 2.74         1.63         2.90
+mismatch sigma over seeds (%)   19.8         15.9         23.0
+worst mismatch (%)              45.2         40.8         53.5
+reset on-time over seeds (ps)   26.5 to 40.0 28.4 to 39.2 24.9 to 42.9
+static phase error sigma (ps)   7.46         6.20         8.93
+static phase error, worst (ps)  16.33        12.83        20.23
+worst seed                      112          112          112
+=============================== ============ ============ ============
+
+The switch and ripple benches of run 6a320ae, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
+
+=============================== ============ ============ ============
+Switch, ripple and divider      tt           ss           ff
+=============================== ============ ============ ============
+narrowest pulse (%)             48.58        47.68        48.52
+steady PLL pulse high, low (ps) 125.9, 124.1 122.6, 127.4 126.3, 123.7
+timeout (reference cycles)      5.64 to 6.64 7.28 to 8.28 5.22 to 6.22
+ripple, peak to peak (ps)       168          152          178
+supply sensitivity (MHz/mV)     10.5         9.5          11.1
+divider count errors            0            0            0
+divider exact up to (GHz)       11.75        11.75        11.75
+=============================== ============ ============ ============
+
+The CPU that each command bench printed is listed below, in minutes of one core (loop from run f6e8f4e, pump and divider from the runs named above, the others from run 6a320ae). The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 350 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
+
+=================== ======= ==== ====
+Bench (CPU minutes) tt      ss   ff
+=================== ======= ==== ====
+loop                47.5    39.2 46.1
+model               19.9    14.2 17.1
+duty                6.7     6.5  6.4
+vco                 8.5     5.0  6.5
+ripple              3.5     2.9  5.8
+pump                not run 8.5  9.1
+pbias               3.2     1.3  2.5
+divider             5.0     8.3  8.0
+logic               3.2     \-   \-
+=================== ======= ==== ====
+
+The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 
 9. Wire loads and crossings
 ---------------------------

@@ -44,7 +44,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - One first-stage buffer inverter moves the duty cycle 0.6 % sigma, so all 20 seeds fall inside 1.5 % with a probability of 0.2 to 0.45.
      - blocker
      - Duty budget in sigma, the first two buffer stages from six parallel unit instances per device, the ring legs from unit instances.
-     - duty bench at tt, ss and ff in the sign-off run of run RUNID: 20 seeds at 3.0, 4.0 and 4.5 GHz in the search bands, and the ring, replica and buffer alone at 4.0 GHz. Unmet: 45.3 to 57.6 % over the corners, with the ring's and the replica's single-instance devices the largest shares (failure notes, 9.5; duty_low and duty_high on the pending list).
+     - duty bench at tt, ss and ff in the sign-off run of commit 6a320ae (run 6a320ae): 20 seeds at 3.0, 4.0 and 4.5 GHz in the search bands, and the ring, replica and buffer alone at 4.0 GHz. Unmet: 45.3 to 57.6 % over the corners, with the ring's and the replica's single-instance devices the largest shares (failure notes, 9.5; duty_low and duty_high on the pending list).
    * - R6
      - The Gray count sampled on the edge that increments it reads 31, 32 or 33 at random, and the lock limit was shorter than lock_cfg windows.
      - major
@@ -54,7 +54,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - A div_sel write while locked at 3.0 GHz moves band and nbias before the switch hands over, so clk_out carries pulses near 104 ps.
      - major
      - Return clk_out to the reference and wait for the switch before applying div_sel, force and band.
-     - logic bench, case restart_div_sel (band, force and div_sel hold while sel is high and for 10 reference cycles after it falls), and the switch bench in run RUNID (handovers at 3.0, 4.0 and 4.5 GHz, and a PLL clock stepping from 3.0 to 4.5 GHz and back while deselected). The transistor replay at 3.0 GHz is not built (restart_replay on the pending list).
+     - logic bench, case restart_div_sel (band, force and div_sel hold while sel is high and for 10 reference cycles after it falls), and the switch bench in run 6a320ae (handovers at 3.0, 4.0 and 4.5 GHz, and a PLL clock stepping from 3.0 to 4.5 GHz and back while deselected). The transistor replay at 3.0 GHz is not built (restart_replay on the pending list).
    * - R8
      - clock_switch had no reset, so a stopped ring with the PLL-side flop set leaves clk_out dead.
      - major
@@ -69,7 +69,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Pump mismatch near 15.7 % sigma gives 28 ps of static phase error at 3 sigma with a 60 ps reset.
      - major
      - Reset on-time held at 30 to 40 ps, mirror devices from three parallel unit stacks.
-     - pump bench at tt, ss and ff in run RUNID (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error), and the loop bench at ss with the worst seed (112) in a study run. The mismatch sigma is 16 to 23 %, not 12 % (pump_mismatch on the pending list).
+     - pump bench at tt, ss and ff in run 6a320ae (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error), and the loop bench at ss with the worst seed (112) in a study run. The mismatch sigma is 16 to 23 %, not 12 % (pump_mismatch on the pending list).
    * - R11
      - CI target of 45 minutes against the specification's 30.
      - minor
@@ -104,7 +104,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Duty cycle checked only at 4.0 GHz passes a skew that misses 51.5 % at 4.5 GHz.
      - major
      - The duty bench runs every seed at 3.0, 4.0 and 4.5 GHz, each in the band that search would choose, and reports the extremes over all runs.
-     - duty bench in run RUNID: every seed at 3.0, 4.0 and 4.5 GHz, each in the band search keeps at the corner, min_pct and max_pct over all runs.
+     - duty bench in run 6a320ae: every seed at 3.0, 4.0 and 4.5 GHz, each in the band search keeps at the corner, min_pct and max_pct over all runs.
 
 3. Review of the first transistor loop
 -------------------------------------
@@ -139,7 +139,7 @@ The first loop that locked on transistors at tt was reviewed by reading every ne
      - The static phase error was read from a transient still settling, and the bench preset a band that search would not choose.
      - major
      - The settled error is the fitted final value of the tail, the remaining error is projected and printed, and the bench presets the band that search would keep.
-     - loop bench at tt, ss and ff in run RUNID (loop.spe_abs_ps): the whole loop at tt and ss with the fitted tail, the two-run form at ff with the settling run judged by its last windows.
+     - loop bench at tt, ss and ff in run f6e8f4e (loop.spe_abs_ps): the whole loop at tt and ss with the fitted tail, the two-run form at ff with the settling run judged by its last windows.
    * - T5
      - No bench measured the phase margin of the pbias amplifier.
      - major
@@ -149,7 +149,7 @@ The first loop that locked on transistors at tt was reviewed by reading every ne
      - The ring's pull-up stacks, base legs, replica and the pump's reference stacks were single instances, so one 15 mV offset moved a starved current by 16 to 26 %.
      - major
      - Pull-up stacks as four parallel unit stacks, base legs as two, the replica the same cell, and the pump's reference stacks in bias as three units like the pump's own.
-     - duty bench and pump bench at tt, ss and ff in run RUNID. The pump's groups were already three unit stacks. The ring's switches and legs and the replica stay single instances or four-stack groups, and their share of the duty spread misses the budget (failure notes, 9.5).
+     - duty bench and pump bench at tt, ss and ff in run 6a320ae. The pump's groups were already three unit stacks. The ring's switches and legs and the replica stay single instances or four-stack groups, and their share of the duty spread misses the budget (failure notes, 9.5).
 
 4. Checked and sound
 --------------------

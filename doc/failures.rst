@@ -291,3 +291,6 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 9.17 Operating point of the whole loop by corner
    Each fix of 9.1, 9.13 and 9.16 moved the operating point of the whole netlist somewhere else. The divider's starting values are needed at ss with the ring held at its snapshot, and with them the operating point at tt with the ring's static pattern is not found (first clean-clone run of this form, loop bench at tt, and scratch operating points at tt, ss and ff). The loop decks now try starting-value sets in turn (divider and detector, detector alone, divider alone, none), and the closed run and the transistor run of the two-run form use the set with which the last pre-run converged, so that their first feedback edge is the pre-run's. In the clean-clone run of commit 6a320ae the closed run at tt then found no operating point with the set of its pre-runs, because the pre-runs run parked and the closed run does not. The bench now tries each set and snapshot point with two 20 ps runs, parked and closed, and keeps the first pair that converges for the pre-runs and the closed run alike.
 
+9.18 Reference placed against a transient feedback edge at tt
+   In the loop bench of commit f6e8f4e at tt the divider's starting state gave feedback edges at 33.5 ps and 1.09 ns before its count settled. The bench cleared the detector after the first and placed the reference 100 ps ahead of the second, but the regular train came about 400 ps later, so the loop started far off, slipped and had not settled by 200 ns (phase error spread 52.8 ps over the last window, loop bench run at tt). ss and ff locked in the same run. The fix is to place the reference against the first feedback edge after which the period is regular and to clear the detector after every earlier one. It is not made yet.
+

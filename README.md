@@ -18,29 +18,35 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit feb1bef on 2026-12-21 (run feb1bef). Range, phase margin, lock, phase error, power and switch figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows without a figure are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit 6a320ae on 2026-12-21 (run 6a320ae), whose loop bench stopped at tt on an operating point, and from the loop bench rerun at tt, ss and ff by `signoff sim` on commit f6e8f4e (run f6e8f4e), which changes only how that bench chooses its starting values. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending, and the datasheet (doc/datasheet.rst, section 8) gives every figure behind them.
 
-| Row                 | Limit            | tt | ss | ff | Source, bench |
-|---------------------|------------------|----|----|----|---------------|
-| range_low (fmin) | at most 3.0 GHz | 1.72 GHz | 1.49 GHz | 1.91 GHz | transistors, vco bench |
-| range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.50 GHz | transistors, vco bench |
-| band_overlap | at least 10 % | 62.8 % | 56.0 % | 66.6 % | transistors, vco bench |
-| pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | transistors, pbias bench |
-| jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.31 ps | model, model bench |
-| bandwidth_low | at least 5 MHz | 8.56 MHz | 6.89 MHz | 10.06 MHz | model, model bench |
-| bandwidth_high | at most 15 MHz | 8.80 MHz | 8.22 MHz | 11.50 MHz | model, model bench |
-| peaking | at most 2 dB | 0.76 dB | 0.74 dB | 1.06 dB | model, model bench |
-| cold_start | at most 2 us | 1.40 us | 1.52 us | 1.52 us | model and RTL, model bench |
-| lost_reference | at most 8 periods | 6.73 | 6.56 | 7.10 | model and RTL, model bench |
-| logic_bench | no failed check | 0 (25 cases) | - | - | RTL, logic bench |
-| logic_reset | no unknown output | 0 | - | - | RTL, logic bench |
-| lock_typical | locked | locked | - | - | transistors, loop bench |
-| static_phase_error | at most 25 ps | 1.32 ps | not run | not run | transistors, loop bench |
-| model_agreement | at most 20 % | 7.8 % | not run | not run | model and transistors, loop bench |
-| power at 4.0 GHz | at most 20 mW | 2.607 mW | - | - | transistors, loop bench |
-| switch_pulse | at least 45 % | 47.5 % | 38.8 % (unmet) | 48.4 % | transistors, switch bench |
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| range_low (fmin) | at most 3.0 GHz | 1.72 GHz | 1.49 GHz | 1.91 GHz | transistors, vco |
+| range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.50 GHz | transistors, vco |
+| band_overlap | at least 10 % | 62.8 % | 56.0 % | 66.6 % | transistors, vco |
+| pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | transistors, pbias |
+| jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.31 ps | model, model |
+| bandwidth_low | at least 5 MHz | 8.54 MHz | 6.88 MHz | 10.04 MHz | model, model |
+| bandwidth_high | at most 15 MHz | 8.79 MHz | 8.20 MHz | 11.49 MHz | model, model |
+| peaking | at most 2 dB | 0.76 dB | 0.75 dB | 1.06 dB | model, model |
+| cold_start | at most 2 us | 1.40 us | 1.52 us | 1.52 us | model and RTL, model |
+| lost_reference | at most 8 periods | 6.73 | 6.56 | 7.10 | model and RTL, model |
+| logic_bench | no failed check | 0 | - | - | RTL, logic |
+| logic_reset | no unknown | 0 | - | - | RTL, logic |
+| lock_typical, lock_corners | locked (1) | 0 | 1 | 1 | transistors, loop |
+| static_phase_error | at most 25 ps | no figure | 4.42 ps | 0.91 ps | transistors, loop |
+| model_agreement | at most 20 % | 1563.1 % | 14.4 % | two-run | model and transistors, loop |
+| power at 4.0 GHz | at most 20 mW | no figure | - | - | transistors, loop |
+| duty_low | at least 48.5 % | 45.66 % | 46.42 % | 45.27 % | transistors, duty (unmet) |
+| duty_high | at most 51.5 % | 56.65 % | 55.78 % | 57.58 % | transistors, duty (unmet) |
+| mismatch_sigma | at least 15 mV | 15 mV | 15 mV | 15 mV | duty |
+| mismatch_seeds | at least 20 | 20 | 20 | 20 | duty |
+| switch_pulse | at least 45 % | 48.58 % | 47.68 % | 48.52 % | transistors, switch |
+| reference_spur (stretch) | at least 35 dB | no figure | 69.4 dB | 62.5 dB | transistors, loop |
+| supply_ripple (stretch) | at most 20 ps | 168 ps | 152 ps | 178 ps | transistors, ripple (unmet) |
 
-The whole transistor loop at tt (N = 16, band 5, pump code 14) ran 200 ns in 27.0 minutes of one core, after a 2 ns probe at 17.5 s/ns (including the operating point), a 4 ns snapshot run and the open-loop pre-runs. It started with a phase step of 90.5 ps at the PFD. The fitted tail settles to 1.32 ps with a time constant of 3.6 ns and projects 0.00 ps still to settle after the last edge. The largest difference between the model's and the transistors' phase error over all cycles is 7.8 % of the step. It comes from the model's replica pole, which predicts an undershoot of several picoseconds near 100 ns that the transistors do not show.
+In run f6e8f4e the whole transistor loop at tt (N = 16, band 5, pump code 14) did not lock: the divider's starting state gave two feedback edges before its count settled, the reference was placed against the second, and the loop started about 400 ps off and had not settled by 200 ns (failure notes, 9.18). At ss (band 7) the whole loop ran 200 ns in 27.2 minutes of one core, started with a step of 93.3 ps and settles to 4.42 ps with a time constant of 4.5 ns, and the largest difference of the model's and the transistors' phase error is 14.4 % of the step. At ff (band 4) the bench made the two-run form: the settling run settles to 2.78 ps by 600 ns (drift 0.046 ps between its last windows), and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.91 ps over their last window (spread 0.52 ps, drift 0.38 ps). The loop bench's CPU was 47.5, 39.2 and 46.1 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 69.4 dB below the carrier at ss and 62.5 dB at ff (ten cycles). Earlier decks locked at tt: 1.32 ps, 7.8 % model agreement and 2.607 mW in run feb1bef.
 
 ## 3. Use
 
