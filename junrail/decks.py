@@ -148,13 +148,25 @@ def band_of(levels):
     return sum(int(levels.get(f"band{k}", 0)) << k for k in range(3))
 
 
+def clearing_source(vdd, clears, edge_ps=20):
+    """PWL of the clearing pulses, each (start_ns, width_ns), or a 0 V source when there are none."""
+    if not clears:
+        return "Vclear ref_k 0 0"
+    points = ["0 0"]
+    for start, width in clears:
+        rise = start + edge_ps * 1e-3
+        points += [f"{start:.5f}n 0", f"{rise:.5f}n {vdd}", f"{rise + width:.5f}n {vdd}",
+                   f"{rise + width + edge_ps * 1e-3:.5f}n 0"]
+    return "Vclear ref_k 0 pwl(" + " ".join(points) + ")"
+
+
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clear_ns=None, start_set=0):
+        columns=(), clears=(), start_set=0):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
-    clear_ns adds one reference pulse before the periodic ones, which clears
-    the detector after a feedback edge that the divider's starting state
-    gives before the first reference edge.
+    clears adds reference pulses, each (start_ns, width_ns), before the
+    periodic ones. Each clears the detector after a feedback edge that the
+    divider's starting state gives before the edge the step is set against.
     """
     vdd = corner.vdd
     if phases is None:
@@ -169,10 +181,7 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     else:
         reference = (f"Vref ref_s ref_k pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
                      f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)\n")
-        if clear_ns is None:
-            reference += "Vclear ref_k 0 0"
-        else:
-            reference += f"Vclear ref_k 0 pulse(0 {vdd} {max(clear_ns, 0.0):.5f}n 20p 20p 0.5n 1u)"
+        reference += clearing_source(vdd, clears)
     return f"""{title}
 {spice.include_lines(corner)}{PARENTS}{PLL}
 Vdd vdd 0 {vdd}
@@ -188,6 +197,7 @@ Cload clk_out 0 {{20f*cscale}}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
 run
+print v(xpll.vco_clk)[0]
 {spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.vco_clk) v(xpll.nbias) i(vdd){extra}
 .endc
 .end
