@@ -37,7 +37,7 @@ Each block is one subcircuit file in circuits/. The table gives the devices of e
 Block          Devices Design
 ============== ======= ================================================================================================
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
-pfd            42      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2
+pfd            55      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2, reset keeper
 charge_pump    35      current steering, three unit stacks a side, series park and force switches, replica on the dummy
 bias           37      unit current (VDD/2)/R, pump DAC, nfix diode (160 units) and its 16 kHz filter, vmid
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
@@ -51,7 +51,7 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 721 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 734 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
@@ -137,11 +137,11 @@ divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner and printed: the whole transistor loop at tt and ss, whose runs have projected 35 to 43 minutes of one core, and the two-run form at ff, where the whole loop projected 61 to 81 minutes against the limit of 60. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz, the phase of the first feedback edge and the delay of the reference buffer. Where the divider's starting state gives a feedback edge ahead of that one, the closed run gets one early reference pulse just after it, which clears the detector (failure notes, 9.13).
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every loop deck.
 
 In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
 
-The two-run form first runs a settling run of 600 ns, in which the reference buffer, detector, pump, bias and filter are the transistors of pll.sp and the oscillator and divider are equations fitted at the corner: the frequency follows nbias at once by the fast share of Kv and through the replica pole by the rest, the divided phase is integrated, and fb is a 20 ps edge at every whole cycle. It starts with the same 100 ps step and ends with the settled phase error. The transistor run then starts in lock: the pre-runs come within 0.005 % of 4.0 GHz, and the whole netlist runs ten reference cycles with the reference placed at the settled phase error from the feedback edge. Its power and spur come from those ten cycles. The two-run form makes no transistor step, so it prints no step_error_pct.
+The two-run form first runs a settling run of 600 ns, in which the reference buffer, detector, pump, bias and filter are the transistors of pll.sp and the oscillator and divider are equations fitted at the corner: the frequency follows nbias at once by the fast share of Kv and through the replica pole by the rest, the divided phase is integrated, and fb is a 20 ps edge at every whole cycle. It starts with the same 100 ps step and ends with the settled phase error. The transistor run then starts in lock: the pre-runs come within 0.005 % of 4.0 GHz, and the whole netlist runs ten reference cycles with the reference placed at the settled phase error from the feedback edge. Its power and spur come from those ten cycles. The model's agreement at such a corner is read from the settling run, whose detector, pump, bias and filter are transistors and whose oscillator and divider are the fitted equations, and the bench says so.
 
 The duty bench offsets every transistor of ring_vco, pbias_gen and out_buffer by its own threshold shift (delvtrand), drawn with 15 mV sigma from a seed and the instance's path, for the 20 named seeds 101 to 120 (junrail/mismatch.py). For N = 12, 16 and 18 it takes the band that search keeps at the corner from nominal runs at vmid, and the nbias that gives N x 250 MHz from settled nominal points. Each seed's bias (bias, band decoder and pbias_gen) is solved as an operating point from the nominal one, and the ring and buffer then run with nbias, nfix and pbias held, from the nominal ring solution, with a 2 ps step, and the duty cycle is read at clk over a whole period after 0.2 ns. The seeds are not retuned, so each runs at its own frequency near the target. Runs with the offsets in one block alone, over 8 seeds at N = 16, give each block's share of the spread.
 
@@ -158,7 +158,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from two runs. The sign-off run that .ci/run made on a clean clone of commit 6a320ae on 2026-12-21 (run 6a320ae) gave every bench but the loop bench, whose closed run at tt found no operating point there (failure notes, 9.17). The loop bench was then rerun at tt, ss and ff by the sign-off command (signoff sim) on commit f6e8f4e (run f6e8f4e), which differs from 6a320ae only in how the loop bench chooses its starting values. The range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. The jitter, bandwidth and peaking figures are from the model of section 5, fed with that run's transistor measurements. The cold start and lost reference figures are from the real-number loop around the controller RTL, fed with the same run's measurements, and the logic figures from the controller's own testbench. Rows not met are listed in signoff/pending.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit a627f59 on 2026-12-21 (run a627f59).
 
 ========================== ================= ======== ======== ========= ===========================
 Row                        Limit             tt       ss       ff        Source, bench
@@ -167,7 +167,7 @@ range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transis
 range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.50 GHz  transistors, vco
 band_overlap               at least 10 %     62.8 %   56.0 %   66.6 %    transistors, vco
 pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
-jitter                     at most 4 ps      1.52 ps  1.77 ps  1.31 ps   model, model
+jitter                     at most 4 ps      1.52 ps  1.77 ps  1.32 ps   model, model
 bandwidth_low              at least 5 MHz    8.54 MHz 6.88 MHz 10.04 MHz model, model
 bandwidth_high             at most 15 MHz    8.79 MHz 8.20 MHz 11.49 MHz model, model
 peaking                    at most 2 dB      0.76 dB  0.75 dB  1.06 dB   model, model
@@ -175,20 +175,20 @@ cold_start                 at most 2 us      1.40 us  1.52 us  1.52 us   model a
 lost_reference             at most 8 periods 6.73     6.56     7.10      model and RTL, model
 logic_bench                no failed check   0        \-       \-        RTL, logic
 logic_reset                no unknown        0        \-       \-        RTL, logic
-lock_typical, lock_corners locked (1)        0        1        1         transistors, loop
-static_phase_error         at most 25 ps     none     4.42 ps  0.91 ps   transistors, loop
-model_agreement            at most 20 %      1563.1 % 14.4 %   two-run   model and transistors, loop
-power at 4.0 GHz           at most 20 mW     none     \-       \-        transistors, loop
+lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
+static_phase_error         at most 25 ps     1.37 ps  4.19 ps  0.78 ps   transistors, loop
+model_agreement            at most 20 %      13.9 %   14.3 %   4.9 %     model and transistors, loop
+power at 4.0 GHz           at most 20 mW     2.61 mW  \-       \-        transistors, loop
 duty_low                   at least 48.5 %   45.66 %  46.42 %  45.27 %   transistors, duty (unmet)
 duty_high                  at most 51.5 %    56.65 %  55.78 %  57.58 %   transistors, duty (unmet)
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
 switch_pulse               at least 45 %     48.58 %  47.68 %  48.52 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    none     69.4 dB  62.5 dB   transistors, loop
+reference_spur (stretch)   at least 35 dB    54.7 dB  69.1 dB  63.3 dB   transistors, loop
 supply_ripple (stretch)    at most 20 ps     168 ps   152 ps   178 ps    transistors, ripple (unmet)
 ========================== ================= ======== ======== ========= ===========================
 
-The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (run 6a320ae).
+The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (run a627f59).
 
 ========= ======= ======= =======
 Source    tt (ps) ss (ps) ff (ps)
@@ -202,7 +202,7 @@ vmid      0.14    0.19    0.11
 reference 0.10    0.09    0.11
 ========= ======= ======= =======
 
-The model's inputs at N = 16, from the loop bench of run f6e8f4e, are listed below.
+The model's inputs at N = 16, from the loop bench of run a627f59, are listed below.
 
 ============================ ===== ===== =====
 Input at N = 16              tt    ss    ff
@@ -214,14 +214,14 @@ fast share a                 0.72  0.58  0.77
 replica time constant (ns)   308   421   139
 Icp, code 14 (uA)            27.4  22.1  35.8
 UP less DN (%)               2.4   2.9   2.7
-PFD on-time, UP (ps)         33.4  35.4  34.3
+PFD on-time, UP (ps)         39.1  40.1  41.2
 R (kohm)                     7.00  8.40  5.60
 C1 (pF)                      40.0  48.0  32.0
 bandwidth (MHz)              8.79  8.06  10.04
 ring L(1 MHz), free (dBc/Hz) -87.8 -87.3 -88.3
 ============================ ===== ===== =====
 
-In run f6e8f4e the whole transistor loop at tt (N = 16, band 5, pump code 14) did not lock: the divider's starting state gave two feedback edges before its count settled, the reference was placed against the second, and the loop started about 400 ps off and had not settled by 200 ns (failure notes, 9.18). At ss (band 7) the whole loop ran 200 ns in 27.2 minutes of one core, started with a step of 93.3 ps and settles to 4.42 ps with a time constant of 4.5 ns, and the largest difference of the model's and the transistors' phase error is 14.4 % of the step. At ff (band 4) the bench made the two-run form: the settling run settles to 2.78 ps by 600 ns (drift 0.046 ps between its last windows), and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.91 ps over their last window (spread 0.52 ps, drift 0.38 ps). The loop bench's CPU was 47.5, 39.2 and 46.1 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 69.4 dB below the carrier at ss and 62.5 dB at ff (ten cycles). Earlier decks locked at tt: 1.32 ps, 7.8 % model agreement and 2.607 mW in run feb1bef.
+The whole transistor loop locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0739 and 5.0738 ns, the step is set against the edge at 1.0739 ns, and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.37 ps with a time constant of 6.9 ns, and the largest difference of the model's and the transistors' phase error is 13.9 % of the step. At ss (band 7) the step is 93.4 ps, the loop settles to 4.19 ps with a time constant of 3.7 ns, and the model agrees within 14.3 %. At ff (band 4) the settling run settles to 2.86 ps and agrees with the model within 4.9 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.78 ps over their last window (spread 0.59 ps, drift 0.37 ps). The closed runs took 18.4 and 17.7 minutes of one core at tt and ss, the ff whole loop projected 36 minutes, and the loop bench's CPU was 32.9, 28.6 and 32.9 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 54.7, 69.1 and 63.3 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time rose from 33 to 35 ps to 39 to 41 ps with the reset keeper of failure note 10.1, a little over the 40 ps that the design review aims at.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -237,7 +237,7 @@ start-up settling (ns)            210       302       131
 start wait (ns)                   512       512       512
 ================================= ========= ========= =========
 
-The duty bench of run 6a320ae gives the figures below. The nominal duty cycle is within 0.6 % of 50 % at every frequency and corner, and the ring's own duty at ph0 in the top bands at vmid is near 50.3 to 50.9 %, so the 48.5 % of the first ring at ff is gone. Under mismatch the spread is about 1.8 to 1.9 % sigma, mostly from the ring's and the replica's single-instance devices, and every corner misses both duty rows (failure notes, 9.5). A duty-cycle corrector at the buffer has been studied (failure notes, 9.12) and is not built.
+The duty bench of run 6a320ae gives the figures below. The nominal duty cycle is within 0.6 % of 50 % at every frequency and corner, and the ring's own duty at ph0 in the top bands at vmid is near 50.3 to 50.9 %, so the 48.5 % of the first ring at ff is gone. Under mismatch the spread is about 1.8 to 1.9 % sigma, mostly from the ring's and the replica's single-instance devices, and every corner misses both duty rows (failure notes, 9.5). A continuous duty-cycle corrector at the buffer is being designed and is not in this release (failure notes, 9.12).
 
 ================================ ============== ============== ==============
 Duty bench                       tt             ss             ff
@@ -288,20 +288,20 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-The CPU that each command bench printed is listed below, in minutes of one core (loop from run f6e8f4e, pump and divider from the runs named above, the others from run 6a320ae). The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 350 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
+The CPU that each command bench printed is listed below, in minutes of one core (pump and divider from the runs named above, the others from run a627f59). The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 350 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
 
 =================== ======= ==== ====
 Bench (CPU minutes) tt      ss   ff
 =================== ======= ==== ====
-loop                47.5    39.2 46.1
-model               19.9    14.2 17.1
-duty                6.7     6.5  6.4
-vco                 8.5     5.0  6.5
-ripple              3.5     2.9  5.8
+loop                32.9    28.6 32.9
+model               18.7    13.1 16.6
+duty                5.5     5.1  5.3
+vco                 7.4     4.3  5.7
+ripple              2.8     2.0  4.0
 pump                not run 8.5  9.1
-pbias               3.2     1.3  2.5
+pbias               3.6     1.6  2.7
 divider             5.0     8.3  8.0
-logic               3.2     \-   \-
+logic               2.5     \-   \-
 =================== ======= ==== ====
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.

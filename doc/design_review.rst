@@ -151,7 +151,52 @@ The first loop that locked on transistors at tt was reviewed by reading every ne
      - Pull-up stacks as four parallel unit stacks, base legs as two, the replica the same cell, and the pump's reference stacks in bias as three units like the pump's own.
      - duty bench and pump bench at tt, ss and ff in run 6a320ae. The pump's groups were already three unit stacks. The ring's switches and legs and the replica stay single instances or four-stack groups, and their share of the duty spread misses the budget (failure notes, 9.5).
 
-4. Checked and sound
+4. Review of the corner runs and the duty-cycle corrector
+---------------------------------------------------------
+
+The corner runs met every binding row at tt, ss and ff except lock at tt and the duty rows, and the matched-current ring held its duty cycle only nominally (45.3 to 57.6 % over 20 seeds). The plan gained a continuous duty-cycle corrector at the output buffer, and the change and its bench rules were reviewed by reading and hand calculation. The table below lists the findings, their fixes and the runs that cover them. "Not covered yet" means that the covering part is not in this release and the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Watching the corrector settle in every duty run would cost about 1,200 core-minutes a corner, and every seed would start from the nominal solution.
+     - blocker
+     - Each seed starts at its own equilibrium from two held runs, the corrector's seeded offset and one short released run that must project under 0.1 % of drift over 300 ns. Settling from each clamp is a recorded make target.
+     - Not covered yet: the corrector is not in this release (duty_low, duty_high on the pending list).
+   * - D2
+     - At tt the reference was placed against a feedback edge that did not start a regular train, and the loop did not lock.
+     - major
+     - The last pre-run goes on until two consecutive feedback periods after the chosen edge equal N/f within 1 ps, and the closed run gets a clearing pulse after every earlier edge. The run also showed that the detector's DN half stayed fired for good after a runt feedback pulse, and the detector's reset now holds until both halves clear (failure notes, 10.1 and 10.2).
+     - loop bench at tt, ss and ff in run a627f59 (pre-run edges, chosen edge and clearing pulses printed).
+   * - D3
+     - The two-run form was taken only above 60 minutes, against the specification's 30, and a sign-off run took about 350 core-minutes.
+     - major
+     - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. The budget of 200 core-minutes is for the next release.
+     - loop bench form printed at every corner in run a627f59; the CPU budget is on the pending list (ci_cpu).
+   * - D4
+     - With the ring stopped, an AC-coupled first stage closes a DC loop through the buffer with a gain several hundred times the running one.
+     - major
+     - An activity detector parks dcc at a clamp, or the correction stays DC-coupled.
+     - Not covered yet: the corrector is not in this release.
+   * - D5
+     - A clamp outside ph0's swing stops clk and the divider loses edges.
+     - minor
+     - The clamp holds the first stage's threshold within 15 to 85 % of ph0's swing.
+     - Not covered yet: the corrector is not in this release.
+   * - D6
+     - Rows met in landed runs were moved to the pending list when the loop bench stopped locking at tt.
+     - major
+     - A met row stays a gate, and the bench is mended instead.
+     - signoff/pending in run a627f59 holds no loop row, and the loop bench shows lock_typical, lock_corners, static_phase_error, power and model_agreement.
+
+5. Checked and sound
 --------------------
 
 The reviews also checked and found sound the frequency table and counter rates, the Gray counter range, the unit current tracking resistor spread, the third pole, the reference noise share, the power budget, the cold-start sum, harmonic and false lock, and the handover between two running clocks.

@@ -305,3 +305,6 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 10.2 Reference placed against an irregular feedback edge
    The closed run places the reference against a feedback edge of the last open-loop pre-run. The bench now extends that pre-run, one reference period at a time, until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it. The reference is placed against that edge, the closed run gets one clearing reference pulse after every earlier feedback edge, and the bench checks that the closed run gives the same early edges. At tt the pre-run's edges are 0.0335, 1.0706 and 5.0710 ns, the edge at 1.0706 ns is chosen and one pulse clears the detector after the edge at 33.5 ps (loop bench at tt).
+
+10.3 Duty-cycle corrector too large for the whole loop
+   The first corrector built for the buffer (AC-coupled first stage biased from dcc through a divider, a sense pair of 160 single-fin units a side against an exact supply ratio, a Miller integrator and an activity detector) grew to 474 and then 639 devices, because the pair's offset, 15 mV over the square root of half the unit count, sets its size. It held the clk duty of 20 seeds within 49.39 to 50.70 % at tt in a scratch run of a reworked duty bench. With the 474-device version a 2 ns tuning deck took 60 s of CPU against 24 s without it (scratch run at tt, band 5, nearly all of it device evaluation), and the whole loop, about 700 devices, would roughly double, past the 30 minutes of one core that its closed run at tt may take. The corrector is therefore not in this release. A corrector that compares clk with its own complement doubles the sensed signal and needs about a quarter of the units for the same offset, and a single-stage transconductor on the dcc capacitor leaves dcc, the two averages and the activity node as its only state, which the loop decks can preset.

@@ -18,7 +18,7 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit 6a320ae on 2026-12-21 (run 6a320ae), whose loop bench stopped at tt on an operating point, and from the loop bench rerun at tt, ss and ff by `signoff sim` on commit f6e8f4e (run f6e8f4e), which changes only how that bench chooses its starting values. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending, and the datasheet (doc/datasheet.rst, section 8) gives every figure behind them.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit a627f59 on 2026-12-21 (run a627f59). Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending, and the datasheet (doc/datasheet.rst, section 8) gives every figure behind them.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The figures below come from the sign-off run that .ci/run made on a clean clone 
 | range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.50 GHz | transistors, vco |
 | band_overlap | at least 10 % | 62.8 % | 56.0 % | 66.6 % | transistors, vco |
 | pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | transistors, pbias |
-| jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.31 ps | model, model |
+| jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.32 ps | model, model |
 | bandwidth_low | at least 5 MHz | 8.54 MHz | 6.88 MHz | 10.04 MHz | model, model |
 | bandwidth_high | at most 15 MHz | 8.79 MHz | 8.20 MHz | 11.49 MHz | model, model |
 | peaking | at most 2 dB | 0.76 dB | 0.75 dB | 1.06 dB | model, model |
@@ -34,19 +34,19 @@ The figures below come from the sign-off run that .ci/run made on a clean clone 
 | lost_reference | at most 8 periods | 6.73 | 6.56 | 7.10 | model and RTL, model |
 | logic_bench | no failed check | 0 | - | - | RTL, logic |
 | logic_reset | no unknown | 0 | - | - | RTL, logic |
-| lock_typical, lock_corners | locked (1) | 0 | 1 | 1 | transistors, loop |
-| static_phase_error | at most 25 ps | no figure | 4.42 ps | 0.91 ps | transistors, loop |
-| model_agreement | at most 20 % | 1563.1 % | 14.4 % | two-run | model and transistors, loop |
-| power at 4.0 GHz | at most 20 mW | no figure | - | - | transistors, loop |
+| lock_typical, lock_corners | locked (1) | 1 | 1 | 1 | transistors, loop |
+| static_phase_error | at most 25 ps | 1.37 ps | 4.19 ps | 0.78 ps | transistors, loop |
+| model_agreement | at most 20 % | 13.9 % | 14.3 % | 4.9 % (settling run) | model and transistors, loop |
+| power at 4.0 GHz | at most 20 mW | 2.61 mW | - | - | transistors, loop |
 | duty_low | at least 48.5 % | 45.66 % | 46.42 % | 45.27 % | transistors, duty (unmet) |
 | duty_high | at most 51.5 % | 56.65 % | 55.78 % | 57.58 % | transistors, duty (unmet) |
 | mismatch_sigma | at least 15 mV | 15 mV | 15 mV | 15 mV | duty |
 | mismatch_seeds | at least 20 | 20 | 20 | 20 | duty |
 | switch_pulse | at least 45 % | 48.58 % | 47.68 % | 48.52 % | transistors, switch |
-| reference_spur (stretch) | at least 35 dB | no figure | 69.4 dB | 62.5 dB | transistors, loop |
+| reference_spur (stretch) | at least 35 dB | 54.7 dB | 69.1 dB | 63.3 dB | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 168 ps | 152 ps | 178 ps | transistors, ripple (unmet) |
 
-In run f6e8f4e the whole transistor loop at tt (N = 16, band 5, pump code 14) did not lock: the divider's starting state gave two feedback edges before its count settled, the reference was placed against the second, and the loop started about 400 ps off and had not settled by 200 ns (failure notes, 9.18). At ss (band 7) the whole loop ran 200 ns in 27.2 minutes of one core, started with a step of 93.3 ps and settles to 4.42 ps with a time constant of 4.5 ns, and the largest difference of the model's and the transistors' phase error is 14.4 % of the step. At ff (band 4) the bench made the two-run form: the settling run settles to 2.78 ps by 600 ns (drift 0.046 ps between its last windows), and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.91 ps over their last window (spread 0.52 ps, drift 0.38 ps). The loop bench's CPU was 47.5, 39.2 and 46.1 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 69.4 dB below the carrier at ss and 62.5 dB at ff (ten cycles). Earlier decks locked at tt: 1.32 ps, 7.8 % model agreement and 2.607 mW in run feb1bef.
+The whole transistor loop locks at tt and ss, and the two-run form at ff (failure notes, 10.1 and 10.2). At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0739 and 5.0738 ns, the step is set against the edge at 1.0739 ns and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.37 ps with a time constant of 6.9 ns, and the largest difference of the model's and the transistors' phase error is 13.9 % of the step. At ss (band 7) the step is 93.4 ps, the loop settles to 4.19 ps, and the model agrees within 14.3 %. At ff (band 4) the settling run settles to 2.86 ps and agrees with the model within 4.9 % of its step, and the ten reference cycles on transistors hold lock with a mean |e| of 0.78 ps (spread 0.59 ps, drift 0.37 ps). The closed runs took 18.4 and 17.7 minutes of one core at tt and ss, and the loop bench's CPU was 32.9, 28.6 and 32.9 minutes at tt, ss and ff, its model part included. The duty-cycle corrector that the duty rows need is being designed and is not in this release.
 
 ## 3. Use
 
