@@ -137,7 +137,7 @@ divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every loop deck.
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
 
 In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
 
