@@ -80,7 +80,7 @@ Npbias_lower     bias_lower    vss          bias          vdd  pmos_rvt   l=20n 
 Npbias_bottom    vss           vss          bias_lower    vdd  pmos_rvt   l=20n  nfin=1  $ diode to vss
 Cbias            bias          vdd  {2e-15*cscale}
 
-* ramp current, five unit stacks
+* ramp current, seven unit stacks
 Npsource_top0    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, sets the on-time
 Npsource_bot0    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_top1    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
@@ -89,10 +89,10 @@ Npsource_top2    source_tail   bias         vdd           vdd  pmos_rvt   l=20n 
 Npsource_bot2    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_top3    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_bot3    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top4    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, fifth for the series clear pair
+Npsource_top4    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_bot4    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
 
-Npsource_top5    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
+Npsource_top5    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, sixth and seventh for the reset keeper's load
 Npsource_bot5    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_top6    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
 Npsource_bot6    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
