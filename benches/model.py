@@ -3,6 +3,7 @@
 # model.py  block measurements, loop model and transistor loop
 # ------------------------------------------------------------------
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -511,19 +512,24 @@ PRERUNS = 4
 PRERUN_REF_NS = 1.0
 SNAPSHOT_NS = 4.0
 SNAPSHOT_DELAYS = (3e-12, 6e-12, 10e-12, 15e-12)
-CLEAR_AFTER = 20e-12             # s, the early reference pulse after an early feedback edge
+CLEAR_AFTER = 20e-12             # s, a clearing reference pulse after an early feedback edge
+EXTEND_NS = 4.0                  # one reference period more for each extended pre-run
+EXTENSIONS = 4
+REGULAR_TOLERANCE = 1e-12        # s, two feedback periods equal to N / f
+LEAST_GAP = 1e-9                 # s, room for a clearing pulse ahead of the chosen edge
 START_NS = 0.02                  # short runs that try an operating point
 FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 TAIL_FROM_NS = 60.0
-WHOLE_LIMIT_MIN = 60.0
-# The form is fixed by corner, from the projections of earlier runs: at
-# ff the whole loop projected 61 to 81 minutes of one core, at ss 35 to
-# 43 and at tt 36. A projection moves by a quarter with the machine's
-# load, so deciding on it in every run would change the form from run
-# to run near the limit, and a whole run at ff would pass the bench's
-# time limit. The bench still prints the projection and says when it
-# disagrees.
+WHOLE_LIMIT_MIN = 30.0
+# The form is fixed by corner from recorded probes, never by the load of
+# the machine that runs the bench. The closed run took 17.1 minutes of one
+# core at tt and 15.4 at ss in the clean-clone run of commit dcb01e9, and
+# the whole loop at ff projected 55 minutes there (61 to 81 in earlier
+# runs). A projection moves by a quarter with the machine's load, and
+# with a failed first operating point the tt probe projected 4.7 minutes
+# for that 17.1, so the bench prints the projection and says when it
+# disagrees, and the form stays.
 FORMS = {"tt": "whole", "ss": "whole", "ff": "two-run"}
 POWER_CYCLES = 10
 # At ff the ring's dummy loads switch in a few picoseconds, and with a
@@ -557,7 +563,7 @@ def pump_seed():
 STARTS = {"set": 0}
 
 
-def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clear_ns=None,
+def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clears=(),
             fixed=False):
     """One loop deck, trying the starting-value sets in turn, or only the last good one when fixed."""
     output = f"{name}.txt"
@@ -565,7 +571,7 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
     for index in sets:
         text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
                          output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
-                         clear_ns=clear_ns, start_set=index)
+                         clears=clears, start_set=index)
         seed = pump_seed()
         if seed is not None:
             text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
@@ -577,7 +583,20 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
             print(f"# {name}: no operating point with starting values {decks.START_SETS[index]}, next set")
             continue
         STARTS["set"] = index
+        print(f"{name}_vco_clk_op_v = {operating_level(result.log, 'v(xpll.vco_clk)'):.4f}")
         return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
+
+
+def operating_level(log, vector):
+    """The value at t = 0 that a loop deck prints for vector, from its log."""
+    pattern = re.compile(rf"^\s*{re.escape(vector)}\[0\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+    match = pattern.search(Path(log).read_text(errors="replace"))
+    if not match:
+        raise measure.MeasureError(f"{log}: no printed {vector}[0]")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise measure.MeasureError(f"{log}: {vector}[0] = {match.group(1)} is not a number") from None
 
 
 def rising(wave, column, level):
@@ -621,7 +640,7 @@ def run_loop(corner, lock, loop, currents, on_time):
         whole_loop(corner, lock, loop, currents, on_time, starts)
     else:
         print(f"# form: two-run form, the whole loop projects {projected:.0f} min against {WHOLE_LIMIT_MIN:.0f}")
-        two_run(corner, lock, starts)
+        two_run(corner, lock, loop, currents, on_time, starts)
 
 
 def choose_start(corner, lock, nbias, starts):
@@ -645,24 +664,27 @@ def choose_start(corner, lock, nbias, starts):
     raise spice.SpiceError("no starting-value set gives an operating point both parked and closed")
 
 
-def open_loop(corner, lock, starts, tolerance):
+def open_loop(corner, lock, starts, tolerance, step):
     """Pre-runs at the start nbias until the ring is within tolerance of N f_ref.
 
-    Returns nbias, the ring's starting phases, the first feedback edge of
-    the last pre-run and the reference buffer's delay.
+    The last pre-run goes on until a feedback edge starts a regular train.
+    Returns nbias, the ring's starting phases, that edge, the reference
+    buffer's delay and the clearing pulses at the source, each
+    (start_ns, width_ns), for a step of step seconds.
     """
     vmid = corner.vdd / 2
     target = lock.n * F_REF
     nbias, kv = lock.nbias, lock.kv
     choose_start(corner, lock, nbias, starts)
-    for attempt in range(PRERUNS):
+    stop_ns, on_frequency = PRERUN_NS, False
+    for attempt in range(PRERUNS + EXTENSIONS):
         # A failed operating point is tried again from the next snapshot
         # point, and then with nbias moved by half a millivolt.
         tries = [(start, shift) for shift in (0.0, NUDGE, -NUDGE) for start in range(len(starts))]
         for start, shift in tries:
             phases = starts[start]
             try:
-                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias + shift, PRERUN_NS, PRERUN_REF_NS, phases,
+                _, wave = run_pll(corner, f"prerun{attempt}", lock, 1, nbias + shift, stop_ns, PRERUN_REF_NS, phases,
                                   fixed=True)
                 break
             except spice.SpiceError:
@@ -677,19 +699,29 @@ def open_loop(corner, lock, starts, tolerance):
         clock = rising(wave, "v(xpll.vco_clk)", vmid)
         frequency = measure.frequency(clock[(clock > 2e-9)])
         print(f"prerun{attempt}_nbias_v = {nbias:.5f}")
+        print(f"prerun{attempt}_stop_ns = {stop_ns:.1f}")
         print(f"prerun{attempt}_fvco_ghz = {frequency / 1e9:.5f}")
-        if abs(frequency / target - 1) < tolerance:
-            break
+        if on_frequency or abs(frequency / target - 1) < tolerance:
+            # on frequency: the run must also hold a regular feedback train
+            on_frequency = True
+            feedback = rising(wave, "v(xpll.fb)", vmid)
+            print(f"# prerun{attempt} feedback edges (ns): " + " ".join(f"{edge * 1e9:.4f}" for edge in feedback))
+            chosen = measure.regular_edge(feedback, lock.n / frequency, REGULAR_TOLERANCE, LEAST_GAP)
+            if chosen is not None:
+                break
+            stop_ns += EXTEND_NS
+            print(f"# no regular feedback train yet, the pre-run goes on to {stop_ns:.1f} ns")
+            continue
         if attempt:
             kv = (frequency - last_frequency) / (nbias - last_nbias)
         last_nbias, last_frequency = nbias, frequency
         nbias += (target - frequency) / kv
     else:
-        raise measure.MeasureError(f"the open loop is still at {frequency / 1e9:.4f} GHz after {PRERUNS} runs")
-    feedback = rising(wave, "v(xpll.fb)", vmid)
-    if len(feedback) < 2:
-        raise measure.MeasureError(f"the divider gave {len(feedback)} edges in {PRERUN_NS} ns open loop")
-    first = feedback[0] if feedback[0] > 0.3e-9 else feedback[1]
+        raise measure.MeasureError(f"no regular feedback train on frequency after {PRERUNS + EXTENSIONS} pre-runs")
+    first = feedback[chosen]
+    print(f"chosen_fb_edge_ns = {first * 1e9:.4f}")
+    print(f"chosen_fb_periods_ps = " + " ".join(f"{gap * 1e12:.2f}" for gap in np.diff(feedback[chosen:chosen + 3])))
+    print(f"nominal_fb_period_ps = {lock.n / frequency * 1e12:.2f}")
 
     # reference buffer delay, from the source's mid-swing to the PFD input
     reference = rising(wave, "v(xpll.ref)", vmid)
@@ -697,24 +729,36 @@ def open_loop(corner, lock, starts, tolerance):
     delay = reference[reference > source][0] - source
     print(f"ref_buffer_delay_ps = {delay * 1e12:.2f}")
 
-    # A feedback edge from the divider's starting state, ahead of the first
-    # reference edge, would hold DN for a whole reference period. One early
-    # reference pulse, just after it, clears the detector.
-    clear = None
-    if feedback[0] < first:
-        clear = (feedback[0] + CLEAR_AFTER - delay) * 1e9
-        print(f"early_fb_edge_ps = {feedback[0] * 1e12:.1f}")
-    return nbias, phases, first, delay, clear
+    # Every feedback edge from the divider's starting state, ahead of the
+    # chosen one, would hold DN until the next reference edge, so each
+    # gets a reference pulse just after it that clears the detector.
+    pulses = measure.clearing_pulses(feedback[:chosen], first - step, CLEAR_AFTER)
+    clears = [((time - delay) * 1e9, width * 1e9) for time, width in pulses]
+    print(f"clearing_pulses = {len(clears)}")
+    for time, width in pulses:
+        print(f"# clearing pulse at the detector {time * 1e9:.4f} ns, {width * 1e12:.0f} ps wide")
+    return nbias, phases, first, delay, clears, chosen
+
+
+def check_early_edges(corner, wave, first, expected):
+    """The closed run's feedback edges ahead of the chosen one must be the pre-run's."""
+    feedback = rising(wave, "v(xpll.fb)", corner.vdd / 2)
+    early = feedback[feedback < first - LEAST_GAP / 2]
+    print("# closed run feedback edges before the step (ns): " + " ".join(f"{edge * 1e9:.4f}" for edge in early))
+    if len(early) != expected:
+        raise measure.MeasureError(f"the closed run gave {len(early)} feedback edges before the step, "
+                                   f"the pre-run {expected}")
 
 
 def whole_loop(corner, lock, loop, currents, on_time, starts):
     vmid = corner.vdd / 2
-    nbias, phases, first, delay, clear = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE)
+    nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE, PHASE_STEP)
 
     # closed loop, reference leading the feedback by the step
     run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases,
-                        clear_ns=clear, fixed=True)
+                        clears=clears, fixed=True)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
+    check_early_edges(corner, wave, first, early)
     reference = rising(wave, "v(xpll.ref)", vmid)
     reference = reference[reference > first - PHASE_STEP - delay]
     feedback = rising(wave, "v(xpll.fb)", vmid)
@@ -722,19 +766,7 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
     step = errors[0]
     print(f"step_ps = {step * 1e12:.2f}")
 
-    # model of the same step
-    code = registers.PUMP_CODE[lock.n]
-    level = round(lock.nbias, 5)
-    mismatch = abs(currents[(code, "up", level)]) - abs(currents[(code, "dn", level)])
-    predicted = model.step_events(loop, step, len(errors), t_on=on_time, mismatch=mismatch,
-                                  leakage=lock.leakage["nbias"]).error
-    difference = np.abs(predicted - errors)
-    print("# cycle   t_ns   transistors_ps   model_ps")
-    for index, (time, error, guess) in enumerate(zip(times, errors, predicted)):
-        print(f"# {index:5d}  {time * 1e9:7.2f}  {error * 1e12:9.3f}  {guess * 1e12:9.3f}")
-    print(f"step_error_pct = {100 * np.max(difference) / abs(step):.3f}")
-    np.savetxt(corner.folder / "step.txt", np.column_stack([times, errors, predicted]),
-               header="time_s transistors_s model_s", comments="")
+    compare_step(corner, lock, loop, currents, on_time, times, errors, "transistors")
 
     # settled phase error and lock
     result = measure.settled_lock(reference, feedback, tail_from=times[0] + TAIL_FROM_NS * 1e-9)
@@ -747,6 +779,23 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
         return
     print(f"spe_abs_ps = {abs(result.final_ps):.3f}")
     loop_tail(corner, wave, reference, times[0] + TAIL_FROM_NS * 1e-9)
+
+
+def compare_step(corner, lock, loop, currents, on_time, times, errors, source):
+    """The model's response to the run's own first error, cycle by cycle, against the run's."""
+    code = registers.PUMP_CODE[lock.n]
+    level = round(lock.nbias, 5)
+    mismatch = abs(currents[(code, "up", level)]) - abs(currents[(code, "dn", level)])
+    step = errors[0]
+    predicted = model.step_events(loop, step, len(errors), t_on=on_time, mismatch=mismatch,
+                                  leakage=lock.leakage["nbias"]).error
+    difference = np.abs(predicted - errors)
+    print(f"# cycle   t_ns   {source}_ps   model_ps")
+    for index, (time, error, guess) in enumerate(zip(times, errors, predicted)):
+        print(f"# {index:5d}  {time * 1e9:7.2f}  {error * 1e12:9.3f}  {guess * 1e12:9.3f}")
+    print(f"step_error_pct = {100 * np.max(difference) / abs(step):.3f}")
+    np.savetxt(corner.folder / "step.txt", np.column_stack([times, errors, predicted]),
+               header=f"time_s {source}_s model_s", comments="")
 
 
 def loop_tail(corner, wave, reference, tail_from):
@@ -773,7 +822,7 @@ HELD_TOLERANCE = 5e-5            # of N f_ref, so the open-loop error drifts und
 HELD_WINDOW = 4                  # reference cycles, two windows judged
 
 
-def two_run(corner, lock, starts):
+def two_run(corner, lock, loop, currents, on_time, starts):
     """Settling run with the oscillator and divider as equations, then ten reference cycles on transistors."""
     vmid = corner.vdd / 2
     target = lock.n * F_REF
@@ -795,9 +844,12 @@ def two_run(corner, lock, starts):
     feedback = rising(wave, "v(xpll.fb)", vmid)
     times, errors = measure.phase_errors(reference, feedback)
     print(f"settling_step_ps = {errors[0] * 1e12:.2f}")
-    print("# cycle   t_ns   settling_ps")
-    for index in range(0, len(errors), 8):
-        print(f"# {index:5d}  {times[index] * 1e9:7.2f}  {errors[index] * 1e12:9.3f}")
+
+    # The model's agreement at this corner is read from the settling run,
+    # whose reference path, detector, pump, bias and filter are transistors
+    # and whose oscillator and divider are the fitted equations.
+    print("# step_error_pct from the settling run of the two-run form")
+    compare_step(corner, lock, loop, currents, on_time, times, errors, "settling")
     settled = measure.lock_decision(reference, feedback)
     final = float(np.mean(errors[-8:]))
     print(f"# settling run: {settled.reason}")
@@ -808,10 +860,11 @@ def two_run(corner, lock, starts):
         return
 
     # transistors, started at the settled phase error with the ring on frequency
-    nbias, phases, first, delay, clear = open_loop(corner, lock, starts, HELD_TOLERANCE)
+    nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, HELD_TOLERANCE, final)
     stop_ns = (first + (HELD_CYCLES + 0.5) / F_REF) * 1e9
     ref_delay = first - final - delay
-    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clear_ns=clear, fixed=True)
+    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clears=clears, fixed=True)
+    check_early_edges(corner, wave, first, early)
     print(f"held_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = rising(wave, "v(xpll.ref)", vmid)
     reference = reference[reference > ref_delay]

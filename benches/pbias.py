@@ -122,7 +122,8 @@ Xbias icp0 icp1 icp2 icp3 force vmid nfix pcp ncp vdd 0 bias
 Xdecoder band0 band1 band2 {decks.ENABLES} vdd 0 band_decoder
 Xpbias nbias nfix vmid {decks.LEGS} force pbias vdd 0 {COPY}
 Xring nbias nfix pbias {decks.LEGS} ph0 ph1 ph2 ph3 ph4 vdd 0 ring_vco
-Xbuffer ph0 clk vdd 0 out_buffer
+Xbuffer ph0 dcc clk vdd 0 out_buffer
+Vdcc dcc 0 {decks.PARKED_DCC:.4f}
 Cload clk 0 {{20f*cscale}}
 {decks.wire_loads(decks.TUNING_NETS)}
 {decks.decoder_nodeset(vdd, band)}

@@ -140,7 +140,7 @@ Vnbias nbias 0 {nbias:.6f}
 {blocks.instance("decoder", "band_decoder", decoder, vdd="vdd_decoder")}
 {blocks.instance("pbias", "pbias_gen", pbias, vdd="vdd_pbias")}
 {blocks.instance("ring", "ring_vco", blocks.oscillator_nets(), vdd="vdd_ring")}
-{blocks.instance("buffer", "out_buffer", {"in": "ph0", "out": "clk"}, vdd="vdd_buffer")}
+{blocks.buffer_lines(vdd="vdd_buffer")}
 Cload clk 0 {{20f*cscale}}
 {blocks.wires(NETS)}
 {blocks.decoder_nodeset(vdd, band)}

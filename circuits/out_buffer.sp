@@ -2,23 +2,35 @@
 * out_buffer.sp  four-stage CMOS taper from a ring node
 * ------------------------------------------------------------------
 
-.subckt out_buffer in out vdd vss
+.subckt out_buffer in dcc out vdd vss
+
+* ---------------------------------------------------------------- input coupling
+
+* ph0 is coupled in, and gate sits at vdd/2 plus 0.56 of the way to dcc.
+* Even with dcc at a rail the first stage's threshold stays between 18
+* and 81 % of ph0's swing, so clk toggles whatever the corrector does.
+* With no edges on in, the stage sees that divided level at DC, and the
+* corrector parks dcc at vss to keep clk low.
+Ccouple       in       gate     {10f*cscale}                    $ ten times the gate load, 8 % loss of swing
+Rdcc          gate     dcc      {600k*rscale}                   $ with the divider, 43 MHz high-pass corner
+Rup           gate     vdd      {1.5meg*rscale}
+Rdown         gate     vss      {1.5meg*rscale}
 
 * ---------------------------------------------------------------- first stage
 
 * The ring dummy loads copy this gate load, so keep six single-fin units.
-Nfirst_n1     first    in       vss   vss   nmos_lvt   l=20n nfin=1     $ unit, averages mismatch
-Nfirst_n2     first    in       vss   vss   nmos_lvt   l=20n nfin=1
-Nfirst_n3     first    in       vss   vss   nmos_lvt   l=20n nfin=1
-Nfirst_n4     first    in       vss   vss   nmos_lvt   l=20n nfin=1
-Nfirst_n5     first    in       vss   vss   nmos_lvt   l=20n nfin=1
-Nfirst_n6     first    in       vss   vss   nmos_lvt   l=20n nfin=1
-Nfirst_p1     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1     $ unit, averages mismatch
-Nfirst_p2     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1
-Nfirst_p3     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1
-Nfirst_p4     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1
-Nfirst_p5     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1
-Nfirst_p6     first    in       vdd   vdd   pmos_lvt   l=20n nfin=1
+Nfirst_n1     first    gate     vss   vss   nmos_lvt   l=20n nfin=1     $ unit, averages mismatch
+Nfirst_n2     first    gate     vss   vss   nmos_lvt   l=20n nfin=1
+Nfirst_n3     first    gate     vss   vss   nmos_lvt   l=20n nfin=1
+Nfirst_n4     first    gate     vss   vss   nmos_lvt   l=20n nfin=1
+Nfirst_n5     first    gate     vss   vss   nmos_lvt   l=20n nfin=1
+Nfirst_n6     first    gate     vss   vss   nmos_lvt   l=20n nfin=1
+Nfirst_p1     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1     $ unit, averages mismatch
+Nfirst_p2     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1
+Nfirst_p3     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1
+Nfirst_p4     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1
+Nfirst_p5     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1
+Nfirst_p6     first    gate     vdd   vdd   pmos_lvt   l=20n nfin=1
 
 * ---------------------------------------------------------------- second stage
 
@@ -48,6 +60,7 @@ Nfinal_p      out      third    vdd   vdd   pmos_lvt   l=20n nfin=68    $ matche
 
 * ---------------------------------------------------------------- wire loads
 
+Cw_gate       gate     vss   {cwire}
 Cw_first      first    vss   {cwire}
 Cw_second     second   vss   {cwire}
 Cw_third      third    vss   {cwire}

@@ -92,14 +92,32 @@ Npsource_bot3    source        bias         source_tail   vdd  pmos_rvt   l=20n 
 Npsource_top4    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, fifth for the series clear pair
 Npsource_bot4    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
 
+Npsource_top5    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
+Npsource_bot5    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
+Npsource_top6    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
+Npsource_bot6    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
+
 * reset, set when both halves have fired and cleared only when both
-* have cleared. A clear that ended with the first half left the other
-* half fired whenever its clock was already low, and that half then
-* held its output high for good.
+* have cleared. Once past its keeper's threshold, reset goes on charging
+* from the ramp whatever either half does. Without the keeper, the half
+* that cleared first cut the ramp off, and a half whose clock had already
+* fallen stayed fired part-way and held its output high for good.
 Npnor_up         nor_tail      fired_up     source        vdd  pmos_slvt  l=20n  nfin=2  $ drops little of the ramp current
 Npnor_dn         reset         fired_dn     nor_tail      vdd  pmos_slvt  l=20n  nfin=2  $ as above
-Nnnor_up         reset         fired_up     clear_tail    vss  nmos_slvt  l=20n  nfin=2  $ series pair, two fins for the same pull-down
-Nnnor_dn         clear_tail    fired_dn     vss           vss  nmos_slvt  l=20n  nfin=2  $ as above
+Npkeep           reset         reset_n      source        vdd  pmos_rvt   l=20n  nfin=1  $ keeper, same ramp current, rvt for low leakage
+Npkeep_inv       reset_n       reset        vdd           vdd  pmos_rvt   l=20n  nfin=1  $ keeper sense, threshold below the clear devices'
+Nnkeep_inv       reset_n       reset        vss           vss  nmos_slvt  l=20n  nfin=2  $ as above
+
+* The pull-down also reads each half through its output inverter and
+* one more, so a fired node left part-way reads as fired, not cleared.
+Npcleared_up     cleared_up    up           vdd           vdd  pmos_lvt   l=20n  nfin=1  $ small load on up
+Nncleared_up     cleared_up    up           vss           vss  nmos_lvt   l=20n  nfin=1  $ as above
+Npcleared_dn     cleared_dn    dn           vdd           vdd  pmos_lvt   l=20n  nfin=1  $ same as UP half
+Nncleared_dn     cleared_dn    dn           vss           vss  nmos_lvt   l=20n  nfin=1  $ same as UP half
+Nnnor_up         reset         fired_up     clear_tail    vss  nmos_slvt  l=20n  nfin=2  $ series four, off as soon as a half fires
+Nnnor_dn         clear_tail    fired_dn     restore_tail  vss  nmos_slvt  l=20n  nfin=2  $ as above
+Nnrestore_up     restore_tail  cleared_up   restore_mid   vss  nmos_slvt  l=20n  nfin=2  $ on only when both outputs are low
+Nnrestore_dn     restore_mid   cleared_dn   vss           vss  nmos_slvt  l=20n  nfin=2  $ as above
 
 Cw_bias          bias          vss  {cwire}
 Cw_bias_upper    bias_upper    vss  {cwire}
@@ -109,5 +127,10 @@ Cw_source        source        vss  {cwire}
 Cw_nor_tail      nor_tail      vss  {cwire}
 Cw_reset         reset         vss  {cwire}
 Cw_clear_tail    clear_tail    vss  {cwire}
+Cw_reset_n       reset_n       vss  {cwire}
+Cw_cleared_up    cleared_up    vss  {cwire}
+Cw_cleared_dn    cleared_dn    vss  {cwire}
+Cw_restore_tail  restore_tail  vss  {cwire}
+Cw_restore_mid   restore_mid   vss  {cwire}
 
 .ends pfd

@@ -19,7 +19,8 @@ Xdecoder   band0 band1 band2 en1 en2 en3 en4 en5 en6 en7
 +          enb1 enb2 enb3 enb4 enb5 enb6 enb7                    vdd vss band_decoder
 Xpbias     nbias nfix vmid en1 en2 en3 en4 en5 en6 en7 force pbias vdd vss pbias_gen
 Xring      nbias nfix pbias en1 en2 en3 en4 en5 en6 en7 ph0 ph1 ph2 ph3 ph4 vdd vss ring_vco
-Xbuffer    ph0 vco_clk                                           vdd vss out_buffer
+Xbuffer    ph0 dcc vco_clk                                       vdd vss out_buffer
+Xcorrector vco_clk dcc                                           vdd vss duty_corrector
 Cload      vco_clk vss {20f*cscale}
 
 * ---------------------------------------------------------------- feedback divider
@@ -48,6 +49,7 @@ Cw_ph2     ph2     vss {cwire}
 Cw_ph3     ph3     vss {cwire}
 Cw_ph4     ph4     vss {cwire}
 Cw_vco_clk vco_clk vss {cwire}
+Cw_dcc     dcc     vss {cwire}
 Cw_half    half    vss {cwire}
 Cw_halfb   halfb   vss {cwire}
 Cw_en1     en1     vss {cwire}

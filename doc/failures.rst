@@ -292,5 +292,16 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
    Each fix of 9.1, 9.13 and 9.16 moved the operating point of the whole netlist somewhere else. The divider's starting values are needed at ss with the ring held at its snapshot, and with them the operating point at tt with the ring's static pattern is not found (first clean-clone run of this form, loop bench at tt, and scratch operating points at tt, ss and ff). The loop decks now try starting-value sets in turn (divider and detector, detector alone, divider alone, none), and the closed run and the transistor run of the two-run form use the set with which the last pre-run converged, so that their first feedback edge is the pre-run's. In the clean-clone run of commit 6a320ae the closed run at tt then found no operating point with the set of its pre-runs, because the pre-runs run parked and the closed run does not. The bench now tries each set and snapshot point with two 20 ps runs, parked and closed, and keeps the first pair that converges for the pre-runs and the closed run alike.
 
 9.18 Reference placed against a transient feedback edge at tt
-   In the loop bench of commit f6e8f4e at tt the divider's starting state gave feedback edges at 33.5 ps and 1.09 ns before its count settled. The bench cleared the detector after the first and placed the reference 100 ps ahead of the second, but the regular train came about 400 ps later, so the loop started far off, slipped and had not settled by 200 ns (phase error spread 52.8 ps over the last window, loop bench run at tt). ss and ff locked in the same run. The fix is to place the reference against the first feedback edge after which the period is regular and to clear the detector after every earlier one. It is not made yet.
+   In the loop bench of commit f6e8f4e at tt the divider's starting state gave feedback edges at 33.5 ps and 1.09 ns before its count settled. The bench cleared the detector after the first and placed the reference 100 ps ahead of the second, but the regular train came about 400 ps later, so the loop started far off, slipped and had not settled by 200 ns (phase error spread 52.8 ps over the last window, loop bench run at tt). ss and ff locked in the same run. The fix proposed then, a reference placed against the first regular feedback edge with the detector cleared after every earlier one, was made and did not lock either. The cause was in the detector (10.1).
 
+
+10. Lock at tt and the duty-cycle corrector
+-------------------------------------------
+
+The notes below were met while the loop was brought back to lock at tt and the duty-cycle corrector was added. Figures come from scratch runs unless a note names a bench.
+
+10.1 DN half of the detector fired for good
+   With the reference placed against a regular feedback edge (10.2), the whole loop at tt still ran away from the first cycle, nbias falling from 0.390 V to 0.20 V in 20 ns (loop bench at tt, pre-run edges at 0.0335, 1.0706 and 5.0710 ns). The divider's starting state gives a feedback pulse 50 ps wide at 33 ps. The DN half fires on it, and fb has fallen again when the clearing reference edge arrives. The reset ramp cleared the UP half at about 0.25 V, the cleared half cut off the ramp's pull-up, and the DN half, whose arm stack was on again with fb low, stayed fired part-way at 0.28 V and then for good. The same happens during acquisition whenever the reference edge comes after the end of a feedback pulse, that is beyond about 500 ps of phase error (pfd alone at tt: DN on for the whole cycle with fb leading by 0.6 ns or more, and after a 50 ps runt). The reset now has a keeper, which holds it up from the ramp once it passes a threshold below that of the clear devices, and its pull-down also reads both outputs through one more inverter, so a half left part-way reads as fired. The keeper's load on the ramp lengthened the on-time to 39 to 49 ps, and two more ramp units (seven) bring it to 34.4, 33.8 and 38.9 ps at tt, ss and ff with ideal edges, against 29.1, 29.3 and 34.5 ps before. The whole loop at tt then locked, with a static phase error of -1.36 ps (closed run of the loop bench's deck at tt, rerun with the new detector). At the crossings the detector still fails on large errors: at ss and -40 C a DN half left fired after a runt clears only after about 3 ns, as before the change, and at ff and 125 C leakage through the keeper's ramp path ends a lone DN pulse after about 0.44 ns (pfd alone). Both are for the crossings' work.
+
+10.2 Reference placed against an irregular feedback edge
+   The closed run places the reference against a feedback edge of the last open-loop pre-run. The bench now extends that pre-run, one reference period at a time, until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it. The reference is placed against that edge, the closed run gets one clearing reference pulse after every earlier feedback edge, and the bench checks that the closed run gives the same early edges. At tt the pre-run's edges are 0.0335, 1.0706 and 5.0710 ns, the edge at 1.0706 ns is chosen and one pulse clears the detector after the edge at 33.5 ps (loop bench at tt).

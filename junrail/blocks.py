@@ -95,6 +95,12 @@ def ring_line():
     return instance("ring", "ring_vco", oscillator_nets(), vdd="vring")
 
 
+def buffer_lines(clk="clk", vdd="vdd"):
+    """out_buffer from ph0, with dcc held at its parked level."""
+    return "\n".join([instance("buffer", "out_buffer", {"in": "ph0", "dcc": "dcc", "out": clk}, vdd=vdd),
+                      f"Vdcc dcc 0 {decks.PARKED_DCC:.4f}"])
+
+
 def pbias_line():
     nets = {"nbias": "nbias", "nfix": "nfix", "vmid": "vmid", "pbias": "pbias"} | {net: net for net in LEGS}
     if has_port("pbias_gen", "force"):
@@ -122,7 +128,7 @@ Vnbias nbias 0 {nbias_levels[0]:.5f}
 {decoder_line()}
 {pbias_line()}
 {ring_line()}
-{instance("buffer", "out_buffer", {"in": "ph0", "out": "clk"})}
+{buffer_lines()}
 Cload clk 0 {{20f*cscale}}
 {wires(["vmid", "nfix", "pcp", "ncp", "pbias", "clk"] + PHASES + ENABLES)}
 {decoder_nodeset(vdd, band)}
@@ -178,7 +184,7 @@ Vnfix nfix 0 {first[1]:.6f}
 Vpbias pbias 0 {first[2]:.6f}
 {chr(10).join(f"V{net} {net} 0 {level:.4f}" for net, level in enables.items())}
 {ring_line()}
-{instance("buffer", "out_buffer", {"in": "ph0", "out": "clk"})}
+{buffer_lines()}
 Cload clk 0 {{20f*cscale}}
 {kick}
 {wires(["clk"] + PHASES)}

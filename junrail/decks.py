@@ -68,6 +68,13 @@ def pwl_steps(levels, hold_ns):
 
 
 # ---------------------------------------------------------------- oscillator
+# Decks that read the oscillator's frequency, gain or noise hold dcc at
+# the level where the corrector parks it with no edges at clk, the state
+# of every operating point with the ring held. The corrector itself would
+# double the device count of these decks and changes only the clk duty,
+# which the duty bench and the loop bench judge with it in place.
+PARKED_DCC = 0.0
+
 PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4"]
 # At ff some tuning points find no operating point with 100 Gohm shunts,
 # with the trouble reported at the band decoder inputs, while 10 Gohm
@@ -97,7 +104,8 @@ Xbias icp0 icp1 icp2 icp3 force vmid nfix pcp ncp vdd 0 bias
 Xdecoder band0 band1 band2 {ENABLES} vdd 0 band_decoder
 Xpbias nbias nfix vmid {LEGS} force pbias vdd 0 pbias_gen
 Xring nbias nfix pbias {LEGS} ph0 ph1 ph2 ph3 ph4 vdd_ring 0 ring_vco
-Xbuffer ph0 clk vdd 0 out_buffer
+Xbuffer ph0 dcc clk vdd 0 out_buffer
+Vdcc dcc 0 {PARKED_DCC:.4f}
 Cload clk 0 {{20f*cscale}}
 {wire_loads(TUNING_NETS)}
 {decoder_nodeset(vdd, band)}
@@ -148,13 +156,26 @@ def band_of(levels):
     return sum(int(levels.get(f"band{k}", 0)) << k for k in range(3))
 
 
+def clearing_source(vdd, clears, edge_ps=20):
+    """PWL of the clearing pulses, each (start_ns, width_ns), or a 0 V source when there are none."""
+    if not clears:
+        return "Vclear ref_k 0 0"
+    points = ["0 0"]
+    for start, width in clears:
+        rise = start + edge_ps * 1e-3
+        points += [f"{start:.5f}n 0", f"{rise:.5f}n {vdd}", f"{rise + width:.5f}n {vdd}",
+                   f"{rise + width + edge_ps * 1e-3:.5f}n 0"]
+    return "Vclear ref_k 0 pwl(" + " ".join(points) + ")"
+
+
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clear_ns=None, start_set=0):
+        columns=(), clears=(), start_set=0, start_values=None):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
-    clear_ns adds one reference pulse before the periodic ones, which clears
-    the detector after a feedback edge that the divider's starting state
-    gives before the first reference edge.
+    clears adds reference pulses, each (start_ns, width_ns), before the
+    periodic ones. Each clears the detector after a feedback edge that the
+    divider's starting state gives before the edge the step is set against.
+    start_values holds further node voltages for the .ic line.
     """
     vdd = corner.vdd
     if phases is None:
@@ -162,6 +183,8 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     start = " ".join(f"v(xpll.{net})={value:.4f}" for net, value in zip(PHASES, phases))
     parts = {"divider": divider_start(vdd), "detector": detector_start(vdd)}
     extra_start = "".join(f"\n+ {parts[name]}" for name in START_SETS[start_set])
+    if start_values:
+        extra_start += "\n+ " + " ".join(f"v({net})={value:.5f}" for net, value in start_values.items())
     extra = "".join(f" {column}" for column in columns)
     period_ns = 1e9 / f_ref
     if ref_delay_ns is None:
@@ -169,10 +192,7 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     else:
         reference = (f"Vref ref_s ref_k pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
                      f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)\n")
-        if clear_ns is None:
-            reference += "Vclear ref_k 0 0"
-        else:
-            reference += f"Vclear ref_k 0 pulse(0 {vdd} {max(clear_ns, 0.0):.5f}n 20p 20p 0.5n 1u)"
+        reference += clearing_source(vdd, clears)
     return f"""{title}
 {spice.include_lines(corner)}{PARENTS}{PLL}
 Vdd vdd 0 {vdd}
@@ -188,6 +208,7 @@ Cload clk_out 0 {{20f*cscale}}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
 run
+print v(xpll.vco_clk)[0]
 {spice.WRDATA}wrdata {output} v(xpll.ref) v(xpll.fb) v(xpll.vco_clk) v(xpll.nbias) i(vdd){extra}
 .endc
 .end
@@ -198,7 +219,7 @@ run
 # Blocks of pll.sp that the settling run replaces by a behavioural
 # oscillator and divider. Reference path, detector, pump, bias and filter
 # stay transistors, with pll.sp's own connections and wire loads.
-BEHAVIOURAL = ("xdecoder", "xpbias", "xring", "xbuffer", "cload", "xdiv2", "xcounter", "xswitch")
+BEHAVIOURAL = ("xdecoder", "xpbias", "xring", "xbuffer", "xcorrector", "cload", "xdiv2", "xcounter", "xswitch")
 EDGE_GAIN = 70                   # tanh gain on the divided phase, 20 ps 10-90 % edges at 250 MHz
 SCALE = 1e-9                     # F, the equations' capacitors, so their currents stay small
 

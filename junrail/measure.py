@@ -236,6 +236,49 @@ def phase_errors(ref_edges, fb_edges):
     return ref[partnered], error[partnered]
 
 
+def regular_edge(fb_edges, period, tolerance=1e-12, least_gap=1e-9, periods_needed=2):
+    """Index of the first feedback edge that starts a regular train.
+
+    The edge must be followed by periods_needed periods that each equal
+    period within tolerance, and lie at least least_gap after the edge
+    before it, so that a clearing pulse fits between them. Returns None
+    when the train holds no such edge yet.
+    """
+    fb = _edges(fb_edges, "feedback edges")
+    if not period > 0 or not tolerance > 0:
+        raise MeasureError(f"period {period!r} and tolerance {tolerance!r} must be positive")
+    gaps = np.diff(fb)
+    for index in range(len(fb) - periods_needed):
+        following = gaps[index:index + periods_needed]
+        if np.all(np.abs(following - period) <= tolerance) and (index == 0 or gaps[index - 1] >= least_gap):
+            return index
+    return None
+
+
+def clearing_pulses(early_edges, first_reference, after=20e-12, width=0.5e-9, edge=20e-12, least_width=60e-12):
+    """Start and width of one reference pulse after each early feedback edge.
+
+    A feedback edge fires the detector's DN half, which only a reference
+    edge clears. Each pulse starts after the edge and ends, with its fall,
+    before the next early edge or the first periodic reference edge. An
+    edge followed by another within the room of one pulse needs none,
+    because the later pulse clears both.
+    """
+    early = _edges(early_edges, "early feedback edges")
+    if len(early) and not first_reference > early[-1]:
+        raise MeasureError(f"first reference edge at {first_reference:.4e} s is not after the early edges")
+    pulses = []
+    for index, time in enumerate(early):
+        following = early[index + 1] if index + 1 < len(early) else first_reference
+        room = following - time - after - 2 * edge - least_width / 2
+        if room < least_width:
+            if index + 1 == len(early):
+                raise MeasureError(f"the early feedback edge at {time:.4e} s leaves no room before the reference")
+            continue
+        pulses.append((time + after, min(width, room)))
+    return pulses
+
+
 def cycle_counts(ref_edges, fb_edges):
     """Feedback edges in each reference cycle [ref_k, ref_k+1)."""
     ref = _edges(ref_edges, "reference edges")

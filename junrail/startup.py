@@ -206,7 +206,8 @@ Xfilter nbias force vdd 0 loop_filter
 Xdecoder band0 band1 band2 {decks.ENABLES} vdd 0 band_decoder
 Xpbias nbias nfix vmid {decks.LEGS} force pbias vdd 0 pbias_gen
 Xring nbias nfix pbias {decks.LEGS} ph0 ph1 ph2 ph3 ph4 vdd 0 ring_vco
-Xbuffer ph0 vco_clk vdd 0 out_buffer
+Xbuffer ph0 dcc vco_clk vdd 0 out_buffer
+Vdcc dcc 0 {decks.PARKED_DCC:.4f}
 Cload vco_clk 0 {{20f*cscale}}
 {decks.wire_loads(WIRE_NETS)}
 * A 20 fC kick at the end of the ramp breaks the ring's symmetric start.

@@ -40,12 +40,21 @@ def test_settling_deck_starts_at_the_lock_point(tmp_path):
     assert "pulse(0 0.7 0.87500n" in text and "4.000000n)" in text
 
 
-def test_clear_pulse_only_when_asked(tmp_path):
+def test_clear_pulses_only_when_asked(tmp_path):
     plain = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt")
-    cleared = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt", clear_ns=0.06)
+    cleared = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt",
+                        clears=[(0.06, 0.5), (1.12, 0.3)])
     assert "Vclear ref_k 0 0\n" in plain
-    assert "Vclear ref_k 0 pulse(0 0.7 0.06000n" in cleared
+    assert ("Vclear ref_k 0 pwl(0 0 0.06000n 0 0.08000n 0.7 0.58000n 0.7 0.60000n 0 "
+            "1.12000n 0 1.14000n 0.7 1.44000n 0.7 1.46000n 0)") in cleared
     assert "v(xpll.xdiv2.q)=0.0000" in plain
+    assert "print v(xpll.vco_clk)[0]" in plain
+
+
+def test_start_values_join_the_ic_line(tmp_path):
+    text = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt",
+                     start_values={"xpll.dcc": 0.3512})
+    assert "+ v(xpll.dcc)=0.35120" in text
 
 
 def test_pll_without_its_subcircuit_fails(tmp_path, monkeypatch):

@@ -26,6 +26,8 @@ def square(period, high, edge=10 * PS, delay=30 * PS, count=8, step=PS):
 
 
 def corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).touch()
     return spice.Corner("tt", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
@@ -132,7 +134,7 @@ def test_nodeset_lines():
 
 # ---------------------------------------------------------------- decks
 def test_held_deck_sets_every_run(tmp_path):
-    runs = [duty.HeldRun(3, 0.39, 0.31, 0.43, 0.97), duty.HeldRun(6, 0.38, 0.31, 0.42, 0.71)]
+    runs = [duty.HeldRun(3, 0.39, 0.31, 0.43, 0.97, 0.35), duty.HeldRun(6, 0.38, 0.31, 0.42, 0.71, 0.40)]
     text = duty.held_deck(corner(tmp_path), "check", runs, 2, "check")
     assert text.count("tran 1p") == 2
     assert "tran 1p 0.9700n 0 2p" in text and "tran 1p 0.7100n 0 2p" in text
@@ -149,7 +151,7 @@ def test_held_levels_follow_the_held_phases():
 
 
 def test_held_deck_starts_from_the_levels_and_a_solution(tmp_path):
-    run = duty.HeldRun(6, 0.35, 0.31, 0.42, 0.8)
+    run = duty.HeldRun(6, 0.35, 0.31, 0.42, 0.8, 0.35)
     text = duty.held_deck(corner(tmp_path), "check", [run], 2, "check", {"xring.x0.pu": 0.25, "clk": 0.01})
     assert "v(xring.x0.pu)=0.250000" in text and "v(clk)=0.010000" in text
     assert "v(xbuffer.first)=0.700000" in text and "v(xring.dl2)=0.700000" in text
@@ -200,3 +202,383 @@ def test_bias_deck_lists_the_operating_point(tmp_path):
     assert "\nop\n" in text and "print all > listing.txt" in text
     assert "Vnbias nbias 0 0.387500" in text
     assert "ring_vco" not in text
+
+
+# ---------------------------------------------------------------- corrector bench helpers
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bench_module():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches" / "duty.py"
+    spec = importlib.util.spec_from_file_location("duty_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_whole_periods_and_window_mean_known_answer():
+    time, value = square(250 * PS, 100 * PS)
+    begin, end = duty.whole_periods(time, value, MID, 200 * PS)
+    assert end - begin == pytest.approx(6 * 250 * PS, rel=1e-6)
+    # symmetric 10 ps edges keep the mean at the duty at vdd/2
+    assert duty.window_mean(time, value, begin, end) == pytest.approx(0.40 * VDD, rel=1e-4)
+    assert duty.window_mean(time, VDD - value, begin, end) == pytest.approx(0.60 * VDD, rel=1e-4)
+
+
+def test_window_mean_of_a_ramp_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert duty.window_mean(time, 2 * time, 0.5, 2.5) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("begin, end", [(-1.0, 1.0), (1.0, 4.0), (2.0, 1.0)])
+def test_window_mean_outside_the_wave_fails(begin, end):
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        duty.window_mean(time, time, begin, end)
+
+
+def test_window_mean_garbled_fails():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        duty.window_mean(time, np.array([0.0, np.nan, 1.0, 1.0]), 0.0, 3.0)
+    with pytest.raises(MeasureError):
+        duty.window_mean(time, time[:3], 0.0, 2.0)
+
+
+def test_held_point_reads_duty_and_means():
+    time, value = square(250 * PS, 100 * PS)
+    wave = {"time": time, "v(clk)": value, "v(gate)": np.full_like(time, 0.3)}
+    point = duty.held_point(wave, MID, 200 * PS, ["v(gate)", "v(clk)"])
+    assert point["duty"] == pytest.approx(0.40, abs=1e-4)
+    assert point["means"]["v(gate)"] == pytest.approx(0.3)
+    assert point["means"]["v(clk)"] == pytest.approx(0.28, rel=1e-4)
+    with pytest.raises(MeasureError):
+        duty.held_point(wave, MID, 200 * PS, ["v(avg)"])
+
+
+# ---------------------------------------------------------------- lines
+def test_solve_level_known_answer_in_either_order():
+    points = [(0.30, 0.48), (0.40, 0.52)]
+    for order in (points, points[::-1]):
+        level, slope = duty.solve_level(order, 0.50)
+        assert level == pytest.approx(0.35)
+        assert slope == pytest.approx(0.4)
+    assert duty.solve_level([(0.30, 0.52), (0.40, 0.48)], 0.50)[1] == pytest.approx(-0.4)
+    assert duty.at(points, 0.45) == pytest.approx(0.54)
+
+
+def test_solve_level_bounds_and_bad_points_fail():
+    with pytest.raises(MeasureError):
+        duty.solve_level([(0.30, 0.48), (0.40, 0.52)], 0.60, low=0.0, high=0.5)
+    with pytest.raises(MeasureError):
+        duty.solve_level([(0.30, 0.48), (0.40, 0.48)], 0.50)
+    with pytest.raises(MeasureError):
+        duty.solve_level([(0.30, 0.48), (0.30, 0.52)], 0.50)
+    with pytest.raises(MeasureError):
+        duty.solve_level([(0.30, 0.48)], 0.50)
+    with pytest.raises(MeasureError):
+        duty.solve_level([(0.30, np.nan), (0.40, 0.52)], 0.50)
+
+
+# ---------------------------------------------------------------- presets
+def test_preset_for_lands_on_the_target():
+    weight, offset = 0.9, 0.28
+
+    def mean(preset, target):
+        return target + weight * (preset - target) + offset
+
+    for target in (0.38, 0.30):
+        assert mean(duty.preset_for(target, weight, offset), target) == pytest.approx(target)
+    assert duty.preset_for(0.38, weight, offset) == pytest.approx(0.38 - 0.28 / 0.9)
+    for bad in ((0.38, -0.5, 0.28), (0.38, 2.0, 0.28), (0.38, 0.9, np.nan)):
+        with pytest.raises(MeasureError):
+            duty.preset_for(*bad)
+
+
+# ---------------------------------------------------------------- drift
+def test_period_slope_ignores_a_repeating_ripple():
+    period = 250 * PS
+    time = np.arange(0.0, 2e-9, PS)
+    ripple = 3e-3 * np.sin(2 * np.pi * time / period + 0.3) ** 3
+    value = 0.35 + 2e5 * time + ripple
+    edges = np.arange(0.2e-9, 1.9e-9, period)
+    assert duty.period_slope(time, value, edges) == pytest.approx(2e5, rel=1e-3)
+    assert duty.period_slope(time, 0.35 - 2e5 * time + ripple, edges) == pytest.approx(-2e5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        duty.period_slope(time, value, edges[:2])
+
+
+def test_projected_drift_known_answer():
+    # 1 mV/us of dcc and 0.4 per volt of duty give 0.012 % in 300 ns
+    assert duty.projected_drift(1e3, 0.4) == pytest.approx(0.012)
+    assert duty.projected_drift(-1e3, 0.4) == pytest.approx(0.012)
+    assert duty.projected_drift(1e3, 0.4, 600e-9) == pytest.approx(0.024)
+    with pytest.raises(MeasureError):
+        duty.projected_drift(np.nan, 0.4)
+
+
+# ---------------------------------------------------------------- levels and edges
+def levels_wave(high, low, period=250 * PS, count=8):
+    time, value = square(period, period / 2, count=count)
+    return time, low + value * (high - low) / VDD
+
+
+def test_swing_reach_known_answer_in_both_orders():
+    time, value = levels_wave(0.63, 0.07)
+    assert duty.swing_reach(time, value, VDD, 100 * PS) == pytest.approx((0.9, 0.9))
+    time, value = levels_wave(0.70, 0.14)
+    assert duty.swing_reach(time, value, VDD, 100 * PS) == pytest.approx((1.0, 0.8))
+    time, value = levels_wave(0.56, 0.0)
+    assert duty.swing_reach(time, value, VDD, 100 * PS) == pytest.approx((0.8, 1.0))
+
+
+def test_swing_reach_takes_the_least_pulse():
+    time, value = levels_wave(0.70, 0.0)
+    pulse = (time > 520 * PS) & (time < 670 * PS)
+    value[pulse] = np.minimum(value[pulse], 0.49)
+    assert duty.swing_reach(time, value, VDD, 100 * PS)[0] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_swing_reach_of_a_stuck_wave_is_below_half():
+    time = np.arange(0.0, 1e-9, PS)
+    high, low = duty.swing_reach(time, np.full_like(time, 0.1), VDD, 0.0)
+    assert high == pytest.approx(0.1 / VDD) and low == pytest.approx(0.6 / VDD)
+    with pytest.raises(MeasureError):
+        duty.swing_reach(time, np.where(time > 5e-10, np.nan, 0.1), VDD, 0.0)
+
+
+def test_edge_count_and_rail_distance():
+    time, value = square(250 * PS, 100 * PS, count=4)
+    assert duty.edge_count(time, value, MID) == 8
+    flat = np.full_like(time, 0.002)
+    assert duty.edge_count(time, flat, MID) == 0
+    assert duty.rail_distance(time, flat, VDD) == pytest.approx(0.002)
+    assert duty.rail_distance(time, VDD - flat, VDD) == pytest.approx(0.002)
+    assert duty.rail_distance(time, np.where(time > 500 * PS, 0.3, 0.002), VDD) == pytest.approx(0.3)
+    assert duty.rail_distance(time, np.where(time > 500 * PS, 0.3, 0.002), VDD, 400 * PS) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        duty.rail_distance(time, np.where(time > 500 * PS, np.nan, 0.0), VDD)
+
+
+# ---------------------------------------------------------------- settling
+def test_settling_time_known_answer():
+    starts = np.arange(40) * 1e-9
+    duties = 0.5 + 0.04 * np.exp(-starts / 5e-9)
+    settle, final = duty.settling_time(starts, duties, 0.001)
+    # 0.04 exp(-t / 5 ns) falls below 0.001 after 18.4 ns, so the first period inside starts at 19 ns
+    assert settle == pytest.approx(19e-9)
+    assert final == pytest.approx(0.5, abs=1e-4)
+    rising = 0.5 - 0.04 * np.exp(-starts / 5e-9)
+    assert duty.settling_time(starts, rising, 0.001)[0] == pytest.approx(19e-9)
+
+
+def test_settling_time_unsettled_or_short_fails():
+    starts = np.arange(20) * 1e-9
+    with pytest.raises(MeasureError):
+        duty.settling_time(starts, 0.5 + 0.01 * starts / 1e-9, 0.001)
+    with pytest.raises(MeasureError):
+        duty.settling_time(starts[:5], np.full(5, 0.5), 0.001)
+
+
+def test_period_duties_per_period():
+    time, value = square(250 * PS, 100 * PS)
+    starts, duties = duty.period_duties(time, value, MID, 200 * PS)
+    assert len(starts) == 6 and np.allclose(duties, 0.4, atol=1e-4)
+    assert np.allclose(np.diff(starts), 250 * PS)
+
+
+# ---------------------------------------------------------------- divider replay
+def test_replay_period_is_one_whole_period():
+    time, value = square(250 * PS, 100 * PS)
+    points, values = duty.replay_period(time, value, MID, 200 * PS)
+    assert points[0] == 0.0 and points[-1] == pytest.approx(250 * PS, rel=1e-6)
+    assert values[0] == values[-1] == MID
+    high = points[1:-1][values[1:-1] >= MID]
+    assert high[-1] - high[0] == pytest.approx(100 * PS, abs=2 * PS)
+    with pytest.raises(MeasureError):
+        duty.replay_period(time, value, MID, 2e-9)
+
+
+def test_decimate_keeps_corners_within_tolerance():
+    time, value = square(250 * PS, 100 * PS, count=2)
+    points, values = duty.decimate(time, value, 1e-3)
+    assert len(points) <= 12 and points[0] == time[0] and points[-1] == time[-1]
+    assert np.max(np.abs(np.interp(time, points, values) - value)) <= 1e-3
+    smooth = 0.35 + 0.3 * np.sin(2 * np.pi * time / (250 * PS))
+    points, values = duty.decimate(time, smooth, 2e-3)
+    assert np.max(np.abs(np.interp(time, points, values) - smooth)) <= 2e-3
+    assert len(points) < len(time) / 5
+    with pytest.raises(MeasureError):
+        duty.decimate(time, np.where(time > 1e-10, np.nan, 0.0), 1e-3)
+    with pytest.raises(MeasureError):
+        duty.decimate(time[:1], value[:1], 1e-3)
+
+
+def test_replay_source_repeats():
+    text = duty.replay_source("clk", "vco_clk", np.arange(10) * PS, np.full(10, 0.35))
+    assert text.startswith("Vclk vco_clk 0 pwl(0.0000p 0.35000")
+    assert text.endswith(") r=0")
+    assert text.count("\n+ ") == 1
+
+
+# ---------------------------------------------------------------- unit merge
+def test_merged_offset_known_answer():
+    # 1, 1 and 2 fins at +10, -10 and 0 mV pass the current of 0.888 mV in weak inversion
+    assert duty.merged_offset([1, 1, 2], [0.01, -0.01, 0.0]) == pytest.approx(8.882e-4, rel=1e-3)
+    assert duty.merged_offset([2, 1, 1], [0.0, -0.01, 0.01]) == pytest.approx(8.882e-4, rel=1e-3)
+    assert duty.merged_offset([3, 1], [0.005, 0.005]) == pytest.approx(0.005)
+    with pytest.raises(MeasureError):
+        duty.merged_offset([], [])
+    with pytest.raises(MeasureError):
+        duty.merged_offset([1, 1], [0.01, np.nan])
+
+
+def test_merge_units_of_the_corrector_only():
+    text, removed = duty.merge_units((CASES / "duty_units.sp").read_text())
+    lines = text.splitlines()
+    assert removed == 3
+    sense = [line for line in lines if line.startswith("Nsense_avg")]
+    assert len(sense) == 1 and "nfin=4" in sense[0]
+    assert float(sense[0].split("delvtrand=")[1]) == pytest.approx(8.882e-4, rel=1e-3)
+    assert any(line.startswith("Nsense_ref1") and "delvtrand=5.000000e-03" in line for line in lines)
+    assert [line for line in lines if line.startswith("Nout")] == ["Nout1 dcc integ osrc vss nmos_rvt l=20n nfin=24"]
+    assert sum(line.startswith("Nkeep") for line in lines) == 2
+    assert "Ravg clk avg {300k*rscale}" in lines
+
+
+def test_merge_units_refuses_an_unknown_parameter():
+    text = (CASES / "duty_units.sp").read_text().replace("l=20n nfin=12\n", "l=20n nfin=12 m=2\n", 1)
+    with pytest.raises(MeasureError):
+        duty.merge_units(text)
+    with pytest.raises(MeasureError):
+        duty.merge_units(text.replace("nfin=12 m=2", "nfin=twelve"))
+
+
+# ---------------------------------------------------------------- listings and nodes
+def test_read_printed_known_answer():
+    path = CASES / "duty_printed.txt"
+    assert duty.read_printed(path, "v(dcc)", 2) == pytest.approx([0.34735050495, 0.6999636148])
+    assert duty.read_printed(path, "v(xcorrector.avg)", 2)[1] == pytest.approx(-8.71747878e-06)
+
+
+def test_read_printed_missing_or_garbled_fails(tmp_path):
+    path = CASES / "duty_printed.txt"
+    with pytest.raises(MeasureError):
+        duty.read_printed(path, "v(dcc)", 3)
+    with pytest.raises(MeasureError):
+        duty.read_printed(path, "v(xcorrector.integ)", 2)
+    with pytest.raises(MeasureError):
+        duty.read_printed(tmp_path / "none.txt", "v(dcc)", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("3.4735050495e-01", "3.47e-01V"))
+    with pytest.raises(MeasureError):
+        duty.read_printed(garbled, "v(dcc)", 2)
+
+
+def test_nodes_of_each_copy():
+    assert duty.node("gate") == "xbuffer.gate"
+    assert duty.node("gate", 1) == "xbuffer_1.gate"
+    assert duty.node("avg", 2) == "xcorrector_2.avg"
+    assert duty.node("clk", 1) == "clk_1" and duty.node("dcc") == "dcc"
+    with pytest.raises(MeasureError):
+        duty.node("bias")
+    start = duty.copied_start({"xbuffer.first": 0.7, "clk": 0.0, "xring.dl1": 0.0}, 2)
+    assert start["xbuffer_1.first"] == 0.7 and start["clk_1"] == 0.0 and "xring_1.dl1" not in start
+
+
+# ---------------------------------------------------------------- corrector decks
+def test_held_deck_with_copies(tmp_path):
+    presets = ({"gate": 0.03, "avg": 0.35}, {"gate": 0.05, "avg": 0.35})
+    run = duty.HeldRun(5, 0.38, 0.31, 0.43, 0.8, (0.29, 0.41), presets)
+    text = duty.held_deck(corner(tmp_path), "check", [run], 2, "check")
+    assert "Vdcc dcc 0 0.290000" in text and "Vdcc_1 dcc_1 0 0.410000" in text
+    assert "Xbuffer_1 ph0_copy dcc_1 clk_1 vdd 0 out_buffer__xbuffer" in text
+    assert "Xcorrector_1 clk_1 dcc_out_1 vdd 0 duty_corrector__xcorrector" in text
+    assert "Ecopy ph0_copy 0 ph0 0 1" in text
+    assert ".ic v(xbuffer.gate)=0.030000 v(xbuffer_1.gate)=0.050000" in text
+    assert "v(clk_1)" in text.split("wrdata check_0.txt")[1].splitlines()[0]
+
+
+def test_held_deck_rejects_unequal_presets_or_levels(tmp_path):
+    first = duty.HeldRun(5, 0.38, 0.31, 0.43, 0.8, (0.29,), ({"gate": 0.03},))
+    with pytest.raises(MeasureError):
+        duty.held_deck(corner(tmp_path), "check", [first, duty.HeldRun(5, 0.38, 0.31, 0.43, 0.8, (0.29,),
+                                                                       ({"gate": 0.04},))], 2, "check")
+    with pytest.raises(MeasureError):
+        duty.held_deck(corner(tmp_path), "check", [duty.HeldRun(5, 0.38, 0.31, 0.43, 0.8, (float("nan"),))], 2, "c")
+
+
+def test_released_deck_presets_and_hold(tmp_path):
+    run = duty.HeldRun(5, 0.38, 0.31, 0.43, 1.2, 0.347, ({"gate": 0.03, "integ": 0.338},))
+    text = duty.released_deck(corner(tmp_path), "check", run, 2, "out.txt", hold_ns=0.25)
+    assert ".ic v(dcc)=0.347000 v(xbuffer.gate)=0.030000 v(xcorrector.integ)=0.338000" in text
+    assert "Vhold dcc_hold 0 0.347000" in text
+    assert "Bhold dcc 0 i = 0.1 * exp(-max(time - 0.2500n, 0) / 40p) * (v(dcc) - v(dcc_hold))" in text
+    assert "Xcorrector clk dcc vdd 0 duty_corrector" in text and "Vdcc" not in text
+    assert ".ic v(ph0)=0" in text
+    stopped = dataclasses_replace(run, dcc=None, presets=())
+    text = duty.released_deck(corner(tmp_path), "check", stopped, 100, "out.txt", ring_stopped=True)
+    assert ".ic" not in text and "Bhold" not in text
+    with pytest.raises(MeasureError):
+        duty.released_deck(corner(tmp_path), "check", stopped, 2, "out.txt", hold_ns=0.25)
+
+
+def dataclasses_replace(run, **changes):
+    import dataclasses
+    return dataclasses.replace(run, **changes)
+
+
+def test_offset_deck_closes_the_loop_at_dc(tmp_path):
+    text = duty.offset_deck(corner(tmp_path), "check", [0.0, -0.01], "listing.txt")
+    assert "Eloop clk 0 dcc shift 1" in text and "Vidle xcorrector.idle 0 0" in text
+    assert text.count("\nop\n") == 2 and "alter Vshift dc = -0.010000" in text
+    assert "print v(dcc) v(xcorrector.avg)" in text and "out_buffer" in text
+
+
+def test_count_deck_drives_the_divider(tmp_path):
+    text = duty.count_deck(corner(tmp_path), "check", np.arange(4) * PS, np.full(4, 0.35), 15.0, 3, "out.txt")
+    assert "Vclk vco_clk 0 pwl(" in text and ") r=0" in text
+    assert "Vdiv_sel0 div_sel0_s 0 0.7000" in text and "Vdiv_sel1 div_sel1_s 0 0.7000" in text
+    assert "tran 1p 15.0000n 0 3p" in text and "prog_counter" in text
+
+
+# ---------------------------------------------------------------- equilibrium
+def copy(gate, mean, duty_value, dcc, presets, avg):
+    return {"gate": gate, "mean": mean, "duty": duty_value, "dcc": dcc, "presets": presets, "avg": avg}
+
+
+def test_equilibrium_known_answer():
+    bench = bench_module()
+    gate_line = (0.5, 0.2)
+    weights = {"gate": 0.9, "avg": 0.95}
+    # clk's mean rises 0.7 V/V with the gate mean, duty 1 per volt, balance at a clk mean of 0.35 V
+    low = copy(0.33, 0.336, 0.48, 0.26, {"gate": 0.0, "avg": 0.34}, 0.0)
+    high = copy(0.37, 0.364, 0.52, 0.34, {"gate": 0.05, "avg": 0.35}, 0.0)
+    for item in (low, high):
+        item["avg"] = item["mean"] + weights["avg"] * (item["presets"]["avg"] - item["mean"]) + 0.001
+    for order in ([low, high], [high, low]):
+        solved = bench.equilibrium([dict(item) for item in order], 0.35, gate_line, weights, (0.0, 0.7))
+        assert solved["gate"] == pytest.approx(0.35)
+        assert solved["dcc"] == pytest.approx(0.30)
+        assert solved["duty"] == pytest.approx(0.50)
+        assert solved["duty_slope"] == pytest.approx(0.5)
+        assert solved["presets"]["avg"] == pytest.approx(0.35 - 0.001 / 0.95)
+    with pytest.raises(MeasureError):
+        bench.equilibrium([dict(low), dict(high)], 0.35, gate_line, weights, (0.0, 0.29))
+
+
+def test_check_start_finds_a_node_outside_the_rails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(SOLUTION)
+    assert duty.check_start(log, VDD)["xring.x0.pu"] == pytest.approx(0.20509)
+    log.write_text(SOLUTION.replace("0.20509", "-6834.24", 1))
+    with pytest.raises(spice.SpiceError):
+        duty.check_start(log, VDD)
+    assert "xring.x0.pu" in duty.check_start(log, VDD, ["XRING.X0.PU"])
+    log.write_text(SOLUTION.replace("vdd                                      0.7", "vdd                                      0.95", 1))
+    with pytest.raises(spice.SpiceError):
+        duty.check_start(log, VDD)
+    log.write_text("no table\n")
+    with pytest.raises(MeasureError):
+        duty.check_start(log, VDD)

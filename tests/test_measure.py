@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from junrail import measure
+
 from junrail.measure import (
     MeasureError,
     average_power,
@@ -478,3 +480,59 @@ def test_spur_needs_whole_periods():
         reference_spur_dbc(spur_edges(1e-12, count=40), 250e6, 0.0)
     with pytest.raises(MeasureError):
         reference_spur_dbc(np.arange(10) / 4e9, 250e6, 0.0)
+
+
+# ---------------------------------------------------------------- regular feedback train
+def test_regular_edge_skips_the_divider_start():
+    fb = np.array([0.0335, 1.09, 1.49, 5.49, 9.49, 13.49]) * 1e-9
+    assert measure.regular_edge(fb, 4.0e-9) == 3
+
+
+def test_regular_edge_needs_two_equal_periods():
+    fb = np.array([1.0, 5.0, 9.0015, 13.0]) * 1e-9
+    assert measure.regular_edge(fb, 4.0e-9) is None
+    assert measure.regular_edge(fb[:2], 4.0e-9, tolerance=2e-12) is None
+    assert measure.regular_edge(fb, 4.0e-9, tolerance=2e-12) == 0
+
+
+def test_regular_edge_catches_a_halved_period():
+    fb = np.arange(6) * 2.0e-9
+    assert measure.regular_edge(fb, 4.0e-9) is None
+    assert measure.regular_edge(fb, 2.0e-9) == 0
+
+
+def test_regular_edge_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.regular_edge(np.array([2e-9, 1e-9, 5e-9]), 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.regular_edge(np.array([1e-9, np.nan]), 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.regular_edge(np.array([1e-9, 5e-9]), -4e-9)
+
+
+def test_clearing_pulses_follow_every_early_edge():
+    early = np.array([0.0335, 1.09, 1.49]) * 1e-9
+    pulses = measure.clearing_pulses(early, 5.39e-9)
+    assert [round(start * 1e12, 1) for start, _ in pulses] == [53.5, 1110.0, 1510.0]
+    assert pulses[0][1] == pytest.approx(0.5e-9)
+    assert pulses[1][1] == pytest.approx(1.49e-9 - 1.09e-9 - 20e-12 - 40e-12 - 30e-12)
+    assert pulses[2][1] == pytest.approx(0.5e-9)
+    for (start, width), following in zip(pulses, [1.09e-9, 1.49e-9, 5.39e-9]):
+        assert start + width + 40e-12 < following
+
+
+def test_clearing_pulses_merge_close_edges():
+    early = np.array([1.00, 1.05]) * 1e-9
+    pulses = measure.clearing_pulses(early, 5.0e-9)
+    assert len(pulses) == 1 and pulses[0][0] == pytest.approx(1.07e-9)
+
+
+def test_clearing_pulses_none_without_early_edges():
+    assert measure.clearing_pulses(np.array([]), 1e-9) == []
+
+
+def test_clearing_pulses_refuse_a_reference_before_the_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.clearing_pulses(np.array([1e-9, 3e-9]), 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clearing_pulses(np.array([1e-9]), 1.05e-9)
