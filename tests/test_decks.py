@@ -51,6 +51,12 @@ def test_clear_pulses_only_when_asked(tmp_path):
     assert "print v(xpll.vco_clk)[0]" in plain
 
 
+def test_start_values_join_the_ic_line(tmp_path):
+    text = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt",
+                     start_values={"xpll.dcc": 0.3512})
+    assert "+ v(xpll.dcc)=0.35120" in text
+
+
 def test_pll_without_its_subcircuit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "ROOT", Path(tmp_path))
     (tmp_path / "circuits").mkdir()
