@@ -6,7 +6,7 @@ CONFIG  := signoff/junrail.toml
 CORNER  ?= tt
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic tables wires crossings plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic tables wires crossings settling plots clean
 
 all: test
 
@@ -60,6 +60,12 @@ crossings: setup
 	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ff -j $(JOBS) --at temp=125  --out build/crossings/ff_hot
 	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.665 --out build/crossings/tt_low
 	-signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt -j $(JOBS) --at vdd=0.735 --out build/crossings/tt_high
+
+# The duty corrector settling from each clamp at the worst seed, at
+# every corner, with the duty bench's figures alongside.
+settling: setup
+	-DUTY_SETTLING=1 signoff sim $(CONFIG) duty --corner tt,ss,ff -j 3 --out build/settling
+	grep -h "settle_" build/settling/spec/duty/*/command.log
 
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py

@@ -561,6 +561,8 @@ def pump_seed():
 
 # the starting-value set of the last run that converged
 STARTS = {"set": 0}
+# the duty corrector's balance at this corner, node by node
+BALANCE = {}
 
 
 def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clears=(),
@@ -568,11 +570,13 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
     """One loop deck, trying the starting-value sets in turn, or only the last good one when fixed."""
     output = f"{name}.txt"
     sets = [STARTS["set"]] if fixed else list(range(len(decks.START_SETS)))
+    seed = pump_seed()
+    ph0 = 0.0 if phases is None else phases[0]
     for index in sets:
         text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
                          output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
-                         clears=clears, start_set=index)
-        seed = pump_seed()
+                         clears=clears, start_set=index, merge=seed is None,
+                         start_values=decks.corrector_start(BALANCE, ph0, corner.vdd))
         if seed is not None:
             text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
         try:
@@ -587,16 +591,26 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
         return result, measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9)
 
 
-def operating_level(log, vector):
+def corrector_balance(corner):
+    """The duty corrector's balance at this corner, which every loop deck starts from."""
+    result = spice.run_deck(corner.folder, "balance", decks.corrector_balance(corner, "Junrail loop bench, balance"))
+    for node in decks.BALANCE_NODES:
+        BALANCE[node] = operating_level(result.log, f"v({node})", indexed=False)
+    print("# duty corrector balance: " + " ".join(f"{node} {value:.4f} V" for node, value in BALANCE.items()))
+    return result.cpu_seconds
+
+
+def operating_level(log, vector, indexed=True):
     """The value at t = 0 that a loop deck prints for vector, from its log."""
-    pattern = re.compile(rf"^\s*{re.escape(vector)}\[0\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+    name = f"{vector}[0]" if indexed else vector
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
     match = pattern.search(Path(log).read_text(errors="replace"))
     if not match:
-        raise measure.MeasureError(f"{log}: no printed {vector}[0]")
+        raise measure.MeasureError(f"{log}: no printed {name}")
     try:
         return float(match.group(1))
     except ValueError:
-        raise measure.MeasureError(f"{log}: {vector}[0] = {match.group(1)} is not a number") from None
+        raise measure.MeasureError(f"{log}: {name} = {match.group(1)} is not a number") from None
 
 
 def rising(wave, column, level):
@@ -619,6 +633,7 @@ def run_loop(corner, lock, loop, currents, on_time):
     # rising edge of ph0 in the snapshot instead. The operating point with
     # the phases held there is not always found, so a few points just after
     # the edge are tried in turn.
+    corrector_balance(corner)
     probe, _ = run_pll(corner, "probe", lock, 1, lock.nbias, PROBE_NS)
     phase_columns = [f"v(xpll.{net})" for net in decks.PHASES]
     held, snapshot = run_pll(corner, "snapshot", lock, 1, lock.nbias, SNAPSHOT_NS, columns=phase_columns)

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from junrail import spice
+from junrail import mismatch, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEGS = " ".join(f"en{k}" for k in range(1, 8))
@@ -169,13 +169,14 @@ def clearing_source(vdd, clears, edge_ps=20):
 
 
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clears=(), start_set=0, start_values=None):
+        columns=(), clears=(), start_set=0, start_values=None, merge=True):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
     clears adds reference pulses, each (start_ns, width_ns), before the
     periodic ones. Each clears the detector after a feedback edge that the
     divider's starting state gives before the edge the step is set against.
-    start_values holds further node voltages for the .ic line.
+    start_values holds further node voltages for the .ic line. merge
+    joins parallel units, which a deck that gets offsets later must not.
     """
     vdd = corner.vdd
     if phases is None:
@@ -193,7 +194,7 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
         reference = (f"Vref ref_s ref_k pulse(0 {vdd} {ref_delay_ns:.5f}n 20p 20p "
                      f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)\n")
         reference += clearing_source(vdd, clears)
-    return f"""{title}
+    text = f"""{title}
 {spice.include_lines(corner)}{PARENTS}{PLL}
 Vdd vdd 0 {vdd}
 {reference}
@@ -213,6 +214,59 @@ print v(xpll.vco_clk)[0]
 .endc
 .end
 """
+    # Without offsets the corrector's and buffer's units are joined, and
+    # the deck evaluates about half the devices.
+    if merge:
+        text, _ = mismatch.merged_units(text)
+    return text
+
+
+# ---------------------------------------------------------------- corrector balance
+# From its parked state the duty corrector needs about 150 ns to settle,
+# and it moves the feedback edge while it does, so the loop decks start it
+# at its balance. The balance is solved with ph0 at rest and clk standing
+# for the running buffer as a linear function of the gate's level at the
+# nominal duty slope. It lacks only the buffer's own skew at the corner, a
+# few tens of millivolts on dcc, which the corrector removes in the first
+# tens of nanoseconds of a run.
+GATE_DUTY_SLOPE = 0.72           # of duty a volt of the gate's level, 4 GHz
+COUPLING = 0.92                  # ph0's share on gate, Ccouple over the gate's whole load
+BALANCE_NODES = ("dcc", "xcorrector.avg", "xcorrector.ref", "xcorrector.integ", "xcorrector.zero",
+                 "xbuffer.gate")
+
+
+def corrector_balance(corner, title):
+    """The corrector and out_buffer at their balance, with every node of BALANCE_NODES printed.
+
+    A plain operating point ignores .ic, so a source holds the activity
+    node low, as running edges would.
+    """
+    vdd = corner.vdd
+    printed = " ".join(f"v({node})" for node in BALANCE_NODES)
+    text = f"""{title}
+{spice.include_lines(corner)}Vdd vdd 0 {vdd}
+Vin ph0 0 {vdd / 2:.4f}
+Xbuffer ph0 dcc buffered vdd 0 out_buffer
+Eclk clk 0 value={{{vdd:.4f}*(0.5+{GATE_DUTY_SLOPE}*(v(xbuffer.gate)-{vdd / 2:.4f}))}}
+Xcorrector clk dcc vdd 0 duty_corrector
+Cload buffered 0 {{20f*cscale}}
+Vidle xcorrector.idle 0 0
+.control
+op
+print {printed}
+.endc
+.end
+"""
+    text, _ = mismatch.merged_units(text)
+    return text
+
+
+def corrector_start(balance, ph0, vdd):
+    """.ic values that start the corrector at its balance, with gate following ph0's starting level."""
+    values = {f"xpll.{node}": balance[node] for node in BALANCE_NODES}
+    values["xpll.xbuffer.gate"] += COUPLING * (ph0 - vdd / 2)
+    values["xpll.xcorrector.idle"] = 0.0
+    return values
 
 
 # ---------------------------------------------------------------- settling run of the two-run form

@@ -134,3 +134,62 @@ def scatter(deck, blocks, seed, sigma=SIGMA_VTH, folder=None):
     anchor = next((k for k, line in enumerate(lines) if line.strip().lower() in (".control", ".end")), len(lines))
     text = "\n".join(lines[:anchor] + ["* per-instance threshold offsets, seed " + str(seed)] + copies + lines[anchor:])
     return text + "\n", offsets
+
+
+# ---------------------------------------------------------------- nominal decks
+def inlined(text, folder=None, seen=None):
+    """Logical lines of a deck with every circuit include replaced by its file's lines."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in logical_lines(text):
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(match.group(1))
+        path = path if path.is_absolute() or folder is None else Path(folder) / path
+        if path.suffix.lower() in (".pm", ".lib"):
+            lines.append(line)
+        elif path not in seen:
+            seen.add(path)
+            if not path.is_file():
+                raise MeasureError(f"{path} is included but missing")
+            lines += inlined(path.read_text(errors="replace"), path.parent, seen)
+    return lines
+
+
+def merged_units(text, folder=None):
+    """The deck inlined, with identical parallel transistors of each subcircuit joined into one device.
+
+    Units drawn one a device for matching carry the same nodes, model and
+    sizes, and without offsets a device with m = k carries exactly their
+    summed currents and charges, so a nominal deck needs one evaluation
+    where it had k. A deck with any delvtrand is refused, because its
+    units are no longer alike. Returns the text and the devices removed.
+    """
+    title, _, body = text.partition("\n")
+    lines = inlined(body, folder)
+    if any("delvtrand=" in line.lower() for line in lines):
+        raise MeasureError("a deck with threshold offsets can't have its units merged")
+
+    output, removed, groups = [title], 0, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            groups = {}
+        elif keyword == ".ends" and groups is not None:
+            for key, (name, count) in groups.items():
+                output.append(" ".join([name, *key] + ([f"m={count}"] if count > 1 else [])))
+                removed += count - 1
+            groups = None
+        elif groups is not None and keyword.startswith("n"):
+            multiplier = [word for word in words[1:] if word.lower().startswith("m=")]
+            if multiplier:
+                raise MeasureError(f"'{line}' already has a multiplier")
+            key = tuple(word.lower() for word in words[1:])
+            name, count = groups.get(key, (words[0], 0))
+            groups[key] = (name, count + 1)
+            continue
+        output.append(line)
+    return "\n".join(output) + "\n", removed

@@ -54,7 +54,7 @@ def test_clear_pulses_only_when_asked(tmp_path):
 def test_start_values_join_the_ic_line(tmp_path):
     text = decks.pll(corner(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt",
                      start_values={"xpll.dcc": 0.3512})
-    assert "+ v(xpll.dcc)=0.35120" in text
+    assert "v(xpll.dcc)=0.35120" in text
 
 
 def test_pll_without_its_subcircuit_fails(tmp_path, monkeypatch):
@@ -63,3 +63,39 @@ def test_pll_without_its_subcircuit_fails(tmp_path, monkeypatch):
     (tmp_path / "circuits" / "pll.sp").write_text("* empty\n")
     with pytest.raises(spice.SpiceError):
         decks.settling_subcircuit(OSCILLATOR)
+
+
+BALANCE = {"dcc": 0.35, "xcorrector.avg": 0.3501, "xcorrector.ref": 0.35, "xcorrector.integ": 0.27,
+           "xcorrector.zero": 0.35, "xbuffer.gate": 0.3501}
+
+
+def test_corrector_starts_at_its_balance_with_gate_following_ph0():
+    values = decks.corrector_start(BALANCE, 0.0, 0.7)
+    assert values["xpll.xcorrector.integ"] == 0.27 and values["xpll.xcorrector.idle"] == 0.0
+    assert values["xpll.xbuffer.gate"] == pytest.approx(0.3501 - decks.COUPLING * 0.35)
+    assert decks.corrector_start(BALANCE, 0.7, 0.7)["xpll.xbuffer.gate"] > 0.6
+
+
+def test_corrector_balance_missing_node_fails():
+    with pytest.raises(KeyError):
+        decks.corrector_start({key: value for key, value in BALANCE.items() if key != "dcc"}, 0.0, 0.7)
+
+
+def with_cells(tmp_path):
+    here = corner(tmp_path)
+    here.netlist.write_text("".join(f".include {decks.ROOT / 'circuits' / name}\n"
+                                    for name in ("out_buffer.sp", "duty_corrector.sp")))
+    return here
+
+
+def test_loop_deck_joins_units_unless_told_not_to(tmp_path):
+    joined = decks.pll(with_cells(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt")
+    plain = decks.pll(with_cells(tmp_path), "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt", merge=False)
+    assert "m=160" in joined and "pll.sp" not in joined
+    assert "m=" not in plain and "pll.sp" in plain
+
+
+def test_balance_deck_holds_the_activity_node_low(tmp_path):
+    text = decks.corrector_balance(with_cells(tmp_path), "title")
+    assert "Vidle xcorrector.idle 0 0" in text and "Eclk clk 0 value=" in text
+    assert "print v(dcc) v(xcorrector.avg)" in text and "m=160" in text

@@ -70,3 +70,56 @@ def test_missing_block_or_file_fails(tmp_path):
         mismatch.scatter(text, ["top"], 101, folder=tmp_path)
     with pytest.raises(MeasureError):
         mismatch.scatter("title\n.include absent.sp\nXa i o vdd 0 pair\n.end\n", ["pair"], 101, folder=tmp_path)
+
+
+# ---------------------------------------------------------------- merged units
+UNITS = """* units
+.subckt bank a b vdd vss
+N1  a b vss vss nmos_lvt l=20n nfin=1  $ unit
+N2  a b vss vss nmos_lvt l=20n nfin=1
+N3  a b vss vss nmos_lvt
++ l=20n nfin=1
+N4  a b vss vss nmos_lvt l=20n nfin=2
+N5  b a vss vss nmos_lvt l=20n nfin=1
+R1  a vss {1k*rscale}
+.ends bank
+"""
+
+
+def merged(tmp_path, units=UNITS, top="Xb i o vdd 0 bank"):
+    (tmp_path / "units.sp").write_text(units)
+    text = f"* title line\n.include /models/asap7.pm\n.include units.sp\n{top}\n.end\n"
+    return mismatch.merged_units(text, tmp_path)
+
+
+def test_parallel_units_join_with_their_count(tmp_path):
+    text, removed = merged(tmp_path)
+    assert removed == 2
+    assert "N1 a b vss vss nmos_lvt l=20n nfin=1 m=3" in text
+    assert "N4 a b vss vss nmos_lvt l=20n nfin=2\n" in text
+    assert "N5 b a vss vss nmos_lvt l=20n nfin=1\n" in text
+    assert "N2 " not in text and "N3 " not in text
+
+
+def test_title_models_and_other_lines_kept(tmp_path):
+    text, _ = merged(tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "* title line"
+    assert ".include /models/asap7.pm" in lines and "R1  a vss {1k*rscale}" in lines
+    assert ".include units.sp" not in text
+    assert text.index(".subckt bank") < text.index("Xb i o vdd 0 bank")
+
+
+def test_offsets_refused(tmp_path):
+    with pytest.raises(MeasureError, match="offsets"):
+        merged(tmp_path, UNITS.replace("nfin=2", "nfin=2 delvtrand=0.01"))
+
+
+def test_existing_multiplier_refused(tmp_path):
+    with pytest.raises(MeasureError, match="multiplier"):
+        merged(tmp_path, UNITS.replace("N5  b a vss vss nmos_lvt l=20n nfin=1", "N5  b a vss vss nmos_lvt l=20n m=2"))
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        mismatch.merged_units("* title\n.include nothing.sp\n.end\n", tmp_path)
