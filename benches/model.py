@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from junrail import blocks, decks, isf, measure, mismatch, model, registers, spice, startup, timedomain  # noqa: E402
+from junrail import blocks, corrector, decks, isf, measure, mismatch, model, registers, spice, startup, timedomain  # noqa: E402
 from junrail.rawfile import noise_by_device  # noqa: E402
 
 F_REF = 250e6
@@ -438,6 +438,25 @@ def main():
     }
     for group, s_f in bias.items():
         sources[group] = model.oscillator_input_noise(loop, offsets, s_f, 1.0)
+
+    # The corrector moves clk's rising edge, which the divider counts, so
+    # its noise is a phase source inside the loop, with the oscillator's
+    # transfer. The buffer's bias resistors are counted with it.
+    slope = corrector.duty_slope(corner, lock.band, lock.nbias, lock.nfix, lock.pbias, frequency=NOISE_N * F_REF)
+    running = corrector.loop_gain(corner, slope)
+    stopped = corrector.stopped_loop(corner)
+    edges = corrector.noise(corner, slope)
+    print(f"corrector_duty_slope_pct_per_v = {100 * slope.duty_per_dcc:.3f}")
+    print(f"corrector_edge_ps_per_mv = {abs(slope.edge_per_dcc) * 1e9:.5f}")
+    print(f"corrector_dc_gain = {running.dc_gain:.1f}")
+    print(f"corrector_ugf_mhz = {running.ugf / 1e6:.3f}")
+    print(f"corrector_phase_margin_deg = {running.phase_margin:.2f}")
+    print(f"corrector_dcc_v = {running.dcc:.4f}")
+    print(f"corrector_power_mw = {running.power * 1e3:.4f}")
+    print(f"corrector_stopped_loop_gain = {abs(stopped.loop_gain):.3e}")
+    print(f"corrector_stopped_parked = {1 if stopped.clamped else 0}")
+    print(f"corrector_edge_noise_ps = {edges.rms * 1e12:.4f}")
+    sources["corrector"] = model.oscillator_noise(loop, offsets, edges.phase_psd(offsets, NOISE_N * F_REF))
     shares, total = model.jitter_shares(offsets, sources, NOISE_N * F_REF, F_LOW, F_HIGH)
     print(f"# jitter from {F_LOW:.0f} Hz to {F_HIGH:.0f} Hz at {NOISE_N * F_REF / 1e9:.1f} GHz, "
           f"reference floor assumed at {L_REF_DBC:.0f} dBc/Hz")
