@@ -1,4 +1,5 @@
 Thermal noise of two 10 kohm resistors, one inside xcorrector
+* Generates corrector_noise.raw beside it: ngspice -b corrector_noise.sp
 .temp 27
 .subckt half a b
 Rhalf a b 10k
