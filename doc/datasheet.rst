@@ -4,7 +4,7 @@ Junrail PLL datasheet
 1. Design
 ---------
 
-Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the nominal duty cycle is near 50 % without a correction circuit. Under the specification's threshold mismatch the duty cycle spreads by about 2 % sigma, mostly from the ring's and the replica's single-instance devices, and the duty rows are not met (section 8).
+Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the nominal duty cycle is near 50 %. Under the specification's threshold mismatch the ring's and the replica's single-instance devices spread the duty cycle by about 2 % sigma, so a continuous duty-cycle corrector at the output buffer holds clk at 50 % (section 3).
 
 The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller (rtl/, junrail_ctrl) is synthesizable SystemVerilog on the reference clock. It starts the PLL from reset, searches the band, closes the loop and flags lock, loss of lock and loss of reference. Its ports, registers and sequence are in doc/controller.rst. The transistor loop bench presets the controller's outputs as static inputs through 1 kohm source impedances, and the controller is verified in its own logic bench around a real-number model of the loop.
 
@@ -45,19 +45,43 @@ band_decoder   48      binary to seven thermometer enables, both polarities
 pbias_gen      87      replica half cell (one mc_inverter), two-mode amplifier, start legs, 200 pF to vdd
 mc_inverter    53      four pull-up unit stacks, slvt switches, base leg and seven band legs, split
 ring_vco       273     five mc_inverter stages and equal dummy loads on ph1 to ph4
-out_buffer     28      four-stage taper, the first two stages from six parallel unit instances
+out_buffer     28      four-stage taper, the first two stages from six parallel unit instances, first stage AC-coupled
+duty_corrector 639     clk average against an exact VDD/2, 160-unit sense pair, Miller integrator onto dcc, activity detector
 tspc_div2      13      TSPC divide by 2 with an output taper
 prog_counter   56      four TSPC flops with next-state gates in the first stage, self-starting
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 734 BSIM-CMG devices. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 1373 BSIM-CMG devices, 639 of them in the duty corrector. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
 pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
 
 nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
+
+The duty-cycle corrector (duty_corrector) closes a slow loop around out_buffer. ph0 reaches the buffer's first stage through a 10 fF coupling capacitor onto the node gate, which is biased 600 kohm from dcc and 1.5 Mohm to each rail, so gate's DC level is VDD/2 plus 0.556 of dcc's distance from VDD/2. The corrector averages clk over about 3 ns (300 kohm and 10 fF), compares the average with VDD/2 from a resistor divider, which is exact by construction, on a pair of 160 single-fin units a side with resistor loads, and integrates the difference onto dcc through a second pair and mirror of 64 units a side and a Miller stage (470 fF, with its zero near 28 MHz). Raising dcc raises gate's level and clk's duty, by about 40 % of duty a volt at 4 GHz, so the loop settles where clk is high half the time. The sense pair's units set the corrector's own offset, 15 mV over the square root of half the unit count. With dcc at either rail the first stage's threshold stays between 18 and 81 % of ph0's swing, so clk toggles full swing at either clamp and the divider never loses an edge. The corrector has no control input and runs in every mode. Because the divider counts clk's rising edges, a correction moves the feedback edge by about half its size, which the loop follows as a slow phase drift.
+
+With no edges on ph0 (every operating point, power-up before pbias settles, a stall) the coupling capacitor is open and dcc would drive the buffer's four stages at DC, a loop that in silicon oscillates and in ngspice holds clk at VDD/2. An activity detector therefore parks dcc at vss: a 2 fF, 500 kohm high-pass from clk drives an slvt device that discharges the node idle at every edge, idle rises through 500 kohm into 20 fF about 10 ns after the last edge, and two inverters then turn on a clamp device on dcc. clk then rests low, and the DC gain left around the buffer and corrector is far below one.
+
+The corrector's loop is characterised by the model bench at the lock point of N = 16 (signoff sim of the model bench at each corner on commit 247d23a). Two copies of the buffer on one ring with dcc held 40 mV either side of VDD/2 give the duty slope and the rising edge's shift, and the loop gain, the stopped ring's DC gain and the noise come from .ac and .noise runs of the corrector with the buffer's bias network and the buffer represented by that slope. The table below lists the figures.
+
+=============================== ======== ======== ========
+Duty corrector, N = 16          tt       ss       ff
+=============================== ======== ======== ========
+duty slope (% a volt of dcc)    41.0     41.0     39.0
+rising edge shift (ps/mV)       0.0590   0.0583   0.0531
+DC loop gain                    243      150      247
+unity-gain frequency (MHz)      6.12     3.34     10.48
+phase margin (deg)              72.0     77.0     67.7
+dcc at balance (V)              0.347    0.324    0.353
+stopped ring, DC loop gain      2e-26    5e-18    1e-32
+edge noise, unfiltered (ps rms) 0.097    0.098    0.087
+jitter share in the loop (ps)   0.086    0.084    0.079
+power (mW)                      0.0179   0.0159   0.0223
+=============================== ======== ======== ========
+
+The corrector's noise comes mostly from its averaging resistor and the reference divider, and the buffer's bias resistors are counted with it. It moves clk's rising edge inside the loop, so the model takes it through the oscillator's transfer, which removes it below the loop bandwidth. The offset, range, drift and settling under mismatch come from the duty bench (section 8).
 
 4. Loop
 -------

@@ -307,4 +307,10 @@ The notes below were met while the loop was brought back to lock at tt and the d
    The closed run places the reference against a feedback edge of the last open-loop pre-run. The bench now extends that pre-run, one reference period at a time, until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it. The reference is placed against that edge, the closed run gets one clearing reference pulse after every earlier feedback edge, and the bench checks that the closed run gives the same early edges. At tt the pre-run's edges are 0.0335, 1.0706 and 5.0710 ns, the edge at 1.0706 ns is chosen and one pulse clears the detector after the edge at 33.5 ps (loop bench at tt).
 
 10.3 Duty-cycle corrector too large for the whole loop
-   The first corrector built for the buffer (AC-coupled first stage biased from dcc through a divider, a sense pair of 160 single-fin units a side against an exact supply ratio, a Miller integrator and an activity detector) grew to 474 and then 639 devices, because the pair's offset, 15 mV over the square root of half the unit count, sets its size. It held the clk duty of 20 seeds within 49.39 to 50.70 % at tt in a scratch run of a reworked duty bench. With the 474-device version a 2 ns tuning deck took 60 s of CPU against 24 s without it (scratch run at tt, band 5, nearly all of it device evaluation), and the whole loop, about 700 devices, would roughly double, past the 30 minutes of one core that its closed run at tt may take. The corrector is therefore not in this release. A corrector that compares clk with its own complement doubles the sensed signal and needs about a quarter of the units for the same offset, and a single-stage transconductor on the dcc capacitor leaves dcc, the two averages and the activity node as its only state, which the loop decks can preset.
+   The first corrector built for the buffer (AC-coupled first stage biased from dcc through a divider, a sense pair of 160 single-fin units a side against an exact supply ratio, a Miller integrator and an activity detector) grew to 474 and then 639 devices, because the pair's offset, 15 mV over the square root of half the unit count, sets its size. With the 474-device version a 2 ns tuning deck took 60 s of CPU against 24 s without it (scratch run at tt, band 5, nearly all of it device evaluation), and the whole loop, about 700 devices, would have roughly doubled, past the 30 minutes of one core that its closed run at tt may take. The corrector was therefore kept out of the previous release. The units of a block carry the same nodes, model and sizes, and without offsets k of them in parallel are exactly one device with m = k. The loop decks and the corrector's balance deck, which carry no offsets, now join them (junrail/mismatch.py, merged_units), and decks with offsets refuse the join. In a 20 ns run of out_buffer and the corrector at tt the joined deck gave the same 80 clk edges within 0.04 fs and took 3.3 s against 116 s (scratch run). The whole loop with the corrector then locked at tt with a closed run of 16.2 minutes of one core (loop bench at tt, signoff sim on commit 8b7461d), against 18.4 minutes without the corrector in run a627f59.
+
+10.4 Corrector's state at the start of a loop run
+   From its parked state the corrector takes about 150 ns to settle, and while it does it moves the feedback edge, which the divider takes from clk's rising edge. Every loop deck therefore starts the corrector at its balance: dcc, the average, the reference, the integrator's two nodes and the buffer's gate node are set by .ic from an operating point of the corrector and buffer in which clk stands for the running buffer as a line in the gate's level, and the gate node also follows ph0's starting level through the coupling ratio. A plain operating point ignores .ic, so that deck holds the activity node low with a source. The balance lacks the buffer's own skew at the corner, which is a few tens of millivolts on dcc and settles within the run.
+
+10.5 Operating point of the whole loop at ff with the corrector
+   With the corrector in pll.sp the operating point of the whole netlist at ff was found with none of the four starting-value sets (loop bench at ff, probe deck), with or without the corrector's starting values and with its units joined or not. The corrector and buffer alone converge at ff, and the whole netlist with dcc held by a source converges too (scratch operating points). With 1 Gohm shunts in place of 10 Gohm the first set converges at once, so the loop decks at ff use 1 Gohm. That adds about 0.4 nA into nbias, some 0.06 ps of phase error through the pump.

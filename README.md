@@ -1,6 +1,6 @@
 # Junrail
 
-Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on the ASAP7 FinFET kit at 0.7 V. Its oscillator is a five-stage ring of matched-current inverters, whose replica bias loop holds the pull-up current equal to the pull-down current, so the nominal output duty cycle is within 0.6 % of 50 % without a correction circuit. Under the specification's 15 mV threshold mismatch it spreads far wider (section 2), and the duty rows are not met. A 250 MHz reference, a TSPC divide-by-2 and a programmable counter of 6 to 9 give N = 12, 14, 16 or 18 and an output of 3.0 to 4.5 GHz. The design is pre-layout on the kit's predictive models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit of the kit's BSIM-CMG devices. A SystemVerilog controller on the reference clock starts the loop from reset, searches the oscillator band, and flags lock, loss of lock and loss of reference (doc/controller.rst).
+Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on the ASAP7 FinFET kit at 0.7 V. Its oscillator is a five-stage ring of matched-current inverters, whose replica bias loop holds the pull-up current equal to the pull-down current, so the nominal output duty cycle is near 50 %. Under the specification's 15 mV threshold mismatch the ring's single-instance devices spread it by about 2 % sigma, and a continuous duty-cycle corrector at the output buffer (duty_corrector) brings every mismatch seed back within the duty rows. A 250 MHz reference, a TSPC divide-by-2 and a programmable counter of 6 to 9 give N = 12, 14, 16 or 18 and an output of 3.0 to 4.5 GHz. The design is pre-layout on the kit's predictive models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit of the kit's BSIM-CMG devices. A SystemVerilog controller on the reference clock starts the loop from reset, searches the oscillator band, and flags lock, loss of lock and loss of reference (doc/controller.rst).
 
 ## 1. Block diagram
 
@@ -12,6 +12,8 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
           |                    |    nfix, vmid)                                                        |
           |                    +-- prog_counter <-- tspc_div2 <--+                                     | ph0
           |                        (6..9)                        +-- out_buffer (20 fF) <--------------+
+          |                                                      |        ^ dcc
+          |                                                      +--> duty_corrector
           |                                                      |
           +-------------------------------------------> clock_switch (sel, rst_n) --> clk_out
 ```
