@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------
 # duty.py  decks and measurements of the duty-cycle bench
 # ------------------------------------------------------------------
-import re
 import dataclasses
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -313,33 +313,47 @@ def at(points, x):
     return slope * x + intercept
 
 
-# ---------------------------------------------------------------- presets
-def preset_for(target, weight, offset):
-    """Preset whose window mean lands on target.
-
-    A preset node's mean over the held window is modelled as
-    target + weight (preset - target) + offset, where target is the level
-    the node settles to and offset comes from the ring's start.
-    """
-    if not (np.isfinite(offset) and np.isfinite(target) and 0 < weight <= 1.2):
-        raise MeasureError(f"start weight {weight!r} is not a decay or the offset is not finite")
-    return target - offset / weight
-
-
 # ---------------------------------------------------------------- drift and levels
-def period_slope(time, value, edges):
-    """Least-squares slope of a wave's means over the periods between successive edges.
+def period_means(time, value, begin, period, count):
+    """Means of a wave over count consecutive windows of one period from begin, and their centres."""
+    if not (np.isfinite(begin) and np.isfinite(period) and period > 0 and count >= 1):
+        raise MeasureError(f"windows from {begin!r} of {period!r} s, {count!r} of them, are not whole periods")
+    edges = begin + period * np.arange(count + 1)
+    means = np.array([window_mean(time, value, first, last) for first, last in zip(edges[:-1], edges[1:])])
+    return 0.5 * (edges[:-1] + edges[1:]), means
 
-    A ripple that repeats every period leaves each period's mean alike,
-    so it does not bias the slope as a fit to the samples would.
+
+def line_fit(x, y):
+    """Least-squares slope, intercept and the slope's standard error of points (x, y).
+
+    Three points or more, so that the residuals give the error.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or len(edges) < 3:
-        raise MeasureError(f"{len(edges)} edges give fewer than 2 periods for a slope")
-    means = np.array([window_mean(time, value, begin, end) for begin, end in zip(edges[:-1], edges[1:])])
-    centres = 0.5 * (edges[:-1] + edges[1:])
-    centred = centres - centres.mean()
-    return float(np.sum(centred * (means - means.mean())) / np.sum(centred ** 2))
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 3:
+        raise MeasureError(f"{len(x)} points, a fit with an error needs 3 or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a NaN or an infinite value among the points")
+    centred = x - x.mean()
+    spread_x = np.sum(centred ** 2)
+    if spread_x <= 0:
+        raise MeasureError("the points share one x, so they give no slope")
+    slope = float(np.sum(centred * (y - y.mean())) / spread_x)
+    intercept = float(y.mean() - slope * x.mean())
+    residuals = y - (intercept + slope * x)
+    error = float(np.sqrt(np.sum(residuals ** 2) / (len(x) - 2) / spread_x))
+    return slope, intercept, error
+
+
+def ripple_phase(time, value, at, period):
+    """A wave's value at the instant at, less its running mean there.
+
+    The running mean is taken from the means of the two periods after at,
+    extended back to at along their line, so that a slow relaxation of the
+    mean leaves the ripple's own value at that phase.
+    """
+    _, (first, second) = period_means(time, value, at, period, 2)
+    return float(np.interp(at, time, value) - (first - 0.5 * (second - first)))
 
 
 def projected_drift(slope, duty_slope, horizon=300e-9):
@@ -443,36 +457,171 @@ def replay_period(time, value, level, start):
     return points - begin, values
 
 
-def decimate(points, values, tolerance):
-    """The fewest samples whose linear interpolation stays within tolerance of the wave, end points kept."""
+# ---------------------------------------------------------------- ring replay
+# A seed's ring runs once with its buffer as ph0's load. Its last whole
+# ph0 period then drives the buffer and corrector copies as a sum of
+# harmonics, which has no corners, so the step is set by the circuit as
+# in the ring's own run and not cut at every sample of a PWL source. The
+# replay starts in ph0's low half, so that the buffer's operating point
+# has its logic levels.
+@dataclass
+class Harmonics:
+    period: float
+    mean: float
+    cosines: tuple
+    sines: tuple
+
+
+def harmonics(points, values, count, samples=1024, origin=0.0):
+    """The first count harmonics of one period given as (time from 0, value), the last point closing it.
+
+    The harmonics start at origin within the period.
+    """
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
-    if points.shape != values.shape or points.ndim != 1 or len(points) < 2:
-        raise MeasureError("points and values must be 1-D arrays of one length, 2 or more")
+    if points.shape != values.shape or points.ndim != 1 or len(points) < 3:
+        raise MeasureError("one period needs 3 samples or more, in 1-D arrays of one length")
     if not (np.all(np.isfinite(points)) and np.all(np.isfinite(values))) or np.any(np.diff(points) <= 0):
-        raise MeasureError("points must be finite and increase, values finite")
-    keep = np.zeros(len(points), dtype=bool)
-    keep[[0, -1]] = True
-    spans = [(0, len(points) - 1)]
-    while spans:
-        first, last = spans.pop()
-        if last - first < 2:
-            continue
-        inside = np.arange(first + 1, last)
-        line = np.interp(points[inside], points[[first, last]], values[[first, last]])
-        worst = int(np.argmax(np.abs(values[inside] - line)))
-        if abs(values[inside][worst] - line[worst]) > tolerance:
-            middle = inside[worst]
-            keep[middle] = True
-            spans += [(first, middle), (middle, last)]
-    return points[keep], values[keep]
+        raise MeasureError("the period's samples must be finite and increase in time")
+    if points[0] != 0.0:
+        raise MeasureError(f"the period starts at {points[0]:.4e} s, not at 0")
+    if not 1 <= count < samples // 2:
+        raise MeasureError(f"{count} harmonics from {samples} samples")
+    period = float(points[-1])
+    if not (np.isfinite(origin) and 0.0 <= origin < period):
+        raise MeasureError(f"origin {origin!r} s is not within the period")
+    uniform = np.interp(np.mod(origin + np.arange(samples) * period / samples, period), points, values)
+    spectrum = np.fft.rfft(uniform) / samples
+    return Harmonics(period, float(spectrum[0].real), tuple(2 * spectrum[1:count + 1].real),
+                     tuple(-2 * spectrum[1:count + 1].imag))
 
 
-def replay_source(name, node, points, values):
-    """A PWL source that repeats one period, eight pairs a line."""
-    pairs = [f"{1e12 * t:.4f}p {v:.5f}" for t, v in zip(points, values)]
-    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    return f"V{name} {node} 0 pwl(" + "\n+ ".join(lines) + ") r=0"
+def harmonic_value(series, time):
+    """The sum of harmonics at the given times."""
+    time = np.asarray(time, dtype=float)
+    phase = 2 * np.pi * time[..., None] * np.arange(1, len(series.cosines) + 1) / series.period
+    return series.mean + np.cos(phase) @ np.asarray(series.cosines) + np.sin(phase) @ np.asarray(series.sines)
+
+
+def replay_error(series, points, values, level, origin=0.0):
+    """Largest shift of a level crossing of the sum of harmonics from the period's own, in seconds."""
+    period = series.period
+    time = np.linspace(-0.5 * period, 1.5 * period, 8001)
+    original = np.interp(np.mod(time + origin, period), points, values)
+    replayed = harmonic_value(series, time)
+    worst = 0.0
+    for edge in ("rise", "fall"):
+        first, second = crossings(time, original, level, edge), crossings(time, replayed, level, edge)
+        if len(first) == 0 or len(first) != len(second):
+            raise MeasureError(f"the harmonics cross {level} V {len(second)} times on {edge}, the period "
+                               f"{len(first)} times")
+        worst = max(worst, float(np.max(np.abs(first - second))))
+    return worst
+
+
+def low_origin(points, values, level, lead=0.25, margin=0.1):
+    """The instant lead periods before the period's closing rising crossing, where the wave must be low.
+
+    Replayed runs start there, so that clk's edges fall at the same phase
+    of the run for every seed, whatever ph0's own duty.
+    """
+    period = float(points[-1])
+    origin = (1 - lead) * period
+    falls = crossings(points, values, level, "fall")
+    if len(falls) != 1 or not falls[0] < origin - margin * period:
+        raise MeasureError(f"the period does not fall through {level} V once before {origin:.4e} s")
+    return origin
+
+
+def harmonic_source(name, node, series, per_line=3):
+    """A B source that repeats the period as its sum of harmonics."""
+    omega = 2 * np.pi / series.period
+    terms = [f"{series.mean:.9e}"] + [f"{a:+.9e}*cos({k}*{omega:.12e}*time) {b:+.9e}*sin({k}*{omega:.12e}*time)"
+                                      for k, (a, b) in enumerate(zip(series.cosines, series.sines), start=1)]
+    lines = [" ".join(terms[k:k + per_line]) for k in range(0, len(terms), per_line)]
+    return f"B{name} {node} 0 v = " + "\n+ ".join(lines)
+
+
+@dataclass
+class Copy:
+    """One buffer and corrector on the replayed ph0.
+
+    held: dcc held by a source at dcc and the corrector's output left on
+    dcc_out; else dcc is the corrector's, starting at dcc (or at its
+    "dcc" preset), and with hold_ns held at dcc through a hold that lets go
+    after hold_ns. presets are by corrector table name.
+    """
+    dcc: float
+    held: bool
+    presets: dict = dataclasses.field(default_factory=dict)
+    hold_ns: float = None
+
+
+REPLAY_NODES = ("clk", "dcc", "gate", "avg", "diff_avg", "diff_ref", "integ", "zero")
+
+
+def replay_columns(copies):
+    return ["v(ph0)"] + [f"v({node(name, index)})" for index in range(len(copies)) for name in REPLAY_NODES]
+
+
+def replay_deck(corner, title, series, copies, stop_ns, step_ps, output, options="", force=False):
+    """Copies of out_buffer and duty_corrector on a replayed ph0, each as its Copy says.
+
+    Copy 0 uses the blocks by name and later copies use the subcircuits
+    that mismatch.scatter draws for it, so every copy carries the same
+    offsets. The run starts at ph0's rising crossing.
+    """
+    if not copies:
+        raise MeasureError("a replay deck needs at least one copy")
+    lines, presets = [], {}
+    for index, item in enumerate(copies):
+        if not (isinstance(item.dcc, float) and np.isfinite(item.dcc)):
+            raise MeasureError(f"copy {index} has no finite dcc level")
+        buffer, corrector = ("out_buffer", "duty_corrector") if index == 0 else \
+            (scattered_name("xbuffer"), scattered_name("xcorrector"))
+        dcc = node("dcc", index)
+        output_net = node("dcc_out", index) if item.held else dcc
+        lines += [f"Xbuffer{suffix(index)} ph0 {dcc} {node('clk', index)} vdd 0 {buffer}",
+                  f"Xcorrector{suffix(index)} {node('clk', index)} {output_net} vdd 0 {corrector}",
+                  f"Cload{suffix(index)} {node('clk', index)} 0 {{20f*cscale}}"]
+        nets = [node("clk", index), dcc] + ([output_net] if item.held else [])
+        lines.append(blocks.wires(nets))
+        if item.held:
+            lines.append(f"Vdcc{suffix(index)} {dcc} 0 {item.dcc:.6f}")
+        else:
+            if item.hold_ns is not None:
+                if item.hold_ns < 0:
+                    raise MeasureError(f"released copy {index} has a negative hold time")
+                hold = f"{dcc}_hold"
+                lines += [f"Vhold{suffix(index)} {hold} 0 {item.dcc:.6f}",
+                          f"Bhold{suffix(index)} {dcc} 0 i = {HOLD_SIEMENS} * exp(-max(time - {item.hold_ns:.4f}n, 0)"
+                          f" / {HOLD_DECAY_PS}p) * (v({dcc}) - v({hold}))"]
+            presets[dcc] = item.dcc
+        presets |= {node(name, index): value for name, value in item.presets.items()}
+    # With ph0 low at the start the buffer's stages sit at their logic
+    # levels; without them as starting values the operating point can end
+    # with the buffer near 1e13 V (failure notes, 9.7).
+    levels = {}
+    for index in range(len(copies)):
+        level = 0.0
+        for net in BUFFER_NODES:
+            level = corner.vdd - level
+            levels[net.replace("xbuffer.", f"xbuffer{suffix(index)}.") if net != "clk" else node("clk", index)] = level
+    if force:
+        # set by .ic rather than as starting values, when gmin stepping
+        # has carried the buffer off from them
+        presets = levels | presets
+    return f"""{blocks.header(corner, f"Junrail duty bench, {title}", parents(corner, ["out_buffer", "duty_corrector"]))}
+Vdd vdd 0 {corner.vdd}
+{harmonic_source("ph0", "ph0", series)}
+{chr(10).join(lines)}
+{nodeset(levels)}
+{decks.TUNING_SHUNT}{options}{preset_line(presets)}.control
+{spice.WRDATA}tran 1p {stop_ns:.4f}n 0 {step_ps}p
+wrdata {output} {" ".join(replay_columns(copies))}
+.endc
+.end
+"""
 
 
 # ---------------------------------------------------------------- corrector decks
@@ -639,21 +788,58 @@ wrdata {output} {probes}
 """
 
 
+STOPPED_COLUMNS = ["v(clk)", "v(dcc)", "v(xbuffer.gate)", "v(xcorrector.idle)"] + PHASE_NODES
+
+
+def stopped_deck(corner, title, run, stop_ns, step_ps, output):
+    """ring_vco, out_buffer and duty_corrector closing the loop with pbias at vdd from a start at 0 V.
+
+    With pbias at vdd the ring has no pull-up current and rests, and its
+    operating point is a floating one that gmin and source stepping fail
+    to find at ff. The run takes no operating point (uic): every node
+    starts at 0 V with the supplies up, and a pre-run carries it to its
+    resting state, so no starting value is chosen for any corner.
+    """
+    vdd = corner.vdd
+    return f"""{blocks.header(corner, f"Junrail duty bench, {title}", ["ring_vco"] + parents(corner, ["duty_corrector"]))}
+Vdd vdd 0 {vdd}
+Vring vdd vring 0
+Vnbias nbias 0 {run.nbias:.6f}
+Vnfix nfix 0 {run.nfix:.6f}
+Vpbias pbias 0 {vdd:.6f}
+{chr(10).join(f"V{net} {net} 0 {level:.4f}" for net, level in enables(vdd, run.band).items())}
+{corrected_lines(1, held=False)}
+{decks.TUNING_SHUNT}.control
+{spice.WRDATA}tran 1p {stop_ns:.4f}n 0 {step_ps}p uic
+wrdata {output} {" ".join(STOPPED_COLUMNS)}
+.endc
+.end
+"""
+
+
 STATE_NODES = ("avg", "ref", "diff_avg", "diff_ref", "integ", "zero")
+# The balance is read to a few microvolts, well inside the default
+# tolerance of 1e-3 of the node voltage.
+OP_OPTIONS = ".options reltol=1e-5\n"
 
 
-def offset_deck(corner, title, shifts, listing, start=None):
+def offset_deck(corner, title, shifts, listing, start=None, everything=None, options=OP_OPTIONS):
     """duty_corrector alone with clk = dcc - shift, so that it settles where its inputs balance.
 
     idle is held low, because with no edges at clk park would clamp dcc.
     out_buffer at rest loads dcc through its bias resistor as it does on
-    average while running. One operating point a shift, dcc and the nodes
-    of STATE_NODES printed to listing. start holds starting values, such
-    as the nominal balance.
+    average while running. One operating point a shift, clk, dcc and the
+    nodes of STATE_NODES printed to listing, and with everything every
+    node of the first to that file. start holds starting values, such as
+    the nominal balance.
     """
-    names = ["dcc"] + [node(name) for name in STATE_NODES]
-    control = "".join(f"alter Vshift dc = {shift:.6f}\nop\nprint {' '.join(f'v({name})' for name in names)} >> {listing}\n"
-                      for shift in shifts)
+    names = ["clk", "dcc"] + [node(name) for name in STATE_NODES]
+    control = []
+    for index, shift in enumerate(shifts):
+        line = f"alter Vshift dc = {shift:.6f}\nop\n"
+        if everything and index == 0:
+            line += f"print all > {everything}\n"
+        control.append(line + f"print {' '.join(f'v({name})' for name in names)} >> {listing}\n")
     return f"""{blocks.header(corner, f"Junrail duty bench, {title}", parents(corner, ["duty_corrector"]))}
 Vdd vdd 0 {corner.vdd}
 Vshift shift 0 {shifts[0]:.6f}
@@ -663,10 +849,17 @@ Vidle {node("idle")} 0 0
 Vph0 ph0 0 0
 {blocks.instance("buffer", "out_buffer", {"in": "ph0", "dcc": "dcc", "out": "buffer_out"})}
 {blocks.wires(["clk", "dcc", "buffer_out"])}
-{nodeset(start) + chr(10) if start else ""}{decks.TUNING_SHUNT}.control
-{control}.endc
+{nodeset(start) + chr(10) if start else ""}{decks.TUNING_SHUNT}{options}.control
+{"".join(control)}.endc
 .end
 """
+
+
+def read_states(path, count):
+    """clk, dcc and the STATE_NODES of each operating point of an offset deck, by table name."""
+    names = {"clk": "clk", "dcc": "dcc"} | {name: node(name) for name in STATE_NODES}
+    values = {name: read_printed(path, f"v({net})", count) for name, net in names.items()}
+    return [{name: values[name][index] for name in names} for index in range(count)]
 
 
 def divider_gain_deck(corner, levels, listing):
@@ -707,14 +900,14 @@ def read_printed(path, name, count):
 COUNTER_START = {"a": 1, "b": 1, "q": 0, "t": 0, "u": 0}
 
 
-def count_deck(corner, title, points, values, stop_ns, code, output):
-    """tspc_div2 and prog_counter on one repeated clk period, as in the divider bench."""
+def count_deck(corner, title, series, stop_ns, code, output):
+    """tspc_div2 and prog_counter on one repeated clk period (a sum of harmonics), as in the divider bench."""
     vdd = corner.vdd
     toggle = [f"v(xdiv2.{net})={vdd * level:.4f}" for net, level in decks.DIVIDER_START.items()]
     counter = [f"v(xcounter.{net}{flop})={vdd * level:.4f}" for flop in range(4) for net, level in COUNTER_START.items()]
     return f"""{blocks.header(corner, f"Junrail duty bench, {title}", parents(corner, ["tspc_div2", "prog_counter"]))}
 Vdd vdd 0 {vdd}
-{replay_source("clk", "vco_clk", points, values)}
+{harmonic_source("clk", "vco_clk", series)}
 {decks.static_inputs(vdd, decks.bits("div_sel", code, 2))}
 Xdiv2 vco_clk half halfb vdd 0 tspc_div2
 Xcounter half div_sel0 div_sel1 fb vdd 0 prog_counter
@@ -731,9 +924,20 @@ wrdata {output} v(vco_clk) v(fb)
 
 
 # ---------------------------------------------------------------- unit merge
-# Weak-inversion slope n kT/q of the corrector's units near 40 nA a fin.
+# The transients merge each group of the corrector's parallel units (same
+# nodes, model and length) into one device with the fins summed. The
+# merge assumes that every unit of a group runs in weak inversion at one
+# slope n kT/q, so that the group passes the current of one device whose
+# offset is the log-sum below; the offset's spread then averages as it
+# does over the units. It does not hold exactly in moderate inversion or
+# at another slope. The bench compares the merged corrector's balance with
+# the full units' operating point for every seed and prints the
+# difference, and moves the merged avg-side sense device by that
+# difference (trims), so that the released loop balances where the full
+# units do.
 UNIT_SLOPE = 0.028
 MERGED = ("duty_corrector",)
+SENSE_DEVICE = "nsense_avg1"      # the merged avg-side sense device, by its first unit's name
 
 
 def merged_offset(fins, offsets, slope=UNIT_SLOPE):
@@ -751,23 +955,30 @@ def merged_offset(fins, offsets, slope=UNIT_SLOPE):
     return float(slope * np.log(np.sum(fins * np.exp(offsets / slope)) / np.sum(fins)))
 
 
-def merge_units(text, blocks=MERGED, slope=UNIT_SLOPE):
+def merge_units(text, blocks=MERGED, slope=UNIT_SLOPE, trims=None):
     """The deck with parallel transistor units inside the named blocks merged into one device each.
 
     Units with the same nodes, model and length become one device with
-    their fins summed and merged_offset. Returns the new text and the
-    number of devices removed.
+    their fins summed and merged_offset. trims adds a shift to the offset
+    of a merged device, by the lower-case name of its first unit. Returns
+    the new text and the number of devices removed.
     """
-    output, removed, inside, groups = [], 0, False, {}
+    trims = {name.lower(): value for name, value in (trims or {}).items()}
+    if not all(np.isfinite(value) for value in trims.values()):
+        raise MeasureError("a trim is not finite")
+    output, removed, inside, groups, trimmed = [], 0, False, {}, set()
 
     def flush():
         nonlocal removed
         for (name, terminals), members in groups.items():
             fins = [fin for fin, _ in members]
             offsets = [offset for _, offset in members]
-            words = [name, *terminals, f"nfin={sum(fins)}"]
-            if any(offsets):
-                words.append(f"delvtrand={merged_offset(fins, offsets, slope):.6e}")
+            words = [name, *terminals[:5]] + ([terminals[5]] if terminals[5] != "l=" else []) + [f"nfin={sum(fins)}"]
+            trim = trims.get(name.lower())
+            if trim is not None:
+                trimmed.add(name.lower())
+            if any(offsets) or trim:
+                words.append(f"delvtrand={merged_offset(fins, offsets, slope) + (trim or 0.0):.6e}")
             output.append(" ".join(words))
             removed += len(members) - 1
         groups.clear()
@@ -794,4 +1005,7 @@ def merge_units(text, blocks=MERGED, slope=UNIT_SLOPE):
             groups.setdefault(key, []).append(member)
             continue
         output.append(line)
+    missing = set(trims) - trimmed
+    if missing:
+        raise MeasureError(f"no merged device {sorted(missing)} to trim")
     return "\n".join(output), removed

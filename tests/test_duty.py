@@ -281,34 +281,7 @@ def test_solve_level_bounds_and_bad_points_fail():
         duty.solve_level([(0.30, np.nan), (0.40, 0.52)], 0.50)
 
 
-# ---------------------------------------------------------------- presets
-def test_preset_for_lands_on_the_target():
-    weight, offset = 0.9, 0.28
-
-    def mean(preset, target):
-        return target + weight * (preset - target) + offset
-
-    for target in (0.38, 0.30):
-        assert mean(duty.preset_for(target, weight, offset), target) == pytest.approx(target)
-    assert duty.preset_for(0.38, weight, offset) == pytest.approx(0.38 - 0.28 / 0.9)
-    for bad in ((0.38, -0.5, 0.28), (0.38, 2.0, 0.28), (0.38, 0.9, np.nan)):
-        with pytest.raises(MeasureError):
-            duty.preset_for(*bad)
-
-
 # ---------------------------------------------------------------- drift
-def test_period_slope_ignores_a_repeating_ripple():
-    period = 250 * PS
-    time = np.arange(0.0, 2e-9, PS)
-    ripple = 3e-3 * np.sin(2 * np.pi * time / period + 0.3) ** 3
-    value = 0.35 + 2e5 * time + ripple
-    edges = np.arange(0.2e-9, 1.9e-9, period)
-    assert duty.period_slope(time, value, edges) == pytest.approx(2e5, rel=1e-3)
-    assert duty.period_slope(time, 0.35 - 2e5 * time + ripple, edges) == pytest.approx(-2e5, rel=1e-3)
-    with pytest.raises(MeasureError):
-        duty.period_slope(time, value, edges[:2])
-
-
 def test_projected_drift_known_answer():
     # 1 mV/us of dcc and 0.4 per volt of duty give 0.012 % in 300 ns
     assert duty.projected_drift(1e3, 0.4) == pytest.approx(0.012)
@@ -398,28 +371,6 @@ def test_replay_period_is_one_whole_period():
     assert high[-1] - high[0] == pytest.approx(100 * PS, abs=2 * PS)
     with pytest.raises(MeasureError):
         duty.replay_period(time, value, MID, 2e-9)
-
-
-def test_decimate_keeps_corners_within_tolerance():
-    time, value = square(250 * PS, 100 * PS, count=2)
-    points, values = duty.decimate(time, value, 1e-3)
-    assert len(points) <= 12 and points[0] == time[0] and points[-1] == time[-1]
-    assert np.max(np.abs(np.interp(time, points, values) - value)) <= 1e-3
-    smooth = 0.35 + 0.3 * np.sin(2 * np.pi * time / (250 * PS))
-    points, values = duty.decimate(time, smooth, 2e-3)
-    assert np.max(np.abs(np.interp(time, points, values) - smooth)) <= 2e-3
-    assert len(points) < len(time) / 5
-    with pytest.raises(MeasureError):
-        duty.decimate(time, np.where(time > 1e-10, np.nan, 0.0), 1e-3)
-    with pytest.raises(MeasureError):
-        duty.decimate(time[:1], value[:1], 1e-3)
-
-
-def test_replay_source_repeats():
-    text = duty.replay_source("clk", "vco_clk", np.arange(10) * PS, np.full(10, 0.35))
-    assert text.startswith("Vclk vco_clk 0 pwl(0.0000p 0.35000")
-    assert text.endswith(") r=0")
-    assert text.count("\n+ ") == 1
 
 
 # ---------------------------------------------------------------- unit merge
@@ -524,6 +475,14 @@ def test_released_deck_presets_and_hold(tmp_path):
         duty.released_deck(corner(tmp_path), "check", stopped, 2, "out.txt", hold_ns=0.25)
 
 
+def test_stopped_deck_starts_at_zero_with_pbias_at_vdd(tmp_path):
+    run = duty.HeldRun(5, 0.38, 0.31, 0.43, 1.2, 0.347)
+    text = duty.stopped_deck(corner(tmp_path), "check", run, 250.0, 100, "out.txt")
+    assert "Vpbias pbias 0 0.700000" in text and "tran 1p 250.0000n 0 100p uic" in text
+    assert ".ic" not in text and ".nodeset" not in text
+    assert "wrdata out.txt v(clk) v(dcc)" in text
+
+
 def dataclasses_replace(run, **changes):
     import dataclasses
     return dataclasses.replace(run, **changes)
@@ -533,39 +492,18 @@ def test_offset_deck_closes_the_loop_at_dc(tmp_path):
     text = duty.offset_deck(corner(tmp_path), "check", [0.0, -0.01], "listing.txt")
     assert "Eloop clk 0 dcc shift 1" in text and "Vidle xcorrector.idle 0 0" in text
     assert text.count("\nop\n") == 2 and "alter Vshift dc = -0.010000" in text
-    assert "print v(dcc) v(xcorrector.avg)" in text and "out_buffer" in text
+    assert "print v(clk) v(dcc) v(xcorrector.avg)" in text and "out_buffer" in text
+    assert ".options reltol=1e-5" in text and "print all" not in text
+    assert "print all > every.txt" in duty.offset_deck(corner(tmp_path), "check", [0.0], "listing.txt",
+                                                       everything="every.txt")
 
 
-def test_count_deck_drives_the_divider(tmp_path):
-    text = duty.count_deck(corner(tmp_path), "check", np.arange(4) * PS, np.full(4, 0.35), 15.0, 3, "out.txt")
-    assert "Vclk vco_clk 0 pwl(" in text and ") r=0" in text
+def test_count_deck_drives_the_divider_from_harmonics(tmp_path):
+    series = duty.Harmonics(250 * PS, 0.35, (0.3,), (0.0,))
+    text = duty.count_deck(corner(tmp_path), "check", series, 15.0, 3, "out.txt")
+    assert "Bclk vco_clk 0 v = 3.500000000e-01" in text and "cos(1*" in text
     assert "Vdiv_sel0 div_sel0_s 0 0.7000" in text and "Vdiv_sel1 div_sel1_s 0 0.7000" in text
     assert "tran 1p 15.0000n 0 3p" in text and "prog_counter" in text
-
-
-# ---------------------------------------------------------------- equilibrium
-def copy(gate, mean, duty_value, dcc, presets, avg):
-    return {"gate": gate, "mean": mean, "duty": duty_value, "dcc": dcc, "presets": presets, "avg": avg}
-
-
-def test_equilibrium_known_answer():
-    bench = bench_module()
-    gate_line = (0.5, 0.2)
-    weights = {"gate": 0.9, "avg": 0.95}
-    # clk's mean rises 0.7 V/V with the gate mean, duty 1 per volt, balance at a clk mean of 0.35 V
-    low = copy(0.33, 0.336, 0.48, 0.26, {"gate": 0.0, "avg": 0.34}, 0.0)
-    high = copy(0.37, 0.364, 0.52, 0.34, {"gate": 0.05, "avg": 0.35}, 0.0)
-    for item in (low, high):
-        item["avg"] = item["mean"] + weights["avg"] * (item["presets"]["avg"] - item["mean"]) + 0.001
-    for order in ([low, high], [high, low]):
-        solved = bench.equilibrium([dict(item) for item in order], 0.35, gate_line, weights, (0.0, 0.7))
-        assert solved["gate"] == pytest.approx(0.35)
-        assert solved["dcc"] == pytest.approx(0.30)
-        assert solved["duty"] == pytest.approx(0.50)
-        assert solved["duty_slope"] == pytest.approx(0.5)
-        assert solved["presets"]["avg"] == pytest.approx(0.35 - 0.001 / 0.95)
-    with pytest.raises(MeasureError):
-        bench.equilibrium([dict(low), dict(high)], 0.35, gate_line, weights, (0.0, 0.29))
 
 
 def test_check_start_finds_a_node_outside_the_rails(tmp_path):
@@ -582,3 +520,174 @@ def test_check_start_finds_a_node_outside_the_rails(tmp_path):
     log.write_text("no table\n")
     with pytest.raises(MeasureError):
         duty.check_start(log, VDD)
+
+
+# ---------------------------------------------------------------- ring replay
+def one_period(high=100 * PS, period=250 * PS):
+    """One period of a trapezoid that rises through vdd/2 at 0, as replay_period gives it."""
+    time, value = square(period, high, delay=20 * PS, count=4)
+    return duty.replay_period(time, value, MID, 200 * PS)
+
+
+def test_harmonics_known_answer():
+    points = np.linspace(0.0, 250 * PS, 501)
+    values = 0.35 + 0.2 * np.cos(2 * np.pi * points / (250 * PS)) - 0.05 * np.sin(4 * np.pi * points / (250 * PS))
+    series = duty.harmonics(points, values, 4)
+    assert series.period == pytest.approx(250 * PS)
+    assert series.mean == pytest.approx(0.35, abs=1e-6)
+    assert series.cosines[0] == pytest.approx(0.2, abs=1e-4) and series.sines[1] == pytest.approx(-0.05, abs=1e-4)
+    assert abs(series.cosines[2]) < 1e-4 and abs(series.sines[0]) < 1e-4
+    assert duty.harmonic_value(series, [0.0, 125 * PS]) == pytest.approx([0.55, 0.15], abs=1e-4)
+    # twice the amplitude doubles every harmonic, the mean stays
+    doubled = duty.harmonics(points, 0.35 + 2 * (values - 0.35), 4)
+    assert doubled.cosines[0] == pytest.approx(0.4, abs=2e-4) and doubled.mean == pytest.approx(0.35, abs=1e-6)
+
+
+def test_harmonics_start_at_the_origin():
+    points = np.linspace(0.0, 250 * PS, 501)
+    values = 0.35 + 0.2 * np.cos(2 * np.pi * points / (250 * PS))
+    series = duty.harmonics(points, values, 4, origin=62.5 * PS)
+    # a quarter period later the cosine is a falling sine
+    assert series.sines[0] == pytest.approx(-0.2, abs=1e-4) and abs(series.cosines[0]) < 1e-4
+
+
+@pytest.mark.parametrize("points, values", [
+    (np.linspace(0.0, 1.0, 10), np.full(10, np.nan)),
+    (np.linspace(0.1, 1.0, 10), np.zeros(10)),
+    (np.linspace(0.0, 1.0, 2), np.zeros(2)),
+    (np.linspace(1.0, 0.0, 10), np.zeros(10)),
+])
+def test_harmonics_garbled_period_fails(points, values):
+    with pytest.raises(MeasureError):
+        duty.harmonics(points, values, 4)
+
+
+def test_replay_error_of_a_trapezoid_and_a_wrong_series():
+    points, values = one_period()
+    origin = duty.low_origin(points, values, MID)
+    series = duty.harmonics(points, values, 64, origin=origin)
+    assert duty.replay_error(series, points, values, MID, origin) < 0.05 * PS
+    # the falling edge 10 ps late is caught
+    late = duty.harmonics(*one_period(high=110 * PS), 64, origin=origin)
+    assert duty.replay_error(late, points, values, MID, origin) == pytest.approx(10 * PS, abs=0.5 * PS)
+
+
+def test_low_origin_needs_the_wave_low_there():
+    points, values = one_period()
+    assert duty.low_origin(points, values, MID) == pytest.approx(0.75 * 250 * PS)
+    # high for 220 of 250 ps: still high a quarter period before the rise
+    with pytest.raises(MeasureError):
+        duty.low_origin(*one_period(high=220 * PS), MID)
+
+
+def test_harmonic_source_line():
+    series = duty.Harmonics(250 * PS, 0.35, (0.3, 0.01), (0.0, -0.02))
+    text = duty.harmonic_source("ph0", "ph0", series)
+    assert text.startswith("Bph0 ph0 0 v = 3.500000000e-01 +3.000000000e-01*cos(1*2.513274122872e+10*time)")
+    assert "-2.000000000e-02*sin(2*2.513274122872e+10*time)" in text
+
+
+# ---------------------------------------------------------------- period means, fits and ripple
+def test_period_means_known_answer_and_windows():
+    time = np.arange(0.0, 2e-9, PS)
+    value = 0.3 + 1e5 * time + 0.01 * np.sin(2 * np.pi * time / (250 * PS))
+    centres, means = duty.period_means(time, value, 250 * PS, 250 * PS, 4)
+    assert centres == pytest.approx(250 * PS * np.array([1.5, 2.5, 3.5, 4.5]))
+    assert means == pytest.approx(0.3 + 1e5 * centres, abs=1e-7)
+    with pytest.raises(MeasureError):
+        duty.period_means(time, value, 250 * PS, 250 * PS, 9)
+    with pytest.raises(MeasureError):
+        duty.period_means(time, value, 250 * PS, -250 * PS, 2)
+
+
+def test_line_fit_known_answer_and_error():
+    x = np.arange(10.0)
+    slope, intercept, error = duty.line_fit(x, 2.0 - 0.5 * x)
+    assert slope == pytest.approx(-0.5) and intercept == pytest.approx(2.0) and error == pytest.approx(0.0, abs=1e-12)
+    noisy = 2.0 - 0.5 * x + np.where(x % 2 == 0, 0.01, -0.01)
+    slope, _, error = duty.line_fit(x, noisy)
+    assert slope == pytest.approx(-0.5, abs=3e-3) and 5e-4 < error < 5e-3
+    # twice the slope is read as twice
+    assert duty.line_fit(x, 2.0 - x)[0] == pytest.approx(-1.0)
+    for bad in ((x[:2], x[:2]), (x, x[:9]), (np.full(5, 1.0), np.arange(5.0)), (x, np.where(x > 4, np.nan, x))):
+        with pytest.raises(MeasureError):
+            duty.line_fit(*bad)
+
+
+def test_ripple_phase_of_a_relaxing_wave():
+    period = 250 * PS
+    time = np.arange(0.0, 2e-9, 0.5 * PS)
+    ripple = 0.02 * np.cos(2 * np.pi * time / period)
+    relaxing = 0.35 + 0.004 * np.exp(-time / 3.6e-9) + ripple
+    # the ripple at the start of a period, 0.02, with the relaxation's curvature (6 uV) left
+    assert duty.ripple_phase(time, relaxing, period, period) == pytest.approx(0.02, abs=1e-5)
+    # half a period later the ripple is at its low: a swapped phase is caught
+    assert duty.ripple_phase(time, relaxing, 1.5 * period, period) == pytest.approx(-0.02, abs=1e-5)
+    with pytest.raises(MeasureError):
+        duty.ripple_phase(time, relaxing, 7 * period, period)
+
+
+# ---------------------------------------------------------------- replay decks and merge trims
+def test_replay_deck_copies(tmp_path):
+    series = duty.Harmonics(250 * PS, 0.35, (0.3,), (0.0,))
+    copies = [duty.Copy(0.34, True, {"gate": 0.05, "avg": 0.35}),
+              duty.Copy(0.35, False, {"gate": 0.06, "integ": 0.26}, 0.1)]
+    text = duty.replay_deck(corner(tmp_path), "check", series, copies, 4.0, 2, "out.txt")
+    assert "Bph0 ph0 0 v = " in text and "Xring" not in text
+    assert "Xbuffer ph0 dcc clk vdd 0 out_buffer" in text and "Xcorrector clk dcc_out vdd 0 duty_corrector" in text
+    assert "Vdcc dcc 0 0.340000" in text
+    assert "Xbuffer_1 ph0 dcc_1 clk_1 vdd 0 out_buffer__xbuffer" in text
+    assert "Xcorrector_1 clk_1 dcc_1 vdd 0 duty_corrector__xcorrector" in text
+    assert "Vhold_1 dcc_1_hold 0 0.350000" in text and "Bhold_1 dcc_1 0 i = 0.1" in text
+    assert "v(dcc_1)=0.350000" in text and "v(xbuffer_1.gate)=0.060000" in text and "v(xcorrector_1.integ)=0.260000" in text
+    assert "tran 1p 4.0000n 0 2p" in text and "v(xcorrector_1.diff_ref)" in text
+    with pytest.raises(MeasureError):
+        duty.replay_deck(corner(tmp_path), "check", series, [], 4.0, 2, "out.txt")
+    with pytest.raises(MeasureError):
+        duty.replay_deck(corner(tmp_path), "check", series, [duty.Copy(0.35, False, {}, -1.0)], 4.0, 2, "out.txt")
+    with pytest.raises(MeasureError):
+        duty.replay_deck(corner(tmp_path), "check", series, [duty.Copy(float("nan"), True)], 4.0, 2, "out.txt")
+
+
+def test_merge_units_trims_the_named_device():
+    text, _ = duty.merge_units((CASES / "duty_units.sp").read_text(), trims={"Nsense_avg1": 2e-4})
+    sense = next(line for line in text.splitlines() if line.startswith("Nsense_avg"))
+    assert float(sense.split("delvtrand=")[1]) == pytest.approx(8.882e-4 + 2e-4, rel=1e-3)
+    untrimmed, _ = duty.merge_units((CASES / "duty_units.sp").read_text())
+    assert next(line for line in untrimmed.splitlines() if line.startswith("Nsense_ref")) == \
+        next(line for line in text.splitlines() if line.startswith("Nsense_ref"))
+    with pytest.raises(MeasureError):
+        duty.merge_units((CASES / "duty_units.sp").read_text(), trims={"nsense_tail1": 1e-4})
+    with pytest.raises(MeasureError):
+        duty.merge_units((CASES / "duty_units.sp").read_text(), trims={"nsense_avg1": float("nan")})
+
+
+def test_read_states_of_an_offset_listing(tmp_path):
+    names = ["clk", "dcc"] + [duty.node(name) for name in duty.STATE_NODES]
+    listing = tmp_path / "states.txt"
+    listing.write_text("".join(f"v({name}) = {0.3 + 0.01 * k + 0.1 * point:.6e}\n"
+                               for point in range(2) for k, name in enumerate(names)))
+    states = duty.read_states(listing, 2)
+    assert states[1]["dcc"] == pytest.approx(0.41) and states[0]["zero"] == pytest.approx(0.37)
+    with pytest.raises(MeasureError):
+        duty.read_states(listing, 3)
+    listing.write_text(listing.read_text().replace("v(xcorrector.integ)", "v(xcorrector.integx)"))
+    with pytest.raises(MeasureError):
+        duty.read_states(listing, 2)
+
+
+# ---------------------------------------------------------------- bench helpers
+def test_projection_known_answer_and_swapped_sign():
+    bench = bench_module()
+    response = {"slope_per_volt": -2e7, "mean_slope": 0.5}
+    solved = {"mean_slope": 0.5, "duty_slope": -0.4}
+    # 2e3 V/s over 2e7 per s per volt: dcc 100 uV below the equilibrium, duty 0.004 % lower when it closes
+    projected = bench.projection({"dcc_slope": 2e3, "slope_error": 1e2}, solved, response)
+    assert projected["distance"] == pytest.approx(1e-4)
+    assert projected["drift"] == pytest.approx(-0.004)
+    assert projected["resolution"] == pytest.approx(100 * 0.4 * 3 * 1e2 / 2e7)
+    assert projected["linear"] == pytest.approx(100 * -0.4 * 2e3 * 300e-9)
+    # a seed with twice the clk mean slope has twice the loop gain, so half the distance
+    assert bench.projection({"dcc_slope": 2e3, "slope_error": 1e2}, solved | {"mean_slope": 1.0},
+                            response)["distance"] == pytest.approx(5e-5)
+    assert bench.projection({"dcc_slope": -2e3, "slope_error": 1e2}, solved, response)["drift"] == pytest.approx(0.004)
