@@ -125,6 +125,7 @@ R, C1, C2                         AC impedance of loop_filter at the corner, fit
 pump noise                        .noise of the pump at the lock nbias, code of N = 16
 vmid, nfix, pbias noise           .noise of the bias and pbias_gen to a source Knfix v(nfix) + Kpbias v(pbias), split by device
 ring noise                        charge kicks of alternating sign, 24 in one transient at 200 steps a cycle, and .noise at 16 bias points of the cycle
+corrector noise                   .noise of the duty corrector and the buffer's bias network, loop closed through the duty slope of two held buffer copies
 ================================= ================================================================================================================================
 
 Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are computed for N = 12, 14, 16 and 18, each in its own band, at its lock nbias and with its register pump code. The step response that the loop bench compares with the transistors is the same loop followed edge by edge: the earlier of the two edges turns its source on, both sources stay on for the on-time after the later edge, and the pump's UP to DN mismatch and the static current into nbias act throughout.
@@ -132,7 +133,7 @@ Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are
 6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of |e|. A run that does not lock prints locked = 0 and no phase error, power or spur.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
 
 7. Benches
 ----------
@@ -167,7 +168,14 @@ In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run
 
 The two-run form first runs a settling run of 600 ns, in which the reference buffer, detector, pump, bias and filter are the transistors of pll.sp and the oscillator and divider are equations fitted at the corner: the frequency follows nbias at once by the fast share of Kv and through the replica pole by the rest, the divided phase is integrated, and fb is a 20 ps edge at every whole cycle. It starts with the same 100 ps step and ends with the settled phase error. The transistor run then starts in lock: the pre-runs come within 0.005 % of 4.0 GHz, and the whole netlist runs ten reference cycles with the reference placed at the settled phase error from the feedback edge. Its power and spur come from those ten cycles. The model's agreement at such a corner is read from the settling run, whose detector, pump, bias and filter are transistors and whose oscillator and divider are the fitted equations, and the bench says so.
 
-The duty bench offsets every transistor of ring_vco, pbias_gen and out_buffer by its own threshold shift (delvtrand), drawn with 15 mV sigma from a seed and the instance's path, for the 20 named seeds 101 to 120 (junrail/mismatch.py). For N = 12, 16 and 18 it takes the band that search keeps at the corner from nominal runs at vmid, and the nbias that gives N x 250 MHz from settled nominal points. Each seed's bias (bias, band decoder and pbias_gen) is solved as an operating point from the nominal one, and the ring and buffer then run with nbias, nfix and pbias held, from the nominal ring solution, with a 2 ps step, and the duty cycle is read at clk over a whole period after 0.2 ns. The seeds are not retuned, so each runs at its own frequency near the target. Runs with the offsets in one block alone, over 8 seeds at N = 16, give each block's share of the spread.
+The duty bench offsets every transistor of ring_vco, pbias_gen, out_buffer and duty_corrector by its own threshold shift (delvtrand), drawn with 15 mV sigma from a seed and the instance's path, for the 20 named seeds 101 to 120 (junrail/mismatch.py). For N = 12, 16 and 18 it takes the band that search keeps at the corner from nominal runs at vmid, and the nbias that gives N x 250 MHz from settled nominal points. The seeds are not retuned, so each runs at its own frequency near the target. Watching the corrector settle in every run would cost hundreds of core-minutes a corner, so each seed is started at its own equilibrium instead:
+
+1. The seed's ring and buffer run once at each N with nbias, nfix and pbias held at the seed's own bias point, and ph0's last period is kept as 64 harmonics. Replayed into the buffer it gives the ring's edges within 0.03 ps, and the later runs need no ring.
+2. The corrector's own offset comes from an operating point of the corrector alone with every unit offset, with clk following dcc, which is exact and takes about 0.2 s.
+3. Two held copies of the buffer, dcc 8 mV either side of a predicted level, give clk's mean and duty against the gate's mean, and the seed's dcc is solved where clk's mean meets the corrector's balance.
+4. One released run of 16 periods, buffer and corrector from the solved dcc with their slow nodes preset and the corrector's units joined into one device a group, gives the seed's duty and the tail of dcc over whole periods. A copy 1 mV higher in the nominal run measures the loop's restoring rate, and the seed's tail slope over that rate, times the duty slope, is the drift still to come (drift_max_pct, at most 0.1 %). The tail slope carried straight over 300 ns is printed beside it (drift_linear_max_pct), and it ignores the loop's pull back to its balance.
+
+Joined units carry one offset for their group, set so that the group's weak-inversion current matches the units'. The joined corrector's balance differs from the full units' by at most merge_error_max_pct, and the joined avg-side device is trimmed to the full units' balance. With dcc held at each clamp at N = 12 and 18 the bench checks that clk swings fully and that the divider counts exactly, clk driving tspc_div2 and prog_counter as a sum of harmonics. With pbias held at vdd for 200 ns, from every node at 0 V and after a 100 ns pre-run, it checks that clk rests at a rail with no edges. With DUTY_SETTLING=1 in the environment (make settling) it also runs the worst seed's settling from each clamp over 300 ns.
 
 The pump bench measures the UP and DN current of every code from 0.20 to 0.50 V at the pump output, and over the same 20 seeds, with every transistor of charge_pump, bias and pfd offset, the UP to DN mismatch of code 14 at 0.20 V, vmid and 0.50 V, the detector's reset on-time, and the static phase error they give in lock, t_on (I_dn - I_up) / min(I_up, I_dn). The worst seed is also run in the whole transistor loop at ss (section 8), by the loop bench with --seed.
 
@@ -182,70 +190,86 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit a627f59 on 2026-12-21 (run a627f59).
+The figures below come from signoff sim runs of each bench at tt, ss and ff on this release's circuits: loop on commit 8b7461d (tt, ss) and 247d23a (ff), model on 247d23a, duty on 02ea23e, and vco, pbias and ripple on 891d6f7 (runs named by commit in this section). The logic and switch rows, whose circuits and benches did not change, are from the sign-off run of commit a627f59 (run a627f59).
 
-========================== ================= ======== ======== ========= ===========================
+========================== ================= ======== ======== ========= =================================
 Row                        Limit             tt       ss       ff        Source, bench
-========================== ================= ======== ======== ========= ===========================
+========================== ================= ======== ======== ========= =================================
 range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transistors, vco
-range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.50 GHz  transistors, vco
-band_overlap               at least 10 %     62.8 %   56.0 %   66.6 %    transistors, vco
+range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  transistors, vco
+band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    transistors, vco
 pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
-jitter                     at most 4 ps      1.52 ps  1.77 ps  1.32 ps   model, model
-bandwidth_low              at least 5 MHz    8.54 MHz 6.88 MHz 10.04 MHz model, model
-bandwidth_high             at most 15 MHz    8.79 MHz 8.20 MHz 11.49 MHz model, model
-peaking                    at most 2 dB      0.76 dB  0.75 dB  1.06 dB   model, model
+jitter                     at most 4 ps      1.57 ps  1.78 ps  1.25 ps   model, model
+bandwidth_low              at least 5 MHz    8.25 MHz 6.69 MHz 10.27 MHz model, model
+bandwidth_high             at most 15 MHz    8.63 MHz 8.19 MHz 11.59 MHz model, model
+peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   model, model
 cold_start                 at most 2 us      1.40 us  1.52 us  1.52 us   model and RTL, model
-lost_reference             at most 8 periods 6.73     6.56     7.10      model and RTL, model
-logic_bench                no failed check   0        \-       \-        RTL, logic
-logic_reset                no unknown        0        \-       \-        RTL, logic
+lost_reference             at most 8 periods 6.75     6.56     6.94      model and RTL, model
+logic_bench                no failed check   0        \-       \-        RTL, logic (run a627f59)
+logic_reset                no unknown        0        \-       \-        RTL, logic (run a627f59)
 lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
-static_phase_error         at most 25 ps     1.37 ps  4.19 ps  0.78 ps   transistors, loop
-model_agreement            at most 20 %      13.9 %   14.3 %   4.9 %     model and transistors, loop
-power at 4.0 GHz           at most 20 mW     2.61 mW  \-       \-        transistors, loop
-duty_low                   at least 48.5 %   45.66 %  46.42 %  45.27 %   transistors, duty (unmet)
-duty_high                  at most 51.5 %    56.65 %  55.78 %  57.58 %   transistors, duty (unmet)
+static_phase_error         at most 25 ps     1.36 ps  4.62 ps  0.60 ps   transistors, loop
+model_agreement            at most 20 %      13.8 %   14.7 %   4.3 %     model and transistors, loop
+power                      at most 20 mW     2.63 mW  2.36 mW  3.30 mW   transistors, loop
+duty_low                   at least 48.5 %   49.58 %  49.64 %  49.58 %   transistors, duty
+duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
-switch_pulse               at least 45 %     48.58 %  47.68 %  48.52 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    54.7 dB  69.1 dB  63.3 dB   transistors, loop
-supply_ripple (stretch)    at most 20 ps     168 ps   152 ps   178 ps    transistors, ripple (unmet)
-========================== ================= ======== ======== ========= ===========================
+switch_pulse               at least 45 %     48.58 %  47.68 %  48.52 %   transistors, switch (run a627f59)
+reference_spur (stretch)   at least 35 dB    56.0 dB  72.3 dB  61.8 dB   transistors, loop
+supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
+========================== ================= ======== ======== ========= =================================
 
-The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (run a627f59).
+The project's own rows for the duty corrector are listed below, from the same runs.
+
+====================== =============== ======== ======== ======== =====
+Row                    Limit           tt       ss       ff       Bench
+====================== =============== ======== ======== ======== =====
+corrector_phase_margin at least 45 deg 72.0 deg 77.0 deg 67.7 deg model
+corrector_stopped_gain at most 0.01    2e-26    5e-18    1e-32    model
+corrector_jitter       at most 0.3 ps  0.086 ps 0.084 ps 0.079 ps model
+duty_drift             at most 0.1 %   0.042 %  0.035 %  0.053 %  duty
+duty_clamp_swing       at least 90 %   101.8 %  101.3 %  102.0 %  duty
+duty_clamp_count       at most 0       0        0        0        duty
+duty_stopped_edges     at most 0       0        0        0        duty
+duty_stopped_rail      at most 7 mV    0.001 mV 0.060 mV 0.000 mV duty
+====================== =============== ======== ======== ======== =====
+
+The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (model bench on commit 247d23a).
 
 ========= ======= ======= =======
 Source    tt (ps) ss (ps) ff (ps)
 ========= ======= ======= =======
-ring      1.17    1.34    1.01
-resistor  0.75    0.93    0.61
-pbias_gen 0.50    0.55    0.45
-nfix      0.25    0.26    0.26
-pump      0.22    0.24    0.21
-vmid      0.14    0.19    0.11
-reference 0.10    0.09    0.11
+ring      1.22    1.34    0.93
+resistor  0.74    0.93    0.65
+pbias_gen 0.52    0.55    0.35
+nfix      0.26    0.26    0.23
+pump      0.23    0.25    0.24
+vmid      0.15    0.19    0.08
+reference 0.10    0.09    0.12
+corrector 0.09    0.08    0.08
 ========= ======= ======= =======
 
-The model's inputs at N = 16, from the loop bench of run a627f59, are listed below.
+The model's inputs at N = 16, from the same model bench runs, are listed below.
 
 ============================ ===== ===== =====
 Input at N = 16              tt    ss    ff
 ============================ ===== ===== =====
-band kept by search          5     7     4
-lock nbias (V)               0.387 0.284 0.412
-Kv (GHz/V)                   5.04  5.72  5.13
-fast share a                 0.72  0.58  0.77
-replica time constant (ns)   308   421   139
+band kept by search          5     7     5
+lock nbias (V)               0.393 0.288 0.330
+Kv (GHz/V)                   4.94  5.72  6.86
+fast share a                 0.72  0.58  0.63
+replica time constant (ns)   308   421   109
 Icp, code 14 (uA)            27.4  22.1  35.8
-UP less DN (%)               2.4   2.9   2.7
+UP less DN (%)               2.3   2.8   3.0
 PFD on-time, UP (ps)         39.1  40.1  41.2
 R (kohm)                     7.00  8.40  5.60
 C1 (pF)                      40.0  48.0  32.0
-bandwidth (MHz)              8.79  8.06  10.04
-ring L(1 MHz), free (dBc/Hz) -87.8 -87.3 -88.3
+bandwidth (MHz)              8.63  8.09  11.56
+ring L(1 MHz), free (dBc/Hz) -87.5 -87.3 -88.6
 ============================ ===== ===== =====
 
-The whole transistor loop locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0739 and 5.0738 ns, the step is set against the edge at 1.0739 ns, and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.37 ps with a time constant of 6.9 ns, and the largest difference of the model's and the transistors' phase error is 13.9 % of the step. At ss (band 7) the step is 93.4 ps, the loop settles to 4.19 ps with a time constant of 3.7 ns, and the model agrees within 14.3 %. At ff (band 4) the settling run settles to 2.86 ps and agrees with the model within 4.9 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean |e| of 0.78 ps over their last window (spread 0.59 ps, drift 0.37 ps). The closed runs took 18.4 and 17.7 minutes of one core at tt and ss, the ff whole loop projected 36 minutes, and the loop bench's CPU was 32.9, 28.6 and 32.9 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 54.7, 69.1 and 63.3 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time rose from 33 to 35 ps to 39 to 41 ps with the reset keeper of failure note 10.1, a little over the 40 ps that the design review aims at.
+The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0738 and 5.0738 ns, the step is set against the edge at 1.0738 ns, and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.36 ps with a time constant of 15.7 ns, and the largest difference of the model's and the transistors' phase error is 13.8 % of the step (loop bench at tt on commit 8b7461d). At ss (band 7) the step is 93.0 ps, the loop settles to 4.62 ps with a time constant of 3.0 ns, and the model agrees within 14.7 % (8b7461d). At ff (band 5) the whole loop projected 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run settles to 2.35 ps and agrees with the model within 4.3 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.60 ps over their last window (spread 0.29 ps, drift 0.64 ps, 247d23a). The closed runs took 16.2 and 13.1 minutes of one core at tt and ss, and the loop bench's CPU was 26.9, 23.6 and 20.5 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 56.0, 72.3 and 61.8 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 39 to 41 ps, a little over the 40 ps that the design review aims at.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -261,27 +285,29 @@ start-up settling (ns)            210       302       131
 start wait (ns)                   512       512       512
 ================================= ========= ========= =========
 
-The duty bench of run 6a320ae gives the figures below. The nominal duty cycle is within 0.6 % of 50 % at every frequency and corner, and the ring's own duty at ph0 in the top bands at vmid is near 50.3 to 50.9 %, so the 48.5 % of the first ring at ff is gone. Under mismatch the spread is about 1.8 to 1.9 % sigma, mostly from the ring's and the replica's single-instance devices, and every corner misses both duty rows (failure notes, 9.5). A continuous duty-cycle corrector at the buffer is being designed and is not in this release (failure notes, 9.12).
+The duty bench with the corrector gives the figures below (duty bench at tt, ss and ff on commit 02ea23e, with DUTY_SETTLING=1). Without the corrector the ring's own duty at ph0 spreads over 45.8 to 57.2 % across the seeds, as before. With it every seed lies within 49.58 to 50.68 %, and the spread is almost all the corrector's own offset (0.27 % sigma, its share of the variance about 100 %). The nominal duty is within 0.02 % of 50 % at tt and ff and within 0.05 % at ss. The correction reaches 33.4 to 36.2 % of duty with dcc at vss and 64.8 to 66.7 % with dcc at vdd, at least +-13.8 % about 50 %, and clk swings fully at both clamps while the divider counts exactly.
 
 ================================ ============== ============== ==============
 Duty bench                       tt             ss             ff
 ================================ ============== ============== ==============
-N = 12: band, nbias (V)          3, 0.392       4, 0.384       2, 0.380
-N = 12: clk nominal (%)          50.09          50.07          50.32
-N = 12: clk over seeds (%)       46.14 to 56.65 46.61 to 55.78 46.03 to 57.58
-N = 16: band, nbias (V)          5, 0.387       7, 0.284       4, 0.412
-N = 16: clk nominal (%)          50.01          50.52          49.91
-N = 16: clk over seeds (%)       45.66 to 55.69 47.05 to 54.60 45.53 to 56.85
+N = 12: band, nbias (V)          3, 0.393       4, 0.384       2, 0.380
+N = 12: clk over seeds (%)       49.60 to 50.64 49.64 to 50.67 49.58 to 50.64
+N = 16: band, nbias (V)          5, 0.388       7, 0.284       4, 0.412
+N = 16: clk over seeds (%)       49.59 to 50.64 49.64 to 50.68 49.59 to 50.65
 N = 18: band, nbias (V)          6, 0.387       7, 0.375       5, 0.401
-N = 18: clk nominal (%)          49.99          50.14          49.97
-N = 18: clk over seeds (%)       45.81 to 55.22 46.42 to 54.12 45.27 to 56.14
-ph0 over seeds (%)               46.43 to 56.10 47.16 to 55.80 45.81 to 57.22
-ring ph0 at vmid, bands 6, 7 (%) 50.60, 50.74   50.83, 50.95   50.30, 50.42
-sigma, ring (%)                  1.73           1.28           1.98
-sigma, replica (%)               1.32           1.16           1.39
-sigma, buffer (%)                0.29           0.40           0.22
-sigma, all (%)                   1.94           1.80           1.93
+N = 18: clk over seeds (%)       49.58 to 50.62 49.64 to 50.68 49.58 to 50.62
+ph0 over seeds (%)               46.42 to 56.09 47.16 to 55.80 45.81 to 57.22
+corrector offset, sigma (%)      0.268          0.273          0.268
+clk, sigma (%)                   0.264          0.271          0.264
+drift over 300 ns, worst (%)     0.042          0.035          0.053
+drift, tail carried straight (%) 0.192          0.061          0.689
+joined against full units (%)    0.023          0.086          0.047
+clk at the clamps (%)            34.5 to 66.1   33.4 to 66.7   34.8 to 65.9
+settling from vss, vdd (ns)      152.9, 154.7   254.0, 246.4   110.1, 88.0
+settled duty after it (%)        50.66, 50.66   50.72, 50.77   50.67, 50.67
 ================================ ============== ============== ==============
+
+The settling runs start the worst seed (101) with dcc at each clamp and run 300 ns, and the times are those after which the duty of every period stays within 0.1 % of its final value. The straight tail exceeds 0.1 % at tt and ff because it ignores the loop's pull back to its balance, which the worst seed reaches well within 300 ns. With pbias held at vdd, clk makes two edges in the 100 ns pre-run and none in the 200 ns after it, and rests within 0.1 mV of vss at every corner, with dcc parked at about 4 mV.
 
 The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on the circuits of commit 2db5f99, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 112 is the worst at every corner, and a loop bench run at ss with it (--seed 112, every device of charge_pump, bias and pfd offset, on commit 2db5f99, a study outside the sign-off run) locked with a static phase error of 9.68 ps against 4.38 ps without mismatch in the same code (loop bench at ss on 2db5f99), 2.31 mW and a spur 68.4 dB below the carrier. The seed also moves nfix, so the loop locked at nbias 0.395 V in place of 0.285 V.
 
@@ -298,7 +324,7 @@ static phase error, worst (ps)  16.33        12.83        20.23
 worst seed                      112          112          112
 =============================== ============ ============ ============
 
-The switch and ripple benches of run 6a320ae, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
+The switch bench of run 6a320ae, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
 
 =============================== ============ ============ ============
 Switch, ripple and divider      tt           ss           ff
@@ -306,24 +332,24 @@ Switch, ripple and divider      tt           ss           ff
 narrowest pulse (%)             48.58        47.68        48.52
 steady PLL pulse high, low (ps) 125.9, 124.1 122.6, 127.4 126.3, 123.7
 timeout (reference cycles)      5.64 to 6.64 7.28 to 8.28 5.22 to 6.22
-ripple, peak to peak (ps)       168          152          178
+ripple, peak to peak (ps)       180          166          179
 supply sensitivity (MHz/mV)     10.5         9.5          11.1
 divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-The CPU that each command bench printed is listed below, in minutes of one core (pump and divider from the runs named above, the others from run a627f59). The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 350 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
+The CPU that each command bench printed is listed below, in minutes of one core (pump and divider from the runs named above, logic from run a627f59, the others from the runs of this section; duty without its settling runs, about 2.5 minutes a corner). Joining the parallel units of the decks without offsets (failure notes, 10.3) made room for the corrector in the loop bench. The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 240 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
 
 =================== ======= ==== ====
 Bench (CPU minutes) tt      ss   ff
 =================== ======= ==== ====
-loop                32.9    28.6 32.9
-model               18.7    13.1 16.6
-duty                5.5     5.1  5.3
-vco                 7.4     4.3  5.7
-ripple              2.8     2.0  4.0
+loop                26.9    23.6 20.5
+model               11.7    8.2  10.1
+duty                7.9     10.3 8.1
+vco                 4.5     2.7  3.2
+ripple              2.3     2.0  3.3
 pump                not run 8.5  9.1
-pbias               3.6     1.6  2.7
+pbias               2.6     0.9  1.2
 divider             5.0     8.3  8.0
 logic               2.5     \-   \-
 =================== ======= ==== ====
@@ -333,7 +359,7 @@ The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noi
 9. Wire loads and crossings
 ---------------------------
 
-On ASAP7 nothing analog is drawn, so in place of extraction every bench is to be rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V). `make wires` and `make crossings` do this, and `make wires` writes each row's margin at 1x and 2x wire load against the sign-off run of the same commit. Neither was run for this datasheet, because the duty rows call for a duty-cycle corrector at the buffer (section 8), which would change the figures of every bench after it. Both stay on the pending list.
+On ASAP7 nothing analog is drawn, so in place of extraction every bench is to be rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V). `make wires` and `make crossings` do this, and `make wires` writes each row's margin at 1x and 2x wire load against the sign-off run of the same commit. Neither was run for this datasheet, which is the first with the duty corrector in the loop, so both stay on the pending list.
 
 The divider bench alone was run at the four crossings while it was written (on the circuits of commit 2db5f99, with six counted periods a case). It counted exactly at 1.4, 4.0 and 7.0 GHz for every div_sel at every crossing, and counted exactly up to 11.75 GHz, the highest frequency tried, at tt, ss, ff and every crossing. The PFD's reset on-time was measured at two crossings while the PFD was designed and is 86 ps at ss and -40 C, outside its 30 to 40 ps aim, which stays listed.
 

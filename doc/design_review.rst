@@ -44,7 +44,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - One first-stage buffer inverter moves the duty cycle 0.6 % sigma, so all 20 seeds fall inside 1.5 % with a probability of 0.2 to 0.45.
      - blocker
      - Duty budget in sigma, the first two buffer stages from six parallel unit instances per device, the ring legs from unit instances.
-     - duty bench at tt, ss and ff in the sign-off run of commit 6a320ae (run 6a320ae): 20 seeds at 3.0, 4.0 and 4.5 GHz in the search bands, and the ring, replica and buffer alone at 4.0 GHz. Unmet: 45.3 to 57.6 % over the corners, with the ring's and the replica's single-instance devices the largest shares (failure notes, 9.5; duty_low and duty_high on the pending list).
+     - duty bench at tt, ss and ff in the sign-off run of commit 6a320ae (run 6a320ae): 20 seeds at 3.0, 4.0 and 4.5 GHz in the search bands, and the ring, replica and buffer alone at 4.0 GHz. Unmet then: 45.3 to 57.6 % over the corners, with the ring's and the replica's single-instance devices the largest shares (failure notes, 9.5). Met with the duty corrector: 49.58 to 50.68 % (duty bench at tt, ss and ff on commit 02ea23e, section 4).
    * - R6
      - The Gray count sampled on the edge that increments it reads 31, 32 or 33 at random, and the lock limit was shorter than lock_cfg windows.
      - major
@@ -107,7 +107,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - duty bench in run 6a320ae: every seed at 3.0, 4.0 and 4.5 GHz, each in the band search keeps at the corner, min_pct and max_pct over all runs.
 
 3. Review of the first transistor loop
--------------------------------------
+--------------------------------------
 
 The first loop that locked on transistors at tt was reviewed by reading every netlist and bench and by short runs of single blocks. The table below lists the findings, their fixes and the runs that cover them.
 
@@ -154,7 +154,7 @@ The first loop that locked on transistors at tt was reviewed by reading every ne
 4. Review of the corner runs and the duty-cycle corrector
 ---------------------------------------------------------
 
-The corner runs met every binding row at tt, ss and ff except lock at tt and the duty rows, and the matched-current ring held its duty cycle only nominally (45.3 to 57.6 % over 20 seeds). The plan gained a continuous duty-cycle corrector at the output buffer, and the change and its bench rules were reviewed by reading and hand calculation. The table below lists the findings, their fixes and the runs that cover them. "Not covered yet" means that the covering part is not in this release and the item stands in the pending list.
+The corner runs met every binding row at tt, ss and ff except lock at tt and the duty rows, and the matched-current ring held its duty cycle only nominally (45.3 to 57.6 % over 20 seeds). The plan gained a continuous duty-cycle corrector at the output buffer, and the change and its bench rules were reviewed by reading and hand calculation. The table below lists the findings, their fixes and the runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -168,33 +168,33 @@ The corner runs met every binding row at tt, ss and ff except lock at tt and the
    * - D1
      - Watching the corrector settle in every duty run would cost about 1,200 core-minutes a corner, and every seed would start from the nominal solution.
      - blocker
-     - Each seed starts at its own equilibrium from two held runs, the corrector's seeded offset and one short released run that must project under 0.1 % of drift over 300 ns. Settling from each clamp is a recorded make target.
-     - Not covered yet: the corrector is not in this release (duty_low, duty_high on the pending list).
+     - Each seed starts at its own equilibrium from two held runs, the corrector's seeded offset and one short released run that must project under 0.1 % of drift over 300 ns. Settling from each clamp is a recorded make target (make settling).
+     - duty bench at tt, ss and ff on commit 02ea23e: each seed's solved dcc and projected drift printed, worst drift 0.042, 0.035 and 0.053 %, CPU 7.9, 10.3 and 8.1 minutes; make settling: 88 to 254 ns from either clamp at the worst seed (datasheet, section 8). The drift is projected from the loop's measured restoring rate, and the tail slope carried straight, also printed, exceeds 0.1 % at tt and ff.
    * - D2
      - At tt the reference was placed against a feedback edge that did not start a regular train, and the loop did not lock.
      - major
      - The last pre-run goes on until two consecutive feedback periods after the chosen edge equal N/f within 1 ps, and the closed run gets a clearing pulse after every earlier edge. The run also showed that the detector's DN half stayed fired for good after a runt feedback pulse, and the detector's reset now holds until both halves clear (failure notes, 10.1 and 10.2).
-     - loop bench at tt, ss and ff in run a627f59 (pre-run edges, chosen edge and clearing pulses printed).
+     - loop bench at tt, ss and ff in run a627f59, and again with the duty corrector in the loop (signoff sim at tt and ss on commit 8b7461d, at ff on 247d23a): pre-run edges, chosen edge and clearing pulses printed, locked at every corner.
    * - D3
      - The two-run form was taken only above 60 minutes, against the specification's 30, and a sign-off run took about 350 core-minutes.
      - major
-     - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. The budget of 200 core-minutes is for the next release.
-     - loop bench form printed at every corner in run a627f59; the CPU budget is on the pending list (ci_cpu).
+     - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. Decks without offsets join parallel units into one device (failure notes, 10.3). The budget of 200 core-minutes is for the next release.
+     - loop bench form printed at every corner; closed runs of 16.2 and 13.1 minutes at tt and ss with the corrector (signoff sim on commit 8b7461d). The CPU budget is on the pending list (ci_cpu).
    * - D4
      - With the ring stopped, an AC-coupled first stage closes a DC loop through the buffer with a gain several hundred times the running one.
      - major
-     - An activity detector parks dcc at a clamp, or the correction stays DC-coupled.
-     - Not covered yet: the corrector is not in this release.
+     - An activity detector parks dcc at vss when clk has no edges, and the corrector's loop gain and phase margin are stated for the running and the stopped ring.
+     - duty bench at tt, ss and ff on commit 02ea23e: with pbias held at vdd for 200 ns clk makes no edge and rests within 0.1 mV of vss; model bench on commit 247d23a: the corrector's DC loop gain with the ring stopped is below 1e-17, and with it running the loop has 72, 77 and 68 deg of phase margin; every loop deck prints v(vco_clk) at its operating point.
    * - D5
      - A clamp outside ph0's swing stops clk and the divider loses edges.
      - minor
      - The clamp holds the first stage's threshold within 15 to 85 % of ph0's swing.
-     - Not covered yet: the corrector is not in this release.
+     - duty bench at tt, ss and ff on commit 02ea23e: with dcc held at either clamp at N = 12 and 18, clk swings over 101 % of vdd and the divider counts exactly; the clamps give 33.4 to 36.2 % and 64.8 to 66.7 % of duty.
    * - D6
      - Rows met in landed runs were moved to the pending list when the loop bench stopped locking at tt.
      - major
      - A met row stays a gate, and the bench is mended instead.
-     - signoff/pending in run a627f59 holds no loop row, and the loop bench shows lock_typical, lock_corners, static_phase_error, power and model_agreement.
+     - signoff/pending holds no loop row, and the loop bench shows lock_typical, lock_corners, static_phase_error, power and model_agreement with the corrector in the loop (signoff sim on commits 8b7461d and 247d23a).
 
 5. Checked and sound
 --------------------

@@ -20,35 +20,35 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit a627f59 on 2026-12-21 (run a627f59). Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending, and the datasheet (doc/datasheet.rst, section 8) gives every figure behind them.
+The figures below come from signoff sim runs of each bench at tt, ss and ff on this release's circuits, named by commit in the datasheet (doc/datasheet.rst, section 8): loop on 8b7461d and 247d23a, model on 247d23a, duty on 02ea23e, and vco, pbias and ripple on 891d6f7. The logic and switch rows, whose circuits and benches did not change, are from the sign-off run of commit a627f59. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | range_low (fmin) | at most 3.0 GHz | 1.72 GHz | 1.49 GHz | 1.91 GHz | transistors, vco |
-| range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.50 GHz | transistors, vco |
-| band_overlap | at least 10 % | 62.8 % | 56.0 % | 66.6 % | transistors, vco |
+| range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.49 GHz | transistors, vco |
+| band_overlap | at least 10 % | 63.0 % | 55.8 % | 66.6 % | transistors, vco |
 | pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | transistors, pbias |
-| jitter | at most 4 ps | 1.52 ps | 1.77 ps | 1.32 ps | model, model |
-| bandwidth_low | at least 5 MHz | 8.54 MHz | 6.88 MHz | 10.04 MHz | model, model |
-| bandwidth_high | at most 15 MHz | 8.79 MHz | 8.20 MHz | 11.49 MHz | model, model |
-| peaking | at most 2 dB | 0.76 dB | 0.75 dB | 1.06 dB | model, model |
+| jitter | at most 4 ps | 1.57 ps | 1.78 ps | 1.25 ps | model, model |
+| bandwidth_low | at least 5 MHz | 8.25 MHz | 6.69 MHz | 10.27 MHz | model, model |
+| bandwidth_high | at most 15 MHz | 8.63 MHz | 8.19 MHz | 11.59 MHz | model, model |
+| peaking | at most 2 dB | 0.77 dB | 0.76 dB | 1.05 dB | model, model |
 | cold_start | at most 2 us | 1.40 us | 1.52 us | 1.52 us | model and RTL, model |
-| lost_reference | at most 8 periods | 6.73 | 6.56 | 7.10 | model and RTL, model |
-| logic_bench | no failed check | 0 | - | - | RTL, logic |
-| logic_reset | no unknown | 0 | - | - | RTL, logic |
+| lost_reference | at most 8 periods | 6.75 | 6.56 | 6.94 | model and RTL, model |
+| logic_bench | no failed check | 0 | - | - | RTL, logic (run a627f59) |
+| logic_reset | no unknown | 0 | - | - | RTL, logic (run a627f59) |
 | lock_typical, lock_corners | locked (1) | 1 | 1 | 1 | transistors, loop |
-| static_phase_error | at most 25 ps | 1.37 ps | 4.19 ps | 0.78 ps | transistors, loop |
-| model_agreement | at most 20 % | 13.9 % | 14.3 % | 4.9 % (settling run) | model and transistors, loop |
-| power at 4.0 GHz | at most 20 mW | 2.61 mW | - | - | transistors, loop |
-| duty_low | at least 48.5 % | 45.66 % | 46.42 % | 45.27 % | transistors, duty (unmet) |
-| duty_high | at most 51.5 % | 56.65 % | 55.78 % | 57.58 % | transistors, duty (unmet) |
+| static_phase_error | at most 25 ps | 1.36 ps | 4.62 ps | 0.60 ps | transistors, loop |
+| model_agreement | at most 20 % | 13.8 % | 14.7 % | 4.3 % (settling run) | model and transistors, loop |
+| power | at most 20 mW | 2.63 mW | 2.36 mW | 3.30 mW | transistors, loop |
+| duty_low | at least 48.5 % | 49.58 % | 49.64 % | 49.58 % | transistors, duty |
+| duty_high | at most 51.5 % | 50.64 % | 50.68 % | 50.65 % | transistors, duty |
 | mismatch_sigma | at least 15 mV | 15 mV | 15 mV | 15 mV | duty |
 | mismatch_seeds | at least 20 | 20 | 20 | 20 | duty |
-| switch_pulse | at least 45 % | 48.58 % | 47.68 % | 48.52 % | transistors, switch |
-| reference_spur (stretch) | at least 35 dB | 54.7 dB | 69.1 dB | 63.3 dB | transistors, loop |
-| supply_ripple (stretch) | at most 20 ps | 168 ps | 152 ps | 178 ps | transistors, ripple (unmet) |
+| switch_pulse | at least 45 % | 48.58 % | 47.68 % | 48.52 % | transistors, switch (run a627f59) |
+| reference_spur (stretch) | at least 35 dB | 56.0 dB | 72.3 dB | 61.8 dB | transistors, loop |
+| supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | transistors, ripple (unmet) |
 
-The whole transistor loop locks at tt and ss, and the two-run form at ff (failure notes, 10.1 and 10.2). At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0739 and 5.0738 ns, the step is set against the edge at 1.0739 ns and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.37 ps with a time constant of 6.9 ns, and the largest difference of the model's and the transistors' phase error is 13.9 % of the step. At ss (band 7) the step is 93.4 ps, the loop settles to 4.19 ps, and the model agrees within 14.3 %. At ff (band 4) the settling run settles to 2.86 ps and agrees with the model within 4.9 % of its step, and the ten reference cycles on transistors hold lock with a mean |e| of 0.78 ps (spread 0.59 ps, drift 0.37 ps). The closed runs took 18.4 and 17.7 minutes of one core at tt and ss, and the loop bench's CPU was 32.9, 28.6 and 32.9 minutes at tt, ss and ff, its model part included. The duty-cycle corrector that the duty rows need is being designed and is not in this release.
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. The closed runs took 16.2 and 13.1 minutes of one core at tt and ss, and the loop bench's CPU was 26.9, 23.6 and 20.5 minutes at tt, ss and ff, its model part included.
 
 ## 3. Use
 
@@ -64,7 +64,7 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
 One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias or divider), or `make sim-BENCH CORNER=tt`. The logic bench has no corner: `make sim-logic`. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
 
-Two studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/.
+`make settling` runs the duty bench at tt, ss and ff with the duty corrector's settling from each clamp at the worst seed (DUTY_SETTLING=1), into build/settling/. Two more studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/.
 
 Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts.
 
