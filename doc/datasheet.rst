@@ -133,7 +133,7 @@ Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are
 6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, |A| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, \|A\| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
 
 7. Benches
 ----------
