@@ -99,15 +99,16 @@ Open-loop gain, with Z(s) the filter impedance and D(s) the oscillator's nbias-t
 
     D(s) = a + (1 - a) / (1 + s tau)
 
-Kv is in Hz/V and s in rad/s, so the 2 pi of the phase detector (Icp / 2 pi) and of the oscillator (2 pi Kv) cancel. a is the share of the frequency step that follows nbias at once (the tuned stacks), and tau the replica loop's time constant, with which pbias then takes the rest. The closed loop is H = L / (1 + L) and the error transfer E = 1 / (1 + L). Bandwidth is the highest frequency where |H| falls through 1/sqrt(2), and peaking is the largest |H| in dB.
+Kv is in Hz/V and s in rad/s, so the 2 pi of the phase detector (Icp / 2 pi) and of the oscillator (2 pi Kv) cancel. a is the share of the frequency step that follows nbias at once (the tuned stacks), and tau the replica loop's time constant, with which pbias then takes the rest. The closed loop is H = L / (1 + L) and the error transfer E = 1 / (1 + L). Bandwidth is the highest frequency where \|H\| falls through 1/sqrt(2), and peaking is the largest \|H\| in dB.
 
 Phase noise at the output, each source through its own transfer:
 
-* reference, S_ref N^2 |H|^2, with the reference floor assumed at -150 dBc/Hz (S_ref = 2 x 10^(-15) rad^2/Hz) at every offset;
-* pump, S_i (2 pi N / Icp)^2 |H|^2, with S_i the pump's output noise during its on-time times t_on f_ref;
-* loop resistor, 4 k T R through the filter divider to nbias, then (Kv / f)^2 |D|^2 |E|^2;
-* vmid, nfix and pbias_gen, each as frequency noise S_f (Hz^2/Hz) from .noise of their own devices, (1 / f)^2 S_f |E|^2;
-* ring, the free-running phase noise S_phi |E|^2, with S_phi from the impulse sensitivity of the stage's output node and the cyclostationary noise of every device of one stage, taken at 16 points of the cycle, times five stages, after "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), section III.
+* reference, S_ref N^2 \|H\|^2, with the reference floor assumed at -150 dBc/Hz (S_ref = 2 x 10^(-15) rad^2/Hz) at every offset;
+* pump, S_i (2 pi N / Icp)^2 \|H\|^2, with S_i the pump's output noise during its on-time times t_on f_ref;
+* loop resistor, 4 k T R through the filter divider to nbias, then (Kv / f)^2 \|D\|^2 \|E\|^2;
+* vmid, nfix and pbias_gen, each as frequency noise S_f (Hz^2/Hz) from .noise of their own devices, (1 / f)^2 S_f \|E\|^2;
+* ring, the free-running phase noise S_phi \|E\|^2, with S_phi from the impulse sensitivity of the stage's output node and the cyclostationary noise of every device of one stage, taken at 16 points of the cycle, times five stages, after "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), section III.
+* duty corrector, the timing noise S_t of clk's rising edge from .noise of the corrector and the buffer's bias network, (2 pi f0)^2 S_t \|E\|^2, because the divider counts that edge.
 
 Jitter is sqrt(2 integral of L(f)) from 10 kHz to 100 MHz, over 2 pi 4.0 GHz, and each source's share is given alone.
 
@@ -133,7 +134,7 @@ Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are
 6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is |e_inf|, and the error the fit projects still to come after the last edge, \|A\| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is \|e_inf\|, and the error the fit projects still to come after the last edge, \|A\| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
 
 7. Benches
 ----------
