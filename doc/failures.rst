@@ -314,3 +314,9 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 10.5 Operating point of the whole loop at ff with the corrector
    With the corrector in pll.sp the operating point of the whole netlist at ff was found with none of the four starting-value sets (loop bench at ff, probe deck), with or without the corrector's starting values and with its units joined or not. The corrector and buffer alone converge at ff, and the whole netlist with dcc held by a source converges too (scratch operating points). With 1 Gohm shunts in place of 10 Gohm the first set converges at once, so the loop decks at ff use 1 Gohm. That adds about 0.4 nA into nbias, some 0.06 ps of phase error through the pump.
+
+10.6 Duty drift projected as a straight line
+   The duty bench first projected each seed's drift by carrying the slope of dcc over the released run's tail straight over 300 ns. That gave 1.83 % at tt with the first bench, and still 0.19 % at tt and 0.69 % at ff once the held solve was corrected for the ripple that the running loop puts on dcc (duty bench runs while it was reworked). A straight line ignores the corrector's own pull back to its balance, which the worst seed reaches well within 300 ns. The bench now measures the loop's restoring rate with a probe copy 1 mV higher in the nominal released run, and the seed's tail slope over that rate, times the duty slope, is the drift still to come: 0.042, 0.035 and 0.053 % at tt, ss and ff (duty bench on commit 02ea23e). The straight-line figure is still printed beside it, and a 100 ns released run of the worst case moved by about 0.01 %.
+
+10.7 Stopped ring at ff
+   The case with pbias held at vdd found no operating point at ff with the corrector in the deck. It now takes none: every node starts at 0 V, a 100 ns pre-run reaches the resting state (two clk edges, then none), and the 200 ns after it are measured. clk rests within 0.1 mV of vss at tt, ss and ff with dcc parked near 4 mV (duty bench on commit 02ea23e).

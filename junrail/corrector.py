@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from junrail import blocks, decks, mismatch, model, spice
+from junrail import blocks, decks, duty, mismatch, model, spice
 from junrail.measure import MeasureError, crossings, duty_from_edges, read_wrdata
 from junrail.rawfile import read_ascii_raw
 
@@ -205,59 +205,9 @@ def read_printed(path, names):
     return result
 
 
-def read_repeated(path, name, count):
-    """The values of one vector printed count times."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: listing is missing")
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.IGNORECASE)
-    values = []
-    for line in path.read_text(errors="replace").splitlines():
-        match = pattern.match(line)
-        if match:
-            try:
-                values.append(float(match.group(1)))
-            except ValueError:
-                raise MeasureError(f"{path}: value of {name} is not numeric") from None
-    if len(values) != count:
-        raise MeasureError(f"{path}: {len(values)} values of {name}, {count} expected")
-    return values
-
-
 def initial_solution(path):
-    """Node voltages of the first 'Initial Transient Solution' table of an ngspice log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: log is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        first = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
-    except StopIteration:
-        raise MeasureError(f"{path}: no initial transient solution") from None
-    rows = iter(lines[first + 1:])
-    for line in rows:
-        if line.split()[:1] == ["----"]:
-            break
-    else:
-        raise MeasureError(f"{path}: initial transient solution has no table")
-    values = {}
-    for line in rows:
-        words = line.split()
-        if not words:
-            break
-        if len(words) != 2:
-            raise MeasureError(f"{path}: '{line.strip()}' is not a 'node value' row")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}: value of {words[0]} is not numeric") from None
-        if not np.isfinite(value):
-            raise MeasureError(f"{path}: {words[0]} is not finite")
-        if "#" not in words[0]:
-            values[words[0].lower()] = value
-    if not values:
-        raise MeasureError(f"{path}: initial transient solution holds no node")
-    return values
+    """Every node voltage of the first 'Initial Transient Solution' table of an ngspice log."""
+    return duty.initial_solution(path, prefixes=("",))
 
 
 def check_rails(values, vdd, margin=RAIL_MARGIN):
@@ -318,22 +268,6 @@ def ring_window(time, ph0, level, start, periods):
     return float(rises[0]), float(rises[periods])
 
 
-def window_mean(time, value, begin, end):
-    """Time average over [begin, end], linear between samples."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and value must be 1-D arrays of one length, 2 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("wave holds a NaN or an infinite value")
-    if not time[0] <= begin < end <= time[-1]:
-        raise MeasureError(f"window {begin:.4e} to {end:.4e} s lies outside the wave")
-    inside = (time > begin) & (time < end)
-    points = np.concatenate(([begin], time[inside], [end]))
-    values = np.interp(points, time, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (end - begin))
-
-
 def window_duty(time, clk, level, begin, end):
     """Mean duty of the whole clk periods that start inside [begin, end]."""
     rises = crossings(time, clk, level, "rise")
@@ -384,8 +318,8 @@ def copy_figures(wave, vdd, start, periods, copies=2):
         clk, gate = wave[probe("clk", copy)], wave[probe("gate", copy)]
         rises = crossings(time, clk, level, "rise")
         falls = crossings(time, clk, level, "fall")
-        figures.append({"gate": window_mean(time, gate, begin, end),
-                        "clk_mean": window_mean(time, clk, begin, end),
+        figures.append({"gate": duty.window_mean(time, gate, begin, end),
+                        "clk_mean": duty.window_mean(time, clk, begin, end),
                         "duty": window_duty(time, clk, level, begin, end + period),
                         "coupling": coupling_ratio(time, gate, wave["v(ph0)"], begin, end),
                         "rises": rises[(rises >= begin) & (rises < end)],
@@ -480,21 +414,6 @@ def header(corner, title, parents=()):
 
 def enables(vdd, band):
     return {f"en{leg}": vdd if band >= leg else 0.0 for leg in range(1, 8)}
-
-
-def gate_line_deck(corner, levels, listing):
-    """out_buffer at rest with dcc at each level, for the gate's DC level."""
-    control = "".join(f"alter Vdcc dc = {level:.6f}\nop\nprint v(xbuffer.gate) >> {listing}\n" for level in levels)
-    return f"""{header(corner, "Junrail corrector, gate level against dcc")}
-Vdd vdd 0 {corner.vdd}
-Vdcc dcc 0 {levels[0]:.6f}
-Vph0 ph0 0 0
-{blocks.instance("buffer", "out_buffer", {"in": "ph0", "dcc": "dcc", "out": "clk"})}
-Cload clk 0 {{20f*cscale}}
-{decks.TUNING_SHUNT}.control
-{control}.endc
-.end
-"""
 
 
 def held_start(vdd, copies):
@@ -662,8 +581,8 @@ def gate_line(corner, levels, name="corrector_gate"):
     """Gate's DC level at each dcc level, ph0 at rest, and the CPU seconds."""
     listing = f"{name}.txt"
     (Path(corner.folder) / listing).unlink(missing_ok=True)
-    result = spice.run_deck(corner.folder, name, gate_line_deck(corner, levels, listing), [listing])
-    return read_repeated(Path(corner.folder) / listing, "v(xbuffer.gate)", len(levels)), result.cpu_seconds
+    result = spice.run_deck(corner.folder, name, duty.divider_gain_deck(corner, levels, listing), [listing])
+    return duty.read_printed(Path(corner.folder) / listing, "v(xbuffer.gate)", len(levels)), result.cpu_seconds
 
 
 def duty_slope(corner, band, nbias, nfix, pbias, frequency=F_OUT, span=DCC_SPAN, periods=PERIODS,

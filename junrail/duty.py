@@ -30,13 +30,7 @@ class HeldRun:
 # ---------------------------------------------------------------- measurements
 def settled_duty(time, value, level, start):
     """Mean duty cycle over the whole periods that begin at or after start, and their count."""
-    rises = crossings(time, value, level, "rise")
-    falls = crossings(time, value, level, "fall")
-    rises = rises[rises >= start]
-    if len(rises) < 2:
-        raise MeasureError(f"{len(rises)} rising edges after {start:.3e} s, a whole period needs 2")
-    falls = falls[falls > rises[0]]
-    duty = duty_from_edges(rises, falls)
+    _, duty = period_duties(time, value, level, start)
     return float(np.mean(duty)), len(duty)
 
 
@@ -121,7 +115,10 @@ def held_levels(vdd):
 
 
 def initial_solution(path, prefixes=START_NODES):
-    """Node voltages of the first 'Initial Transient Solution' table in an ngspice log, by name prefix."""
+    """Node voltages of the first 'Initial Transient Solution' table in an ngspice log, by name prefix.
+
+    An empty prefix keeps every node.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: log is missing")
@@ -153,7 +150,7 @@ def initial_solution(path, prefixes=START_NODES):
         if name.startswith(prefixes) and "#" not in name:
             values[name] = value
     if not values:
-        raise MeasureError(f"{path}: initial transient solution holds no ring or buffer node")
+        raise MeasureError(f"{path}: initial transient solution holds no node starting {' or '.join(prefixes)}")
     return values
 
 
@@ -865,7 +862,7 @@ def read_states(path, count):
 def divider_gain_deck(corner, levels, listing):
     """out_buffer at rest with dcc at each level, to give the gate's DC level against dcc."""
     control = "".join(f"alter Vdcc dc = {level:.6f}\nop\nprint v(xbuffer.gate) >> {listing}\n" for level in levels)
-    return f"""{blocks.header(corner, "Junrail duty bench, gate level against dcc")}
+    return f"""{blocks.header(corner, "Junrail out_buffer, gate level against dcc")}
 Vdd vdd 0 {corner.vdd}
 Vdcc dcc 0 {levels[0]:.6f}
 Vph0 ph0 0 0

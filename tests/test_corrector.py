@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from junrail import corrector, spice
+from junrail import corrector, duty, spice
 from junrail.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -94,14 +94,6 @@ def test_read_printed_garbled_fails(tmp_path):
 def test_read_printed_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         corrector.read_printed(tmp_path / "none.txt", ["v(dcc)"])
-
-
-def test_read_repeated_counts(tmp_path):
-    path = tmp_path / "gate.txt"
-    path.write_text("v(xbuffer.gate) = 3.2777e-01\nv(xbuffer.gate) = 3.7222e-01\n")
-    assert corrector.read_repeated(path, "v(xbuffer.gate)", 2) == pytest.approx([0.32777, 0.37222])
-    with pytest.raises(MeasureError, match="3 expected"):
-        corrector.read_repeated(path, "v(xbuffer.gate)", 3)
 
 
 # ---------------------------------------------------------------- initial solution
@@ -210,7 +202,7 @@ def test_window_mean_and_duty_known_answer():
     wave = held_wave()
     begin, end = corrector.ring_window(wave["time"], wave["v(ph0)"], MID, 200 * PS, 4)
     assert end - begin == pytest.approx(4 * PERIOD, rel=1e-9)
-    assert corrector.window_mean(wave["time"], wave["v(ph0)"], begin, end) == pytest.approx(MID, rel=1e-6)
+    assert duty.window_mean(wave["time"], wave["v(ph0)"], begin, end) == pytest.approx(MID, rel=1e-6)
     assert corrector.window_duty(wave["time"], wave["v(clk)"], MID, begin, end) == pytest.approx(0.48, abs=1e-6)
 
 
@@ -223,7 +215,7 @@ def test_ring_window_too_short_fails():
 def test_window_mean_outside_the_wave_fails():
     wave = held_wave()
     with pytest.raises(MeasureError, match="outside the wave"):
-        corrector.window_mean(wave["time"], wave["v(ph0)"], 1e-9, 3e-9)
+        duty.window_mean(wave["time"], wave["v(ph0)"], 1e-9, 3e-9)
 
 
 def test_paired_shift_known_answer():
