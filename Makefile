@@ -38,19 +38,21 @@ tables: setup
 	done
 
 # ---------------------------------------------------------------- studies
-# Outside CI. Both read the figures at 1x wire load from the last
-# sign-off run, so run `make signoff` first on the same commit.
+# Outside CI. make wires compares with the figures at 1x wire load of a
+# sign-off run of the same commit (make signoff), or of a signoff sim of
+# the same benches named by SIGNED.
 STUDY_BENCHES := loop model duty switch vco ripple pump pbias divider
 CROSS_BENCHES := model switch vco pump pbias divider
-SIGNED        := build/signoff/junrail/spec/values.csv
+SIGNED        ?= build/signoff/junrail/spec/values.csv
 JOBS          ?= $(shell nproc)
 
 # Every corner again with doubled wire loads. signoff sim exits 1 when a
-# row is missed, as the duty rows are, and the table is still written.
+# row is missed, as the stretch row supply_ripple is, and the table is
+# still written.
 wires: setup
 	test -f $(SIGNED) || { echo "no sign-off run in build/signoff to compare with" >&2; exit 1; }
 	-signoff sim $(CONFIG) $(STUDY_BENCHES) --corner tt,ss,ff -j $(JOBS) --at cwire=0.3e-15 --out build/wires
-	$(PYTHON) -m junrail.margins signoff/junrail.limits.toml $(SIGNED) build/wires/spec/values.csv \
+	$(PYTHON) -m junrail.margins signoff/junrail.limits.toml $(SIGNED) build/wires/spec/values.csv --own $(CONFIG) \
 	    > build/wires/margins.rst
 	cat build/wires/margins.rst
 

@@ -125,7 +125,7 @@ def main():
     print(f"cases = {len(named)}")
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"bench_cpu_min = {cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

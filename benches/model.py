@@ -19,12 +19,13 @@ F_REF = 250e6
 N_VALUES = (12, 14, 16, 18)
 NOISE_N = 16
 BANDS = range(8)
+FIRST_BAND = 5                   # the loop form's first band at vmid, N = 16 at tt and ff
 NBIAS_RANGE = (0.20, 0.50)
 KV_PRIOR = 1.25                  # Kv/f, 1/V, for the first guess of the lock nbias
 LOCK_STEP = 0.010                # V, either side of the lock point
 SENSE_STEP = 0.010               # V, held-bias sensitivities
-VMID_STEP = 0.010                # V, either side of vmid
 TABLE_ENDS = (0.10, 0.55)        # V, more table points in the bands that search keeps
+SLOPE_STEP = 0.020               # V, above vmid, second point of the other bands
 TABLE_CODES = range(1, 16)
 NUDGE, NUDGES = 0.0005, 2         # V, tries of the settled points
 NO_LOCK_US = 6.0                 # the real-number run's own limit
@@ -111,16 +112,41 @@ def settled_points(corner, band, levels, name):
     return points
 
 
+def band_at_vmid(corner, band):
+    """Settled frequency of a band at vmid, and the point it came from."""
+    # A point nudged off vmid is carried back on the prior slope.
+    point, = settled_points(corner, band, [corner.vdd / 2], f"vmid{band}")
+    return point.frequency * (1 + KV_PRIOR * (corner.vdd / 2 - point.nbias)), point
+
+
 def search_bands(corner, values):
     """Frequency at vmid of every band, and the band that search keeps for each N."""
-    vmid = corner.vdd / 2
     fvmid, table = {}, {}
     for band in BANDS:
-        low, high = settled_points(corner, band, [vmid - VMID_STEP, vmid + VMID_STEP], f"vmid{band}")
-        fvmid[band] = low.frequency + (vmid - low.nbias) * (high.frequency - low.frequency) / (high.nbias - low.nbias)
-        table[band] = [(low.nbias, low.frequency), (high.nbias, high.frequency)]
+        fvmid[band], point = band_at_vmid(corner, band)
+        table[band] = [(point.nbias, point.frequency)]
     chosen = {n: min(BANDS, key=lambda band: abs(fvmid[band] - n * F_REF)) for n in values}
     return fvmid, chosen, table
+
+
+def bracket_band(corner, n, start=FIRST_BAND):
+    """The band that search keeps for N, from the bands on either side of N f_ref.
+
+    The bands rise in frequency at vmid, so the nearest lies next to the
+    target, and bands are measured from start towards it until the target
+    is bracketed or an end band is reached.
+    """
+    target = n * F_REF
+    fvmid = {start: band_at_vmid(corner, start)[0]}
+    band = start
+    step = 1 if fvmid[start] < target else -1
+    while band + step in BANDS and (fvmid[band] < target) == (step > 0):
+        band += step
+        fvmid[band] = band_at_vmid(corner, band)[0]
+    ordered = [fvmid[key] for key in sorted(fvmid)]
+    if any(high <= low for low, high in zip(ordered, ordered[1:])):
+        raise measure.MeasureError(f"band frequencies at vmid do not rise with the band: {fvmid}")
+    return fvmid, {n: min(fvmid, key=lambda key: abs(fvmid[key] - target))}
 
 
 def lock_points(corner, fvmid, chosen):
@@ -351,12 +377,12 @@ def main():
     print(f"# {'loop' if loop_form else 'model'} bench at {corner.name}")
 
     # oscillator, for N = 16 alone in the loop form
-    values = (NOISE_N,) if loop_form else N_VALUES
-    fvmid, chosen, table = search_bands(corner, values)
-    for band in BANDS:
+    if loop_form:
+        fvmid, chosen = bracket_band(corner, NOISE_N)
+    else:
+        fvmid, chosen, table = search_bands(corner, N_VALUES)
+    for band in sorted(fvmid):
         print(f"band{band}_fvmid_ghz = {fvmid[band] / 1e9:.4f}")
-        (low, f_low), (high, f_high) = table[band]
-        print(f"band{band}_kv_vmid_ghz_per_v = {(f_high - f_low) / (high - low) / 1e9:.4f}")
     locks = lock_points(corner, fvmid, chosen)
     for n, lock in locks.items():
         sensitivities(corner, lock, with_nfix=(n == NOISE_N))
@@ -469,10 +495,13 @@ def main():
     # cold start and lost reference, real-number loop around the controller.
     # Counts of 32 cycles can tip search to a neighbour of the band nearest
     # in frequency, so the neighbours get the whole tuning range too.
+    # The other bands are only counted at vmid, and a second point gives
+    # their slope.
     kept = {band + shift for band in chosen.values() for shift in (-1, 0, 1)} & set(BANDS)
-    for band in sorted(kept):
+    for band in BANDS:
+        levels = list(TABLE_ENDS) if band in kept else [vmid + SLOPE_STEP]
         table[band] += [(point.nbias, point.frequency)
-                        for point in settled_points(corner, band, list(TABLE_ENDS), f"table{band}")]
+                        for point in settled_points(corner, band, levels, f"table{band}")]
     for lock in locks.values():
         table[lock.band] += lock.points
     pump = {code: (abs(currents[(code, "up", round(vmid, 5))]), abs(currents[(code, "dn", round(vmid, 5))]))
@@ -750,6 +779,11 @@ def open_loop(corner, lock, starts, tolerance, step):
             kv = (frequency - last_frequency) / (nbias - last_nbias)
         last_nbias, last_frequency = nbias, frequency
         nbias += (target - frequency) / kv
+
+        # The corrected run is expected on frequency, where the regular
+        # train needs two feedback periods after the divider's first edges,
+        # so it starts as long as an extended pre-run.
+        stop_ns = max(stop_ns, PRERUN_NS + EXTEND_NS)
     else:
         raise measure.MeasureError(f"no regular feedback train on frequency after {PRERUNS + EXTENSIONS} pre-runs")
     first = feedback[chosen]

@@ -74,10 +74,17 @@ def main(argv=None):
     parser.add_argument("limits")
     parser.add_argument("single", help="values.csv of the run at 1x wire load")
     parser.add_argument("double", help="values.csv of the run at 2x wire load")
+    parser.add_argument("--own", action="append", default=[], help="a configuration with more [[spec]] rows")
     parser.add_argument("--rows", nargs="*", help="rows to list, all measured ones by default")
     args = parser.parse_args(argv)
     try:
         rows = limits(args.limits)
+        for path in args.own:
+            more = limits(path)
+            twice = sorted(set(rows) & set(more))
+            if twice:
+                raise MeasureError(f"rows {twice} are in {args.limits} and {path}")
+            rows.update(more)
         single, double = values(args.single), values(args.double)
         names = args.rows or [name for name in rows if any((name, corner) in double for corner in CORNERS)]
         unknown = [name for name in names if name not in rows]

@@ -57,3 +57,15 @@ def test_missing_or_garbled_run_fails(tmp_path):
     assert margins.main([str(limits), str(good), str(garbled)]) == 1
     with pytest.raises(MeasureError):
         margins.values(write(tmp_path, "bad.csv", "a,b\n1,2\n"))
+
+
+def test_own_rows_join_the_limits(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    own = write(tmp_path, "own.toml", '[[bench]]\nname = "duty"\n\n[[spec]]\nname = "duty_drift"\n'
+                                      'figure = "duty.drift_max_pct"\nmax = 0.1\nunit = "%"\n')
+    single = write(tmp_path, "one.csv", "row,where,value,unit,netlist\nduty_drift,ss,0.04,%,configured\n")
+    double = write(tmp_path, "two.csv", "row,where,value,unit,netlist\nduty_drift,ss,0.07,%,configured\n")
+    assert margins.main([str(limits), str(single), str(double), "--own", str(own)]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("duty_drift"))
+    assert "+0.06" in line and "+0.03" in line
+    assert margins.main([str(limits), str(single), str(double), "--own", str(limits)]) == 1

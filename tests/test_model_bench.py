@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------
+# test_model_bench.py  band bracketing of the loop bench
+# ------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from junrail.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location(
+    "model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model_bench)
+
+# band frequencies at vmid of the tt corner, GHz
+TT = [2.085, 2.325, 2.567, 2.806, 3.290, 3.773, 4.255, 4.975]
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    bands = []
+
+    def fake(frequencies):
+        def band_at_vmid(corner, band):
+            bands.append(band)
+            return frequencies[band] * 1e9, None
+        monkeypatch.setattr(model_bench, "band_at_vmid", band_at_vmid)
+        return bands
+    return fake
+
+
+@pytest.mark.parametrize("n, start", [(16, 5), (16, 0), (16, 7), (12, 5), (18, 2), (8, 5), (20, 5), (21, 0)])
+def test_bracket_keeps_the_nearest_band(measured, n, start):
+    bands = measured(TT)
+    fvmid, chosen = model_bench.bracket_band(None, n, start)
+    nearest = min(range(8), key=lambda band: abs(TT[band] * 1e9 - n * model_bench.F_REF))
+    assert chosen == {n: nearest}
+    assert len(set(bands)) == len(bands) <= abs(nearest - start) + 2
+
+
+def test_bracket_measures_two_bands_at_tt(measured):
+    bands = measured(TT)
+    model_bench.bracket_band(None, 16, 5)
+    assert bands == [5, 6]
+
+
+def test_bands_out_of_order_fail(measured):
+    measured([2.0, 2.3, 2.6, 2.9, 3.2, 3.7, 3.6, 4.9])
+    with pytest.raises(MeasureError):
+        model_bench.bracket_band(None, 16, 5)
