@@ -5,39 +5,44 @@ Junrail clock switch handover and recovery testbench
 
 * ---------------------------------------------------------------- case settings
 
-* Defaults are the first handover case. The control block changes them
-* between runs with alterparam.
-.param pll_period   = 250p
-.param retune       = 0
+* Defaults are the 4.5 GHz handover at phase 0. The control block changes
+* them between runs with alterparam.
+.param pll_period    = 222.222p
+.param pll_start     = 150p
+.param phase         = 0
+.param pll_low       = 0
+.param pll_high      = 1
+.param pll_count     = 100000
+.param retune        = 0
 .param retune_period = 250p
-.param retune_up    = 0
-.param retune_count = 1
-.param retune_down  = 0
-.param phase        = 0
-.param pll_low      = 0
-.param pll_high     = 1
-.param pll_count    = 100000
-.param sel_start    = 1
-.param sel_mid      = 0
-.param sel_end      = 1
-.param sel_drop     = 0.7n
-.param sel_rise     = 9.7n
-.param rst_start    = 1
-.param rst_release  = 2.5n
-.param ref_period   = 4n
+.param retune_up     = 0
+.param retune_count  = 1
+.param retune_down   = 0
+.param sel_start     = 1
+.param sel_mid       = 0
+.param sel_end       = 0
+.param sel_drop      = 2.6n
+.param sel_rise      = 100n
+.param rst_start     = 1
+.param rst_release   = 2.5n
+.param ref_period    = 4n
+.param ref_fall      = 0.4n
+.param start_on_ref  = 1
 
 * ---------------------------------------------------------------- sources
 
 vdd        vdd        0   {vdd}
 
-vref_src   ref_src    0   pulse(0 {vdd} 2n 15p 15p {ref_period/2-15p} {ref_period})
+* ref is high from 0 until its first fall at ref_fall.
+vref_src   ref_src    0   pulse(0 {vdd} {ref_fall} 15p 15p {ref_period/2-15p} {ref_period})
 Nref_n     ref        ref_src   0     0     nmos_lvt    l=20n nfin=2
 Nref_p     ref        ref_src   vdd   vdd   pmos_slvt   l=20n nfin=2     $ slvt matches the nmos edge
 
 * The driver inverts pll_src, so a source resting at 0 V holds pll at vdd.
-* pll starts toggling 0.55 ns or later, after the switch has settled from .ic,
-* because the first pulse out of the preset state is short at ss.
-vpll_src   pll_first  0   pulse({pll_low*vdd} {pll_high*vdd} {phase*pll_period/8+550p} 10p 10p
+* When the PLL side starts selected, pll starts toggling 0.55 ns or later,
+* after the switch has settled from .ic, because the first pulse out of the
+* preset state is short at ss.
+vpll_src   pll_first  0   pulse({pll_low*vdd} {pll_high*vdd} {pll_start+phase*pll_period/8} 10p 10p
 +                               {pll_period/2-10p} {pll_period} {pll_count})
 
 * Retuning adds two trains in series, each resting at 0 V until its start.
@@ -67,10 +72,18 @@ Cload      out        0   {20f*cscale}
 * 10 Gohm adds at most 74 pA a node.
 .options rshunt=1e10
 
-* Every case starts on the PLL clock with the reference side disabled, which
-* is also the deadlock state of a ring that stops while selected.
-.ic v(xsw.pll1_master)=0     v(xsw.pll1_slave)={vdd}  v(xsw.pll2_master)=0     v(xsw.pll2_slave)={vdd}
-.ic v(xsw.ref1_master)={vdd} v(xsw.ref1_slave)=0      v(xsw.ref2_master)={vdd} v(xsw.ref2_slave)=0
+* ---------------------------------------------------------------- starting states
+
+* start_on_ref = 0 is the power-up state: PLL side enabled and reference
+* side disabled, which is also the deadlock state of a ring that stops
+* while selected. start_on_ref = 1 is the reference side enabled with sel
+* high and the release already in its second flop's master, so the next
+* reference fall hands over to the PLL. The retune case reaches the same
+* state just before its handover back to the PLL, and the post script
+* compares the two node by node.
+.ic v(xsw.pll1_master)={start_on_ref*vdd}  v(xsw.pll1_slave)={(1-start_on_ref)*vdd}
+.ic v(xsw.pll2_master)={start_on_ref*vdd}  v(xsw.pll2_slave)={(1-start_on_ref)*vdd}
+.ic v(xsw.ref1_master)={vdd}  v(xsw.ref1_slave)=0  v(xsw.ref2_master)={vdd}  v(xsw.ref2_slave)={start_on_ref*vdd}
 
 * ---------------------------------------------------------------- runs
 
@@ -83,38 +96,65 @@ Cload      out        0   {20f*cscale}
 set wr_singlescale
 set wr_vecnames
 
-* handover, PLL to reference at 0.7 ns and back at 9.7 ns, at 4.5 GHz on
-* every eighth of a period and at 4.0 and 3.0 GHz on alternate eighths
-alterparam pll_period = 222.222p
+* Each run saves only the vectors that the post script reads, which takes
+* about 8 % off its CPU. A reset drops the list, so it follows every reset.
+set clocks = ( v(out) v(pll) v(ref) v(sel) v(rst_n) )
+set state = ( v(xsw.ref1_master) v(xsw.ref1_slave) v(xsw.ref2_master) v(xsw.ref2_slave)
++             v(xsw.pll1_master) v(xsw.pll1_slave) v(xsw.pll2_master) v(xsw.pll2_slave)
++             v(xsw.ref_request_b) v(xsw.pll_request_b) v(xsw.ref_enable_b) v(xsw.pll_enable_b)
++             v(xsw.timeout_b) v(xsw.clear_b) )
+
+* handover, reference to PLL at the first reference fall (0.4 ns) and back
+* at 2.6 ns while the reference is high, at 4.5 GHz on every eighth of a
+* period
 foreach k 0 1 2 3 4 5 6 7
   alterparam phase = $k
   reset
-  tran 1p 15.7n 0 2p
+  save $clocks $state
+  tran 1p 3.3n 0 2p
   let fast_period = 0*time + 222.222p
-  wrdata handover_4g5_phase{$k}.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+  wrdata handover_4g5_phase{$k}.txt $clocks fast_period $state
 end
 
+* The 4.0 and 3.0 GHz phase sweeps are cut to one case each. With four
+* phases each, the previous deck (commit 5763622) gave narrowest pulses of
+* 48.75 to 48.79 % and 49.10 to 49.12 % at tt, 48.57 to 48.58 % and 49.49 to
+* 49.50 % at ss, and 48.75 to 48.82 % and 49.05 to 49.08 % at ff, so no
+* phase moved a figure by more than 0.07 %, and every one stayed above the
+* 4.5 GHz cases (47.68 to 48.64 %).
+
+* 4.0 GHz handover to the PLL, which then stays selected for the steady
+* pulses
 alterparam pll_period = 250p
-foreach k 0 2 4 6
-  alterparam phase = $k
-  reset
-  tran 1p 15.7n 0 2p
-  let fast_period = 0*time + 250p
-  wrdata handover_4g_phase{$k}.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
-end
+alterparam sel_mid = 1
+alterparam sel_end = 1
+reset
+save $clocks $state
+tran 1p 2.3n 0 2p
+let fast_period = 0*time + 250p
+wrdata steady_4g.txt $clocks fast_period
 
+* 3.0 GHz handover in both directions
 alterparam pll_period = 333.333p
-foreach k 1 3 5 7
-  alterparam phase = $k
-  reset
-  tran 1p 15.7n 0 2p
-  let fast_period = 0*time + 333.333p
-  wrdata handover_3g_phase{$k}.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
-end
+alterparam phase = 1
+alterparam sel_mid = 0
+alterparam sel_end = 0
+reset
+save $clocks $state
+tran 1p 3.45n 0 2p
+let fast_period = 0*time + 333.333p
+wrdata handover_3g_phase1.txt $clocks fast_period
 
-* PLL retuned from 3.0 to 4.5 GHz at 3.6 ns and back at 7.65 ns while the
-* reference is selected
+* From power-up on the PLL clock at 3.0 GHz: reference asked for at 0.7 ns
+* and enabled at 6 ns, PLL retuned to 4.5 GHz at 3.6 ns and back at
+* 7.65 ns while deselected, and PLL asked for again at 9.7 ns
+alterparam start_on_ref = 0
+alterparam pll_start = 550p
 alterparam phase = 0
+alterparam ref_fall = 2n
+alterparam sel_drop = 0.7n
+alterparam sel_rise = 9.7n
+alterparam sel_end = 1
 alterparam pll_count = 9
 alterparam retune = 1
 alterparam retune_period = 222.222p
@@ -122,31 +162,35 @@ alterparam retune_up = 3.6n
 alterparam retune_count = 18
 alterparam retune_down = 7.65n
 reset
-tran 1p 15.7n 0 2p
+save $clocks $state
+tran 1p 15.5n 0 2p
 let fast_period = 0*time + 222.222p
-wrdata retune_3g_4g5_3g.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+wrdata retune_3g_4g5_3g.txt $clocks fast_period $state
 
 * reset at power-up, pll held, reference asked for
 alterparam pll_period = 250p
 alterparam pll_count = 100000
 alterparam retune = 0
 alterparam retune_period = 250p
+alterparam ref_fall = 0.3n
 alterparam sel_start = 0
 alterparam sel_end = 0
 alterparam rst_start = 0
 alterparam pll_low = 0
 alterparam pll_high = 0
 reset
-tran 1p 10.5n 0 2p
+save $clocks $state
+tran 1p 8.5n 0 2p
 let fast_period = 0*time + 250p
-wrdata reset_pll_high.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+wrdata reset_pll_high.txt $clocks fast_period
 
 alterparam pll_low = 1
 alterparam pll_high = 1
 reset
-tran 1p 10.5n 0 2p
+save $clocks $state
+tran 1p 8.5n 0 2p
 let fast_period = 0*time + 250p
-wrdata reset_pll_low.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+wrdata reset_pll_low.txt $clocks fast_period
 
 * reset held while the PLL is asked for
 alterparam sel_start = 1
@@ -154,18 +198,26 @@ alterparam sel_mid = 1
 alterparam sel_end = 1
 alterparam rst_release = 100n
 reset
-tran 1p 10.5n 0 2p
+save $clocks $state
+tran 1p 8.5n 0 2p
 let fast_period = 0*time + 250p
-wrdata reset_sel_high_pll_low.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+wrdata reset_sel_high_pll_low.txt $clocks fast_period
 
 alterparam pll_low = 0
 alterparam pll_high = 0
 reset
-tran 1p 10.5n 0 2p
+save $clocks $state
+tran 1p 8.5n 0 2p
 let fast_period = 0*time + 250p
-wrdata reset_sel_high_pll_high.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period
+wrdata reset_sel_high_pll_high.txt $clocks fast_period
 
-* pll stops high after three pulses, reference asked for at 1.6 ns
+* pll at 4.5 GHz stops high after three pulses while the reference is
+* high, and the reference is asked for at 1.6 ns, before the reference rise
+* at 3.3 ns from which the timeout counts. A PLL clock that starts from rest
+* while selected gives a first low pulse up to 0.15 % of a period shorter
+* than the steady ones, and only this case keeps it.
+alterparam pll_period = 222.222p
+alterparam ref_fall = 1.3n
 alterparam rst_start = 1
 alterparam sel_mid = 0
 alterparam sel_end = 0
@@ -175,11 +227,15 @@ alterparam pll_count = 3
 alterparam pll_low = 0
 alterparam pll_high = 1
 reset
-tran 1p 46n 0 2p
-let fast_period = 0*time + 250p
+save $clocks $state
+tran 1p 41.6n 0 2p
+let fast_period = 0*time + 222.222p
 let ref_period = 0*time + 4n
-wrdata stopped_pll_high.txt v(out) v(pll) v(ref) v(sel) v(rst_n) fast_period v(xsw.pll_enable_b) ref_period
+wrdata stopped_pll_high.txt $clocks fast_period v(xsw.pll_enable_b) ref_period
 
+* ngspice CPU of all runs, read by the post script. rusage reports elapsed
+* time in this build, so the process's own counters are read instead.
+shell cat /proc/$$/stat
 .endc
 
 .end
