@@ -151,8 +151,8 @@ model   command       the measured inputs of section 5, bandwidth and peaking pe
                       the start-up settling, and the cold start and lost reference of the real-number loop
 duty    command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
                       nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
-switch  deck and post narrowest clk_out pulse over 24 cases as a share of the faster clock's period, the steady PLL
-                      pulses through the switch and the timeout of a stopped PLL clock
+switch  deck and post narrowest clk_out pulse over 16 cases as a share of the faster clock's period, the steady PLL
+                      pulses through the switch, the timeout of a stopped PLL clock and the deck's own CPU
 vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
 ripple  command       peak-to-peak time error at clk for 10 mV of 50 MHz ripple on every supply, nbias held
 pump    command       pump headroom over 0.20 to 0.50 V, and over 20 mismatch seeds the UP to DN mismatch, the
@@ -182,7 +182,9 @@ The pump bench measures the UP and DN current of every code from 0.20 to 0.50 V 
 
 The ripple bench holds nbias at the point that gives 4.0 GHz in the band search keeps, puts 10 mV of 50 MHz sine on every supply from 4 ns on, and fits the rising edges of clk over two ripple periods with a line and a 50 MHz sine. The peak-to-peak of the time error about the line is the figure. The divider bench drives tspc_div2 and prog_counter from an ideal clock and counts the input edges in every feedback period for every div_sel.
 
-The switch bench runs clock_switch alone between a reference and a PLL clock from ideal sources through inverters: handovers in both directions at 4.5 GHz at eight phases, at 4.0 GHz and 3.0 GHz at four phases each, a PLL clock that steps from 3.0 to 4.5 GHz and back while the reference is selected, power-up with the PLL clock held at 0 V and at VDD and the flops preset, and a PLL clock that stops while selected. The narrowest pulse of every case is taken as a share of the faster clock's period. The bench also prints the last high and low PLL pulses of the 4.0 GHz cases and the timeout, counted in reference cycles from the first reference rise after sel falls to the clearing of the PLL side, and one period more.
+The switch bench runs clock_switch alone between a reference and a PLL clock from ideal sources through inverters. At 4.5 GHz, on every eighth of the PLL period, each case starts with the reference selected and its release already in the reference synchroniser, hands over to the PLL at the next reference fall while the reference is low, and hands back when sel falls 2.2 ns later while the reference is high. The same short form gives one handover in both directions at 3.0 GHz and a handover to the PLL at 4.0 GHz, whose last high and low pulses are the steady PLL pulses. One case starts from power-up on a 3.0 GHz PLL clock, hands over to the reference and back, and steps the PLL clock to 4.5 GHz and back to 3.0 GHz while the reference is selected. Just before its last reference fall it holds the starting state of the short cases, and the post script checks that every flop, request, enable, timeout and clear node agrees with that state within 5 % of VDD. The other cases are power-up with the PLL clock held at 0 V and at VDD, with sel asking for either clock and the flops preset, and a 4.5 GHz PLL clock that starts from rest while selected and stops after three pulses. In the last case the timeout is counted in reference cycles from the first reference rise after sel falls to the clearing of the PLL side, and one period more, and the first pulse after the clearing must be a whole reference pulse.
+
+The narrowest pulse of every case is taken as a share of the faster clock's period. The bench reads its own CPU, user and system time of the ngspice process, from the process's counters, which the deck writes into its log after the last run, because ngspice's rusage reports elapsed time in this build. The 4.0 and 3.0 GHz phase sweeps of earlier versions were cut to one case each, because no phase moved their narrowest pulse by more than 0.07 % and every one stayed above the 4.5 GHz cases (switch bench at tt, ss and ff on commit 5763622).
 
 The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: two points about vmid in every band, the lock points, and points at 0.10 and 0.55 V in the bands that search keeps and their neighbours. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
 
@@ -191,7 +193,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from signoff sim runs of each bench at tt, ss and ff on this release's circuits: loop on commit 8b7461d (tt, ss) and 247d23a (ff), model on 247d23a, duty on 02ea23e, and vco, pbias and ripple on 891d6f7 (runs named by commit in this section). The logic and switch rows, whose circuits and benches did not change, are from the sign-off run of commit a627f59 (run a627f59).
+The figures below come from signoff sim runs of each bench at tt, ss and ff on this release's circuits: loop on commit 8b7461d (tt, ss) and 247d23a (ff), model on 247d23a, duty on 02ea23e, and vco, pbias and ripple on 891d6f7 (runs named by commit in this section). The logic rows, whose circuits and bench did not change, are from the sign-off run of commit a627f59 (run a627f59), and the switch row is from signoff sim at tt, ss and ff on commit 129f446.
 
 ========================== ================= ======== ======== ========= =================================
 Row                        Limit             tt       ss       ff        Source, bench
@@ -216,7 +218,7 @@ duty_low                   at least 48.5 %   49.58 %  49.64 %  49.58 %   transis
 duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
-switch_pulse               at least 45 %     48.58 %  47.68 %  48.52 %   transistors, switch (run a627f59)
+switch_pulse               at least 45 %     48.62 %  47.66 %  48.59 %   transistors, switch
 reference_spur (stretch)   at least 35 dB    56.0 dB  72.3 dB  61.8 dB   transistors, loop
 supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
 ========================== ================= ======== ======== ========= =================================
@@ -325,12 +327,12 @@ static phase error, worst (ps)  16.33        12.83        20.23
 worst seed                      112          112          112
 =============================== ============ ============ ============
 
-The switch bench of run 6a320ae, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
+The switch bench on commit 129f446, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
 
 =============================== ============ ============ ============
 Switch, ripple and divider      tt           ss           ff
 =============================== ============ ============ ============
-narrowest pulse (%)             48.58        47.68        48.52
+narrowest pulse (%)             48.62        47.66        48.59
 steady PLL pulse high, low (ps) 125.9, 124.1 122.6, 127.4 126.3, 123.7
 timeout (reference cycles)      5.64 to 6.64 7.28 to 8.28 5.22 to 6.22
 ripple, peak to peak (ps)       180          166          179
@@ -339,7 +341,7 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-The CPU that each command bench printed is listed below, in minutes of one core (pump and divider from the runs named above, logic from run a627f59, the others from the runs of this section; duty without its settling runs, about 2.5 minutes a corner). Joining the parallel units of the decks without offsets (failure notes, 10.3) made room for the corrector in the loop bench. The switch deck's CPU is not printed by the deck, and it is about 8 to 10 minutes a corner in the runs made while it was repaired. Without pump and divider, and with the three faults, which rerun the model, logic and switch benches, a sign-off run takes about 240 core-minutes, over the 200 aimed at, which stays listed (ci_cpu).
+The CPU that each command bench and the switch deck printed is listed below, in minutes of one core (pump and divider from the runs named above, logic from run a627f59, the others from the runs of this section; duty without its settling runs, about 2.5 minutes a corner). Joining the parallel units of the decks without offsets (failure notes, 10.3) made room for the corrector in the loop bench. The switch deck printed no CPU before its cases were shortened. On the same machine as the runs of this section, the deck of commit 5763622 took 3.7 to 4.3 minutes a corner over its whole signoff sim command, against 1.2 to 1.3 minutes for that of commit 129f446, and 8 to 10 minutes were seen in the runs made while it was repaired. With the three faults, which rerun the model, logic and switch benches, and without pump and divider, a sign-off run took about 240 core-minutes before the switch deck was shortened, over the 200 aimed at. That total has not been measured again, and it stays listed (ci_cpu).
 
 =================== ======= ==== ====
 Bench (CPU minutes) tt      ss   ff
@@ -353,6 +355,7 @@ pump                not run 8.5  9.1
 pbias               2.6     0.9  1.2
 divider             5.0     8.3  8.0
 logic               2.5     \-   \-
+switch              1.23    1.20 1.15
 =================== ======= ==== ====
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.

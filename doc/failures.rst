@@ -158,6 +158,16 @@ Each note below is a failure met while the first transistor loop was built, with
 6.12 Power-up case without an operating point at ff
    With the buffer pair of 6.8, the power-up case with pll held high and rst_n low found no operating point at ff and -40 C, where the starting values put the flops in the PLL-selected state while the reset pulls them the other way (switch bench at ff, scratch run of the bench). 10 Gohm shunts on every node, as the loop decks use, let it converge, and the switch deck now sets them.
 
+6.13 Switch deck over its CPU budget
+   The switch deck and its fault must fit 20 core-minutes over the three corners, so the deck may take 3.3 minutes a corner, and with 21 cases of 10.5 to 46 ns at a 2 ps step it took 3.7 to 4.3 minutes (signoff sim at tt, ss and ff on commit 5763622). The 4.5 GHz handovers now start from the reference-selected state that a whole handover reaches and run 3.3 ns, the 4.0 and 3.0 GHz sweeps keep one phase each, the power-up cases end after their first whole reference pulse, the stopped-clock case ends after the first whole reference pulse at ss, and every run saves only the vectors that the post script reads. The deck takes 1.15 to 1.23 minutes a corner (signoff sim on commit 129f446), and the planted fault still gives 32.32 % at ss.
+
+   ngspice's rusage was not used for the figure, because in this build it reports elapsed time. A run held with SIGSTOP for 3 s reported 8.52 s of analysis time against 5.52 s of user and system time in the process's own counters (scratch run).
+
+6.14 Short handovers missed the first pulse from rest
+   In the first short form the stopped-clock case ran its PLL clock at 4.0 GHz, and then at 4.5 GHz, with the reference low. No case then started a PLL clock from rest while the reference was high, and the narrowest pulse rose to 48.74 % at tt and 48.61 % at ff against 48.58 and 48.52 % before (scratch runs of the bench). That first low pulse is up to 0.15 % of a period shorter than the steady ones. The stopped-clock case now starts its 4.5 GHz clock while the reference is high, which gives 48.62 % at tt and 48.59 % at ff. The rest of the difference comes from old cases in which sel fell during or just before that first low pulse.
+
+   The comparison of the starting state first included the timer's count and charge, which differed by 24 and 32 mV at ss, the rest of the last share while sel is high, against 0.2 mV at every flop. They are not part of the state and were taken out.
+
 7. Oscillator for low noise
 ---------------------------
 
