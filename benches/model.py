@@ -556,8 +556,10 @@ POWER_CYCLES = 10
 # small" within 2 ns. The settling run, which has no ring, stopped the
 # same way at 545 ns with 5 ps, so it runs at 2 ps there too.
 MAX_STEP = {"ff": "2p"}
-# A study run with --seed offsets every device of these blocks, as the
-# pump bench's seeds do.
+# A study run with --seed (or JUNRAIL_SEED) offsets every device of these
+# blocks, as the pump bench's seeds do. Their units stay apart, and every
+# other block's units are merged, because the duty corrector unmerged runs
+# about 35 times slower.
 PUMP_BLOCKS = ("charge_pump", "bias", "pfd")
 
 
@@ -569,9 +571,14 @@ def loop_inputs(lock, park):
 
 
 def pump_seed():
-    """The seed of a study run with mismatch in the pump path (--seed N), or None."""
+    """The seed of a study run with mismatch in the pump path (--seed N or JUNRAIL_SEED), or None."""
     if "--seed" not in sys.argv:
-        return None
+        value = os.environ.get("JUNRAIL_SEED", "").strip()
+        if not value:
+            return None
+        if not value.isdigit():
+            raise measure.MeasureError(f"JUNRAIL_SEED = {value} is not a whole number")
+        return int(value)
     index = sys.argv.index("--seed") + 1
     if index >= len(sys.argv) or not sys.argv[index].isdigit():
         raise measure.MeasureError("--seed needs a whole number")
@@ -594,7 +601,7 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
     for index in sets:
         text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
                          output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
-                         clears=clears, start_set=index, merge=seed is None,
+                         clears=clears, start_set=index, keep=() if seed is None else PUMP_BLOCKS,
                          start_values=decks.corrector_start(BALANCE, ph0, corner.vdd))
         if seed is not None:
             text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)

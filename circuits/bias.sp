@@ -64,9 +64,9 @@ Rdactl   dac_tail vss      {80k*rscale}
 Cpcp     pcp      vdd      {500f*cscale}
 
 * source stack on pcp
-* Three unit stacks like the pump's own, so that mismatch averages as it
-* does in the UP source.
-Ndacs1a  dac_mid1 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12  $ one pump unit stack
+* Its offset moves UP and the DN reference together, so three 12-fin
+* units give the 36 fins of the UP source without the pump's split.
+Ndacs1a  dac_mid1 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12  $ three give the UP source's 36 fins
 Ndacs1b  dac_x    pcp      dac_mid1 vdd  pmos_lvt  l=20n nfin=12
 Ndacs2a  dac_mid2 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12
 Ndacs2b  dac_x    pcp      dac_mid2 vdd  pmos_lvt  l=20n nfin=12
@@ -90,19 +90,93 @@ Nbit3    bit3     icp3     vss      vss  nmos_lvt  l=20n nfin=16
 * ------------------------------------------------------------------
 * DN reference
 * ------------------------------------------------------------------
-Nref1a   ref_mid1 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12  $ copy of the DAC source units
-Nref1b   ref_src  pcp      ref_mid1 vdd  pmos_lvt  l=20n nfin=12
-Nref2a   ref_mid2 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12
-Nref2b   ref_src  pcp      ref_mid2 vdd  pmos_lvt  l=20n nfin=12
-Nref3a   ref_mid3 pcp      vdd      vdd  pmos_lvt  l=20n nfin=12
-Nref3b   ref_src  pcp      ref_mid3 vdd  pmos_lvt  l=20n nfin=12
+* Units as the pump's, 18 PMOS of 2 fins and 24 NMOS of 1 fin on shared
+* mid nodes, because every one of these groups adds to the up-down mismatch.
+Nref1a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref1b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref2a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref2b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref3a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref3b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref4a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref4b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref5a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref5b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref6a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref6b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref7a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref7b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref8a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref8b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref9a   ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref9b   ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref10a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref10b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref11a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref11b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref12a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref12b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref13a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref13b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref14a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref14b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref15a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref15b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref16a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref16b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref17a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref17b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref18a  ref_mid  pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
+Nref18b  ref_src  pcp      ref_mid  vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, as the UP units
 Nrefcas  ncp      vcas     ref_src  vdd  pmos_slvt l=20n nfin=16  $ same drain voltage as the UP stacks
-Nncp1a   ncp      ncp      ncp_mid1 vss  nmos_lvt  l=20n nfin=8   $ one DN unit stack each
-Nncp1b   ncp_mid1 ncp      vss      vss  nmos_lvt  l=20n nfin=8
-Nncp2a   ncp      ncp      ncp_mid2 vss  nmos_lvt  l=20n nfin=8
-Nncp2b   ncp_mid2 ncp      vss      vss  nmos_lvt  l=20n nfin=8
-Nncp3a   ncp      ncp      ncp_mid3 vss  nmos_lvt  l=20n nfin=8
-Nncp3b   ncp_mid3 ncp      vss      vss  nmos_lvt  l=20n nfin=8
+Nncp1a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp1b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp2a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp2b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp3a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp3b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp4a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp4b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp5a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp5b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp6a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp6b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp7a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp7b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp8a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp8b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp9a   ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp9b   ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp10a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp10b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp11a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp11b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp12a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp12b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp13a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp13b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp14a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp14b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp15a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp15b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp16a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp16b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp17a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp17b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp18a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp18b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp19a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp19b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp20a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp20b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp21a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp21b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp22a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp22b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp23a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp23b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp24a  ncp      ncp      ncp_mid  vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
+Nncp24b  ncp_mid  ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, as the DN units
 Cncp     ncp      vss      {200f*cscale}
 
 * ------------------------------------------------------------------
@@ -126,13 +200,9 @@ Cw_bit0      bit0      vss {cwire}
 Cw_bit1      bit1      vss {cwire}
 Cw_bit2      bit2      vss {cwire}
 Cw_bit3      bit3      vss {cwire}
-Cw_ref_mid1  ref_mid1  vss {cwire}
-Cw_ref_mid2  ref_mid2  vss {cwire}
-Cw_ref_mid3  ref_mid3  vss {cwire}
+Cw_ref_mid   ref_mid   vss {cwire}
 Cw_ref_src   ref_src   vss {cwire}
 Cw_vcas      vcas      vss {cwire}
-Cw_ncp_mid1  ncp_mid1  vss {cwire}
-Cw_ncp_mid2  ncp_mid2  vss {cwire}
-Cw_ncp_mid3  ncp_mid3  vss {cwire}
+Cw_ncp_mid   ncp_mid   vss {cwire}
 
 .ends bias

@@ -8,12 +8,46 @@
 * UP current source
 * ------------------------------------------------------------------
 * unit stacks on pcp
-Nup1a   up_mid1  pcp      vdd      vdd  pmos_lvt  l=20n nfin=12  $ wide for low Vdsat at out = 0.5 V
-Nup1b   up_src   pcp      up_mid1  vdd  pmos_lvt  l=20n nfin=12
-Nup2a   up_mid2  pcp      vdd      vdd  pmos_lvt  l=20n nfin=12
-Nup2b   up_src   pcp      up_mid2  vdd  pmos_lvt  l=20n nfin=12
-Nup3a   up_mid3  pcp      vdd      vdd  pmos_lvt  l=20n nfin=12
-Nup3b   up_src   pcp      up_mid3  vdd  pmos_lvt  l=20n nfin=12
+* Every unit draws its own threshold offset, so the group's offset falls
+* as one over the root of the count. The units share their mid node, so
+* a nominal deck joins the upper and the lower devices into one each.
+* The 36 fins in all keep Vdsat low with out at 0.5 V.
+Nup1a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup1b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup2a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup2b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup3a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup3b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup4a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup4b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup5a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup5b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup6a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup6b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup7a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup7b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup8a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup8b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup9a   up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup9b   up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup10a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup10b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup11a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup11b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup12a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup12b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup13a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup13b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup14a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup14b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup15a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup15b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup16a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup16b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup17a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup17b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup18a  up_mid   pcp      vdd      vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
+Nup18b  up_src   pcp      up_mid   vdd  pmos_lvt  l=20n nfin=2   $ 1 of 18, 36 fins in all
 
 * park and force break
 Nuppark up_hold  park     up_src   vdd  pmos_rvt  l=20n nfin=48  $ rvt for leakage at 125 C, wide for a 5 mV drop
@@ -28,12 +62,56 @@ Nupdum  dummy    up       up_sw    vdd  pmos_slvt l=20n nfin=8
 * DN current source
 * ------------------------------------------------------------------
 * unit stacks on ncp
-Ndn1a   dn_mid1  ncp      vss      vss  nmos_lvt  l=20n nfin=8   $ wide for low Vdsat at out = 0.2 V
-Ndn1b   dn_src   ncp      dn_mid1  vss  nmos_lvt  l=20n nfin=8
-Ndn2a   dn_mid2  ncp      vss      vss  nmos_lvt  l=20n nfin=8
-Ndn2b   dn_src   ncp      dn_mid2  vss  nmos_lvt  l=20n nfin=8
-Ndn3a   dn_mid3  ncp      vss      vss  nmos_lvt  l=20n nfin=8
-Ndn3b   dn_src   ncp      dn_mid3  vss  nmos_lvt  l=20n nfin=8
+* 24 one-fin units on a shared mid node, as in UP. The 24 fins keep
+* Vdsat low with out at 0.2 V.
+Ndn1a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn1b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn2a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn2b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn3a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn3b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn4a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn4b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn5a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn5b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn6a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn6b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn7a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn7b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn8a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn8b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn9a   dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn9b   dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn10a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn10b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn11a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn11b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn12a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn12b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn13a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn13b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn14a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn14b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn15a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn15b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn16a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn16b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn17a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn17b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn18a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn18b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn19a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn19b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn20a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn20b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn21a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn21b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn22a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn22b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn23a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn23b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn24a  dn_mid   ncp      vss      vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
+Ndn24b  dn_src   ncp      dn_mid   vss  nmos_lvt  l=20n nfin=1   $ 1 of 24, 24 fins in all
 
 * park and force break
 * Series switches, as in UP, so that the cascode gate holds its level
@@ -94,16 +172,12 @@ Nstfn   stiff_bot force   vss      vss  nmos_rvt  l=20n nfin=48
 * ------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------
-Cw_up_mid1   up_mid1   vss {cwire}
-Cw_up_mid2   up_mid2   vss {cwire}
-Cw_up_mid3   up_mid3   vss {cwire}
+Cw_up_mid    up_mid    vss {cwire}
 Cw_up_src    up_src    vss {cwire}
 Cw_up_hold   up_hold   vss {cwire}
 Cw_up_cas    up_cas    vss {cwire}
 Cw_up_sw     up_sw     vss {cwire}
-Cw_dn_mid1   dn_mid1   vss {cwire}
-Cw_dn_mid2   dn_mid2   vss {cwire}
-Cw_dn_mid3   dn_mid3   vss {cwire}
+Cw_dn_mid    dn_mid    vss {cwire}
 Cw_dn_src    dn_src    vss {cwire}
 Cw_dn_sw     dn_sw     vss {cwire}
 Cw_dn_hold   dn_hold   vss {cwire}

@@ -173,14 +173,15 @@ def clearing_source(vdd, clears, edge_ps=20):
 
 
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clears=(), start_set=0, start_values=None, merge=True):
+        columns=(), clears=(), start_set=0, start_values=None, merge=True, keep=()):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
     clears adds reference pulses, each (start_ns, width_ns), before the
     periodic ones. Each clears the detector after a feedback edge that the
     divider's starting state gives before the edge the step is set against.
     start_values holds further node voltages for the .ic line. merge
-    joins parallel units, which a deck that gets offsets later must not.
+    joins parallel units except in the subcircuits named in keep, which
+    are the ones a deck that gets offsets later must have whole.
     """
     vdd = corner.vdd
     if phases is None:
@@ -221,7 +222,7 @@ print v(xpll.vco_clk)[0]
     # Without offsets the corrector's and buffer's units are joined, and
     # the deck evaluates about half the devices.
     if merge:
-        text, _ = mismatch.merged_units(text)
+        text, _ = mismatch.merged_units(text, keep=keep)
     return text
 
 

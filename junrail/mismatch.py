@@ -119,10 +119,14 @@ def scatter(deck, blocks, seed, sigma=SIGMA_VTH, folder=None):
     if missing:
         raise MeasureError(f"no subcircuit for {sorted(missing)}")
 
-    copies, offsets, lines, hits = [], {}, [], set()
+    # Only instances outside any definition are top-level paths. An inlined
+    # deck (merged_units) holds its definitions in its own text.
+    copies, offsets, lines, hits, depth = [], {}, [], set(), 0
     for line in deck.splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and contains(library, words[-1].lower(), blocks):
+        keyword = words[0].lower() if words else ""
+        depth += (keyword == ".subckt") - (keyword == ".ends")
+        if depth == 0 and keyword.startswith("x") and contains(library, words[-1].lower(), blocks):
             words[-1] = copy_tree(library, words[-1].lower(), words[0].lower(), seed, sigma, copies, offsets,
                                   blocks, hits)
             line = " ".join(words)
@@ -158,26 +162,33 @@ def inlined(text, folder=None, seen=None):
     return lines
 
 
-def merged_units(text, folder=None):
+def merged_units(text, folder=None, keep=()):
     """The deck inlined, with identical parallel transistors of each subcircuit joined into one device.
 
     Units drawn one a device for matching carry the same nodes, model and
     sizes, and without offsets a device with m = k carries exactly their
     summed currents and charges, so a nominal deck needs one evaluation
     where it had k. A deck with any delvtrand is refused, because its
-    units are no longer alike. Returns the text and the devices removed.
+    units are no longer alike. The subcircuits named in keep and every
+    one they hold are left whole, so that offsets can be scattered on
+    their units afterwards. Returns the text and the devices removed.
     """
     title, _, body = text.partition("\n")
     lines = inlined(body, folder)
     if any("delvtrand=" in line.lower() for line in lines):
         raise MeasureError("a deck with threshold offsets can't have its units merged")
+    library = subcircuits("\n".join(lines))
+    keep = {name.lower() for name in keep}
+    if keep - set(library):
+        raise MeasureError(f"no subcircuit for {sorted(keep - set(library))} to keep unmerged")
+    keep = {name for name in library if any(contains(library, kept, {name}) for kept in keep)}
 
     output, removed, groups = [title], 0, None
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            groups = {}
+            groups = None if words[1].lower() in keep else {}
         elif keyword == ".ends" and groups is not None:
             for key, (name, count) in groups.items():
                 output.append(" ".join([name, *key] + ([f"m={count}"] if count > 1 else [])))

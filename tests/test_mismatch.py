@@ -120,6 +120,44 @@ def test_existing_multiplier_refused(tmp_path):
         merged(tmp_path, UNITS.replace("N5  b a vss vss nmos_lvt l=20n nfin=1", "N5  b a vss vss nmos_lvt l=20n m=2"))
 
 
+TWO_BANKS = UNITS + UNITS.replace("bank", "spare").replace("* units\n", "")
+TWO_TOPS = "* title\n.include units.sp\nXb i o vdd 0 bank\nXs i o vdd 0 spare\n.end\n"
+
+
+def test_kept_subcircuit_stays_whole(tmp_path):
+    (tmp_path / "units.sp").write_text(TWO_BANKS)
+    _, removed = mismatch.merged_units(TWO_TOPS, tmp_path)
+    assert removed == 4
+    text, removed = mismatch.merged_units(TWO_TOPS, tmp_path, keep=["Spare"])
+    assert removed == 2
+    bank, spare = text.split(".subckt spare")
+    assert "N1 a b vss vss nmos_lvt l=20n nfin=1 m=3" in bank and "N2 " not in bank
+    assert "m=" not in spare and "N2  a b" in spare and "N3  a b" in spare
+
+
+def test_kept_subcircuit_takes_offsets_afterwards(tmp_path):
+    (tmp_path / "units.sp").write_text(TWO_BANKS)
+    text, _ = mismatch.merged_units(TWO_TOPS, tmp_path, keep=["spare"])
+    seeded, offsets = mismatch.scatter(text, ["spare"], 101)
+    assert sorted(offsets) == [f"xs.n{k}" for k in range(1, 6)]
+    assert len(set(offsets.values())) == 5
+    assert seeded.count("delvtrand=") == 5 and "m=3" in seeded
+
+
+def test_kept_block_offsets_as_in_the_full_deck(tmp_path):
+    text = deck(tmp_path, "Xt i o vdd 0 top")
+    kept, _ = mismatch.merged_units(text, tmp_path, keep=["pair"])
+    _, offsets = mismatch.scatter(kept, ["pair"], 101)
+    _, full = mismatch.scatter(text, ["pair"], 101, folder=tmp_path)
+    assert offsets == full
+
+
+def test_unknown_kept_subcircuit_fails(tmp_path):
+    (tmp_path / "units.sp").write_text(UNITS)
+    with pytest.raises(MeasureError, match="unmerged"):
+        mismatch.merged_units("* title\n.include units.sp\nXb i o vdd 0 bank\n.end\n", tmp_path, keep=["ring"])
+
+
 def test_missing_include_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         mismatch.merged_units("* title\n.include nothing.sp\n.end\n", tmp_path)
