@@ -38,8 +38,8 @@ Block          Devices Design
 ============== ======= ================================================================================================
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
 pfd            55      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2, reset keeper
-charge_pump    35      current steering, three unit stacks a side, series park and force switches, replica on the dummy
-bias           37      unit current (VDD/2)/R, pump DAC, nfix diode (160 units) and its 16 kHz filter, vmid
+charge_pump    107     current steering, 18 UP and 24 DN unit stacks, series park and force switches, replica on dummy
+bias           109     unit current (VDD/2)/R, pump DAC, DN reference as the pump's units, nfix diode and 16 kHz filter
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
 band_decoder   48      binary to seven thermometer enables, both polarities
 pbias_gen      87      replica half cell (one mc_inverter), two-mode amplifier, start legs, 200 pF to vdd
@@ -52,7 +52,7 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 1373 BSIM-CMG devices, 639 of them in the duty corrector. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 1517 BSIM-CMG devices, 639 of them in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 703 devices to evaluate. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
@@ -178,7 +178,7 @@ The duty bench offsets every transistor of ring_vco, pbias_gen, out_buffer and d
 
 Joined units carry one offset for their group, set so that the group's weak-inversion current matches the units'. The joined corrector's balance differs from the full units' by at most merge_error_max_pct, and the joined avg-side device is trimmed to the full units' balance. With dcc held at each clamp at N = 12 and 18 the bench checks that clk swings fully and that the divider counts exactly, clk driving tspc_div2 and prog_counter as a sum of harmonics. With pbias held at vdd for 200 ns, from every node at 0 V and after a 100 ns pre-run, it checks that clk rests at a rail with no edges. With DUTY_SETTLING=1 in the environment (make settling) it also runs the worst seed's settling from each clamp over 300 ns.
 
-The pump bench measures the UP and DN current of every code from 0.20 to 0.50 V at the pump output, and over the same 20 seeds, with every transistor of charge_pump, bias and pfd offset, the UP to DN mismatch of code 14 at 0.20 V, vmid and 0.50 V, the detector's reset on-time, and the static phase error they give in lock, t_on (I_dn - I_up) / min(I_up, I_dn). The worst seed is also run in the whole transistor loop at ss (section 8), by the loop bench with --seed.
+The pump bench measures the UP and DN current of every code from 0.20 to 0.50 V at the pump output, and over the same 20 seeds, with every transistor of charge_pump, bias and pfd offset, the UP to DN mismatch of code 14 at 0.20 V, vmid and 0.50 V, the detector's reset on-time, and the static phase error they give in lock, t_on (I_dn - I_up) / min(I_up, I_dn). The worst seed is also run in the whole transistor loop at ss (section 8), by the loop bench with --seed or JUNRAIL_SEED, with the units of every other block joined.
 
 The ripple bench holds nbias at the point that gives 4.0 GHz in the band search keeps, puts 10 mV of 50 MHz sine on every supply from 4 ns on, and fits the rising edges of clk over two ripple periods with a line and a 50 MHz sine. The peak-to-peak of the time error about the line is the figure. The divider bench drives tspc_div2 and prog_counter from an ideal clock and counts the input edges in every feedback period for every div_sel.
 
@@ -310,19 +310,19 @@ settled duty after it (%)        50.66, 50.66   50.72, 50.77   50.67, 50.67
 
 The settling runs start the worst seed (101) with dcc at each clamp and run 300 ns, and the times are those after which the duty of every period stays within 0.1 % of its final value. The straight tail exceeds 0.1 % at tt and ff because it ignores the loop's pull back to its balance, which the worst seed reaches well within 300 ns. With pbias held at vdd, clk makes two edges in the 100 ns pre-run and none in the 200 ns after it, and rests within 0.1 mV of vss at every corner, with dcc parked at about 4 mV.
 
-The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on the circuits of commit 2db5f99, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 112 is the worst at every corner, and a loop bench run at ss with it (--seed 112, every device of charge_pump, bias and pfd offset, on commit 2db5f99, a study outside the sign-off run) locked with a static phase error of 9.68 ps against 4.38 ps without mismatch in the same code (loop bench at ss on 2db5f99), 2.31 mW and a spur 68.4 dB below the carrier. The seed also moves nfix, so the loop locked at nbias 0.395 V in place of 0.285 V.
+The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on the circuits of commit b3cf7eb, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 120 is the worst at every corner. A loop bench run at ss with it (JUNRAIL_SEED=120, every device of charge_pump, bias and pfd offset, on commit b3cf7eb, a study outside the sign-off run) did not reach 4.0 GHz, because the seed's offsets in the nfix regulator slow the ring so far that band 7 would need nbias at 0.744 V (failure notes, 3.11). The worst mismatch at ss is that of seed 116 at 0.50 V, where the UP current of every seed is short by the headroom figure.
 
 =============================== ============ ============ ============
 Pump bench                      tt           ss           ff
 =============================== ============ ============ ============
 headroom, worst code (%)        5.13         14.63        3.98
 UP less DN at vmid, code 14 (%) 2.74         1.63         2.90
-mismatch sigma over seeds (%)   19.8         15.9         23.0
-worst mismatch (%)              45.2         40.8         53.5
-reset on-time over seeds (ps)   26.5 to 40.0 28.4 to 39.2 24.9 to 42.9
-static phase error sigma (ps)   7.46         6.20         8.93
-static phase error, worst (ps)  16.33        12.83        20.23
-worst seed                      112          112          112
+mismatch sigma over seeds (%)   7.36         5.91         8.53
+worst mismatch (%)              19.1         30.0         20.9
+reset on-time over seeds (ps)   27.8 to 49.7 30.7 to 45.6 25.9 to 56.4
+static phase error sigma (ps)   2.89         2.37         3.49
+static phase error, worst (ps)  6.20         4.48         7.57
+worst seed                      120          120          120
 =============================== ============ ============ ============
 
 The switch bench of run 6a320ae, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.

@@ -68,8 +68,8 @@ The table below lists every finding with its failing case, its severity, the fix
    * - R10
      - Pump mismatch near 15.7 % sigma gives 28 ps of static phase error at 3 sigma with a 60 ps reset.
      - major
-     - Reset on-time held at 30 to 40 ps, mirror devices from three parallel unit stacks.
-     - pump bench at tt, ss and ff in run 6a320ae (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error), and the loop bench at ss with the worst seed (112) in a study run. The mismatch sigma is 16 to 23 %, not 12 % (pump_mismatch on the pending list).
+     - Reset on-time held at 30 to 40 ps, mirror devices from 18 and 24 parallel unit stacks.
+     - pump bench at tt, ss and ff on commit b3cf7eb (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error). The mismatch sigma is 5.9 to 8.5 %. The loop bench at ss with the worst seed (120) in a study run does not reach 4.0 GHz, because of the seed's nfix offset (nfix_mismatch on the pending list).
    * - R11
      - CI target of 45 minutes against the specification's 30.
      - minor

@@ -82,7 +82,13 @@ Each note below is a failure met while the first transistor loop was built, with
    At ss with nbias at 0.5 V the worst UP current (code 15) is 14.6 % below its vmid value (pump bench), outside the 10 % of the design review, and code 10 is 9.6 % low. The drops in series at 0.5 V (steering 32 mV, park and force switches 14 mV, cascode 17 mV) leave about 0.1 V across the unit stacks. Removing the UP park and force switches gave -12.4 %, an UP cascode gate at 0.5 VDD gave -12.1 %, and three-device unit stacks gave -14.1 % (scratch sweeps). A regulated UP cascode held the stack drain at 3/4 VDD and reached -10.8 %, but moved code 1's UP to DN ratio by 10 %, and with the DN reference drain regulated as well its input devices fell into triode near 0.57 V. The regulator was taken out, and the row stays open (pump_headroom).
 
 3.9 Unit stacks and pump mismatch
-   Every matching group of the pump path (UP sources, DN reference, ncp diode, DN sources) is already three parallel unit stacks, yet the up-down mismatch has a sigma of 16 to 20 % over the 20 seeds (pump bench), not the 12 % of the design review. Per-device sensitivities put each of the four groups near 11.7 % with its three stacks, because the stacks run at an effective gm/Id near 19 /V, and the four together near 23 %. Meeting 12 % would need about eight stacks a group (some 40 more devices) or UP servoed to DN through the dummy branch, and neither is built. The static phase error sigma this gives is 7.5 ps at tt and 6.2 ps at ss, worst seed 16.3 ps (seed 112).
+   With every matching group of the pump path (UP sources, DN reference, ncp diode, DN sources) built from three parallel unit stacks, the up-down mismatch at vmid had a sigma of 19.8, 15.9 and 23.0 % over the 20 seeds at tt, ss and ff (pump bench, signoff sim on commit 5763622), not the 12 % of the design review. Per-device sensitivities put each group near 11.7 %, because the stacks run at an effective gm/Id near 19 /V, and the four together near 23 %. The mismatch model gives every instance 15 mV whatever its fins, so only the number of units averages. The UP source and the DN reference are now 18 units of 2 fins, and the DN source and the ncp diode 24 units of 1 fin, with each group's fins unchanged. The units of a group share one mid node, so nominal decks join them into one device a side, and the merged pump and bias evaluate 27 and 29 devices where they had 35 and 37. The DAC source stack keeps three 12-fin units, because its offset moves UP and the DN reference together. The sigma is now 7.36, 5.91 and 8.53 %, and the static phase error of the pump and detector has a sigma of 2.89, 2.37 and 3.49 ps with a worst of 6.20, 4.48 and 7.57 ps, seed 120 at every corner (pump bench, signoff sim on commit b3cf7eb). The UP and DN currents of every code at vmid moved by less than 0.01 %, the headroom figures are unchanged (14.63 % at ss), and the parked leakage at ss and 125 C is unchanged at 34.6 to 45.0 nA UP-steered and 11.1 to 14.4 nA DN-steered over 0.2 to 0.5 V (scratch deck, code 14). The model, loop, vco and duty benches were not run again on this change.
+
+3.10 Seeded loop study with every unit apart
+   The loop bench's study run with a seed merged no units, because merged_units refuses a deck with offsets and the offsets went on first. The duty corrector then ran with all its units, about 35 times slower than joined in a 20 ns run of out_buffer and the corrector (failure notes, 10.3). merged_units now leaves the named subcircuits and everything they hold whole, the study run merges every other block, and the offsets are scattered on charge_pump, bias and pfd afterwards. scatter read the instance lines inside the inlined definitions of a merged deck as top-level ones and drew offsets for copies that no instance used, so it now rewrites only instances outside every definition. The seed can also be given as JUNRAIL_SEED, because the bench's command is fixed in the sign-off configuration.
+
+3.11 Worst pump seed short of 4.0 GHz at ss
+   The loop study at ss with seed 120, the pump bench's worst, did not lock (loop bench at ss, signoff sim with JUNRAIL_SEED=120 on commit b3cf7eb). The pre-runs in band 7 reached 2.60 GHz at the nominal lock nbias of 0.288 V and asked for 0.744 V, above the supply, and the bench stopped after its eight pre-runs. The seed's offsets in the nfix regulator of bias cut the fixed current by 22 % and nfix by 29 mV at ss (scratch operating point of bias with the loop's instance paths). The regulator's amplifier, a single 2-fin pair and load, gives the current drop and 17 mV of the nfix shift, and the nfix diode stacks give 13 mV. Seed 112 had moved nfix by 10 mV, and its study run on commit 2db5f99 locked at 0.395 V. The regulator is outside the pump path and is not changed here, so the loop's static phase error under this seed is not measured. The pump and detector alone give 4.48 ps for it at ss.
 
 4. Dividers
 -----------
