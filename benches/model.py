@@ -614,6 +614,21 @@ def pump_seed():
     return int(sys.argv[index])
 
 
+def seeded(text, seed):
+    """The deck with the pump path offset by seed, less devices whose names start as JUNRAIL_SEED_HOLD lists."""
+    text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
+    held = tuple(prefix.lower() for prefix in os.environ.get("JUNRAIL_SEED_HOLD", "").split())
+    if not held:
+        return text
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(held):
+            line = re.sub(r"\s+delvtrand=\S+", "", line, flags=re.IGNORECASE)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 # the starting-value set of the last run that converged
 STARTS = {"set": 0}
 # the duty corrector's balance at this corner, node by node
@@ -633,7 +648,7 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
                          clears=clears, start_set=index, keep=() if seed is None else PUMP_BLOCKS,
                          start_values=decks.corrector_start(BALANCE, ph0, corner.vdd))
         if seed is not None:
-            text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
+            text = seeded(text, seed)
         try:
             result = spice.run_deck(corner.folder, name, text, [output])
         except spice.SpiceError:
@@ -677,6 +692,8 @@ def run_loop(corner, lock, loop, currents, on_time):
     print(f"# whole transistor loop: band {lock.band}, pump code {registers.PUMP_CODE[lock.n]}, N = {lock.n}")
     if pump_seed() is not None:
         print(f"# study run: charge_pump, bias and pfd offset by seed {pump_seed()}")
+        if os.environ.get("JUNRAIL_SEED_HOLD", "").strip():
+            print(f"# study run: no offsets on devices named {os.environ['JUNRAIL_SEED_HOLD']}*")
 
     # Probe, then a running snapshot of the ring. Both pay the operating
     # point, so the difference of their CPU gives the rate a simulated
@@ -911,7 +928,7 @@ def two_run(corner, lock, loop, currents, on_time, starts):
                               SETTLING_NS, ref_delay * 1e9, "settling.txt", max_step=MAX_STEP.get(corner.name, "5p"),
                               cycles=SETTLING_START)
     if pump_seed() is not None:
-        text, _ = mismatch.scatter(text, PUMP_BLOCKS, pump_seed())
+        text = seeded(text, pump_seed())
     run = spice.run_deck(corner.folder, "settling", text, ["settling.txt"])
     print(f"settling_cpu_min = {run.cpu_seconds / 60:.1f}")
     wave = measure.read_wrdata(corner.folder / "settling.txt", t_stop=SETTLING_NS * 1e-9)

@@ -16,9 +16,9 @@ from junrail import measure  # noqa: E402
 START_CASES = [f"handover_4g5_phase{k}" for k in range(8)]
 STEADY_CASE = "steady_4g"
 REACHED_CASE = "retune_3g_4g5_3g"
-TIMEOUT_CASE = "stopped_pll_high"
+TIMEOUT_CASES = ["stopped_pll_high", "stopped_pll_high_cold", "stopped_pll_high_hot"]
 CASES = (START_CASES + [STEADY_CASE, "handover_3g_phase1", REACHED_CASE, "reset_pll_high", "reset_pll_low",
-                        "reset_sel_high_pll_low", "reset_sel_high_pll_high", TIMEOUT_CASE])
+                        "reset_sel_high_pll_low", "reset_sel_high_pll_high"] + TIMEOUT_CASES)
 # The timer's count and charge are left out of the state. While sel is high
 # they hold the rest of the last share, up to 32 mV at ss, and the reference
 # refills charge every cycle.
@@ -192,13 +192,18 @@ def main():
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{STEADY_CASE}: {error}") from None
 
-    # timeout and recovery
-    try:
-        shortest, longest = timeout_cycles(waves[TIMEOUT_CASE], vdd)
-        recovery = recovery_pulse(waves[TIMEOUT_CASE], vdd)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{TIMEOUT_CASE}: {error}") from None
-    print(f"# {TIMEOUT_CASE:28s} first pulse after the clear {recovery * 1e12:7.1f} ps")
+    # timeout and recovery, at the corner and at both ends of the temperature range
+    timeouts = []
+    for case in TIMEOUT_CASES:
+        try:
+            timeouts.append(timeout_cycles(waves[case], vdd))
+            recovery = recovery_pulse(waves[case], vdd)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{case}: {error}") from None
+        print(f"# {case:28s} timeout {timeouts[-1][0]:.2f} to {timeouts[-1][1]:.2f} reference cycles, "
+              f"first pulse after the clear {recovery * 1e12:7.1f} ps")
+    shortest = measure.worst_min([low for low, _ in timeouts])
+    longest = measure.worst_max([high for _, high in timeouts])
 
     print(f"min_pulse_pct = {measure.worst_min(list(shares.values())):.2f}")
     print(f"steady_high_ps = {high * 1e12:.1f}")

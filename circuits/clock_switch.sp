@@ -102,11 +102,12 @@ Npll2_sc      pll2_slave      clear          vss    vss   nmos_lvt   l=20n nfin=
 
 * Reference cycles are counted by charge sharing on count, because a static
 * three-bit counter does not fit the device budget. Every reference high
-* phase shares 50 fF charged to vdd with 400 fF, and timeout_b trips after
-* six cycles at ff and eight at ss. The capacitors are large to keep hot
-* leakage well below one step.
+* phase shares 50 fF charged to vdd with 400 fF through a transmission
+* gate, and timeout_b trips after five to six cycles at every corner and
+* crossing. The capacitors are large to keep hot leakage well below one step.
 Ntimer_fill       charge   ref            vdd   vdd   pmos_rvt   l=20n nfin=2     $ rvt for low leakage
 Ntimer_dump       count    ref            charge  vss nmos_rvt   l=20n nfin=2
+Ntimer_dump_p     count    ref_bar        charge  vdd pmos_rvt   l=20n nfin=2     $ the NMOS alone stops a threshold below vdd, near the trip point at ss and -40 C
 Ntimer_idle_sel   count    sel            vss   vss   nmos_rvt   l=20n nfin=2     $ PLL still requested
 Ntimer_idle_pll   count    pll_enable_b   vss   vss   nmos_rvt   l=20n nfin=2     $ PLL side released
 Ctimer_charge     charge   vss   {50f*cscale}

@@ -49,3 +49,35 @@ def test_bands_out_of_order_fail(measured):
     measured([2.0, 2.3, 2.6, 2.9, 3.2, 3.7, 3.6, 4.9])
     with pytest.raises(MeasureError):
         model_bench.bracket_band(None, 16, 5)
+
+
+DECK = """Junrail seeded deck
+.subckt bias a vss
+Nfixinp a a vss vss nmos_slvt l=20n nfin=2
+Nref1a a a vss vss nmos_lvt l=20n nfin=2
+.ends bias
+.subckt charge_pump a vss
+Nup1 a a vss vss nmos_lvt l=20n nfin=2
+.ends charge_pump
+.subckt pfd a vss
+Nreset a a vss vss nmos_lvt l=20n nfin=1
+.ends pfd
+Xbias n1 0 bias
+Xpump n1 0 charge_pump
+Xpfd n1 0 pfd
+.end
+"""
+
+
+def offset_devices(text):
+    return sorted(line.split()[0].lower() for line in text.splitlines() if "delvtrand=" in line.lower())
+
+
+def test_seeded_offsets_the_pump_path(monkeypatch):
+    monkeypatch.delenv("JUNRAIL_SEED_HOLD", raising=False)
+    assert offset_devices(model_bench.seeded(DECK, 120)) == ["nfixinp", "nref1a", "nreset", "nup1"]
+
+
+def test_seeded_holds_the_named_devices(monkeypatch):
+    monkeypatch.setenv("JUNRAIL_SEED_HOLD", "nfix")
+    assert offset_devices(model_bench.seeded(DECK, 120)) == ["nref1a", "nreset", "nup1"]
