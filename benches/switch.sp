@@ -236,19 +236,21 @@ wrdata stopped_pll_high.txt $clocks fast_period v(xsw.pll_enable_b) ref_period
 * The same case at both ends of the temperature range, because the timer
 * once needed more than ten cycles at ss and -40 C. An option set before
 * the reset would be dropped by it.
-foreach end cold hot
-  reset
-  if $end eq cold
-    option temp=-40
-  else
-    option temp=125
-  end
-  save $clocks $state
-  tran 1p 41.6n 0 2p
-  let fast_period = 0*time + 222.222p
-  let ref_period = 0*time + 4n
-  wrdata stopped_pll_high_{$end}.txt $clocks fast_period v(xsw.pll_enable_b) ref_period
-end
+reset
+option temp=-40
+save $clocks $state
+tran 1p 41.6n 0 2p
+let fast_period = 0*time + 222.222p
+let ref_period = 0*time + 4n
+wrdata stopped_pll_high_cold.txt $clocks fast_period v(xsw.pll_enable_b) ref_period
+
+reset
+option temp=125
+save $clocks $state
+tran 1p 41.6n 0 2p
+let fast_period = 0*time + 222.222p
+let ref_period = 0*time + 4n
+wrdata stopped_pll_high_hot.txt $clocks fast_period v(xsw.pll_enable_b) ref_period
 
 * ngspice CPU of all runs, read by the post script. rusage reports elapsed
 * time in this build, so the process's own counters are read instead.
