@@ -66,6 +66,10 @@ rrst       rst_drive  rst_n   1k
 
 Xsw ref pll sel rst_n out vdd 0 clock_switch
 Cload      out        0   {20f*cscale}
+Cw_ref     ref        0   {cwire}
+Cw_pll     pll        0   {cwire}
+Cw_sel     sel        0   {cwire}
+Cw_rst_n   rst_n      0   {cwire}
 
 * At ff and -40 C the power-up case with pll held high finds no operating
 * point from these starting values without a path to ground on every node.
