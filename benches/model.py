@@ -629,6 +629,23 @@ def seeded(text, seed):
     return "\n".join(lines) + "\n"
 
 
+def run_ns():
+    """Length of the closed run, which a study run with a seed may set longer by JUNRAIL_RUN_NS."""
+    value = os.environ.get("JUNRAIL_RUN_NS", "").strip()
+    if not value:
+        return RUN_NS
+    if pump_seed() is None:
+        raise measure.MeasureError("JUNRAIL_RUN_NS is for study runs with a seed only")
+    try:
+        length = float(value)
+    except ValueError:
+        raise measure.MeasureError(f"JUNRAIL_RUN_NS = {value} is not a number") from None
+    if length < RUN_NS:
+        raise measure.MeasureError(f"JUNRAIL_RUN_NS = {value} is shorter than the bench's {RUN_NS:g} ns")
+    print(f"# study run: closed run of {length:g} ns")
+    return length
+
+
 # the starting-value set of the last run that converged
 STARTS = {"set": 0}
 # the duty corrector's balance at this corner, node by node
@@ -847,7 +864,7 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
     nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE, PHASE_STEP)
 
     # closed loop, reference leading the feedback by the step
-    run, wave = run_pll(corner, "loop", lock, 0, nbias, RUN_NS, (first - PHASE_STEP - delay) * 1e9, phases,
+    run, wave = run_pll(corner, "loop", lock, 0, nbias, run_ns(), (first - PHASE_STEP - delay) * 1e9, phases,
                         clears=clears, fixed=True)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     check_early_edges(corner, wave, first, early)

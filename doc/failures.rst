@@ -90,6 +90,9 @@ Each note below is a failure met while the first transistor loop was built, with
 3.11 Worst pump seed short of 4.0 GHz at ss
    The loop study at ss with seed 120, the pump bench's worst, did not lock (loop bench at ss, signoff sim with JUNRAIL_SEED=120 on commit b3cf7eb). The pre-runs in band 7 reached 2.60 GHz at the nominal lock nbias of 0.288 V and asked for 0.744 V, above the supply, and the bench stopped after its eight pre-runs. The seed's offsets in the nfix regulator of bias cut the fixed current by 22 % and nfix by 29 mV at ss (scratch operating point of bias with the loop's instance paths). The regulator's amplifier, a single 2-fin pair and load, gives the current drop and 17 mV of the nfix shift, and the nfix diode stacks give 13 mV. Seed 112 had moved nfix by 10 mV, and its study run on commit 2db5f99 locked at 0.395 V. The regulator is outside the pump path and is not changed here, so the loop's static phase error under this seed is not measured. The pump and detector alone give 4.48 ps for it at ss.
 
+3.12 Worst pump seed with the nfix regulator nominal
+   The study run of 3.11 was made again with the seed's offsets left off every device of the nfix regulator (JUNRAIL_SEED=120 and JUNRAIL_SEED_HOLD=nfix, loop bench at ss, signoff sim on commit 46ef7a0). Every other device of charge_pump, bias and pfd kept its offset. The loop locked, and the phase error per reference cycle was 4.6 ps at 84 ns, 5.0 ps at 128 ns and 5.4 ps at 180 ns, still rising by about 0.035 ps a cycle at the end of the 200 ns run. The bench's fit of one exponential to that tail ran to its 20 us bound and projects 121 ps, which is the straight-line drift carried out and not a settled figure. What drifts was not found in the run, and a longer run was not made, so the settled static phase error under this seed is not known.
+
 4. Dividers
 -----------
 
@@ -173,6 +176,9 @@ Each note below is a failure met while the first transistor loop was built, with
    In the first short form the stopped-clock case ran its PLL clock at 4.0 GHz, and then at 4.5 GHz, with the reference low. No case then started a PLL clock from rest while the reference was high, and the narrowest pulse rose to 48.74 % at tt and 48.61 % at ff against 48.58 and 48.52 % before (scratch runs of the bench). That first low pulse is up to 0.15 % of a period shorter than the steady ones. The stopped-clock case now starts its 4.5 GHz clock while the reference is high, which gives 48.62 % at tt and 48.59 % at ff. The rest of the difference comes from old cases in which sel fell during or just before that first low pulse.
 
    The comparison of the starting state first included the timer's count and charge, which differed by 24 and 32 mV at ss, the rest of the last share while sel is high, against 0.2 mV at every flop. They are not part of the state and were taken out.
+
+6.15 Stopped-clock timer at ss and -40 C
+   The timer's count was charged through an rvt NMOS with its gate on ref, which stops a threshold below vdd. At ss and -40 C that left count near 0.32 V, at the timeout inverter's trip point, and the stopped PLL side was cleared only after 10.7 reference cycles, so the switch bench at that crossing found no clear within its 41.6 ns run (signoff sim of the switch bench at ss with temp=-40 on commit 6561443). An rvt PMOS on ref_bar beside the NMOS makes a transmission gate, which shares the full charge, and the clear now comes 5.05 to 5.38 cycles after the first reference rise at tt, ss, ff, ss at -40 C and ff at 125 C (scratch runs of the whole deck). The switch bench repeats the stopped-clock case at -40 and 125 C at every corner, and the own row switch_timeout holds its longest delay to 8 cycles.
 
 7. Oscillator for low noise
 ---------------------------

@@ -81,3 +81,18 @@ def test_seeded_offsets_the_pump_path(monkeypatch):
 def test_seeded_holds_the_named_devices(monkeypatch):
     monkeypatch.setenv("JUNRAIL_SEED_HOLD", "nfix")
     assert offset_devices(model_bench.seeded(DECK, 120)) == ["nref1a", "nreset", "nup1"]
+
+
+def test_run_length_only_for_seeded_studies(monkeypatch):
+    monkeypatch.delenv("JUNRAIL_SEED", raising=False)
+    monkeypatch.delenv("JUNRAIL_RUN_NS", raising=False)
+    assert model_bench.run_ns() == model_bench.RUN_NS
+    monkeypatch.setenv("JUNRAIL_RUN_NS", "600")
+    with pytest.raises(MeasureError):
+        model_bench.run_ns()
+    monkeypatch.setenv("JUNRAIL_SEED", "120")
+    assert model_bench.run_ns() == 600
+    for value in ("fast", "100"):
+        monkeypatch.setenv("JUNRAIL_RUN_NS", value)
+        with pytest.raises(MeasureError):
+            model_bench.run_ns()
