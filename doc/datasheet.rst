@@ -163,7 +163,7 @@ divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. The bands rise in frequency at vmid, so it measures them at vmid from band 5 towards 4.0 GHz until the target is bracketed, which finds the band nearest in frequency, as search keeps it, with two or three settled points instead of eight. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The first runs 8 ns, and every corrected one 12 ns, because it is expected on frequency and needs two feedback periods after the divider's first edges. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
 
 In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
 
@@ -186,7 +186,7 @@ The switch bench runs clock_switch alone between a reference and a PLL clock fro
 
 The narrowest pulse of every case is taken as a share of the faster clock's period. The bench reads its own CPU, user and system time of the ngspice process, from the process's counters, which the deck writes into its log after the last run, because ngspice's rusage reports elapsed time in this build. The 4.0 and 3.0 GHz phase sweeps of earlier versions were cut to one case each, because no phase moved their narrowest pulse by more than 0.07 % and every one stayed above the 4.5 GHz cases (switch bench at tt, ss and ff on commit 5763622).
 
-The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: two points about vmid in every band, the lock points, and points at 0.10 and 0.55 V in the bands that search keeps and their neighbours. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
+The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: one point at vmid in every band, the lock points, points at 0.10 and 0.55 V in the bands that search keeps and their neighbours, and a point 20 mV above vmid in every other band, which search only counts at vmid. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
 
 The logic bench (benches/logic.py) compiles the controller with the real-number loop and runs its named cases, one Icarus run each, with the tables of tt, ss and ff in tb/tables/, which make tables copies from model bench runs. It prints the number of failed checks over all cases and the number of output bits at X or Z during and after each reset. The cases are listed in doc/controller.rst, section 9.
 

@@ -59,7 +59,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - clock_switch had no reset, so a stopped ring with the PLL-side flop set leaves clk_out dead.
      - major
      - rst_n clears the PLL-side flops and selects the reference, and a timeout of 8 reference cycles clears the PLL enable.
-     - switch bench, power-up and stopped-clock cases.
+     - switch bench, power-up and stopped-clock cases, the stopped clock also at -40 and 125 C in every run, with the own row switch_timeout (at most 8 cycles). The timer missed the clear within 41.6 ns at ss and -40 C until its charge was shared through a transmission gate (failure notes, 6.15), and the longest delay is now 6.06 to 6.38 cycles at tt, ss and ff (signoff sim of the switch bench on commit f6a534b).
    * - R9
      - The transistor loop run was budgeted at 30 minutes, equal to the sign-off run limit.
      - major
