@@ -37,8 +37,12 @@ def values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise MeasureError(f"{path} has no row, where and value columns")
         for record in reader:
+            # a run with --at names its corner first, as in "tt cwire=3e-16"
+            key = (record["row"], (record["where"] or "").split(" ")[0])
+            if key in found:
+                raise MeasureError(f"{path} gives {key[0]} at {key[1]} twice")
             try:
-                found[(record["row"], record["where"])] = float(record["value"])
+                found[key] = float(record["value"])
             except ValueError as error:
                 raise MeasureError(f"{path}: unreadable value {record['value']!r} for {record['row']}") from error
     return found

@@ -69,3 +69,12 @@ def test_own_rows_join_the_limits(tmp_path, capsys):
     line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("duty_drift"))
     assert "+0.06" in line and "+0.03" in line
     assert margins.main([str(limits), str(single), str(double), "--own", str(limits)]) == 1
+
+
+def test_corner_of_a_run_with_settings(tmp_path):
+    run = write(tmp_path, "two.csv", "row,where,value,unit,netlist\nrange_low,ss cwire=3e-16,1.50,GHz,configured\n")
+    assert margins.values(run) == {("range_low", "ss"): 1.50}
+    twice = write(tmp_path, "twice.csv", "row,where,value,unit,netlist\nrange_low,ss,1.50,GHz,configured\n"
+                                         "range_low,ss cwire=3e-16,1.49,GHz,configured\n")
+    with pytest.raises(MeasureError):
+        margins.values(twice)
