@@ -306,7 +306,9 @@ def bias_noise(corner, prefix, offsets):
 # ---------------------------------------------------------------- pump, detector, filter
 def pump_currents(corner, outputs):
     codes = range(1, 16)
-    text = blocks.pump_currents(corner, codes, outputs, "icp")
+    # Joined units also keep the operating point at ff, which the deck with
+    # every pump and bias unit apart failed to find for one code.
+    text, _ = mismatch.merged_units(blocks.pump_currents(corner, codes, outputs, "icp"), corner.folder)
     path = corner.folder / "icp.txt"
     path.unlink(missing_ok=True)
     spice.run_deck(corner.folder, "icp", text, ["icp.txt"])

@@ -174,7 +174,19 @@ def merged_units(text, folder=None, keep=()):
     their units afterwards. Returns the text and the devices removed.
     """
     title, _, body = text.partition("\n")
-    lines = inlined(body, folder)
+
+    # The control section passes through as written, because a '$' there
+    # is a variable and not a comment.
+    raw = body.splitlines()
+    starts = [k for k, line in enumerate(raw) if line.strip().lower().startswith(".control")]
+    control = []
+    if starts:
+        ends = [k for k, line in enumerate(raw) if line.strip().lower() == ".endc" and k > starts[0]]
+        if not ends:
+            raise MeasureError("the deck's control section has no .endc")
+        control = raw[starts[0]:ends[0] + 1]
+        raw = raw[:starts[0]] + raw[ends[0] + 1:]
+    lines = inlined("\n".join(raw), folder)
     if any("delvtrand=" in line.lower() for line in lines):
         raise MeasureError("a deck with threshold offsets can't have its units merged")
     library = subcircuits("\n".join(lines))
@@ -203,4 +215,7 @@ def merged_units(text, folder=None, keep=()):
             groups[key] = (name, count + 1)
             continue
         output.append(line)
+    if control:
+        end = next((k for k, line in enumerate(output) if line.strip().lower() == ".end"), len(output))
+        output[end:end] = control
     return "\n".join(output) + "\n", removed

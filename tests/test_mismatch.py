@@ -161,3 +161,16 @@ def test_unknown_kept_subcircuit_fails(tmp_path):
 def test_missing_include_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         mismatch.merged_units("* title\n.include nothing.sp\n.end\n", tmp_path)
+
+
+def test_control_section_passes_as_written(tmp_path):
+    (tmp_path / "units.sp").write_text(UNITS)
+    deck = ("* title\n.include units.sp\nXb i o vdd 0 bank\n.control\nop\n"
+            "echo \"icp 1 up $&i(Vout)\" >> icp.txt\n.endc\n.end\n")
+    text, removed = mismatch.merged_units(deck, tmp_path)
+    lines = text.splitlines()
+    assert removed > 0
+    assert 'echo "icp 1 up $&i(Vout)" >> icp.txt' in lines
+    assert lines.index(".control") < lines.index(".endc") < lines.index(".end")
+    with pytest.raises(MeasureError, match="endc"):
+        mismatch.merged_units(deck.replace(".endc\n", ""), tmp_path)
