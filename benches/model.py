@@ -946,8 +946,13 @@ def two_run(corner, lock, loop, currents, on_time, starts):
     text = decks.pll_settling(corner, "Junrail loop bench, settling run", loop_inputs(lock, 0), oscillator,
                               SETTLING_NS, ref_delay * 1e9, "settling.txt", max_step=MAX_STEP.get(corner.name, "5p"),
                               cycles=SETTLING_START)
-    if pump_seed() is not None:
-        text = seeded(text, pump_seed())
+
+    # The pump and bias units are joined as in every nominal loop deck,
+    # without which the run took 17 minutes at ff where it had taken 6.
+    seed = pump_seed()
+    text, _ = mismatch.merged_units(text, keep=() if seed is None else PUMP_BLOCKS)
+    if seed is not None:
+        text = seeded(text, seed)
     run = spice.run_deck(corner.folder, "settling", text, ["settling.txt"])
     print(f"settling_cpu_min = {run.cpu_seconds / 60:.1f}")
     wave = measure.read_wrdata(corner.folder / "settling.txt", t_stop=SETTLING_NS * 1e-9)

@@ -91,7 +91,10 @@ Each note below is a failure met while the first transistor loop was built, with
    The loop study at ss with seed 120, the pump bench's worst, did not lock (loop bench at ss, signoff sim with JUNRAIL_SEED=120 on commit b3cf7eb). The pre-runs in band 7 reached 2.60 GHz at the nominal lock nbias of 0.288 V and asked for 0.744 V, above the supply, and the bench stopped after its eight pre-runs. The seed's offsets in the nfix regulator of bias cut the fixed current by 22 % and nfix by 29 mV at ss (scratch operating point of bias with the loop's instance paths). The regulator's amplifier, a single 2-fin pair and load, gives the current drop and 17 mV of the nfix shift, and the nfix diode stacks give 13 mV. Seed 112 had moved nfix by 10 mV, and its study run on commit 2db5f99 locked at 0.395 V. The regulator is outside the pump path and is not changed here, so the loop's static phase error under this seed is not measured. The pump and detector alone give 4.48 ps for it at ss.
 
 3.12 Worst pump seed with the nfix regulator nominal
-   The study run of 3.11 was made again with the seed's offsets left off every device of the nfix regulator (JUNRAIL_SEED=120 and JUNRAIL_SEED_HOLD=nfix, loop bench at ss, signoff sim on commit 46ef7a0). Every other device of charge_pump, bias and pfd kept its offset. The loop locked, and the phase error per reference cycle was 4.6 ps at 84 ns, 5.0 ps at 128 ns and 5.4 ps at 180 ns, still rising by about 0.035 ps a cycle at the end of the 200 ns run. The bench's fit of one exponential to that tail ran to its 20 us bound and projects 121 ps, which is the straight-line drift carried out and not a settled figure. What drifts was not found in the run, and a longer run was not made, so the settled static phase error under this seed is not known.
+   The study run of 3.11 was made again with the seed's offsets left off every device of the nfix regulator (JUNRAIL_SEED=120 and JUNRAIL_SEED_HOLD=nfix, loop bench at ss, signoff sim on commit 46ef7a0). Every other device of charge_pump, bias and pfd kept its offset. The loop locked, and the phase error per reference cycle was 4.6 ps at 84 ns, 5.0 ps at 128 ns and 5.4 ps at 180 ns, still rising by about 0.035 ps a cycle at the end of the 200 ns run. The bench's fit of one exponential to that tail ran to its 20 us bound and projects 121 ps, which is the straight-line drift carried out and not a settled figure. The same study with a 600 ns closed run (JUNRAIL_RUN_NS=600, signoff sim on commit f1f8831) gave 5.6 ps at 200 ns, 8.0 ps at 320 ns, 10.7 ps at 400 ns and 12.6 ps at 596 ns, still rising by about 0.03 ps a cycle, and its fit projects 61 ps with a 3 us time constant. What drifts was not found, so the settled static phase error under this seed is not known. It stays under the 25 ps of the row over the 600 ns that were run.
+
+3.13 Pump-current deck at ff with the split units
+   With the pump and bias units of 3.9 each a device of its own, the model bench's pump-current deck found no operating point at ff for code 10 DN with the output at 0.405 V, with a singular matrix at the DN cascode gate (model bench at ff with cwire = 0.3 fF on commit 36afd07, and the same deck at 1x in a scratch run). The other 209 points converged, and the deck took 107 s where it had taken 17 s. The deck now joins the units as every nominal loop deck does, which converges at every point in 19 s and moves the currents by at most 0.15 %, within the solver's relative tolerance (scratch runs of the deck at ff, joined and apart).
 
 4. Dividers
 -----------
