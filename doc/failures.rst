@@ -345,3 +345,9 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 10.7 Stopped ring at ff
    The case with pbias held at vdd found no operating point at ff with the corrector in the deck. It now takes none: every node starts at 0 V, a 100 ns pre-run reaches the resting state (two clk edges, then none), and the 200 ns after it are measured. clk rests within 0.1 mV of vss at tt, ss and ff with dcc parked near 4 mV (duty bench on commit 02ea23e).
+
+10.8 Settling run at ff with the pump's units split
+   The settling run of the two-run form holds the reference path, detector, pump, bias and filter as transistors, so the split units of 3.9 doubled its device count, and it took 17.1 minutes of one core at ff where it had taken 6.4 (clean-clone CI run of commit e590b42). It now joins the units as the other nominal loop decks do.
+
+10.9 Pre-runs at tt with the pump's units split
+   In the same CI run every pre-run at tt stopped with "timestep too small" at 0.16 ns, at node ref_in, from each of the four snapshot points and at three nbias levels, so the loop bench failed at tt. The same deck ran with a 4 ps largest step, with gear integration, or with 1 Gohm shunts (scratch runs). The loop decks now use the 1 Gohm of ff at every corner, which needs no per-corner setting.

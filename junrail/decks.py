@@ -18,10 +18,12 @@ PLL = ".include {}\n".format(ROOT / "circuits" / "pll.sp")
 # in the tuning decks. It adds at most 74 pA a node, against nanoamperes
 # of leakage, and about 0.01 ps of phase error through the 27 uA pump.
 SHUNT = ".options rshunt=1e10\n"
-# With the duty corrector in the netlist the operating point at ff is
-# found with none of the starting-value sets at 10 Gohm, and at once with
-# 1 Gohm. That adds 0.4 nA into nbias, about 0.06 ps of phase error.
-LOOP_SHUNTS = {"ff": ".options rshunt=1e9\n"}
+# The whole loop uses 1 Gohm at every corner. With the duty corrector in
+# the netlist the operating point at ff was found with none of the
+# starting-value sets at 10 Gohm, and with the pump's units split every
+# pre-run at tt stopped with "timestep too small" at 0.16 ns, and both run
+# at 1 Gohm. That adds 0.4 nA into nbias, about 0.06 ps of phase error.
+LOOP_SHUNT = ".options rshunt=1e9\n"
 PLL_PORTS = ("ref_in clk_out band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 "
              "force park sel rst_n vdd 0")
 
@@ -209,7 +211,7 @@ Xpll {PLL_PORTS} pll
 Cload clk_out 0 {{20f*cscale}}
 {decoder_nodeset(vdd, band_of(levels), prefix="xpll.")}
 {replica_nodeset(prefix="xpll.")}
-{LOOP_SHUNTS.get(corner.name, SHUNT)}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
+{LOOP_SHUNT}.ic v(xpll.nbias)={nbias:.5f} v(xpll.xfilter.zero)={nbias:.5f}
 + {start}{extra_start}
 .tran 1p {stop_ns}n 0 {max_step}
 .control
