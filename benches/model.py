@@ -822,11 +822,6 @@ def open_loop(corner, lock, starts, tolerance, step):
             kv = (frequency - last_frequency) / (nbias - last_nbias)
         last_nbias, last_frequency = nbias, frequency
         nbias += (target - frequency) / kv
-
-        # The corrected run is expected on frequency, where the regular
-        # train needs two feedback periods after the divider's first edges,
-        # so it starts as long as an extended pre-run.
-        stop_ns = max(stop_ns, PRERUN_NS + EXTEND_NS)
     else:
         raise measure.MeasureError(f"no regular feedback train on frequency after {PRERUNS + EXTENSIONS} pre-runs")
     first = feedback[chosen]
