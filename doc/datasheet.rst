@@ -151,7 +151,7 @@ model   command       the measured inputs of section 5, bandwidth and peaking pe
                       the start-up settling, and the cold start and lost reference of the real-number loop
 duty    command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
                       nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
-switch  deck and post narrowest clk_out pulse over 16 cases as a share of the faster clock's period, the steady PLL
+switch  deck and post narrowest clk_out pulse over 18 cases as a share of the faster clock's period, the steady PLL
                       pulses through the switch, the timeout of a stopped PLL clock and the deck's own CPU
 vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
 ripple  command       peak-to-peak time error at clk for 10 mV of 50 MHz ripple on every supply, nbias held
@@ -163,7 +163,7 @@ divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
 ======= ============= ===================================================================================================
 
-The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. The bands rise in frequency at vmid, so it measures them at vmid from band 5 towards 4.0 GHz until the target is bracketed, which finds the band nearest in frequency, as search keeps it, with two or three settled points instead of eight. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The first runs 8 ns, and every corrected one 12 ns, because it is expected on frequency and needs two feedback periods after the divider's first edges. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
+The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. The bands rise in frequency at vmid, so it measures them at vmid from band 5 towards 4.0 GHz until the target is bracketed, which finds the band nearest in frequency, as search keeps it, with two or three settled points instead of eight. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
 
 In the whole form the pre-runs come within 0.03 % of 4.0 GHz, and the closed run starts with the reference leading the feedback by 100 ps at the PFD and runs 200 ns. The model is given the step that the transistors saw at the first edge, and step_error_pct is the largest difference of the two phase errors over all cycles, as a share of that step. The reference spur is the largest of the first three harmonics of the reference in the time error of vco_clk's rising edges over the settled tail, against a fitted line and drift, given as pi f0 A relative to the carrier for a time error of amplitude A.
 
@@ -341,31 +341,102 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-The CPU that each command bench and the switch deck printed is listed below, in minutes of one core (pump and divider from the runs named above, logic from run a627f59, the others from the runs of this section; duty without its settling runs, about 2.5 minutes a corner). Joining the parallel units of the decks without offsets (failure notes, 10.3) made room for the corrector in the loop bench. The switch deck printed no CPU before its cases were shortened. On the same machine as the runs of this section, the deck of commit 5763622 took 3.7 to 4.3 minutes a corner over its whole signoff sim command, against 1.2 to 1.3 minutes for that of commit 129f446, and 8 to 10 minutes were seen in the runs made while it was repaired. With the three faults, which rerun the model, logic and switch benches, and without pump and divider, a sign-off run took about 240 core-minutes before the switch deck was shortened, over the 200 aimed at. That total has not been measured again, and it stays listed (ci_cpu).
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit d301b31, in minutes of one core. In that run the loop at tt stopped in its pre-runs (failure notes, 10.10), and the run was stopped in its faults, so the loop at tt and the faults are not in it. The faults rerun the model, switch and logic benches at every corner, so each costs about as much as its bench.
 
-=================== ======= ==== ====
-Bench (CPU minutes) tt      ss   ff
-=================== ======= ==== ====
-loop                26.9    23.6 20.5
-model               11.7    8.2  10.1
-duty                7.9     10.3 8.1
-vco                 4.5     2.7  3.2
-ripple              2.3     2.0  3.3
-pump                not run 8.5  9.1
-pbias               2.6     0.9  1.2
-divider             5.0     8.3  8.0
-logic               2.5     \-   \-
-switch              1.23    1.20 1.15
-=================== ======= ==== ====
+=================== ============ ===== ===== =====
+Bench (CPU minutes) tt           ss    ff    sum
+=================== ============ ===== ===== =====
+loop                not measured 17.86 19.06 36.9
+model               15.06        11.34 13.75 40.1
+duty                7.25         10.36 7.92  25.5
+switch              2.58         2.63  2.12  7.3
+vco                 5.95         3.33  4.22  13.5
+ripple              2.60         2.46  3.92  9.0
+pbias               3.82         1.34  1.80  7.0
+logic               1.91         \-    \-    1.9
+=================== ============ ===== ===== =====
+
+With about 20 minutes for the loop at tt and the three faults (model about 40, switch about 7, logic about 2), a sign-off run takes about 210 core-minutes against the 200 aimed at, which stays listed (ci_cpu). The model bench rose from 33 minutes in the run of commit 5763622 to 40, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them.
+
+The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
+
+1. Switch deck, from 3.7 to 4.3 minutes a corner to about 1.2 on the same machine: the 4.0 and 3.0 GHz phase sweeps keep one phase each, because no phase moved their narrowest pulse by more than 0.07 % and all stayed above the 4.5 GHz cases. The 4.5 GHz handovers start from the reference-selected state that a whole handover reaches, which the post script checks node by node, and run 3.3 ns instead of 15.7, because the reference side's enable after a handover does not depend on the PLL's phase and the retune, power-up and stopped cases still show it. The power-up runs end after their first whole reference pulse. The stopped-clock case was added at -40 and 125 C (failure notes, 6.15).
+2. Loop bench: the band search measures bands at vmid from band 5 until 4.0 GHz is bracketed, two or three points instead of eight, and keeps the same band because the bands rise in frequency. The settling run of the two-run form joins the pump and bias units, 5.3 minutes at ff against 17.1 without (failure notes, 10.8).
+3. Model bench: one settled point at vmid a band instead of two, because the Kv at vmid that the second gave is printed by the vco bench and used by no row, and a second point 20 mV above vmid only in the bands that search does not keep, which the table needs. The pump-current deck joins its units (failure notes, 3.13).
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 
 9. Wire loads and crossings
 ---------------------------
 
-On ASAP7 nothing analog is drawn, so in place of extraction every bench is to be rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V). `make wires` and `make crossings` do this, and `make wires` writes each row's margin at 1x and 2x wire load against the sign-off run of the same commit. Neither was run for this datasheet, which is the first with the duty corrector in the loop, so both stay on the pending list.
+On ASAP7 nothing analog is drawn, so in place of extraction every bench was rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the four crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and tt at 0.735 V). `make wires` and `make crossings` run the same benches. The runs below were made bench by bench with signoff sim on the commits named, while the design was finished, and every bench's netlist and deck at its commit equals the released one except where a note says otherwise.
 
-The divider bench alone was run at the four crossings while it was written (on the circuits of commit 2db5f99, with six counted periods a case). It counted exactly at 1.4, 4.0 and 7.0 GHz for every div_sel at every crossing, and counted exactly up to 11.75 GHz, the highest frequency tried, at tt, ss, ff and every crossing. The PFD's reset on-time was measured at two crossings while the PFD was designed and is 86 ps at ss and -40 C, outside its 30 to 40 ps aim, which stays listed.
+9.1 Wire loads
+~~~~~~~~~~~~~~
+
+The table gives each row's margin to its limit at 1x wire load (the clean-clone CI run of commit d301b31, whose loop at tt stopped in its pre-runs, with the loop rows at ss and ff read from the bench's printed figures) and at 2x, written by python -m junrail.margins from the two runs' figures. The runs at 2x are: vco, ripple, pbias and duty on commit f6a534b, switch on 087ab22, and loop, model and pump on f1f8831. There the loop at tt and ss ran with 10 Gohm shunts, before the loop decks took 1 Gohm at every corner (failure notes, 10.9), and the model at ff found no operating point for one pump-current point (failure notes, 3.13), so the model's rows at 2x are at tt and ss only, read from the bench's printed figures. A positive margin is met.
+
+====================== ============ ======= ======= ====== ======= ======= =======
+Row                    Limit        tt 1x   tt 2x   ss 1x  ss 2x   ff 1x   ff 2x
+====================== ============ ======= ======= ====== ======= ======= =======
+range_low              <= 3 GHz     +1.28   +1.28   +1.51  +1.5    +1.09   +1.08
+range_high             >= 4.5 GHz   +1.31   +1.31   +0.46  +0.458  +1.99   +2
+band_overlap           >= 10 %      +53     +53.4   +45.8  +46.3   +56.6   +56.9
+static_phase_error     <= 25 ps     not run +24.9   +19.8  +20.4   +24.4   +21.9
+duty_low               >= 48.5 %    +1.09   +1.09   +1.14  +1.12   +1.08   +1.07
+duty_high              <= 51.5 %    +0.858  +0.858  +0.816 +0.829  +0.851  +0.854
+mismatch_sigma         >= 15 mV     +0      +0      +0     +0      +0      +0
+mismatch_seeds         >= 20        +0      +0      +0     +0      +0      +0
+jitter                 <= 4 ps      +2.43   +2.43   +2.22  +2.22   +2.75   not run
+bandwidth_low          >= 5 MHz     +3.25   +3.47   +1.68  +1.76   +5.27   not run
+bandwidth_high         <= 15 MHz    +6.41   +6.27   +6.8   +6.75   +3.41   not run
+peaking                <= 2 dB      +1.23   +1.25   +1.24  +1.25   +0.951  not run
+cold_start             <= 2 us      +0.476  +0.476  +0.604 +0.476  +0.476  not run
+lost_reference         <= 8 periods +1.28   +1.28   +1.43  +1.42   +1.06   not run
+switch_pulse           >= 45 %      +3.29   +3.11   +2.64  +2.46   +3.55   +3.39
+pbias_phase_margin     >= 45 deg    +42.7   +42.6   +43.7  +43.7   +41     +40.8
+power                  <= 20 mW     not run +17.4   +17.6  +17.6   +16.7   +16.7
+model_agreement        <= 20 %      not run +5.3    +4.62  +5.34   +15.7   +14.5
+lock_typical           >= 1         not run +0      +0     +0      +0      +0
+lock_corners           >= 1         not run +0      +0     +0      +0      +0
+reference_spur         >= 35 dB     not run +26.5   +34.4  +32.6   +28.2   +28
+supply_ripple          <= 20 ps     -160    -162    -146   -146    -159    -161
+corrector_phase_margin >= 45 deg    +27     +26.5   +32    +31.5   +22.7   not run
+corrector_stopped_gain <= 0.01      +0.01   +0.01   +0.01  +0.01   +0.01   not run
+corrector_jitter       <= 0.3 ps    +0.214  +0.213  +0.216 +0.215  +0.221  not run
+duty_drift             <= 0.1 %     +0.0589 +0.0592 +0.065 +0.0499 +0.0475 +0.0555
+duty_clamp_swing       >= 90 %      +11.8   +11.7   +11.3  +11.2   +12     +11.9
+duty_clamp_count       <= 0         +0      +0      +0     +0      +0      +0
+duty_stopped_edges     <= 0         +0      +0      +0     +0      +0      +0
+duty_stopped_rail      <= 7 mV      +7      +7      +6.94  +6.94   +7      +7
+switch_timeout         <= 8 cycles  +1.89   +1.88   +1.62  +1.61   +1.94   +1.93
+====================== ============ ======= ======= ====== ======= ======= =======
+
+Every row met at 1x stays met at 2x, and supply_ripple, a stretch row, stays missed by the same amount. The benches without rows gave, at 2x: pump headroom 5.1, 14.6 and 4.0 % at tt, ss and ff, as at 1x, and up-down mismatch sigma 7.36, 5.91 and 8.53 % over the 20 seeds, as at 1x, with reset on-times of 30.0 to 49.3, 35.1 to 49.2 and 29.0 to 62.6 ps over the seeds; divider no count error at any case, exact up to 11.75 GHz at every corner (commit 5763622, whose divider and counter are the released ones).
+
+9.2 Crossings
+~~~~~~~~~~~~~
+
+The table lists the figures of the shortest benches at the four crossings: vco, pbias and switch at ss and -40 C and ff and 125 C on commit f6a534b, and at tt at 0.665 and 0.735 V on 087ab22 (whose switch deck adds only the input wire loads), model and pump on e590b42 (commit e590b42 differs from the release only in the loop bench), and divider on 5763622.
+
+=============================== ============= ============= ============= ==============
+Figure                          ss, -40 C     ff, 125 C     tt, 0.665 V   tt, 0.735 V
+=============================== ============= ============= ============= ==============
+range_low, fmin (GHz)           no op. point  1.77          1.77          1.68
+range_high, fmax (GHz)          no op. point  5.81          5.92          5.69
+band_overlap (%)                no op. point  52.8          62.8          62.5
+pbias_phase_margin (deg)        no op. point  86.5          88.3          87.1
+switch_pulse (%)                47.70         48.59         48.37         48.17
+switch_timeout (cycles)         6.38          6.06          6.14          6.10
+divider count errors            0             0             0             0
+bandwidth, least to most (MHz)  9.45 to 10.68 7.14 to 7.83  8.48 to 8.67  not finished
+peaking, worst (dB)             0.47          1.53          0.73          not finished
+PFD on-time, UP and DN (ps)     93.9, 91.6    27.2, 24.3    46.2, 44.0    not finished
+=============================== ============= ============= ============= ==============
+
+Every row measured at a crossing is met. The model bench gave its bandwidth, peaking and on-time at three crossings and then ran past its 45-minute limit, because it ran at low priority beside a CI run on the same machine, and at tt and 0.735 V its held-bias deck stopped with an ngspice error. Its jitter, cold start and lost-reference figures and the pump bench at the crossings are therefore not measured. The vco and pbias benches found no operating point for one tuning level at ss and -40 C. The divider counted exactly up to 11.75 GHz at every crossing.
+
+The PFD's reset on-time misses its 30 to 40 ps at three crossings: 93.9 ps at ss and -40 C, 24.3 to 27.2 ps at ff and 125 C and 44.0 to 46.2 ps at tt and 0.665 V. The ramp of failure notes 2.1 balances process against temperature only along the diagonal of the corners. The loop was not run at the crossings, and the reset path is not mended in this release, so crossings stays listed.
 
 10. Open items
 --------------

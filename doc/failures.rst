@@ -351,3 +351,6 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 10.9 Pre-runs at tt with the pump's units split
    In the same CI run every pre-run at tt stopped with "timestep too small" at 0.16 ns, at node ref_in, from each of the four snapshot points and at three nbias levels, so the loop bench failed at tt. The same deck ran with a 4 ps largest step, with gear integration, or with 1 Gohm shunts (scratch runs). The loop decks now use the 1 Gohm of ff at every corner, which needs no per-corner setting.
+
+10.10 Pre-runs of two lengths
+   To save one pre-run, the corrected pre-runs were started 12 ns long where the first is 8 ns. The ring's mean frequency from 2 ns to the end then differs between the two lengths, because the ring is still settling, and in the clean-clone CI run of commit d301b31 the pre-runs at tt measured 4.0022, 4.0024, 4.0016 and 4.0024 GHz for nbias steps of 0.07 to 0.17 mV, never came within the 0.03 % tolerance, and the secant ran off. Every pre-run again starts 8 ns long, and only the last is extended.
