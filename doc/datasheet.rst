@@ -193,50 +193,51 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from signoff sim runs of each bench at tt, ss and ff on this release's circuits: loop on commit 8b7461d (tt, ss) and 247d23a (ff), model on 247d23a, duty on 02ea23e, and vco, pbias and ripple on 891d6f7 (runs named by commit in this section). The logic rows, whose circuits and bench did not change, are from the sign-off run of commit a627f59 (run a627f59), and the switch row is from signoff sim at tt, ss and ff on commit 129f446.
+The figures below come from the clean-clone CI run of commit d301b31, one sign-off run of every bench at tt, ss and ff. Its loop at tt stopped in its pre-runs (failure notes, 10.10), so the loop rows at tt are not shown, and the loop rows at ss and ff are read from the bench's printed figures.
 
-========================== ================= ======== ======== ========= =================================
+========================== ================= ======== ======== ========= ===========================
 Row                        Limit             tt       ss       ff        Source, bench
-========================== ================= ======== ======== ========= =================================
+========================== ================= ======== ======== ========= ===========================
 range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transistors, vco
 range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  transistors, vco
 band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    transistors, vco
 pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
 jitter                     at most 4 ps      1.57 ps  1.78 ps  1.25 ps   model, model
-bandwidth_low              at least 5 MHz    8.25 MHz 6.69 MHz 10.27 MHz model, model
-bandwidth_high             at most 15 MHz    8.63 MHz 8.19 MHz 11.59 MHz model, model
+bandwidth_low              at least 5 MHz    8.25 MHz 6.68 MHz 10.27 MHz model, model
+bandwidth_high             at most 15 MHz    8.59 MHz 8.20 MHz 11.59 MHz model, model
 peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   model, model
-cold_start                 at most 2 us      1.40 us  1.52 us  1.52 us   model and RTL, model
-lost_reference             at most 8 periods 6.75     6.56     6.94      model and RTL, model
-logic_bench                no failed check   0        \-       \-        RTL, logic (run a627f59)
-logic_reset                no unknown        0        \-       \-        RTL, logic (run a627f59)
-lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
-static_phase_error         at most 25 ps     1.36 ps  4.62 ps  0.60 ps   transistors, loop
-model_agreement            at most 20 %      13.8 %   14.7 %   4.3 %     model and transistors, loop
-power                      at most 20 mW     2.63 mW  2.36 mW  3.30 mW   transistors, loop
-duty_low                   at least 48.5 %   49.58 %  49.64 %  49.58 %   transistors, duty
+cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   model and RTL, model
+lost_reference             at most 8 periods 6.72     6.57     6.94      model and RTL, model
+logic_bench                no failed check   0        \-       \-        RTL, logic
+logic_reset                no unknown        0        \-       \-        RTL, logic
+lock_typical, lock_corners locked (1)        \-       1        1         transistors, loop
+static_phase_error         at most 25 ps     \-       5.17 ps  0.57 ps   transistors, loop
+model_agreement            at most 20 %      \-       15.4 %   4.3 %     model and transistors, loop
+power                      at most 20 mW     \-       2.36 mW  3.30 mW   transistors, loop
+duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   transistors, duty
 duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
-switch_pulse               at least 45 %     48.62 %  47.66 %  48.59 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    56.0 dB  72.3 dB  61.8 dB   transistors, loop
+switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   transistors, switch
+reference_spur (stretch)   at least 35 dB    \-       69.4 dB  63.2 dB   transistors, loop
 supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
-========================== ================= ======== ======== ========= =================================
+========================== ================= ======== ======== ========= ===========================
 
-The project's own rows for the duty corrector are listed below, from the same runs.
+The project's own rows for the duty corrector and the clock switch are listed below, from the same run.
 
-====================== =============== ======== ======== ======== =====
-Row                    Limit           tt       ss       ff       Bench
-====================== =============== ======== ======== ======== =====
-corrector_phase_margin at least 45 deg 72.0 deg 77.0 deg 67.7 deg model
-corrector_stopped_gain at most 0.01    2e-26    5e-18    1e-32    model
-corrector_jitter       at most 0.3 ps  0.086 ps 0.084 ps 0.079 ps model
-duty_drift             at most 0.1 %   0.042 %  0.035 %  0.053 %  duty
-duty_clamp_swing       at least 90 %   101.8 %  101.3 %  102.0 %  duty
-duty_clamp_count       at most 0       0        0        0        duty
-duty_stopped_edges     at most 0       0        0        0        duty
-duty_stopped_rail      at most 7 mV    0.001 mV 0.060 mV 0.000 mV duty
-====================== =============== ======== ======== ======== =====
+====================== ================ ======== ======== ======== ======
+Row                    Limit            tt       ss       ff       Bench
+====================== ================ ======== ======== ======== ======
+corrector_phase_margin at least 45 deg  72.0 deg 77.0 deg 67.7 deg model
+corrector_stopped_gain at most 0.01     2e-26    5e-18    1e-32    model
+corrector_jitter       at most 0.3 ps   0.086 ps 0.084 ps 0.079 ps model
+duty_drift             at most 0.1 %    0.041 %  0.035 %  0.052 %  duty
+duty_clamp_swing       at least 90 %    101.8 %  101.3 %  102.0 %  duty
+duty_clamp_count       at most 0        0        0        0        duty
+duty_stopped_edges     at most 0        0        0        0        duty
+duty_stopped_rail      at most 7 mV     0.001 mV 0.060 mV 0.000 mV duty
+switch_timeout         at most 8 cycles 6.11     6.38     6.06     switch
+====================== ================ ======== ======== ======== ======
 
 The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (model bench on commit 247d23a).
 
