@@ -193,7 +193,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit d301b31, one sign-off run of every bench at tt, ss and ff. Its loop at tt stopped in its pre-runs (failure notes, 10.10), so the loop rows at tt are not shown, and the loop rows at ss and ff are read from the bench's printed figures.
+The figures below come from the clean-clone CI run of commit 36e34d8, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone).
 
 ========================== ================= ======== ======== ========= ===========================
 Row                        Limit             tt       ss       ff        Source, bench
@@ -210,16 +210,16 @@ cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   model a
 lost_reference             at most 8 periods 6.72     6.57     6.94      model and RTL, model
 logic_bench                no failed check   0        \-       \-        RTL, logic
 logic_reset                no unknown        0        \-       \-        RTL, logic
-lock_typical, lock_corners locked (1)        \-       1        1         transistors, loop
-static_phase_error         at most 25 ps     \-       5.17 ps  0.57 ps   transistors, loop
-model_agreement            at most 20 %      \-       15.4 %   4.3 %     model and transistors, loop
-power                      at most 20 mW     \-       2.36 mW  3.30 mW   transistors, loop
+lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
+static_phase_error         at most 25 ps     1.29 ps  5.17 ps  0.58 ps   transistors, loop
+model_agreement            at most 20 %      8.3 %    15.4 %   4.3 %     model and transistors, loop
+power                      at most 20 mW     2.63 mW  \-       \-        transistors, loop
 duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   transistors, duty
 duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
 switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    \-       69.4 dB  63.2 dB   transistors, loop
+reference_spur (stretch)   at least 35 dB    55.5 dB  69.4 dB  61.8 dB   transistors, loop
 supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
 ========================== ================= ======== ======== ========= ===========================
 
@@ -342,22 +342,24 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit d301b31, in minutes of one core. In that run the loop at tt stopped in its pre-runs (failure notes, 10.10), and the run was stopped in its faults, so the loop at tt and the faults are not in it. The faults rerun the model, switch and logic benches at every corner, so each costs about as much as its bench.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 36e34d8, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner. The model fault's figure was not yet printed when this table was written, and it reruns the model bench, which took 35.7 minutes in the same run.
 
-=================== ============ ===== ===== =====
-Bench (CPU minutes) tt           ss    ff    sum
-=================== ============ ===== ===== =====
-loop                not measured 17.86 19.06 36.9
-model               15.06        11.34 13.75 40.1
-duty                7.25         10.36 7.92  25.5
-switch              2.58         2.63  2.12  7.3
-vco                 5.95         3.33  4.22  13.5
-ripple              2.60         2.46  3.92  9.0
-pbias               3.82         1.34  1.80  7.0
-logic               1.91         \-    \-    1.9
-=================== ============ ===== ===== =====
+=========================== ===== ===== ===== =====
+Bench or fault (CPU min)    tt    ss    ff    sum
+=========================== ===== ===== ===== =====
+loop                        20.87 17.29 19.44 57.6
+model                       13.43 10.19 12.12 35.7
+duty                        7.57  10.50 7.48  25.6
+switch                      2.21  2.28  2.09  6.6
+vco                         6.22  3.58  4.54  14.3
+ripple                      2.14  1.79  3.21  7.1
+pbias                       3.38  1.18  1.41  6.0
+logic                       1.61  \-    \-    1.6
+logic fault                 1.66  \-    \-    1.7
+switch fault                2.01  2.10  2.27  6.4
+=========================== ===== ===== ===== =====
 
-With about 20 minutes for the loop at tt and the three faults (model about 40, switch about 7, logic about 2), a sign-off run takes about 210 core-minutes against the 200 aimed at, which stays listed (ci_cpu). The model bench rose from 33 minutes in the run of commit 5763622 to 40, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them.
+The benches and the two faults above took 162.6 core-minutes, and with the model fault at about the model bench's 35.7 a sign-off run takes about 198, within the 200 aimed at but with nothing left for the flow and its fault (8 in the budget), so it stays listed (ci_cpu). The loop (57.6 against 55) and the model (35.7 against 30) are over their budgets, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them, and joining them in the other block decks is the next step. The CI run took about 23 minutes for the benches (1370 s) on eight cores.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 

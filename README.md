@@ -20,7 +20,7 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit d301b31, named in the datasheet (doc/datasheet.rst, section 8). Its loop at tt stopped in its pre-runs, so the loop rows at tt are not shown there. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending.
+The figures below come from the clean-clone CI run of commit 36e34d8, named in the datasheet (doc/datasheet.rst, section 8). Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -36,19 +36,19 @@ The figures below come from the clean-clone CI run of commit d301b31, named in t
 | lost_reference | at most 8 periods | 6.72 | 6.57 | 6.94 | model and RTL, model |
 | logic_bench | no failed check | 0 | - | - | RTL, logic |
 | logic_reset | no unknown | 0 | - | - | RTL, logic |
-| lock_typical, lock_corners | locked (1) | - | 1 | 1 | transistors, loop |
-| static_phase_error | at most 25 ps | - | 5.17 ps | 0.57 ps | transistors, loop |
-| model_agreement | at most 20 % | - | 15.4 % | 4.3 % | model and transistors, loop |
-| power | at most 20 mW | - | 2.36 mW | 3.30 mW | transistors, loop |
+| lock_typical, lock_corners | locked (1) | 1 | 1 | 1 | transistors, loop |
+| static_phase_error | at most 25 ps | 1.29 ps | 5.17 ps | 0.58 ps | transistors, loop |
+| model_agreement | at most 20 % | 8.3 % | 15.4 % | 4.3 % | model and transistors, loop |
+| power | at most 20 mW | 2.63 mW | - | - | transistors, loop |
 | duty_low | at least 48.5 % | 49.59 % | 49.64 % | 49.58 % | transistors, duty |
 | duty_high | at most 51.5 % | 50.64 % | 50.68 % | 50.65 % | transistors, duty |
 | mismatch_sigma | at least 15 mV | 15 mV | 15 mV | 15 mV | duty |
 | mismatch_seeds | at least 20 | 20 | 20 | 20 | duty |
 | switch_pulse | at least 45 % | 48.29 % | 47.64 % | 48.55 % | transistors, switch |
-| reference_spur (stretch) | at least 35 dB | - | 69.4 dB | 63.2 dB | transistors, loop |
+| reference_spur (stretch) | at least 35 dB | 55.5 dB | 69.4 dB | 61.8 dB | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | transistors, ripple (unmet) |
 
-The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run takes about 210 core-minutes against the 200 aimed at (datasheet, section 8).
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run takes about 198 core-minutes against the 200 aimed at, with nothing left for the flow (datasheet, section 8).
 
 ## 3. Use
 
