@@ -342,7 +342,7 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 36e34d8, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner. The model fault's figure was not yet printed when this table was written, and it reruns the model bench, which took 35.7 minutes in the same run.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 36e34d8, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner.
 
 =========================== ===== ===== ===== =====
 Bench or fault (CPU min)    tt    ss    ff    sum
@@ -357,9 +357,10 @@ pbias                       3.38  1.18  1.41  6.0
 logic                       1.61  \-    \-    1.6
 logic fault                 1.66  \-    \-    1.7
 switch fault                2.01  2.10  2.27  6.4
+model fault                 15.70 10.81 14.58 41.1
 =========================== ===== ===== ===== =====
 
-The benches and the two faults above took 162.6 core-minutes, and with the model fault at about the model bench's 35.7 a sign-off run takes about 198, within the 200 aimed at but with nothing left for the flow and its fault (8 in the budget), so it stays listed (ci_cpu). The loop (57.6 against 55) and the model (35.7 against 30) are over their budgets, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them, and joining them in the other block decks is the next step. The CI run took about 23 minutes for the benches (1370 s) on eight cores.
+The benches and faults took 203.7 core-minutes, over the 200 aimed at and with nothing left for the flow and its fault (8 in the budget), so it stays listed (ci_cpu). The loop (57.6 against 55) and the model (35.7 against 30) are over their budgets, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them, and joining them in the other block decks is the next step. The CI run took about 23 minutes for the benches (1370 s) on eight cores.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 

@@ -179,7 +179,7 @@ The corner runs met every binding row at tt, ss and ff except lock at tt and the
      - The two-run form was taken only above 60 minutes, against the specification's 30, and a sign-off run took about 350 core-minutes.
      - major
      - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. Decks without offsets join parallel units into one device (failure notes, 10.3). Every bench prints its CPU, and the switch deck, the loop bench's band search, the model bench's settled points and the two-run form's settling run were cut (datasheet, section 8).
-     - loop bench form printed at every corner; every bench's CPU in the clean-clone CI run of commit 36e34d8, about 198 core-minutes with the faults, which leaves nothing for the flow, and the loop and model over their budgets because the split pump and bias units cost every block deck that holds bias (ci_cpu on the pending list).
+     - loop bench form printed at every corner; every bench's CPU in the clean-clone CI run of commit 36e34d8, 203.7 core-minutes with the faults, over 200, and the loop and model over their budgets because the split pump and bias units cost every block deck that holds bias (ci_cpu on the pending list).
    * - D4
      - With the ring stopped, an AC-coupled first stage closes a DC loop through the buffer with a gain several hundred times the running one.
      - major

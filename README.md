@@ -48,7 +48,7 @@ The figures below come from the clean-clone CI run of commit 36e34d8, named in t
 | reference_spur (stretch) | at least 35 dB | 55.5 dB | 69.4 dB | 61.8 dB | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | transistors, ripple (unmet) |
 
-The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run takes about 198 core-minutes against the 200 aimed at, with nothing left for the flow (datasheet, section 8).
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run takes 203.7 core-minutes against the 200 aimed at (datasheet, section 8).
 
 ## 3. Use
 
