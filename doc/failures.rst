@@ -320,6 +320,12 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
    In the loop bench of commit f6e8f4e at tt the divider's starting state gave feedback edges at 33.5 ps and 1.09 ns before its count settled. The bench cleared the detector after the first and placed the reference 100 ps ahead of the second, but the regular train came about 400 ps later, so the loop started far off, slipped and had not settled by 200 ns (phase error spread 52.8 ps over the last window, loop bench run at tt). ss and ff locked in the same run. The fix proposed then, a reference placed against the first regular feedback edge with the detector cleared after every earlier one, was made and did not lock either. The cause was in the detector (10.1).
 
 
+9.19 Switch deck refused at doubled wire load
+   signoff sim with cwire = 0.3 fF refused the switch bench, because the deck itself never used {cwire} and only its cell did (run on commit f6a534b). The deck now puts a wire load on the switch's ref, pll, sel and rst_n nets, and it ran at 2x on commit 087ab22.
+
+9.20 No operating point at ss and -40 C in the vco and pbias benches
+   At the crossing ss and -40 C the vco bench found no operating point for the level above vmid in band 2, and the pbias bench none for band 1, both with "timestep too small" in the transient operating point (signoff sim on commit f6a534b). Neither bench tries a nudged level as the model bench does, and neither was changed, so their rows at that crossing are not measured (crossings on the pending list).
+
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------
 
