@@ -5,7 +5,7 @@
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +32,7 @@ NO_LOCK_US = 6.0                 # the real-number run's own limit
 
 TUNE_NS = 2.0
 TUNE_FROM_NS = 0.5
-TUNE_STEP_PS = 2
+TUNE_STEP_PS = 3
 
 KICKS = 24
 KICK_SPACING = 3 + 1 / KICKS     # periods, so the kicks step through the cycle
@@ -47,6 +47,8 @@ L_REF_DBC = -150.0
 F_LOW, F_HIGH = 10e3, 100e6
 UNIT_CURRENT = 2e-6
 CELSIUS = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
+COLD, HOT = -40.0, 125.0
+CROSSING_SUPPLIES = (0.665, 0.735)
 
 # noise groups, by instance prefix of the bias deck
 GROUPS = {
@@ -180,7 +182,7 @@ def lock_points(corner, fvmid, chosen):
 def held_frequencies(corner, band, runs, name, run_ns=TUNE_NS, step_ps=TUNE_STEP_PS, kicks=None, columns=None):
     text = blocks.held_ring(corner, band, runs, run_ns, step_ps, name, kicks=kicks, columns=columns)
     outputs = [f"{name}_{index}.txt" for index in range(len(runs))]
-    spice.run_deck(corner.folder, name, text, outputs)
+    spice.run_deck(corner.folder, name, text, outputs, merge=True)
     return [measure.read_wrdata(corner.folder / output, t_stop=run_ns * 1e-9) for output in outputs]
 
 
@@ -210,7 +212,7 @@ def sensitivities(corner, lock, with_nfix):
 def replica_response(corner, lock, snapshot, prefix):
     """pbias over nbias through the replica loop, and the bias noise referred to frequency."""
     text = blocks.bias_response(corner, lock.band, lock.nbias, snapshot, lock.k_nfix, lock.k_pbias, prefix)
-    spice.run_deck(corner.folder, prefix, text, [f"{prefix}_ac.txt", f"{prefix}_noise.raw"])
+    spice.run_deck(corner.folder, prefix, text, [f"{prefix}_ac.txt", f"{prefix}_noise.raw"], merge=True)
     wave = measure.read_wrdata(corner.folder / f"{prefix}_ac.txt", scale="frequency")
     response = wave["pbias_re"] + 1j * wave["pbias_im"]
     return wave["frequency"], response
@@ -334,10 +336,17 @@ def pump_noise(corner, code, output, on_time):
     return frequency, total * on_time * F_REF
 
 
-def pfd_on_time(corner):
+def pfd_on_time(corner, vdd=None, celsius=None, name="pfd"):
+    """UP and DN widths with the edges aligned, at the corner or at another supply or temperature."""
     period_ns, cycles = 4.0, 3
-    spice.run_deck(corner.folder, "pfd", blocks.pfd_on_time(corner, period_ns, cycles, "pfd"), ["pfd.txt"])
-    wave = measure.read_wrdata(corner.folder / "pfd.txt", t_stop=period_ns * cycles * 1e-9)
+    if vdd is not None:
+        corner = replace(corner, vdd=vdd)
+    text = blocks.pfd_on_time(corner, period_ns, cycles, name)
+    if celsius is not None:
+        includes = spice.include_lines(corner)
+        text = text.replace(includes, f"{includes}.temp {celsius:g}\n", 1)
+    spice.run_deck(corner.folder, name, text, [f"{name}.txt"], merge=True)
+    wave = measure.read_wrdata(corner.folder / f"{name}.txt", t_stop=period_ns * cycles * 1e-9)
     level = corner.vdd / 2
     widths = []
     for column in ("v(up)", "v(dn)"):
@@ -348,6 +357,21 @@ def pfd_on_time(corner):
             raise measure.MeasureError(f"{column}: {len(last)} pulses in the last cycle, 1 expected")
         widths.append(float(last[0]))
     return widths
+
+
+def pfd_crossings(corner):
+    """On-times at the crossings of the specification's ranges that the corner's run reaches.
+
+    The reset ramp trades process against temperature, so a slow or fast
+    run is repeated at the far end of the temperature range, and a typical
+    one at both ends of the supply range.
+    """
+    if corner.name == "tt":
+        return {f"vdd {vdd:.3f} V": pfd_on_time(corner, vdd=vdd, name=f"pfd_{k}")
+                for k, vdd in enumerate(CROSSING_SUPPLIES)}
+    celsius = temperature(corner) - 273.15
+    far = COLD if celsius > (COLD + HOT) / 2 else HOT
+    return {f"{far:g} C": pfd_on_time(corner, celsius=far, name="pfd_0")}
 
 
 def filter_values(corner):
@@ -411,6 +435,13 @@ def main():
     on_up, on_dn = pfd_on_time(corner)
     print(f"pfd_on_up_ps = {on_up * 1e12:.2f}")
     print(f"pfd_on_dn_ps = {on_dn * 1e12:.2f}")
+    if not loop_form:
+        widths = [on_up, on_dn]
+        for case, (up, dn) in pfd_crossings(corner).items():
+            print(f"# detector at {case}: on-time UP {up * 1e12:.2f} ps, DN {dn * 1e12:.2f} ps")
+            widths += [up, dn]
+        print(f"pfd_on_min_ps = {min(widths) * 1e12:.2f}")
+        print(f"pfd_on_max_ps = {max(widths) * 1e12:.2f}")
     outputs = sorted({0.25, round(vmid, 5), 0.45} | {round(float(lock.nbias), 5) for lock in locks.values()})
     currents = pump_currents(corner, outputs)
     for code in range(1, 16):

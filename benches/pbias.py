@@ -217,11 +217,12 @@ def main():
         # operating point tried at tt and ff. Without them is the fallback.
         outputs = {mode: f"loop_{band}_{mode}.txt" for mode in MODES}
         try:
-            result = spice.run_deck(corner.folder, f"loop_{band}", deck(corner, band, outputs), outputs.values())
+            result = spice.run_deck(corner.folder, f"loop_{band}", deck(corner, band, outputs), outputs.values(),
+                                    merge=True)
         except spice.SpiceError:
             print(f"# band {band}: no operating point from the starting values, tried without them")
             result = spice.run_deck(corner.folder, f"loop_{band}_plain", deck(corner, band, outputs, start=False),
-                                    outputs.values())
+                                    outputs.values(), merge=True)
         cpu += result.cpu_seconds
         levels = operating_pbias(result.log, len(MODES))
         for (mode, output), pbias in zip(outputs.items(), levels):

@@ -159,7 +159,7 @@ def run_ripple(corner, band, nbias, name, amplitude=RIPPLE_V, rippled=SUPPLIES, 
     stop_ns = start_ns + periods * 1e9 / RIPPLE_HZ + 0.1
     output = f"{name}.txt"
     text = ripple_deck(corner, band, nbias, stop_ns, output, amplitude, rippled, start_ns, step_ps)
-    cpu = spice.run_deck(corner.folder, name, text, [output]).cpu_seconds
+    cpu = spice.run_deck(corner.folder, name, text, [output], merge=True).cpu_seconds
     return measure.read_wrdata(corner.folder / output, t_stop=stop_ns * 1e-9), cpu
 
 

@@ -78,7 +78,7 @@ def tune(corner, band, levels, middle):
     template = f"tune_{band}_{{level}}.txt"
     outputs = [template.format(level=k) for k in range(len(levels))]
     text = decks.vco_tuning(corner, band, levels, hold, template, MAX_STEP)
-    cpu = spice.run_deck(corner.folder, f"tune_{band}", text, outputs).cpu_seconds
+    cpu = spice.run_deck(corner.folder, f"tune_{band}", text, outputs, merge=True).cpu_seconds
     points = [settled_point(corner.folder / output, corner.vdd, hold, k in middle)
               for k, output in enumerate(outputs)]
     with open(corner.folder / f"curve_{band}.txt", "w") as handle:

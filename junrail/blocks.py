@@ -152,7 +152,7 @@ def run_settled(corner, band, levels, run_ns, step_ps, name, nudge, tries):
     for attempt in range(tries + 1):
         text = settled_tuning(corner, band, levels, run_ns, step_ps, name)
         try:
-            return levels, spice.run_deck(corner.folder, name, text, outputs).cpu_seconds
+            return levels, spice.run_deck(corner.folder, name, text, outputs, merge=True).cpu_seconds
         except spice.SpiceError:
             if attempt == tries:
                 raise

@@ -9,6 +9,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from junrail.mismatch import merged_units
+
 
 class SpiceError(RuntimeError):
     pass
@@ -70,9 +72,15 @@ class RunResult:
     cpu_seconds: float
 
 
-def run_deck(folder, name, text, outputs=(), timeout=None):
-    """Run one deck in folder; fail on any ngspice error or a missing output file."""
+def run_deck(folder, name, text, outputs=(), timeout=None, merge=False):
+    """Run one deck in folder; fail on any ngspice error or a missing output file.
+
+    merge joins the identical parallel units of every subcircuit into one
+    device each (mismatch.merged_units), which a nominal deck may do.
+    """
     folder = Path(folder)
+    if merge:
+        text, _ = merged_units(text, folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)

@@ -342,7 +342,7 @@ def bias_settling(corner, sensitivities, frequency, folder=None, start_ns=BIAS_S
     """
     folder = Path(folder or corner.folder)
     output = f"{name}.txt"
-    result = spice.run_deck(folder, name, bias_deck(corner, output, start_ns), [output])
+    result = spice.run_deck(folder, name, bias_deck(corner, output, start_ns), [output], merge=True)
     columns = read_wrdata(folder / output, t_stop=(RAMP_NS + start_ns) * 1e-9)
     t = columns["time"]
     t0 = RAMP_NS * 1e-9

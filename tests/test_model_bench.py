@@ -96,3 +96,33 @@ def test_run_length_only_for_seeded_studies(monkeypatch):
         monkeypatch.setenv("JUNRAIL_RUN_NS", value)
         with pytest.raises(MeasureError):
             model_bench.run_ns()
+
+
+# ---------------------------------------------------------------- detector crossings
+@pytest.fixture
+def detector(monkeypatch):
+    calls = []
+
+    def pfd_on_time(corner, vdd=None, celsius=None, name="pfd"):
+        calls.append((vdd, celsius))
+        return 35e-12, 34e-12
+    monkeypatch.setattr(model_bench, "pfd_on_time", pfd_on_time)
+    return calls
+
+
+@pytest.mark.parametrize("name, celsius, far", [("ss", None, -40.0), ("ff", None, 125.0), ("ss", "-40", 125.0),
+                                                 ("ff", "125", -40.0)])
+def test_slow_and_fast_runs_go_to_the_far_temperature(detector, monkeypatch, name, celsius, far):
+    if celsius is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", celsius)
+    cases = model_bench.pfd_crossings(model_bench.spice.Corner(name, 0.7, None, None, None))
+    assert detector == [(None, far)]
+    assert list(cases) == [f"{far:g} C"]
+
+
+def test_typical_run_goes_to_both_supply_ends(detector, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    model_bench.pfd_crossings(model_bench.spice.Corner("tt", 0.7, None, None, None))
+    assert detector == [(0.665, None), (0.735, None)]
