@@ -182,7 +182,14 @@ def lock_points(corner, fvmid, chosen):
 def held_frequencies(corner, band, runs, name, run_ns=TUNE_NS, step_ps=TUNE_STEP_PS, kicks=None, columns=None):
     text = blocks.held_ring(corner, band, runs, run_ns, step_ps, name, kicks=kicks, columns=columns)
     outputs = [f"{name}_{index}.txt" for index in range(len(runs))]
-    spice.run_deck(corner.folder, name, text, outputs, merge=True)
+    # The joined deck's operating point once diverged (ff, lock point of N = 18,
+    # "timestep too small" at the first time point), so the same circuit
+    # with its units apart is the fallback.
+    try:
+        spice.run_deck(corner.folder, name, text, outputs, merge=True)
+    except spice.SpiceError as error:
+        print(f"# {name}: {error}, run again with the units apart")
+        spice.run_deck(corner.folder, name, text, outputs)
     return [measure.read_wrdata(corner.folder / output, t_stop=run_ns * 1e-9) for output in outputs]
 
 
@@ -602,6 +609,7 @@ START_NS = 0.02                  # short runs that try an operating point
 FREQUENCY_TOLERANCE = 3e-4
 RUN_NS = 200.0
 TAIL_FROM_NS = 60.0
+SLOWEST_MARGIN = 1.5             # on the model's slowest closed-loop time constant, beyond its 20 % agreement
 WHOLE_LIMIT_MIN = 30.0
 # The form is fixed by corner from recorded probes, never by the load of
 # the machine that runs the bench. The closed run took 17.1 minutes of one
@@ -905,8 +913,11 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
 
     compare_step(corner, lock, loop, currents, on_time, times, errors, "transistors")
 
-    # settled phase error and lock
-    result = measure.settled_lock(reference, feedback, tail_from=times[0] + TAIL_FROM_NS * 1e-9)
+    # settled phase error and lock, the fit no slower than the loop allows
+    slowest = max(-1 / pole.real for pole in model.closed_loop_poles(loop))
+    print(f"loop_slowest_tau_ns = {slowest * 1e9:.1f}")
+    result = measure.settled_lock(reference, feedback, tail_from=times[0] + TAIL_FROM_NS * 1e-9,
+                                  tau_max=SLOWEST_MARGIN * slowest)
     print(f"# lock decision: {result.reason}")
     print(f"spe_tau_ns = {result.tau_ns:.2f}")
     print(f"spe_remaining_ps = {result.remaining_ps:.3f}")

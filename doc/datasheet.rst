@@ -367,6 +367,8 @@ The following cuts were made, none of which removes a row, a corner or a case th
 1. Switch deck, from 3.7 to 4.3 minutes a corner to about 1.2 on the same machine: the 4.0 and 3.0 GHz phase sweeps keep one phase each, because no phase moved their narrowest pulse by more than 0.07 % and all stayed above the 4.5 GHz cases. The 4.5 GHz handovers start from the reference-selected state that a whole handover reaches, which the post script checks node by node, and run 3.3 ns instead of 15.7, because the reference side's enable after a handover does not depend on the PLL's phase and the retune, power-up and stopped cases still show it. The power-up runs end after their first whole reference pulse. The stopped-clock case was added at -40 and 125 C (failure notes, 6.15).
 2. Loop bench: the band search measures bands at vmid from band 5 until 4.0 GHz is bracketed, two or three points instead of eight, and keeps the same band because the bands rise in frequency. The settling run of the two-run form joins the pump and bias units, 5.3 minutes at ff against 17.1 without (failure notes, 10.8).
 3. Model bench: one settled point at vmid a band instead of two, because the Kv at vmid that the second gave is printed by the vco bench and used by no row, and a second point 20 mV above vmid only in the bands that search does not keep, which the table needs. The pump-current deck joins its units (failure notes, 3.13).
+4. Every nominal block deck of the model, loop, vco, pbias and ripple benches joins the identical parallel units of each subcircuit into one device with m = k, as the loop decks already did. Without offsets the joined device carries exactly the units' summed currents, charges and noise (a .noise case of three parallel devices against one with m = 3 agreed within 1e-6), so nothing is lost. A tuning deck then evaluates 445 devices instead of 545, and the split units' failing operating points at ss and -40 C went with them (failure notes, 9.21 and 9.22).
+5. The model bench's tuning and held-bias runs take 3 ps steps instead of 2, 83 steps a cycle at 4.0 GHz and at least 50 up to 6.7 GHz, which is what a frequency needs. Against 2 ps steps the band frequencies at vmid moved by at most 0.1 %, a common shift that the Kv differences remove, and every bandwidth and peaking figure by under 1 % (model bench at tt on commit b8db539 and just before it). The ring's impulse sensitivity run keeps its 200 steps a cycle, but it starts from the lock point, which moved by 0.5 mV, and the ring's jitter share moved with it from 1.22 to 1.15 ps (total 1.57 to 1.52 ps), which shows how closely the kick extraction repeats.
 
 The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
 

@@ -326,6 +326,12 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 9.20 No operating point at ss and -40 C in the vco and pbias benches
    At the crossing ss and -40 C the vco bench found no operating point for the level above vmid in band 2, and the pbias bench none for band 1, both with "timestep too small" in the transient operating point (signoff sim on commit f6a534b). Neither bench tries a nudged level as the model bench does, and neither was changed, so their rows at that crossing are not measured (crossings on the pending list).
 
+9.21 Operating points at ss and -40 C with joined units
+   The failing operating points of 9.20 were in decks that evaluated the pump's and bias's split units one by one (3.9). With the units joined in every nominal block deck, as the loop decks already did, the vco bench found every level of every band and the pbias bench every band at ss and -40 C, with no nudged level (signoff sim on commit b8db539).
+
+9.22 Sign-off over its CPU budget
+   The split units of 3.9 were evaluated one by one in every block deck that holds bias, so the model bench took 10.2 to 13.4 minutes a corner and the sign-off run with its faults 203.7 core-minutes against 200 (clean-clone CI run of commit 36e34d8). Every nominal block deck of the model, loop, vco, pbias and ripple benches now joins the parallel units of each subcircuit (445 devices to evaluate in a tuning deck instead of 545), and the model bench's tuning runs take 3 ps steps instead of 2, which moved the band frequencies at vmid by at most 0.1 % and every bandwidth and peaking figure by under 1 % (model bench at tt, commits before and after). The model bench then took 10.5 minutes at tt against 13.2 on the same machine.
+
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------
 

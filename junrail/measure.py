@@ -440,7 +440,7 @@ class SettledLock:
     reason: str
 
 
-def settled_lock(ref_edges, fb_edges, tail_from, window_cycles=8, settle_ps=5.0, fit_ps=2.5):
+def settled_lock(ref_edges, fb_edges, tail_from, window_cycles=8, settle_ps=5.0, fit_ps=2.5, tau_max=20e-6):
     """Lock judged by the last windows of reference cycles, and the settled error by a fit.
 
     lock_decision judges the last two windows (exact counts, spread and
@@ -448,14 +448,16 @@ def settled_lock(ref_edges, fb_edges, tail_from, window_cycles=8, settle_ps=5.0,
     whose final value is the settled phase error, and the fit must leave
     at most fit_ps rms. The error the fit projects still to come is given,
     not judged: a slow tail from the replica pole can leave several
-    picoseconds after a loop has locked.
+    picoseconds after a loop has locked. tau_max bounds the fitted time
+    constant, so that a tail much shorter than the loop's slowest mode is
+    not carried out along a pole that the loop does not have.
     """
     decision = lock_decision(ref_edges, fb_edges, window_cycles=window_cycles, settle_ps=settle_ps)
     ref = _edges(ref_edges, "reference edges")
     fb = _edges(fb_edges, "feedback edges")
     times, errors = phase_errors(ref, fb)
     tail = times >= tail_from
-    fit = fit_settling(times[tail], errors[tail])
+    fit = fit_settling(times[tail], errors[tail], tau_max=tau_max)
     result = dict(final_ps=fit.final * 1e12, remaining_ps=fit.remaining * 1e12, tau_ns=fit.tau * 1e9,
                   residual_ps=fit.residual * 1e12)
     if not decision.locked:

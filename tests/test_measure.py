@@ -415,6 +415,25 @@ def test_settled_lock_slow_tail_projects_remainder():
     assert result.remaining_ps > 2.5
 
 
+def test_settled_lock_bounded_time_constant():
+    # a 400 ns tail over 50 cycles is carried to its own final value, and
+    # a bound of 600 ns keeps the fit from a pole ten times slower
+    ref = ref_train(50)
+    t = ref - ref[0]
+    fb = ref + (7.0 - 2.5 * np.exp(-t / 400e-9)) * PS
+    free = settled_lock(ref, fb, tail_from=ref[10])
+    bounded = settled_lock(ref, fb, tail_from=ref[10], tau_max=600e-9)
+    assert bounded.locked, bounded.reason
+    assert bounded.tau_ns <= 600.0
+    assert bounded.final_ps == pytest.approx(7.0, abs=0.05)
+    assert free.final_ps == pytest.approx(7.0, abs=0.05)
+
+    fb = ref + (5.0 + 0.0035e-3 * t / 1e-12) * PS
+    bounded = settled_lock(ref, fb, tail_from=ref[10], tau_max=600e-9)
+    free = settled_lock(ref, fb, tail_from=ref[10])
+    assert abs(free.final_ps) > 3 * abs(bounded.final_ps)
+
+
 def test_settled_lock_still_drifting():
     ref = ref_train(60)
     t = ref - ref[0]
