@@ -9,29 +9,50 @@
 * ------------------------------------------------------------------
 
 * arm stage
-* The reset ramp is cut off as soon as fired rises, so it only starts
-* the clear. The hold stack then pulls armed fully low while the clock
-* is high, to avoid a half-cleared armed node and its crowbar current.
+* armed is cleared by reset and then held low by the hold stack while
+* the clock is high. The sram hold stack is the weakest available, so
+* armed sags little while it races the fire stack on a slow clock edge.
 Nparm_top_up     arm_tail_up   reset        vdd           vdd  pmos_slvt  l=20n  nfin=1  $ off during reset, speed not needed
 Nparm_clk_up     armed_up      ref          arm_tail_up   vdd  pmos_lvt   l=20n  nfin=1  $ lvt leaks less than the clear device, so armed stays low after reset
-Nnclear_up       armed_up      reset        vss           vss  nmos_slvt  l=20n  nfin=2  $ starts the clear on a runt reset
-Nnhold_up        armed_up      fired_up     hold_tail_up  vss  nmos_rvt   l=20n  nfin=1  $ weak, must lose to the fire stack on a ref edge
-Nnhold_clk_up    hold_tail_up  ref          vss           vss  nmos_rvt   l=20n  nfin=1  $ weak, as above
+Nnclear_up_0     armed_up      reset        vss           vss  nmos_slvt  l=20n  nfin=1  $ clears armed off the critical path, 2 units
+Nnclear_up_1     armed_up      reset        vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnhold_up        armed_up      fired_up     hold_tail_up  vss  nmos_sram  l=20n  nfin=1  $ weak, must lose to the fire stack on a clock edge
+Nnhold_clk_up    hold_tail_up  ref          vss           vss  nmos_sram  l=20n  nfin=1  $ weak, as above
 
 * fire stage
-Npfire_up        fired_up      armed_up     vdd           vdd  pmos_slvt  l=20n  nfin=3  $ reset path, fast
-Nnfire_up        fired_up      armed_up     fire_tail_up  vss  nmos_slvt  l=20n  nfin=3  $ clock-to-up path
-Nnfire_clk_up    fire_tail_up  ref          vss           vss  nmos_lvt   l=20n  nfin=3  $ leaks less than the fire PMOS, so fired holds high without ref
+* reset_n cuts the fire stack and pulls fired high itself, so the
+* output falls two gate delays after the reset sense trips. The DN
+* half has 4-fin stacks because the pump's DN inputs load dn more
+* and dn would otherwise rise about 2 ps after up.
+Npfire_up        fired_up      armed_up     vdd           vdd  pmos_lvt   l=20n  nfin=1  $ holder only, one fin couples little into armed
+Npfire_rst_up_0  fired_up      reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ clear path, 2 units
+Npfire_rst_up_1  fired_up      reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_rst_up_0  fired_up      reset_n      rst_tail_up   vss  nmos_slvt  l=20n  nfin=1  $ clock-to-up path, 3 units
+Nnfire_rst_up_1  fired_up      reset_n      rst_tail_up   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_rst_up_2  fired_up      reset_n      rst_tail_up   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_up_0      rst_tail_up   armed_up     fire_tail_up  vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nnfire_up_1      rst_tail_up   armed_up     fire_tail_up  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_up_2      rst_tail_up   armed_up     fire_tail_up  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_clk_up_0  fire_tail_up  ref          vss           vss  nmos_lvt   l=20n  nfin=1  $ lvt leaks less than the fire PMOS, so fired holds high without the clock
+Nnfire_clk_up_1  fire_tail_up  ref          vss           vss  nmos_lvt   l=20n  nfin=1  $ unit
+Nnfire_clk_up_2  fire_tail_up  ref          vss           vss  nmos_lvt   l=20n  nfin=1  $ unit
 
 * outputs
-Npout_up         up            fired_up     vdd           vdd  pmos_slvt  l=20n  nfin=4  $ 4 fins of pump gate plus wire
-Nnout_up         up            fired_up     vss           vss  nmos_slvt  l=20n  nfin=4  $ as above
-Nnpass_up        upb           vdd          fired_up      vss  nmos_slvt  l=20n  nfin=1  $ gate delay matches the up inverter within 1.5 ps
-Nppass_up        upb           vss          fired_up      vdd  pmos_slvt  l=20n  nfin=1  $ as above
+Npout_up_0       up            fired_up     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ 4 units for the pump gate plus wire
+Npout_up_1       up            fired_up     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Npout_up_2       up            fired_up     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Npout_up_3       up            fired_up     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Nnout_up_0       up            fired_up     vss           vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nnout_up_1       up            fired_up     vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnout_up_2       up            fired_up     vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnout_up_3       up            fired_up     vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnpass_up        upb           vdd          fired_up      vss  nmos_lvt   l=20n  nfin=1  $ lvt gate delays upb to within 1.5 ps of up
+Nppass_up        upb           vss          fired_up      vdd  pmos_lvt   l=20n  nfin=1  $ as above
 
 Cw_armed_up      armed_up      vss  {cwire}
 Cw_fired_up      fired_up      vss  {cwire}
 Cw_arm_tail_up   arm_tail_up   vss  {cwire}
+Cw_rst_tail_up   rst_tail_up   vss  {cwire}
 Cw_fire_tail_up  fire_tail_up  vss  {cwire}
 Cw_hold_tail_up  hold_tail_up  vss  {cwire}
 
@@ -42,24 +63,43 @@ Cw_hold_tail_up  hold_tail_up  vss  {cwire}
 * arm stage
 Nparm_top_dn     arm_tail_dn   reset        vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
 Nparm_clk_dn     armed_dn      fb           arm_tail_dn   vdd  pmos_lvt   l=20n  nfin=1  $ same as UP half
-Nnclear_dn       armed_dn      reset        vss           vss  nmos_slvt  l=20n  nfin=2  $ same as UP half
-Nnhold_dn        armed_dn      fired_dn     hold_tail_dn  vss  nmos_rvt   l=20n  nfin=1  $ same as UP half
-Nnhold_clk_dn    hold_tail_dn  fb           vss           vss  nmos_rvt   l=20n  nfin=1  $ same as UP half
+Nnclear_dn_0     armed_dn      reset        vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnclear_dn_1     armed_dn      reset        vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnhold_dn        armed_dn      fired_dn     hold_tail_dn  vss  nmos_sram  l=20n  nfin=1  $ same as UP half
+Nnhold_clk_dn    hold_tail_dn  fb           vss           vss  nmos_sram  l=20n  nfin=1  $ same as UP half
 
 * fire stage
-Npfire_dn        fired_dn      armed_dn     vdd           vdd  pmos_slvt  l=20n  nfin=3  $ same as UP half
-Nnfire_dn        fired_dn      armed_dn     fire_tail_dn  vss  nmos_slvt  l=20n  nfin=3  $ same as UP half
-Nnfire_clk_dn    fire_tail_dn  fb           vss           vss  nmos_lvt   l=20n  nfin=3  $ same as UP half
+Npfire_dn        fired_dn      armed_dn     vdd           vdd  pmos_lvt   l=20n  nfin=1  $ same as UP half
+Npfire_rst_dn_0  fired_dn      reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Npfire_rst_dn_1  fired_dn      reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnfire_rst_dn_0  fired_dn      reset_n      rst_tail_dn   vss  nmos_slvt  l=20n  nfin=1  $ 4 units, matches dn to up
+Nnfire_rst_dn_1  fired_dn      reset_n      rst_tail_dn   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_rst_dn_2  fired_dn      reset_n      rst_tail_dn   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_rst_dn_3  fired_dn      reset_n      rst_tail_dn   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_dn_0      rst_tail_dn   armed_dn     fire_tail_dn  vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nnfire_dn_1      rst_tail_dn   armed_dn     fire_tail_dn  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_dn_2      rst_tail_dn   armed_dn     fire_tail_dn  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_dn_3      rst_tail_dn   armed_dn     fire_tail_dn  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnfire_clk_dn_0  fire_tail_dn  fb           vss           vss  nmos_lvt   l=20n  nfin=1  $ same as UP half
+Nnfire_clk_dn_1  fire_tail_dn  fb           vss           vss  nmos_lvt   l=20n  nfin=1  $ same as UP half
+Nnfire_clk_dn_2  fire_tail_dn  fb           vss           vss  nmos_lvt   l=20n  nfin=1  $ same as UP half
 
 * outputs
-Npout_dn         dn            fired_dn     vdd           vdd  pmos_slvt  l=20n  nfin=4  $ same as UP half
-Nnout_dn         dn            fired_dn     vss           vss  nmos_slvt  l=20n  nfin=4  $ same as UP half
-Nnpass_dn        dnb           vdd          fired_dn      vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
-Nppass_dn        dnb           vss          fired_dn      vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Npout_dn_0       dn            fired_dn     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Npout_dn_1       dn            fired_dn     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Npout_dn_2       dn            fired_dn     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Npout_dn_3       dn            fired_dn     vdd           vdd  pmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnout_dn_0       dn            fired_dn     vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnout_dn_1       dn            fired_dn     vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnout_dn_2       dn            fired_dn     vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnout_dn_3       dn            fired_dn     vss           vss  nmos_slvt  l=20n  nfin=1  $ same as UP half
+Nnpass_dn        dnb           vdd          fired_dn      vss  nmos_slvt  l=20n  nfin=1  $ gate delay matches the dn inverter within 1.5 ps
+Nppass_dn        dnb           vss          fired_dn      vdd  pmos_slvt  l=20n  nfin=1  $ as above
 
 Cw_armed_dn      armed_dn      vss  {cwire}
 Cw_fired_dn      fired_dn      vss  {cwire}
 Cw_arm_tail_dn   arm_tail_dn   vss  {cwire}
+Cw_rst_tail_dn   rst_tail_dn   vss  {cwire}
 Cw_fire_tail_dn  fire_tail_dn  vss  {cwire}
 Cw_hold_tail_dn  hold_tail_dn  vss  {cwire}
 
@@ -67,67 +107,117 @@ Cw_hold_tail_dn  hold_tail_dn  vss  {cwire}
 * Reset delay
 * ------------------------------------------------------------------
 
-* The reset ramp is charged by rvt PMOS stacks biased at about VDD/2.
-* Near threshold their current is nearly the same at ss (125 C) and
-* ff (-40 C), so the ramp is slowest where the logic is fastest and the
-* on-time stays within 30 to 40 ps. Cold slow and hot fast silicon lose
-* this compensation.
+* The ramp is charged by a mirrored reference current I = Vgs/Rref, with
+* Vgs that of the lvt units at about 3 uA a fin. Rref sets the on-time
+* at ss and ff against the logic delay, and the lvt legs, whose share
+* of the current grows with temperature, pull in the hot corners. Every
+* matching device is a unit instance, so per-unit offsets average.
 
-* bias divider
-Npbias_upper     bias_upper    bias         vdd           vdd  pmos_rvt   l=20n  nfin=2  $ twice the lower pair, sets bias just above VDD/2
-Npbias_diode     bias          bias         bias_upper    vdd  pmos_rvt   l=20n  nfin=2  $ as above
-Npbias_lower     bias_lower    vss          bias          vdd  pmos_rvt   l=20n  nfin=1  $ diode to vss
-Npbias_bottom    vss           vss          bias_lower    vdd  pmos_rvt   l=20n  nfin=1  $ diode to vss
-Cbias            bias          vdd  {2e-15*cscale}
+* reference
+Rref             bias_x        vss  {15.1e3*rscale}  $ on-time trim, 3.1 uA a unit in Nvgs at tt
+Rstart           vdd           bias_y  {2e6*rscale}  $ leaves the zero-current state, 0.1 uA
+Nvgs0            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ sets Vgs, 6 units
+Nvgs1            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs2            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs3            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs4            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs5            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nfollow          bias_g        bias_y       bias_x        vss  nmos_slvt  l=20n  nfin=24  $ wide, low Vgs for headroom, its offset does not set the current
+Npdiode0         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ mirror input, 12 units
+Npdiode1         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode2         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode3         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode4         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode5         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode6         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode7         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode8         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode9         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode10        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode11        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed0          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ feeds Nvgs with the Rref current
+Npfeed1          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed2          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed3          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed4          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed5          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed6          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed7          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed8          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed9          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed10         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed11         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 
-* ramp current, seven unit stacks
-Npsource_top0    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, sets the on-time
-Npsource_bot0    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top1    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_bot1    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top2    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_bot2    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top3    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_bot3    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top4    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_bot4    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
+* ramp current
+Npslvt_leg0      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ 2 of 12 input units, about 1.6 uA at tt
+Npslvt_leg1      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Nplvt_leg0       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ lvt, about 0.6 uA each at tt, more when hot
+Nplvt_leg1       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg2       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg3       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg4       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg5       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg6       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg7       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg8       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg9       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg10      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg11      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nplvt_leg12      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
 
-Npsource_top5    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit, sixth and seventh for the reset keeper's load
-Npsource_bot5    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_top6    source_tail   bias         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
-Npsource_bot6    source        bias         source_tail   vdd  pmos_rvt   l=20n  nfin=1  $ unit
+* ramp, charged when both halves have fired
+Npnor_up_0       nor_tail      fired_up     source        vdd  pmos_slvt  l=20n  nfin=1  $ drops little of the ramp current
+Npnor_up_1       nor_tail      fired_up     source        vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Npnor_dn_0       ramp          fired_dn     nor_tail      vdd  pmos_slvt  l=20n  nfin=1  $ as above
+Npnor_dn_1       ramp          fired_dn     nor_tail      vdd  pmos_slvt  l=20n  nfin=1  $ unit
+* The MOS capacitor tracks the gate oxide, so it is smaller at ss.
+Npcap            vdd           ramp         vdd           vdd  pmos_slvt  l=20n  nfin=4  $ inverted over the whole ramp
 
-* reset, set when both halves have fired and cleared only when both
-* have cleared. Once past its keeper's threshold, reset goes on charging
-* from the ramp whatever either half does. Without the keeper, the half
-* that cleared first cut the ramp off, and a half whose clock had already
-* fallen stayed fired part-way and held its output high for good.
-Npnor_up         nor_tail      fired_up     source        vdd  pmos_slvt  l=20n  nfin=2  $ drops little of the ramp current
-Npnor_dn         reset         fired_dn     nor_tail      vdd  pmos_slvt  l=20n  nfin=2  $ as above
-Npkeep           reset         reset_n      source        vdd  pmos_rvt   l=20n  nfin=1  $ keeper, same ramp current, rvt for low leakage
-Npkeep_inv       reset_n       reset        vdd           vdd  pmos_rvt   l=20n  nfin=1  $ keeper sense, threshold below the clear devices'
-Nnkeep_inv       reset_n       reset        vss           vss  nmos_slvt  l=20n  nfin=2  $ as above
+* keeper
+* Once the sense trips, the keeper pulls the ramp to VDD whatever either
+* half does, and lets go only when both halves have cleared, so the
+* ramp pull-down never fights it.
+Npkeep           keep_tail     reset_n      vdd           vdd  pmos_rvt   l=20n  nfin=1  $ weak, only holds the ramp
+Npkeep_up        ramp          fired_up     keep_tail     vdd  pmos_rvt   l=20n  nfin=1  $ as above
+Npkeep_dn        ramp          fired_dn     keep_tail     vdd  pmos_rvt   l=20n  nfin=1  $ as above
 
-* The pull-down also reads each half through its output inverter and
-* one more, so a fired node left part-way reads as fired, not cleared.
+* sense and driver
+Npsense0         reset_n       ramp         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ weak rvt, so the threshold sits near 0.3 V
+Npsense1         reset_n       ramp         vdd           vdd  pmos_rvt   l=20n  nfin=1  $ unit
+Nnsense0         reset_n       ramp         vss           vss  nmos_slvt  l=20n  nfin=1  $ 4 units against 2
+Nnsense1         reset_n       ramp         vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnsense2         reset_n       ramp         vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnsense3         reset_n       ramp         vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+Npdrive_0        reset         reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ drives both clear pairs and arm tops
+Npdrive_1        reset         reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Npdrive_2        reset         reset_n      vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit
+Nndrive_0        reset         reset_n      vss           vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nndrive_1        reset         reset_n      vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
+
+* ramp clear, once both halves have cleared
 Npcleared_up     cleared_up    up           vdd           vdd  pmos_lvt   l=20n  nfin=1  $ small load on up
 Nncleared_up     cleared_up    up           vss           vss  nmos_lvt   l=20n  nfin=1  $ as above
 Npcleared_dn     cleared_dn    dn           vdd           vdd  pmos_lvt   l=20n  nfin=1  $ same as UP half
 Nncleared_dn     cleared_dn    dn           vss           vss  nmos_lvt   l=20n  nfin=1  $ same as UP half
-Nnnor_up         reset         fired_up     clear_tail    vss  nmos_slvt  l=20n  nfin=2  $ series four, off as soon as a half fires
-Nnnor_dn         clear_tail    fired_dn     restore_tail  vss  nmos_slvt  l=20n  nfin=2  $ as above
-Nnrestore_up     restore_tail  cleared_up   restore_mid   vss  nmos_slvt  l=20n  nfin=2  $ on only when both outputs are low
-Nnrestore_dn     restore_mid   cleared_dn   vss           vss  nmos_slvt  l=20n  nfin=2  $ as above
+Nnnor_up_0       ramp          fired_up     clear_tail    vss  nmos_slvt  l=20n  nfin=1  $ series four, off as soon as a half fires
+Nnnor_up_1       ramp          fired_up     clear_tail    vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnnor_dn_0       clear_tail    fired_dn     restore_tail  vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nnnor_dn_1       clear_tail    fired_dn     restore_tail  vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnrestore_up_0   restore_tail  cleared_up   restore_mid   vss  nmos_slvt  l=20n  nfin=1  $ on only when both outputs are low
+Nnrestore_up_1   restore_tail  cleared_up   restore_mid   vss  nmos_slvt  l=20n  nfin=1  $ unit
+Nnrestore_dn_0   restore_mid   cleared_dn   vss           vss  nmos_slvt  l=20n  nfin=1  $ as above
+Nnrestore_dn_1   restore_mid   cleared_dn   vss           vss  nmos_slvt  l=20n  nfin=1  $ unit
 
-Cw_bias          bias          vss  {cwire}
-Cw_bias_upper    bias_upper    vss  {cwire}
-Cw_bias_lower    bias_lower    vss  {cwire}
-Cw_source_tail   source_tail   vss  {cwire}
+Cw_bias_x        bias_x        vss  {cwire}
+Cw_bias_y        bias_y        vss  {cwire}
+Cw_bias_g        bias_g        vss  {cwire}
 Cw_source        source        vss  {cwire}
 Cw_nor_tail      nor_tail      vss  {cwire}
+Cw_ramp          ramp          vss  {cwire}
+Cw_keep_tail     keep_tail     vss  {cwire}
 Cw_reset         reset         vss  {cwire}
-Cw_clear_tail    clear_tail    vss  {cwire}
 Cw_reset_n       reset_n       vss  {cwire}
+Cw_clear_tail    clear_tail    vss  {cwire}
 Cw_cleared_up    cleared_up    vss  {cwire}
 Cw_cleared_dn    cleared_dn    vss  {cwire}
 Cw_restore_tail  restore_tail  vss  {cwire}
