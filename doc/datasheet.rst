@@ -37,7 +37,7 @@ Each block is one subcircuit file in circuits/. The table gives the devices of e
 Block          Devices Design
 ============== ======= ================================================================================================
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
-pfd            55      dynamic arm and fire stages, reset ramp from rvt stacks biased near VDD/2, reset keeper
+pfd            135     dynamic arm and fire stages, reset ramp from a Vgs-over-R unit reference and unit mirrors
 charge_pump    107     current steering, 18 UP and 24 DN unit stacks, series park and force switches, replica on dummy
 bias           109     unit current (VDD/2)/R, pump DAC, DN reference as the pump's units, nfix diode and 16 kHz filter
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
@@ -52,13 +52,15 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 1517 BSIM-CMG devices, 639 of them in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 703 devices to evaluate. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 1597 BSIM-CMG devices, 639 of them in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 713 devices to evaluate. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
 pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
 
 nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
+
+The detector's reset on-time is set by a ramp, charged once both halves have fired and sensed by a skewed inverter that drives the reset of both halves. The ramp current is the Vgs of six lvt units over a 15.1 kohm resistor, mirrored through twelve unit devices to two slvt and thirteen lvt legs, whose share rises when hot, into a MOS capacitor that tracks the gate oxide. A keeper holds the ramp high once the sense has tripped, until both halves have cleared, so a half left part-way after a runt reads as fired and never holds its output. The on-time lies within 31.6 to 39.5 ps at tt, ss, ff and the four crossings of the supply and temperature ranges (failure notes, 2.7), and the reference draws about 40 uA at tt.
 
 The duty-cycle corrector (duty_corrector) closes a slow loop around out_buffer. ph0 reaches the buffer's first stage through a 10 fF coupling capacitor onto the node gate, which is biased 600 kohm from dcc and 1.5 Mohm to each rail, so gate's DC level is VDD/2 plus 0.556 of dcc's distance from VDD/2. The corrector averages clk over about 3 ns (300 kohm and 10 fF), compares the average with VDD/2 from a resistor divider, which is exact by construction, on a pair of 160 single-fin units a side with resistor loads, and integrates the difference onto dcc through a second pair and mirror of 64 units a side and a Miller stage (470 fF, with its zero near 28 MHz). Raising dcc raises gate's level and clk's duty, by about 40 % of duty a volt at 4 GHz, so the loop settles where clk is high half the time. The sense pair's units set the corrector's own offset, 15 mV over the square root of half the unit count. With dcc at either rail the first stage's threshold stays between 18 and 81 % of ph0's swing, so clk toggles full swing at either clamp and the divider never loses an edge. The corrector has no control input and runs in every mode. Because the divider counts clk's rising edges, a correction moves the feedback edge by about half its size, which the loop follows as a slow phase drift.
 
@@ -134,7 +136,7 @@ Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are
 6. Lock criterion
 -----------------
 
-The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. The static phase error is \|e_inf\|, and the error the fit projects still to come after the last edge, \|A\| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
+The loop bench decides lock from the rising edges at the two PFD inputs. Every reference cycle of the last two windows of eight, counted over cycles centred on the reference edges, must hold exactly one feedback edge. The phase error e = t(fb) - t(ref) must spread by no more than 5 ps over the last window, and its mean must move by no more than 2.5 ps from the window before. In the whole transistor loop the error from 60 ns after the step on is fitted with e(t) = e_inf + A exp(-t / tau), and the fit must leave at most 2.5 ps rms. tau may not exceed 1.5 times the slowest closed-loop time constant of the model at that corner (loop_slowest_tau_ns, 286 to 405 ns), because the loop has no slower mode and a 200 ns tail would otherwise be carried out as a straight line (failure notes, 9.23). The static phase error is \|e_inf\|, and the error the fit projects still to come after the last edge, \|A\| exp(-(t_end - t_0) / tau), is printed beside it (spe_remaining_ps). In the two-run form (section 7) the settling run is judged by its last two windows of eight and its error is the mean of the last window, and the transistor run by its last two windows of four, whose last window gives the static phase error as the mean of \|e\|. A run that does not lock prints locked = 0 and no phase error, power or spur.
 
 7. Benches
 ----------
@@ -148,7 +150,8 @@ loop    command       the model's inputs at N = 16, then the transistor loop in 
                       settled phase error, power, reference spur, and in the whole form the model's and the
                       transistors' phase error per cycle
 model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source,
-                      the start-up settling, and the cold start and lost reference of the real-number loop
+                      the start-up settling, the cold start and lost reference of the real-number loop, and the
+                      detector's on-time at the corner and its crossings
 duty    command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
                       nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
 switch  deck and post narrowest clk_out pulse over 18 cases as a share of the faster clock's period, the steady PLL
@@ -185,6 +188,8 @@ The ripple bench holds nbias at the point that gives 4.0 GHz in the band search 
 The switch bench runs clock_switch alone between a reference and a PLL clock from ideal sources through inverters. At 4.5 GHz, on every eighth of the PLL period, each case starts with the reference selected and its release already in the reference synchroniser, hands over to the PLL at the next reference fall while the reference is low, and hands back when sel falls 2.2 ns later while the reference is high. The same short form gives one handover in both directions at 3.0 GHz and a handover to the PLL at 4.0 GHz, whose last high and low pulses are the steady PLL pulses. One case starts from power-up on a 3.0 GHz PLL clock, hands over to the reference and back, and steps the PLL clock to 4.5 GHz and back to 3.0 GHz while the reference is selected. Just before its last reference fall it holds the starting state of the short cases, and the post script checks that every flop, request, enable, timeout and clear node agrees with that state within 5 % of VDD. The other cases are power-up with the PLL clock held at 0 V and at VDD, with sel asking for either clock and the flops preset, and a 4.5 GHz PLL clock that starts from rest while selected and stops after three pulses. In the last case the timeout is counted in reference cycles from the first reference rise after sel falls to the clearing of the PLL side, and one period more, and the first pulse after the clearing must be a whole reference pulse.
 
 The narrowest pulse of every case is taken as a share of the faster clock's period. The bench reads its own CPU, user and system time of the ngspice process, from the process's counters, which the deck writes into its log after the last run, because ngspice's rusage reports elapsed time in this build. The 4.0 and 3.0 GHz phase sweeps of earlier versions were cut to one case each, because no phase moved their narrowest pulse by more than 0.07 % and every one stayed above the 4.5 GHz cases (switch bench at tt, ss and ff on commit 5763622).
+
+The model bench also runs the detector's on-time deck at the crossings that its corner reaches, because the reset ramp trades process against temperature: a slow or fast run again at the far end of the temperature range (ss at -40 C, ff at 125 C), and a typical run at 0.665 and 0.735 V. The shortest and longest UP or DN on-time over the corner and those cases are the own rows pfd_on_time_low and pfd_on_time_high (30 to 40 ps).
 
 The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: one point at vmid in every band, the lock points, points at 0.10 and 0.55 V in the bands that search keeps and their neighbours, and a point 20 mV above vmid in every other band, which search only counts at vmid. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
 

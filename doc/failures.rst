@@ -54,6 +54,9 @@ Each note below is a failure met while the first transistor loop was built, with
 2.6 No operating point
    The dynamic PFD has no DC solution, so its own benches start with uic. In the loop the other blocks set the operating point and the PFD nodes follow.
 
+2.7 Reset on-time at the crossings
+   The ramp of 2.1 balanced process against temperature only along the diagonal of the corners, so the on-time was 93.9 ps at ss and -40 C, 24.3 to 27.2 ps at ff and 125 C and 44.0 to 46.2 ps at tt and 0.665 V (model bench at the crossings), and over the seeds it spread from 25.9 to 56.4 ps at ff (pump bench), because its bias divider was single devices. With an ideal 6.5 uA ramp current the on-time held 31.6 to 37.3 ps at all seven points, so the current was the fault and the logic's spread was not. The ramp is now charged from a reference of the lvt units' Vgs over a resistor, mirrored through unit devices, with a share of lvt legs whose current rises when hot, onto a MOS capacitor that tracks the gate oxide. The reset is sensed by a skewed inverter and driven to both halves, and every matching device is a unit instance. The on-time is 31.6 to 39.5 ps at tt, ss, ff and the four crossings, and DN is released after a feedback pulse 600 ps ahead of the reference at all seven points and at every seed at tt, ss and ff (scratch runs of the detector with the pump as load, and model bench at tt, ss and ff with this detector). Over the 20 seeds it still spreads 30.3 to 39.2 ps at tt, 34.8 to 44.0 ps at ss and 28.8 to 41.5 ps at ff (scratch runs), outside 30 to 40 ps at ss and ff.
+
 3. Bias and charge pump
 -----------------------
 
@@ -331,6 +334,12 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 
 9.22 Sign-off over its CPU budget
    The split units of 3.9 were evaluated one by one in every block deck that holds bias, so the model bench took 10.2 to 13.4 minutes a corner and the sign-off run with its faults 203.7 core-minutes against 200 (clean-clone CI run of commit 36e34d8). Every nominal block deck of the model, loop, vco, pbias and ripple benches now joins the parallel units of each subcircuit (445 devices to evaluate in a tuning deck instead of 545), and the model bench's tuning runs take 3 ps steps instead of 2, which moved the band frequencies at vmid by at most 0.1 % and every bandwidth and peaking figure by under 1 % (model bench at tt, commits before and after). The model bench then took 10.5 minutes at tt against 13.2 on the same machine.
+
+9.23 Settled phase error carried along a pole the loop does not have
+   With the new detector the loop at ss locked and its phase error settled to 4.7 ps by 80 ns, and then rose by 0.014 ps a reference cycle to 5.24 ps at 196 ns. The tail fit's time constant ran to its bound of 20 us, so the fit carried that slope out as a straight line to 69.0 ps (loop bench at ss). The loop's slowest closed-loop mode, from the model at that corner, has a time constant of 405 ns, the pole near the filter zero and the replica pole, and no slower tail can come from it. The fit's time constant is now bounded at 1.5 times that mode, which gives 6.95 ps with the same residual of 0.097 ps, and the bench prints the mode (loop_slowest_tau_ns).
+
+9.24 Held-bias operating point at ff with joined units
+   With the units joined (9.22) the held-bias deck at the lock point of N = 18 at ff stopped with "timestep too small" at its first time point, after an operating point with a supply current of 9e7 A (model bench at ff). The same circuit with its units apart converges, so the held-bias runs fall back to it, and the bench says when it does.
 
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------
