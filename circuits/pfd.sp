@@ -112,9 +112,12 @@ Cw_hold_tail_dn  hold_tail_dn  vss  {cwire}
 * at ss and ff against the logic delay, and the lvt legs, whose share
 * of the current grows with temperature, pull in the hot corners. Every
 * matching device is a unit instance, so per-unit offsets average.
+* Doubled wire loads lengthen the on-time at ss (ramp and reset nets) and
+* shorten it at ff (charge from the source node), so Rref centres the
+* span of both wire loads at the corners and crossings in 30 to 40 ps.
 
 * reference
-Rref             bias_x        vss  {15.1e3*rscale}  $ on-time trim, 3.1 uA a unit in Nvgs at tt
+Rref             bias_x        vss  {14.1e3*rscale}  $ on-time trim, centres 30.4 to 39.6 ps over 1x and 2x wire loads
 Rstart           vdd           bias_y  {2e6*rscale}  $ leaves the zero-current state, 0.1 uA
 Nvgs0            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ sets Vgs, 6 units
 Nvgs1            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
