@@ -57,6 +57,9 @@ Each note below is a failure met while the first transistor loop was built, with
 2.7 Reset on-time at the crossings
    The ramp of 2.1 balanced process against temperature only along the diagonal of the corners, so the on-time was 93.9 ps at ss and -40 C, 24.3 to 27.2 ps at ff and 125 C and 44.0 to 46.2 ps at tt and 0.665 V (model bench at the crossings), and over the seeds it spread from 25.9 to 56.4 ps at ff (pump bench), because its bias divider was single devices. With an ideal 6.5 uA ramp current the on-time held 31.6 to 37.3 ps at all seven points, so the current was the fault and the logic's spread was not. The ramp is now charged from a reference of the lvt units' Vgs over a resistor, mirrored through unit devices, with a share of lvt legs whose current rises when hot, onto a MOS capacitor that tracks the gate oxide. The reset is sensed by a skewed inverter and driven to both halves, and every matching device is a unit instance. The on-time is 31.6 to 39.5 ps at tt, ss, ff and the four crossings, and DN is released after a feedback pulse 600 ps ahead of the reference at all seven points and at every seed at tt, ss and ff (scratch runs of the detector with the pump as load, and model bench at tt, ss and ff with this detector). Over the 20 seeds it still spreads 30.3 to 39.2 ps at tt, 34.8 to 44.0 ps at ss and 28.8 to 41.5 ps at ff (scratch runs), outside 30 to 40 ps at ss and ff.
 
+2.8 Reset on-time at doubled wire loads
+   With every wire load doubled the detector of 2.7 gave 40.58 ps at ss and -40 C and 40.23 ps at ss, over the 40 ps aim, and 31.17 ps at ff and 125 C (model bench at 2x wire load, commit 7515c1a). Holding one group of nets at its single wire load while the rest were doubled showed where it comes from (scratch runs of the detector with the pump as load): the ramp net's wire alone adds about 4 ps at ss and 3.4 ps at ff, the charge that the precharged source and nor_tail nets dump onto the ramp when it starts takes off 2.4 to 2.8 ps, and the reset and fired nets add 1 to 1.6 ps at ss and about 1 ps at ff. So the wire lengthens the slow corners and shortens the fast ones, on top of a process span of about 6 ps. Three changes were tried and recorded in the same scratch runs, each over tt, ss, ff and the four crossings at both wire loads: the ramp's MOS capacitor and legs doubled (28.97 to 40.45 ps, the source charge no longer offset the reset nets' wire), the reference's Vgs from rvt or sram units with other mixes of slvt and lvt legs (at best 31.94 to 41.73 ps, the temperature spread halved but the process span grew), and the sense's threshold moved, lower (29.10 to 39.40 ps) or set by the PMOS (36.46 to 49.48 ps, the ramp slowed near the top), or the sense and its driver doubled (34.36 to 46.07 ps). None narrowed the span below the 9.4 ps of the released ramp. Rref was therefore trimmed from 15.1 to 14.1 kohm, which centres that span: 30.43 to 39.58 ps over the fourteen cases, 30.49 to 37.98 ps at single wire load, and DN is still released after a feedback pulse 600 ps ahead at all fourteen and at every seed at tt, ss and ff. The margin left at doubled wire load is under 0.6 ps at each end, and a narrower span needs a ramp whose current rises in the slow corner, which is left open.
+
 3. Bias and charge pump
 -----------------------
 
@@ -340,6 +343,9 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 
 9.24 Held-bias operating point at ff with joined units
    With the units joined (9.22) the held-bias deck at the lock point of N = 18 at ff stopped with "timestep too small" at its first time point, after an operating point with a supply current of 9e7 A (model bench at ff). The same circuit with its units apart converges, so the held-bias runs fall back to it, and the bench says when it does.
+
+9.25 Stopped-ring operating point at tt and 0.665 V
+   At the crossing of tt and 0.665 V the model bench stopped on the corrector's stopped-ring deck: gmin and source stepping failed from the parked levels at 10 Gohm shunts (model bench at the crossings, commits 7515c1a and 9a4a6a7). The deck now takes the loop decks' 1 Gohm shunts, and it finds the parked state there (dcc at 3.6 mV, clk within 2 uV of vss), the state that the duty bench reaches after 200 ns with pbias at vdd. At tt, ss and ff at doubled wire load and at the other three crossings the parked levels moved by under 20 uV between the two shunts, and the DC loop gain stayed below 1e-16 (the same decks run again with the other shunt).
 
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------

@@ -548,7 +548,10 @@ def stopped_deck(corner, listing, output, sweep=STOPPED_SWEEP):
 
     The corrector's clk input draws no DC current, so a copy of clk that
     follows it at DC keeps the operating point of the closed loop. At ff
-    the operating point is found only from the parked levels.
+    the operating point is found only from the parked levels. The deck
+    takes the loop decks' 1 Gohm shunts: at tt and 0.665 V gmin and source
+    stepping failed at 10 Gohm, and at the other corners and crossings the
+    parked levels moved by under 20 uV between the two.
     """
     points, low, high = sweep
     return f"""{header(corner, "Junrail corrector, loop gain with the ring stopped")}
@@ -563,7 +566,7 @@ Ebreak clk_in inject clk_dc 0 1
 Vinject inject 0 dc 0 ac 1
 {corrector_lines("clk_in", running=False)}
 {parked_start(corner.vdd)}
-{decks.TUNING_SHUNT}.control
+{decks.LOOP_SHUNT}.control
 op
 print {' '.join(STOPPED_PRINTED)} > {listing}
 ac dec {points} {low:g} {high:g}
