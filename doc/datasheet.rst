@@ -60,7 +60,7 @@ pbias_gen holds a replica half cell (one mc_inverter with its input tied to its 
 
 nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
-The detector's reset on-time is set by a ramp, charged once both halves have fired and sensed by a skewed inverter that drives the reset of both halves. The ramp current is the Vgs of six lvt units over a 15.1 kohm resistor, mirrored through twelve unit devices to two slvt and thirteen lvt legs, whose share rises when hot, into a MOS capacitor that tracks the gate oxide. A keeper holds the ramp high once the sense has tripped, until both halves have cleared, so a half left part-way after a runt reads as fired and never holds its output. The on-time lies within 31.6 to 39.5 ps at tt, ss, ff and the four crossings of the supply and temperature ranges (failure notes, 2.7), and the reference draws about 40 uA at tt.
+The detector's reset on-time is set by a ramp, charged once both halves have fired and sensed by a skewed inverter that drives the reset of both halves. The ramp current is the Vgs of six lvt units over a resistor, mirrored through twelve unit devices to two slvt and thirteen lvt legs, whose share rises when hot, into a MOS capacitor that tracks the gate oxide. The resistor is 14.1 kohm, which centres the on-time over single and doubled wire loads. A keeper holds the ramp high once the sense has tripped, until both halves have cleared, so a half left part-way after a runt reads as fired and never holds its output. The on-time lies within 30.49 to 37.98 ps at tt, ss, ff and the four crossings of the supply and temperature ranges, and within 30.43 to 39.58 ps with the wire loads doubled (model bench at the corners and crossings, sections 8 and 9, and failure notes, 2.7 and 2.8). The reference draws about 40 uA at tt.
 
 The duty-cycle corrector (duty_corrector) closes a slow loop around out_buffer. ph0 reaches the buffer's first stage through a 10 fF coupling capacitor onto the node gate, which is biased 600 kohm from dcc and 1.5 Mohm to each rail, so gate's DC level is VDD/2 plus 0.556 of dcc's distance from VDD/2. The corrector averages clk over about 3 ns (300 kohm and 10 fF), compares the average with VDD/2 from a resistor divider, which is exact by construction, on a pair of 160 single-fin units a side with resistor loads, and integrates the difference onto dcc through a second pair and mirror of 64 units a side and a Miller stage (470 fF, with its zero near 28 MHz). Raising dcc raises gate's level and clk's duty, by about 40 % of duty a volt at 4 GHz, so the loop settles where clk is high half the time. The sense pair's units set the corrector's own offset, 15 mV over the square root of half the unit count. With dcc at either rail the first stage's threshold stays between 18 and 81 % of ph0's swing, so clk toggles full swing at either clamp and the divider never loses an edge. The corrector has no control input and runs in every mode. Because the divider counts clk's rising edges, a correction moves the feedback edge by about half its size, which the loop follows as a slow phase drift.
 
@@ -198,7 +198,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit 36e34d8, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone).
+The figures below come from the clean-clone CI run of commit 72a8526, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone).
 
 ========================== ================= ======== ======== ========= ===========================
 Row                        Limit             tt       ss       ff        Source, bench
@@ -207,28 +207,28 @@ range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transis
 range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  transistors, vco
 band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    transistors, vco
 pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
-jitter                     at most 4 ps      1.57 ps  1.78 ps  1.25 ps   model, model
-bandwidth_low              at least 5 MHz    8.25 MHz 6.68 MHz 10.27 MHz model, model
-bandwidth_high             at most 15 MHz    8.59 MHz 8.20 MHz 11.59 MHz model, model
+jitter                     at most 4 ps      1.51 ps  1.79 ps  1.25 ps   model, model
+bandwidth_low              at least 5 MHz    8.17 MHz 6.61 MHz 10.34 MHz model, model
+bandwidth_high             at most 15 MHz    8.58 MHz 8.20 MHz 11.65 MHz model, model
 peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   model, model
 cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   model and RTL, model
-lost_reference             at most 8 periods 6.72     6.57     6.94      model and RTL, model
+lost_reference             at most 8 periods 6.73     6.57     6.94      model and RTL, model
 logic_bench                no failed check   0        \-       \-        RTL, logic
 logic_reset                no unknown        0        \-       \-        RTL, logic
 lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
-static_phase_error         at most 25 ps     1.29 ps  5.17 ps  0.58 ps   transistors, loop
-model_agreement            at most 20 %      8.3 %    15.4 %   4.3 %     model and transistors, loop
-power                      at most 20 mW     2.63 mW  \-       \-        transistors, loop
+static_phase_error         at most 25 ps     3.81 ps  4.95 ps  0.20 ps   transistors, loop
+model_agreement            at most 20 %      13.3 %   14.9 %   4.3 %     model and transistors, loop
+power                      at most 20 mW     2.66 mW  \-       \-        transistors, loop
 duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   transistors, duty
 duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
 mismatch_seeds             at least 20       20       20       20        duty
 switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    55.5 dB  69.4 dB  61.8 dB   transistors, loop
+reference_spur (stretch)   at least 35 dB    55.8 dB  69.8 dB  61.5 dB   transistors, loop
 supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
 ========================== ================= ======== ======== ========= ===========================
 
-The project's own rows for the duty corrector and the clock switch are listed below, from the same run.
+The project's own rows for the duty corrector, the detector's on-time and the clock switch are listed below, from the same run.
 
 ====================== ================ ======== ======== ======== ======
 Row                    Limit            tt       ss       ff       Bench
@@ -236,24 +236,26 @@ Row                    Limit            tt       ss       ff       Bench
 corrector_phase_margin at least 45 deg  72.0 deg 77.0 deg 67.7 deg model
 corrector_stopped_gain at most 0.01     2e-26    5e-18    1e-32    model
 corrector_jitter       at most 0.3 ps   0.086 ps 0.084 ps 0.079 ps model
-duty_drift             at most 0.1 %    0.041 %  0.035 %  0.052 %  duty
+duty_drift             at most 0.1 %    0.041 %  0.035 %  0.053 %  duty
 duty_clamp_swing       at least 90 %    101.8 %  101.3 %  102.0 %  duty
 duty_clamp_count       at most 0        0        0        0        duty
 duty_stopped_edges     at most 0        0        0        0        duty
 duty_stopped_rail      at most 7 mV     0.001 mV 0.060 mV 0.000 mV duty
+pfd_on_time_low        at least 30 ps   31.50 ps 37.15 ps 30.49 ps model
+pfd_on_time_high       at most 40 ps    33.96 ps 37.98 ps 32.56 ps model
 switch_timeout         at most 8 cycles 6.11     6.38     6.06     switch
 ====================== ================ ======== ======== ======== ======
 
-The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (model bench on commit 247d23a).
+The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (the same run).
 
 ========= ======= ======= =======
 Source    tt (ps) ss (ps) ff (ps)
 ========= ======= ======= =======
-ring      1.22    1.34    0.93
-resistor  0.74    0.93    0.65
+ring      1.15    1.36    0.94
+resistor  0.74    0.93    0.66
 pbias_gen 0.52    0.55    0.35
 nfix      0.26    0.26    0.23
-pump      0.23    0.25    0.24
+pump      0.21    0.25    0.22
 vmid      0.15    0.19    0.08
 reference 0.10    0.09    0.12
 corrector 0.09    0.08    0.08
@@ -266,19 +268,19 @@ Input at N = 16              tt    ss    ff
 ============================ ===== ===== =====
 band kept by search          5     7     5
 lock nbias (V)               0.393 0.288 0.330
-Kv (GHz/V)                   4.94  5.72  6.86
-fast share a                 0.72  0.58  0.63
+Kv (GHz/V)                   4.90  5.72  6.87
+fast share a                 0.72  0.58  0.64
 replica time constant (ns)   308   421   109
 Icp, code 14 (uA)            27.4  22.1  35.8
 UP less DN (%)               2.3   2.8   3.0
-PFD on-time, UP (ps)         39.1  40.1  41.2
+PFD on-time, UP (ps)         33.0  37.4  32.6
 R (kohm)                     7.00  8.40  5.60
 C1 (pF)                      40.0  48.0  32.0
-bandwidth (MHz)              8.63  8.09  11.56
-ring L(1 MHz), free (dBc/Hz) -87.5 -87.3 -88.6
+bandwidth (MHz)              8.58  8.12  11.61
+ring L(1 MHz), free (dBc/Hz) -88.0 -87.2 -88.5
 ============================ ===== ===== =====
 
-The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 0.0335, 1.0738 and 5.0738 ns, the step is set against the edge at 1.0738 ns, and one clearing pulse follows the edge at 33.5 ps. The closed run starts with a step of 93.0 ps and settles to 1.36 ps with a time constant of 15.7 ns, and the largest difference of the model's and the transistors' phase error is 13.8 % of the step (loop bench at tt on commit 8b7461d). At ss (band 7) the step is 93.0 ps, the loop settles to 4.62 ps with a time constant of 3.0 ns, and the model agrees within 14.7 % (8b7461d). At ff (band 5) the whole loop projected 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run settles to 2.35 ps and agrees with the model within 4.3 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.60 ps over their last window (spread 0.29 ps, drift 0.64 ps, 247d23a). The closed runs took 16.2 and 13.1 minutes of one core at tt and ss, and the loop bench's CPU was 26.9, 23.6 and 20.5 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 56.0, 72.3 and 61.8 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 39 to 41 ps, a little over the 40 ps that the design review aims at.
+The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 13.3 % of the step. At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 14.9 %. The model undershoots to -9.0 ps about 116 ns after the step, through the replica's slow pole, while the transistors stay near 4.7 to 5.2 ps, and that difference sets the figure. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 4.3 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -318,7 +320,7 @@ settled duty after it (%)        50.66, 50.66   50.72, 50.77   50.67, 50.67
 
 The settling runs start the worst seed (101) with dcc at each clamp and run 300 ns, and the times are those after which the duty of every period stays within 0.1 % of its final value. The straight tail exceeds 0.1 % at tt and ff because it ignores the loop's pull back to its balance, which the worst seed reaches well within 300 ns. With pbias held at vdd, clk makes two edges in the 100 ns pre-run and none in the 200 ns after it, and rests within 0.1 mV of vss at every corner, with dcc parked at about 4 mV.
 
-The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on the circuits of commit b3cf7eb, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 120 is the worst at every corner. A loop bench run at ss with it (JUNRAIL_SEED=120, every device of charge_pump, bias and pfd offset, on commit b3cf7eb, a study outside the sign-off run) did not reach 4.0 GHz, because the seed's offsets in the nfix regulator slow the ring so far that band 7 would need nbias at 0.744 V (failure notes, 3.11). The worst mismatch at ss is that of seed 116 at 0.50 V, where the UP current of every seed is short by the headroom figure.
+The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on commit 9a4a6a7, whose pump, bias and detector are the released ones, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 120 is the worst at every corner. A loop bench run at ss with it (JUNRAIL_SEED=120, every device of charge_pump, bias and pfd offset, on commit b3cf7eb, a study outside the sign-off run) did not reach 4.0 GHz, because the seed's offsets in the nfix regulator slow the ring so far that band 7 would need nbias at 0.744 V (failure notes, 3.11). The worst mismatch at ss is that of seed 116 at 0.50 V, where the UP current of every seed is short by the headroom figure. The detector's on-time over the seeds reaches outside 30 to 40 ps at every corner, although its nominal value holds at every corner and crossing, and it stays on the pending list (pfd_on_time_seeds).
 
 =============================== ============ ============ ============
 Pump bench                      tt           ss           ff
@@ -327,9 +329,9 @@ headroom, worst code (%)        5.13         14.63        3.98
 UP less DN at vmid, code 14 (%) 2.74         1.63         2.90
 mismatch sigma over seeds (%)   7.36         5.91         8.53
 worst mismatch (%)              19.1         30.0         20.9
-reset on-time over seeds (ps)   27.8 to 49.7 30.7 to 45.6 25.9 to 56.4
-static phase error sigma (ps)   2.89         2.37         3.49
-static phase error, worst (ps)  6.20         4.48         7.57
+reset on-time over seeds (ps)   29.4 to 37.8 34.1 to 42.8 27.7 to 39.3
+static phase error sigma (ps)   2.53         2.29         2.89
+static phase error, worst (ps)  5.38         4.46         6.21
 worst seed                      120          120          120
 =============================== ============ ============ ============
 
@@ -347,25 +349,25 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 36e34d8, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 72a8526, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner.
 
 =========================== ===== ===== ===== =====
 Bench or fault (CPU min)    tt    ss    ff    sum
 =========================== ===== ===== ===== =====
-loop                        20.87 17.29 19.44 57.6
-model                       13.43 10.19 12.12 35.7
-duty                        7.57  10.50 7.48  25.6
-switch                      2.21  2.28  2.09  6.6
-vco                         6.22  3.58  4.54  14.3
-ripple                      2.14  1.79  3.21  7.1
-pbias                       3.38  1.18  1.41  6.0
-logic                       1.61  \-    \-    1.6
-logic fault                 1.66  \-    \-    1.7
-switch fault                2.01  2.10  2.27  6.4
-model fault                 15.70 10.81 14.58 41.1
+loop                        15.78 16.02 18.58 50.4
+model                       9.41  7.30  9.32  26.0
+duty                        6.71  9.52  7.02  23.3
+switch                      1.91  2.13  1.93  6.0
+vco                         4.23  2.61  3.37  10.2
+ripple                      1.88  1.64  2.93  6.5
+pbias                       2.70  0.80  1.15  4.7
+logic                       1.70  \-    \-    1.7
+logic fault                 1.54  \-    \-    1.5
+switch fault                1.96  1.96  1.92  5.8
+model fault                 8.83  6.89  9.36  25.1
 =========================== ===== ===== ===== =====
 
-The benches and faults took 203.7 core-minutes, over the 200 aimed at and with nothing left for the flow and its fault (8 in the budget), so it stays listed (ci_cpu). The loop (57.6 against 55) and the model (35.7 against 30) are over their budgets, because the pump's and bias's units of failure notes 3.9 are evaluated one by one in every block deck that holds bias. The loop decks, the settling run and the model bench's pump-current deck join them, and joining them in the other block decks is the next step. The CI run took about 23 minutes for the benches (1370 s) on eight cores.
+The benches and faults took 161.1 core-minutes, within the 200 aimed at, which leaves 38.9 for the flow and its fault (8 in the budget) and for benches still to come. Every bench is within its budget of the plan (loop 50.4 against 55, model 26.0 against 30, model fault 25.1 against 30, switch and its fault 11.8 against 20, vco 10.2 against 15, duty 23.3 against 25, ripple 6.5 against 8, pbias 4.7 against 5, logic and its fault 3.2 against 4). In the CI run of commit 36e34d8 the same benches and faults took 203.7 core-minutes; cuts 4 and 5 below made most of the difference. The whole CI run, from clone to its last line, took 35 minutes on eight cores, 1116 s of it for the benches and 976 s for the faults.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 
@@ -380,74 +382,86 @@ The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noi
 9. Wire loads and crossings
 ---------------------------
 
-On ASAP7 nothing analog is drawn, so in place of extraction every bench was rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the four crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and tt at 0.735 V). `make wires` and `make crossings` run the same benches. The runs below were made bench by bench with signoff sim on the commits named, while the design was finished, and every bench's netlist and deck at its commit equals the released one except where a note says otherwise.
+On ASAP7 nothing analog is drawn, so in place of extraction every bench was rerun at tt, ss and ff with the wire load of every net doubled (cwire = 0.3 fF), and the shortest bench of each block at the four crossings of the specification's ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and tt at 0.735 V). `make wires` and `make crossings` run the same benches. The runs below were made bench by bench with signoff sim on the commits named, and each names what differs from the release.
 
 9.1 Wire loads
 ~~~~~~~~~~~~~~
 
-The table gives each row's margin to its limit at 1x wire load (the clean-clone CI run of commit d301b31, whose loop at tt stopped in its pre-runs, with the loop rows at ss and ff read from the bench's printed figures) and at 2x, written by python -m junrail.margins from the two runs' figures. The runs at 2x are: vco, ripple, pbias and duty on commit f6a534b, switch on 087ab22, and loop, model and pump on f1f8831. There the loop at tt and ss ran with 10 Gohm shunts, before the loop decks took 1 Gohm at every corner (failure notes, 10.9), and the model at ff found no operating point for one pump-current point (failure notes, 3.13), so the model's rows at 2x are at tt and ss only, read from the bench's printed figures. A positive margin is met.
+The table gives each row's margin to its limit at 1x wire load, from the clean-clone CI run of commit 72a8526, and at 2x, written by python -m junrail.margins from the two runs' figures. The runs at 2x are vco, duty, switch, ripple, pbias and divider on commit b8db539, whose netlists and decks of those benches equal the release (later commits changed the detector, the loop and model benches and the corrector's stopped-ring deck, none of which these benches run), and loop, model and pump on commit 9a4a6a7, which differs from the release only in the shunts of the corrector's stopped-ring deck (corrector_stopped_gain, failure notes, 9.25). A positive margin is met. power and lock_typical are rows of the typical corner, so the sign-off run gives them at tt only, and the 1x columns of ss and ff read "not run".
 
-====================== ============ ======= ======= ====== ======= ======= =======
-Row                    Limit        tt 1x   tt 2x   ss 1x  ss 2x   ff 1x   ff 2x
-====================== ============ ======= ======= ====== ======= ======= =======
-range_low              <= 3 GHz     +1.28   +1.28   +1.51  +1.5    +1.09   +1.08
-range_high             >= 4.5 GHz   +1.31   +1.31   +0.46  +0.458  +1.99   +2
-band_overlap           >= 10 %      +53     +53.4   +45.8  +46.3   +56.6   +56.9
-static_phase_error     <= 25 ps     not run +24.9   +19.8  +20.4   +24.4   +21.9
-duty_low               >= 48.5 %    +1.09   +1.09   +1.14  +1.12   +1.08   +1.07
-duty_high              <= 51.5 %    +0.858  +0.858  +0.816 +0.829  +0.851  +0.854
-mismatch_sigma         >= 15 mV     +0      +0      +0     +0      +0      +0
-mismatch_seeds         >= 20        +0      +0      +0     +0      +0      +0
-jitter                 <= 4 ps      +2.43   +2.43   +2.22  +2.22   +2.75   not run
-bandwidth_low          >= 5 MHz     +3.25   +3.47   +1.68  +1.76   +5.27   not run
-bandwidth_high         <= 15 MHz    +6.41   +6.27   +6.8   +6.75   +3.41   not run
-peaking                <= 2 dB      +1.23   +1.25   +1.24  +1.25   +0.951  not run
-cold_start             <= 2 us      +0.476  +0.476  +0.604 +0.476  +0.476  not run
-lost_reference         <= 8 periods +1.28   +1.28   +1.43  +1.42   +1.06   not run
-switch_pulse           >= 45 %      +3.29   +3.11   +2.64  +2.46   +3.55   +3.39
-pbias_phase_margin     >= 45 deg    +42.7   +42.6   +43.7  +43.7   +41     +40.8
-power                  <= 20 mW     not run +17.4   +17.6  +17.6   +16.7   +16.7
-model_agreement        <= 20 %      not run +5.3    +4.62  +5.34   +15.7   +14.5
-lock_typical           >= 1         not run +0      +0     +0      +0      +0
-lock_corners           >= 1         not run +0      +0     +0      +0      +0
-reference_spur         >= 35 dB     not run +26.5   +34.4  +32.6   +28.2   +28
-supply_ripple          <= 20 ps     -160    -162    -146   -146    -159    -161
-corrector_phase_margin >= 45 deg    +27     +26.5   +32    +31.5   +22.7   not run
-corrector_stopped_gain <= 0.01      +0.01   +0.01   +0.01  +0.01   +0.01   not run
-corrector_jitter       <= 0.3 ps    +0.214  +0.213  +0.216 +0.215  +0.221  not run
-duty_drift             <= 0.1 %     +0.0589 +0.0592 +0.065 +0.0499 +0.0475 +0.0555
-duty_clamp_swing       >= 90 %      +11.8   +11.7   +11.3  +11.2   +12     +11.9
-duty_clamp_count       <= 0         +0      +0      +0     +0      +0      +0
-duty_stopped_edges     <= 0         +0      +0      +0     +0      +0      +0
-duty_stopped_rail      <= 7 mV      +7      +7      +6.94  +6.94   +7      +7
-switch_timeout         <= 8 cycles  +1.89   +1.88   +1.62  +1.61   +1.94   +1.93
-====================== ============ ======= ======= ====== ======= ======= =======
+====================== ============ ======= ======= ======= ======= ======= =======
+Row                    Limit        tt 1x   tt 2x   ss 1x   ss 2x   ff 1x   ff 2x
+====================== ============ ======= ======= ======= ======= ======= =======
+range_low              <= 3 GHz     +1.28   +1.28   +1.51   +1.5    +1.09   +1.08
+range_high             >= 4.5 GHz   +1.31   +1.31   +0.46   +0.458  +1.99   +2
+band_overlap           >= 10 %      +53     +53.4   +45.8   +46.3   +56.6   +56.9
+static_phase_error     <= 25 ps     +21.2   +20.6   +20.1   +14.2   +24.8   +22.6
+duty_low               >= 48.5 %    +1.09   +1.09   +1.14   +1.12   +1.08   +1.07
+duty_high              <= 51.5 %    +0.858  +0.858  +0.816  +0.829  +0.851  +0.854
+mismatch_sigma         >= 15 mV     +0      +0      +0      +0      +0      +0
+mismatch_seeds         >= 20        +0      +0      +0      +0      +0      +0
+jitter                 <= 4 ps      +2.49   +2.49   +2.21   +2.21   +2.75   +2.76
+bandwidth_low          >= 5 MHz     +3.17   +3.39   +1.61   +1.75   +5.34   +5.38
+bandwidth_high         <= 15 MHz    +6.42   +6.3    +6.8    +6.74   +3.35   +3.28
+peaking                <= 2 dB      +1.23   +1.24   +1.24   +1.24   +0.951  +0.951
+cold_start             <= 2 us      +0.476  +0.476  +0.604  +0.604  +0.476  +0.476
+lost_reference         <= 8 periods +1.27   +1.28   +1.43   +1.43   +1.06   +1.05
+switch_pulse           >= 45 %      +3.29   +3.11   +2.64   +2.46   +3.55   +3.39
+pbias_phase_margin     >= 45 deg    +42.7   +42.6   +43.7   +43.7   +41     +40.8
+power                  <= 20 mW     +17.3   +17.3   not run +17.6   not run +16.6
+model_agreement        <= 20 %      +6.73   +5.78   +5.06   -0.24   +15.7   +13.1
+lock_typical           >= 1         +0      +0      not run +0      not run +0
+lock_corners           >= 1         +0      +0      +0      +0      +0      +0
+reference_spur         >= 35 dB     +20.8   +26.4   +34.8   +34     +26.5   +25.5
+supply_ripple          <= 20 ps     -160    -162    -146    -146    -159    -161
+corrector_phase_margin >= 45 deg    +27     +26.5   +32     +31.5   +22.7   +22.1
+corrector_stopped_gain <= 0.01      +0.01   +0.01   +0.01   +0.01   +0.01   +0.01
+corrector_jitter       <= 0.3 ps    +0.214  +0.213  +0.216  +0.215  +0.221  +0.219
+duty_drift             <= 0.1 %     +0.0589 +0.0592 +0.065  +0.0499 +0.0475 +0.0555
+duty_clamp_swing       >= 90 %      +11.8   +11.7   +11.3   +11.2   +12     +11.9
+duty_clamp_count       <= 0         +0      +0      +0      +0      +0      +0
+duty_stopped_edges     <= 0         +0      +0      +0      +0      +0      +0
+duty_stopped_rail      <= 7 mV      +7      +7      +6.94   +6.94   +7      +7
+pfd_on_time_low        >= 30 ps     +1.5    +1.14   +7.15   +9.1    +0.49   +0.43
+pfd_on_time_high       <= 40 ps     +6.04   +5.96   +2.02   +0.42   +7.44   +8.92
+switch_timeout         <= 8 cycles  +1.89   +1.88   +1.62   +1.61   +1.94   +1.93
+====================== ============ ======= ======= ======= ======= ======= =======
 
-Every row met at 1x stays met at 2x, and supply_ripple, a stretch row, stays missed by the same amount. The benches without rows gave, at 2x: pump headroom 5.1, 14.6 and 4.0 % at tt, ss and ff, as at 1x, and up-down mismatch sigma 7.36, 5.91 and 8.53 % over the 20 seeds, as at 1x, with reset on-times of 30.0 to 49.3, 35.1 to 49.2 and 29.0 to 62.6 ps over the seeds; divider no count error at any case, exact up to 11.75 GHz at every corner (commit 5763622, whose divider and counter are the released ones).
+Every row met at 1x is met at 2x except model_agreement at ss, which misses by 0.24 %: 20.24 % against 20 %. There the transistors' phase error settles near 9.5 to 9.8 ps from 80 ns on, against 4.7 to 5.2 ps at 1x, while the model undershoots to -9.0 ps at 116 ns, as at 1x, so the difference grows with the larger static error. The loop still locks there, with a static phase error of 10.84 ps (its tail's time constant at its bound), and the cause of the larger error at 2x is not yet found. No mend has been tried, so the row stays listed under wire_loads on the pending list. supply_ripple, a stretch row, stays missed by the same amount.
+
+The detector's own rows keep their margin at 2x (30.43 to 39.58 ps over the corners and the crossings that the model bench adds), after the reset resistor was trimmed to centre that span (failure notes, 2.8). The benches without rows gave, at 2x: pump headroom 5.13, 14.63 and 3.98 % at tt, ss and ff and up-down mismatch sigma 7.36, 5.91 and 8.53 % over the 20 seeds, as at 1x, with reset on-times of 30.0 to 37.2, 36.1 to 45.2 and 27.6 to 36.1 ps over the seeds; divider no count error at any case, exact up to 11.75 GHz at every corner.
 
 9.2 Crossings
 ~~~~~~~~~~~~~
 
-The table lists the figures of the shortest benches at the four crossings: vco, pbias and switch at ss and -40 C and ff and 125 C on commit f6a534b, and at tt at 0.665 and 0.735 V on 087ab22 (whose switch deck adds only the input wire loads), model and pump on e590b42 (commit e590b42 differs from the release only in the loop bench), and divider on 5763622.
+The table lists the figures of the shortest benches at the four crossings. vco, pbias, switch and divider ran on commit b8db539, whose netlists and decks of those benches equal the release (later commits changed the detector, the loop and model benches and the corrector's stopped-ring deck, none of which these benches run). The model and pump benches ran on commit 9a4a6a7, and the model at tt and 0.665 V on 72a8526, after its stopped-ring deck had stopped there on 9a4a6a7 and 7515c1a (failure notes, 9.25). Commit 9a4a6a7 differs from the release only in the shunts of that deck, which move corrector_stopped_gain and nothing else (failure notes, 9.25). The detector's on-time is given at the crossing itself; the model bench at ss and ff also runs the far end of the temperature range, and at tt both ends of the supply range.
 
 =============================== ============= ============= ============= ==============
 Figure                          ss, -40 C     ff, 125 C     tt, 0.665 V   tt, 0.735 V
 =============================== ============= ============= ============= ==============
-range_low, fmin (GHz)           no op. point  1.77          1.77          1.68
-range_high, fmax (GHz)          no op. point  5.81          5.92          5.69
-band_overlap (%)                no op. point  52.8          62.8          62.5
-pbias_phase_margin (deg)        no op. point  86.5          88.3          87.1
-switch_pulse (%)                47.70         48.59         48.37         48.17
+range_low, fmin (GHz)           1.77          1.77          1.77          1.68
+range_high, fmax (GHz)          5.85          5.81          5.92          5.69
+band_overlap (%)                64.7          52.8          62.8          62.5
+pbias_phase_margin (deg)        89.0          86.5          88.3          87.1
+switch_pulse (%)                47.72         48.55         48.37         48.17
 switch_timeout (cycles)         6.38          6.06          6.14          6.10
 divider count errors            0             0             0             0
-bandwidth, least to most (MHz)  9.45 to 10.68 7.14 to 7.83  8.48 to 8.67  not finished
-peaking, worst (dB)             0.47          1.53          0.73          not finished
-PFD on-time, UP and DN (ps)     93.9, 91.6    27.2, 24.3    46.2, 44.0    not finished
+divider exact up to (GHz)       11.75         11.75         11.75         11.75
+jitter (ps)                     1.65          1.53          1.60          1.40
+bandwidth, least to most (MHz)  9.34 to 10.71 7.15 to 7.75  8.47 to 8.65  7.83 to 10.10
+peaking, worst (dB)             0.47          1.52          0.72          0.86
+cold_start (us)                 1.65          1.51          1.40          1.52
+lost_reference (periods)        6.36          6.69          6.66          6.77
+corrector_phase_margin (deg)    72.6          72.2          72.8          71.8
+corrector_stopped_gain          3e-33         3e-17         2e-26         2e-26
+corrector_jitter (ps)           0.076         0.098         0.089         0.078
+PFD on-time, UP and DN (ps)     37.98, 37.15  31.02, 30.49  33.96, 33.12  32.27, 31.50
+pump headroom, worst code (%)   4.06          5.90          7.50          4.35
+pump mismatch sigma (%)         8.92          5.74          7.54          7.22
+on-time over seeds (ps)         33.5 to 45.1  27.3 to 35.3  30.4 to 39.0  28.7 to 36.9
 =============================== ============= ============= ============= ==============
 
-Every row measured at a crossing is met. The model bench gave its bandwidth, peaking and on-time at three crossings and then ran past its 45-minute limit, because it ran at low priority beside a CI run on the same machine, and at tt and 0.735 V its held-bias deck stopped with an ngspice error. Its jitter, cold start and lost-reference figures and the pump bench at the crossings are therefore not measured. The vco and pbias benches found no operating point for one tuning level at ss and -40 C. The divider counted exactly up to 11.75 GHz at every crossing.
-
-The PFD's reset on-time misses its 30 to 40 ps at three crossings: 93.9 ps at ss and -40 C, 24.3 to 27.2 ps at ff and 125 C and 44.0 to 46.2 ps at tt and 0.665 V. The ramp of failure notes 2.1 balances process against temperature only along the diagonal of the corners. The loop was not run at the crossings, and the reset path is not mended in this release, so crossings stays listed.
+Every row measured at a crossing is met, and so are the project's own rows (switch_timeout, the corrector's rows and the detector's on-time). The on-time at the crossings lies within 30.49 to 37.98 ps, against 93.9 ps at ss and -40 C with the detector of failure notes 2.1. The pump bench has no row; its headroom at the crossings is within the 14.6 % of ss, and the on-time over the seeds falls outside 30 to 40 ps at three crossings, as at the corners (pfd_on_time_seeds on the pending list). The loop bench was not run at the crossings.
 
 10. Open items
 --------------

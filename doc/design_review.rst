@@ -69,7 +69,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Pump mismatch near 15.7 % sigma gives 28 ps of static phase error at 3 sigma with a 60 ps reset.
      - major
      - Reset on-time held at 30 to 40 ps, mirror devices from 18 and 24 parallel unit stacks.
-     - pump bench at tt, ss and ff on commit b3cf7eb (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error). The mismatch sigma is 5.9 to 8.5 %. The loop bench at ss with the worst seed (120) in a study run does not reach 4.0 GHz, because of the seed's nfix offset (nfix_mismatch on the pending list).
+     - pump bench at tt, ss and ff on commit 9a4a6a7 (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error). The mismatch sigma is 5.9 to 8.5 %. The reset on-time at the corners and crossings is the own rows pfd_on_time_low and pfd_on_time_high of the model bench: 30.49 to 37.98 ps in the clean-clone CI run of commit 72a8526 and at the four crossings, 30.43 to 39.58 ps with the wire loads doubled (datasheet, section 9). Over the seeds it still spreads 27.7 to 42.8 ps (pfd_on_time_seeds on the pending list). The loop bench at ss with the worst seed (120) in a study run does not reach 4.0 GHz, because of the seed's nfix offset (nfix_mismatch on the pending list).
    * - R11
      - CI target of 45 minutes against the specification's 30.
      - minor
@@ -178,8 +178,8 @@ The corner runs met every binding row at tt, ss and ff except lock at tt and the
    * - D3
      - The two-run form was taken only above 60 minutes, against the specification's 30, and a sign-off run took about 350 core-minutes.
      - major
-     - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. Decks without offsets join parallel units into one device (failure notes, 10.3). Every bench prints its CPU, and the switch deck, the loop bench's band search, the model bench's settled points and the two-run form's settling run were cut (datasheet, section 8).
-     - loop bench form printed at every corner; every bench's CPU in the clean-clone CI run of commit 36e34d8, 203.7 core-minutes with the faults, over 200, and the loop and model over their budgets because the split pump and bias units cost every block deck that holds bias (ci_cpu on the pending list).
+     - Two-run form above 30 minutes of one core, fixed per corner from recorded runs. Decks without offsets join parallel units into one device (failure notes, 10.3). Every bench prints its CPU, and the switch deck, the loop bench's band search, the model bench's settled points and the two-run form's settling run were cut, every nominal block deck joins its units and the model bench's tuning runs take 3 ps steps (datasheet, section 8).
+     - loop bench form printed at every corner; every bench's CPU in the clean-clone CI run of commit 72a8526, 161.1 core-minutes with the faults, each bench and fault within its budget, after the nominal block decks joined their units and the model bench's tuning runs took 3 ps steps (datasheet, section 8).
    * - D4
      - With the ring stopped, an AC-coupled first stage closes a DC loop through the buffer with a gain several hundred times the running one.
      - major

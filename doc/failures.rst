@@ -336,7 +336,7 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
    The failing operating points of 9.20 were in decks that evaluated the pump's and bias's split units one by one (3.9). With the units joined in every nominal block deck, as the loop decks already did, the vco bench found every level of every band and the pbias bench every band at ss and -40 C, with no nudged level (signoff sim on commit b8db539).
 
 9.22 Sign-off over its CPU budget
-   The split units of 3.9 were evaluated one by one in every block deck that holds bias, so the model bench took 10.2 to 13.4 minutes a corner and the sign-off run with its faults 203.7 core-minutes against 200 (clean-clone CI run of commit 36e34d8). Every nominal block deck of the model, loop, vco, pbias and ripple benches now joins the parallel units of each subcircuit (445 devices to evaluate in a tuning deck instead of 545), and the model bench's tuning runs take 3 ps steps instead of 2, which moved the band frequencies at vmid by at most 0.1 % and every bandwidth and peaking figure by under 1 % (model bench at tt, commits before and after). The model bench then took 10.5 minutes at tt against 13.2 on the same machine.
+   The split units of 3.9 were evaluated one by one in every block deck that holds bias, so the model bench took 10.2 to 13.4 minutes a corner and the sign-off run with its faults 203.7 core-minutes against 200 (clean-clone CI run of commit 36e34d8). Every nominal block deck of the model, loop, vco, pbias and ripple benches now joins the parallel units of each subcircuit (445 devices to evaluate in a tuning deck instead of 545), and the model bench's tuning runs take 3 ps steps instead of 2, which moved the band frequencies at vmid by at most 0.1 % and every bandwidth and peaking figure by under 1 % (model bench at tt, commits before and after). The model bench then took 10.5 minutes at tt against 13.2 on the same machine. In the clean-clone CI run of commit 72a8526 the benches and faults took 161.1 core-minutes.
 
 9.23 Settled phase error carried along a pole the loop does not have
    With the new detector the loop at ss locked and its phase error settled to 4.7 ps by 80 ns, and then rose by 0.014 ps a reference cycle to 5.24 ps at 196 ns. The tail fit's time constant ran to its bound of 20 us, so the fit carried that slope out as a straight line to 69.0 ps (loop bench at ss). The loop's slowest closed-loop mode, from the model at that corner, has a time constant of 405 ns, the pole near the filter zero and the replica pole, and no slower tail can come from it. The fit's time constant is now bounded at 1.5 times that mode, which gives 6.95 ps with the same residual of 0.097 ps, and the bench prints the mode (loop_slowest_tau_ns).
