@@ -347,6 +347,9 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 9.25 Stopped-ring operating point at tt and 0.665 V
    At the crossing of tt and 0.665 V the model bench stopped on the corrector's stopped-ring deck: gmin and source stepping failed from the parked levels at 10 Gohm shunts (model bench at the crossings, commits 7515c1a and 9a4a6a7). The deck now takes the loop decks' 1 Gohm shunts, and it finds the parked state there (dcc at 3.6 mV, clk within 2 uV of vss), the state that the duty bench reaches after 200 ns with pbias at vdd. At tt, ss and ff at doubled wire load and at the other three crossings the parked levels moved by under 20 uV between the two shunts, and the DC loop gain stayed below 1e-16 (the same decks run again with the other shunt).
 
+9.26 Static phase error at ss with doubled wire loads
+   With every wire load doubled the loop at ss settles near 9.5 to 9.8 ps instead of 4.7 to 5.2 ps, and model_agreement reads 20.24 % against its 20 % (loop bench at 2x wire load on commit 9a4a6a7). The model undershoots to -9.0 ps through the replica's slow pole at both wire loads and the transistors do not, so the larger static error takes the difference over the limit. Loop runs at ss with the wire loads of one group of blocks kept single and the rest doubled (study runs in scratch copies of commit c96e87d, loop bench at ss) placed the cause: with the detector, the reference buffers and the pump and their nets at 1x the loop settles to 2.37 ps and agrees within 13.3 %; with only the detector and reference buffers at 1x, 8.50 ps and 16.1 %; with only the pump and the up and dn nets at 1x, 10.75 ps and 19.8 %; with bias, filter and pbias_gen at 1x, 10.84 ps and 20.24 %; with the ring, divider and corrector at 1x, 8.33 ps and 18.5 %. Keeping the detector's wire loads single takes most of the rise away, keeping the pump's takes little, and keeping both takes all of it, so the two act together on the charge that each reference cycle leaves on the filter. Not yet mended: the pump's net charge per cycle at the detector's own edges, from a transient at both wire loads, is the measure to design against.
+
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------
 
