@@ -597,6 +597,42 @@ PHASE_STEP = 100e-12
 PROBE_NS = 2.0
 PRERUN_NS = 8.0
 PRERUNS = 4
+CHARGE_CYCLES = 4
+CHARGE_TOLERANCE = 0.01          # of the last cycle's charge, between the last two cycles
+CHARGE_FLOOR = 1e-19             # C, below which two cycles count as equal
+
+
+def pump_charge(corner, code, output):
+    """Net charge into out per reference cycle at zero phase error, with the last two cycles equal.
+
+    The bias has no ring to wait for, so its operating point is its
+    settled state, and only the detector's first cycle differs: in scratch
+    runs of 40 cycles at tt and ss, at both wire loads, it differed from
+    the second by up to 0.034 fC, and the second to the 39th cycles
+    agreed within 0.0003 fC.
+    """
+    period_ns = 1e9 / F_REF
+    text = blocks.pump_charge(corner, code, output, period_ns, CHARGE_CYCLES, "charge")
+    seed = pump_seed()
+    text, _ = mismatch.merged_units(text, corner.folder, keep=() if seed is None else PUMP_BLOCKS)
+    if seed is not None:
+        text = seeded(text, seed)
+    spice.run_deck(corner.folder, "charge", text, ["charge.txt"])
+    wave = measure.read_wrdata(corner.folder / "charge.txt", t_stop=period_ns * CHARGE_CYCLES * 1e-9)
+    time, current = wave["time"], wave["i(Vout)"]
+    charges = []
+    for cycle in range(CHARGE_CYCLES):
+        inside = (time >= cycle * period_ns * 1e-9) & (time <= (cycle + 1) * period_ns * 1e-9)
+        # i(Vout) flows from out into the source, so charge the pump gives out is positive
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+    print("pump_charge_cycles_fc = " + " ".join(f"{charge * 1e15:.4f}" for charge in charges))
+    last, before = charges[-1], charges[-2]
+    if abs(last - before) > max(CHARGE_TOLERANCE * abs(last), CHARGE_FLOOR):
+        raise measure.MeasureError(f"the pump's charge per cycle is not yet regular: {before * 1e15:.4f} "
+                                   f"then {last * 1e15:.4f} fC")
+    return last
+
+
 PRERUN_REF_NS = 1.0
 SNAPSHOT_NS = 4.0
 SNAPSHOT_DELAYS = (3e-12, 6e-12, 10e-12, 15e-12)
@@ -753,6 +789,18 @@ def run_loop(corner, lock, loop, currents, on_time):
         if os.environ.get("JUNRAIL_SEED_HOLD", "").strip():
             print(f"# study run: no offsets on devices named {os.environ['JUNRAIL_SEED_HOLD']}*")
 
+    # The pump's charge per cycle at zero phase error, at the lock point.
+    # What its DC currents over the on-time do not give is the charge of
+    # its switch edges, which the model adds once a cycle.
+    code = registers.PUMP_CODE[lock.n]
+    level = round(lock.nbias, 5)
+    up, dn = abs(currents[(code, "up", level)]), abs(currents[(code, "dn", level)])
+    net = pump_charge(corner, code, lock.nbias)
+    switching = net - (up - dn) * on_time
+    print(f"pump_charge_fc = {net * 1e15:.4f}")
+    print(f"pump_switching_charge_fc = {switching * 1e15:.4f}")
+    print(f"pump_charge_error_ps = {-net / ((up + dn) / 2) * 1e12:.3f}")
+
     # Probe, then a running snapshot of the ring. Both pay the operating
     # point, so the difference of their CPU gives the rate a simulated
     # nanosecond, and the projection adds one operating point a run.
@@ -782,10 +830,10 @@ def run_loop(corner, lock, loop, currents, on_time):
         print(f"# the projection of {projected:.0f} min against {WHOLE_LIMIT_MIN:.0f} would choose the other form")
     if form == "whole":
         print("# form: whole transistor loop")
-        whole_loop(corner, lock, loop, currents, on_time, starts)
+        whole_loop(corner, lock, loop, currents, on_time, switching, starts)
     else:
         print(f"# form: two-run form, the whole loop projects {projected:.0f} min against {WHOLE_LIMIT_MIN:.0f}")
-        two_run(corner, lock, loop, currents, on_time, starts)
+        two_run(corner, lock, loop, currents, on_time, switching, starts)
 
 
 def choose_start(corner, lock, nbias, starts):
@@ -895,7 +943,7 @@ def check_early_edges(corner, wave, first, expected):
                                    f"the pre-run {expected}")
 
 
-def whole_loop(corner, lock, loop, currents, on_time, starts):
+def whole_loop(corner, lock, loop, currents, on_time, switching, starts):
     vmid = corner.vdd / 2
     nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE, PHASE_STEP)
 
@@ -911,7 +959,7 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
     step = errors[0]
     print(f"step_ps = {step * 1e12:.2f}")
 
-    compare_step(corner, lock, loop, currents, on_time, times, errors, "transistors")
+    compare_step(corner, lock, loop, currents, on_time, switching, times, errors, "transistors")
 
     # settled phase error and lock, the fit no slower than the loop allows
     slowest = max(-1 / pole.real for pole in model.closed_loop_poles(loop))
@@ -929,14 +977,14 @@ def whole_loop(corner, lock, loop, currents, on_time, starts):
     loop_tail(corner, wave, reference, times[0] + TAIL_FROM_NS * 1e-9)
 
 
-def compare_step(corner, lock, loop, currents, on_time, times, errors, source):
+def compare_step(corner, lock, loop, currents, on_time, switching, times, errors, source):
     """The model's response to the run's own first error, cycle by cycle, against the run's."""
     code = registers.PUMP_CODE[lock.n]
     level = round(lock.nbias, 5)
     mismatch = abs(currents[(code, "up", level)]) - abs(currents[(code, "dn", level)])
     step = errors[0]
     predicted = model.step_events(loop, step, len(errors), t_on=on_time, mismatch=mismatch,
-                                  leakage=lock.leakage["nbias"]).error
+                                  leakage=lock.leakage["nbias"], charge=switching).error
     difference = np.abs(predicted - errors)
     print(f"# cycle   t_ns   {source}_ps   model_ps")
     for index, (time, error, guess) in enumerate(zip(times, errors, predicted)):
@@ -970,7 +1018,7 @@ HELD_TOLERANCE = 5e-5            # of N f_ref, so the open-loop error drifts und
 HELD_WINDOW = 4                  # reference cycles, two windows judged
 
 
-def two_run(corner, lock, loop, currents, on_time, starts):
+def two_run(corner, lock, loop, currents, on_time, switching, starts):
     """Settling run with the oscillator and divider as equations, then ten reference cycles on transistors."""
     vmid = corner.vdd / 2
     target = lock.n * F_REF
@@ -1002,7 +1050,7 @@ def two_run(corner, lock, loop, currents, on_time, starts):
     # whose reference path, detector, pump, bias and filter are transistors
     # and whose oscillator and divider are the fitted equations.
     print("# step_error_pct from the settling run of the two-run form")
-    compare_step(corner, lock, loop, currents, on_time, times, errors, "settling")
+    compare_step(corner, lock, loop, currents, on_time, switching, times, errors, "settling")
     settled = measure.lock_decision(reference, feedback)
     final = float(np.mean(errors[-8:]))
     print(f"# settling run: {settled.reason}")

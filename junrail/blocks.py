@@ -357,6 +357,49 @@ run
 """
 
 
+def pump_charge(corner, code, output, period_ns, cycles, prefix):
+    """The detector and pump with their inputs aligned, out held at output.
+
+    The net charge into out per reference cycle is then what the pump
+    leaves at zero phase error: its DC mismatch over the on-time, and the
+    charge that its switch edges inject and its switch nodes share, which
+    no DC deck sees. The path sits in a subcircuit instanced as xpll with
+    the PLL's own instance names, so that a seeded study run draws the
+    same offsets as the loop deck, and the detector starts as in the loop
+    decks. The run starts from the operating point, with bias settled.
+    """
+    vdd = corner.vdd
+    stop = period_ns * cycles
+    path = [
+        instance("refbuf", "ref_buffer", {"in": "clk", "out": "ref"}),
+        instance("fbbuf", "ref_buffer", {"in": "clk", "out": "fb"}),
+        instance("pfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}),
+        bias_line(),
+        instance("pump", "charge_pump", pump_nets("up", "upb", "dn", "dnb")),
+        wires(["ref", "fb", "up", "upb", "dn", "dnb", "vmid", "nfix", "pcp", "ncp"]),
+    ]
+    return f"""{header(corner, "Junrail pump charge at zero phase error")}
+.subckt charge_path clk out icp0 icp1 icp2 icp3 park force vdd
+{chr(10).join(path)}
+.ends charge_path
+Vdd vdd 0 {vdd}
+Vclk clk_s 0 pulse(0 {vdd} 1n 20p 20p {period_ns / 2 - 0.02:.4f}n {period_ns}n)
+Rclk clk_s clk 200
+{chr(10).join(f"Vicp{k} icp{k} 0 {vdd * ((code >> k) & 1):.4f}" for k in range(4))}
+Vpark park 0 0
+Vforce force 0 0
+Vout out 0 {output:.5f}
+Xpll clk out icp0 icp1 icp2 icp3 park force vdd charge_path
+.ic {decks.detector_start(vdd)}
+{SHUNT}.tran 1p {stop}n 0 1p
+.control
+run
+{spice.WRDATA}wrdata {prefix}.txt i(Vout)
+.endc
+.end
+"""
+
+
 # ---------------------------------------------------------------- filter
 def filter_impedance(corner, prefix):
     """Impedance of the loop filter seen from nbias, 1 A of AC current in."""

@@ -436,22 +436,27 @@ class _EventLoop:
         return exponential[:-1, :-1] @ state + exponential[:-1, -1] * current
 
 
-def step_events(p, step, cycles, t_on=0.0, mismatch=0.0, leakage=0.0):
+def step_events(p, step, cycles, t_on=0.0, mismatch=0.0, leakage=0.0, charge=0.0):
     """Phase error per cycle of the sampled loop, edge by edge, after a reference phase step.
 
     UP sources icp + mismatch / 2 and DN sinks icp - mismatch / 2, both
     are on for t_on after the later edge, and a positive leakage drains
-    nbias. Times and step are in seconds, currents in A.
+    nbias. The pump's switch edges add charge (C, positive into nbias)
+    once a cycle beyond its DC currents, spread over the reset here.
+    Times and step are in seconds, currents in A.
     """
     cycles = _cycles(cycles)
     step = float(_finite(step, "step"))
     t_on = float(_finite(t_on, "t_on"))
     mismatch = float(_finite(mismatch, "mismatch"))
     leakage = float(_finite(leakage, "leakage"))
+    charge = float(_finite(charge, "charge"))
     if t_on < 0 or t_on * p.f_ref >= 0.5:
         raise ModelError(f"reset on-time {t_on:.4e} s must be zero or positive and under half a period")
     if abs(mismatch) >= p.icp:
         raise ModelError("pump mismatch must be smaller than icp")
+    if charge and t_on == 0:
+        raise ModelError("switching charge needs a reset on-time to be delivered in")
     if p.dynamics.rational is None:
         raise ModelError("the event model needs rational dynamics")
     check_stable(p)
@@ -460,7 +465,7 @@ def step_events(p, step, cycles, t_on=0.0, mismatch=0.0, leakage=0.0):
     idle = -leakage / p.icp
     up = (p.icp + mismatch / 2 - leakage) / p.icp
     down = -(p.icp - mismatch / 2 + leakage) / p.icp
-    reset = (mismatch - leakage) / p.icp
+    reset = (mismatch + (charge / t_on if charge else 0.0) - leakage) / p.icp
     offset = -step * p.f_ref
 
     # The loop rests in lock until the first edge, and the divided phase

@@ -139,6 +139,18 @@ def test_reset_mismatch_and_leakage_offsets():
     assert leakage.error[-1] == near(offset, rel=1e-3)
 
 
+def test_switching_charge_offset():
+    # Charge taken from nbias once a cycle settles on UP pulses that
+    # return it: 0.2 fC at 20 uA is 10 ps.
+    p = design_loop()
+    for charge in (-0.2e-15, 0.2e-15):
+        offset = -charge / 20e-6
+        settled = step_events(p, offset, 100, t_on=40e-12, charge=charge)
+        assert settled.error[-1] == near(offset, rel=1e-3)
+    with pytest.raises(ModelError):
+        step_events(p, 10e-12, 10, charge=0.1e-15)
+
+
 # ------------------------------------------------------------------
 # Noise and jitter
 # ------------------------------------------------------------------

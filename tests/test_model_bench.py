@@ -126,3 +126,23 @@ def test_typical_run_goes_to_both_supply_ends(detector, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     model_bench.pfd_crossings(model_bench.spice.Corner("tt", 0.7, None, None, None))
     assert detector == [(0.665, None), (0.735, None)]
+
+
+# ---------------------------------------------------------------- pump charge
+def test_charge_deck_draws_the_loop_decks_offsets(tmp_path):
+    # A seeded study run compares the loop with a model that takes the
+    # pump's charge from this deck, so its pump path must carry the loop
+    # deck's instance paths, which fix each device's draw.
+    circuits = Path(__file__).resolve().parent.parent / "circuits"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f'.include "{circuits / block}.sp"\n'
+                             for block in ("ref_buffer", "pfd", "charge_pump", "bias")))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n")
+    corner = model_bench.spice.Corner("tt", 0.7, header, cells, tmp_path)
+    text = model_bench.blocks.pump_charge(corner, 14, 0.39, 4.0, 4, "charge")
+    text, _ = model_bench.mismatch.merged_units(text, tmp_path, keep=model_bench.PUMP_BLOCKS)
+    _, offsets = model_bench.mismatch.scatter(text, model_bench.PUMP_BLOCKS, 120)
+    assert {path.split(".")[1] for path in offsets} == {"xpfd", "xbias", "xpump"}
+    assert all(path.startswith("xpll.") for path in offsets)
+    assert ".ic v(xpll.xpfd.fired_up)=0.7000 v(xpll.xpfd.fired_dn)=0.7000" in text
