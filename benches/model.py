@@ -799,7 +799,8 @@ def run_loop(corner, lock, loop, currents, on_time):
     switching = net - (up - dn) * on_time
     print(f"pump_charge_fc = {net * 1e15:.4f}")
     print(f"pump_switching_charge_fc = {switching * 1e15:.4f}")
-    print(f"pump_charge_error_ps = {-net / ((up + dn) / 2) * 1e12:.3f}")
+    # where the pump's net charge and the static load on nbias cancel
+    print(f"model_settled_error_ps = {(lock.leakage['nbias'] / F_REF - net) / ((up + dn) / 2) * 1e12:.3f}")
 
     # Probe, then a running snapshot of the ring. Both pay the operating
     # point, so the difference of their CPU gives the rate a simulated
