@@ -124,6 +124,7 @@ Kv at lock                        two settled points 10 mV either side of the lo
 a, tau                            held-bias runs for the nbias and pbias sensitivities, and an AC run of the replica loop (pbias over nbias), fitted with one pole
 Icp, UP and DN                    DC currents of every code at the lock nbias of every N, at 0.25 and 0.45 V and vmid
 t_on                              PFD reset on-time with the reference and feedback edges aligned
+switching charge                  loop bench: charge into out per cycle with both edges aligned, out at the lock nbias, less UP less DN over t_on
 R, C1, C2                         AC impedance of loop_filter at the corner, fitted
 pump noise                        .noise of the pump at the lock nbias, code of N = 16
 vmid, nfix, pbias noise           .noise of the bias and pbias_gen to a source Knfix v(nfix) + Kpbias v(pbias), split by device
@@ -131,7 +132,7 @@ ring noise                        charge kicks of alternating sign, 24 in one tr
 corrector noise                   .noise of the duty corrector and the buffer's bias network, loop closed through the duty slope of two held buffer copies
 ================================= ================================================================================================================================
 
-Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are computed for N = 12, 14, 16 and 18, each in its own band, at its lock nbias and with its register pump code. The step response that the loop bench compares with the transistors is the same loop followed edge by edge: the earlier of the two edges turns its source on, both sources stay on for the on-time after the later edge, and the pump's UP to DN mismatch and the static current into nbias act throughout.
+Noise is computed at N = 16, in the band search keeps. Bandwidth and peaking are computed for N = 12, 14, 16 and 18, each in its own band, at its lock nbias and with its register pump code. The step response that the loop bench compares with the transistors is the same loop followed edge by edge: the earlier of the two edges turns its source on, both sources stay on for the on-time after the later edge, and the pump's UP to DN mismatch and the static current into nbias act throughout. The charge that the pump's switch edges add each cycle beyond its DC currents is delivered in the reset. The loop bench measures it at the lock point from four reference cycles of the detector and pump, with both inputs from reference buffers fed by one source and out held at the lock nbias, as the net charge of the last cycle less the DC mismatch over the on-time; the last two cycles must agree within 1 %.
 
 6. Lock criterion
 -----------------
@@ -198,7 +199,7 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit 72a8526, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone).
+The figures below come from the clean-clone CI run of commit 72a8526, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone), except model_agreement, which comes from the loop bench run by signoff sim at tt, ss and ff on commit 013dc6e. That commit adds the pump's switching charge to the model (failure notes, 9.27), and every other figure of its loop runs equals the CI run's.
 
 ========================== ================= ======== ======== ========= ===========================
 Row                        Limit             tt       ss       ff        Source, bench
@@ -217,7 +218,7 @@ logic_bench                no failed check   0        \-       \-        RTL, lo
 logic_reset                no unknown        0        \-       \-        RTL, logic
 lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
 static_phase_error         at most 25 ps     3.81 ps  4.95 ps  0.20 ps   transistors, loop
-model_agreement            at most 20 %      13.3 %   14.9 %   4.3 %     model and transistors, loop
+model_agreement            at most 20 %      5.05 %   4.89 %   0.86 %    model and transistors, loop
 power                      at most 20 mW     2.66 mW  \-       \-        transistors, loop
 duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   transistors, duty
 duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
@@ -280,7 +281,7 @@ bandwidth (MHz)              8.58  8.12  11.61
 ring L(1 MHz), free (dBc/Hz) -88.0 -87.2 -88.5
 ============================ ===== ===== =====
 
-The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 13.3 % of the step. At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 14.9 %. The model undershoots to -9.0 ps about 116 ns after the step, through the replica's slow pole, while the transistors stay near 4.7 to 5.2 ps, and that difference sets the figure. At tt the model likewise undershoots to -8.6 ps and the transistors stay near 3.5 ps, so the model's slow mode is not seen in the transistors at either corner; why is not yet known. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 4.3 % of its step, and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
+The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 5.05 % of the step (run of 013dc6e). At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 4.89 %. The pump leaves -0.167, -0.165 and -0.078 fC on nbias each cycle at zero phase error at tt, ss and ff, of which -0.188, -0.188 and -0.113 fC come from its switch edges and the rest from its DC mismatch over the on-time (loop bench on commit 013dc6e). That charge alone would hold the loop at 6.09, 7.46 and 2.17 ps (pump_charge_error_ps in that run; the bench now prints model_settled_error_ps, which also counts the static load on nbias, about 0.02 ps more). The settling run at ff settles there, and the whole loop at tt and ss settles 2.3 and 2.5 ps lower, for a reason not yet known (failure notes, 9.27). Before the model took the switching charge, it undershot to -8.6 and -9.0 ps at tt and ss where the transistors did not, and agreed only within 13.3 and 14.9 %. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 0.86 % of its step (4.3 % before the switching charge), and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -387,7 +388,7 @@ On ASAP7 nothing analog is drawn, so in place of extraction every bench was reru
 9.1 Wire loads
 ~~~~~~~~~~~~~~
 
-The table gives each row's margin to its limit at 1x wire load, from the clean-clone CI run of commit 72a8526, and at 2x, written by python -m junrail.margins from the two runs' figures. The runs at 2x are vco, duty, switch, ripple, pbias and divider on commit b8db539, whose netlists and decks of those benches equal the release (later commits changed the detector, the loop and model benches and the corrector's stopped-ring deck, none of which these benches run), and loop, model and pump on commit 9a4a6a7, which differs from the release only in the shunts of the corrector's stopped-ring deck (corrector_stopped_gain, failure notes, 9.25). A positive margin is met. power and lock_typical are rows of the typical corner, so the sign-off run gives them at tt only, and the 1x columns of ss and ff read "not run".
+The table gives each row's margin to its limit at 1x wire load, from the clean-clone CI run of commit 72a8526, and at 2x, written by python -m junrail.margins from the two runs' figures. The runs at 2x are vco, duty, switch, ripple, pbias and divider on commit b8db539, whose netlists and decks of those benches equal the release (later commits changed the detector, the loop and model benches and the corrector's stopped-ring deck, none of which these benches run), model and pump on commit 9a4a6a7, which differs from the release only in the shunts of the corrector's stopped-ring deck (corrector_stopped_gain, failure notes, 9.25), and loop on commit 013dc6e, which differs from the release only in one printed line. The loop rows at 1x come from the loop bench on the same commit 013dc6e, and every one of them but model_agreement equals the CI run's. A positive margin is met. power and lock_typical are rows of the typical corner, so the sign-off run gives them at tt only, and the 1x columns of ss and ff read "not run".
 
 ====================== ============ ======= ======= ======= ======= ======= =======
 Row                    Limit        tt 1x   tt 2x   ss 1x   ss 2x   ff 1x   ff 2x
@@ -409,7 +410,7 @@ lost_reference         <= 8 periods +1.27   +1.28   +1.43   +1.43   +1.06   +1.0
 switch_pulse           >= 45 %      +3.29   +3.11   +2.64   +2.46   +3.55   +3.39
 pbias_phase_margin     >= 45 deg    +42.7   +42.6   +43.7   +43.7   +41     +40.8
 power                  <= 20 mW     +17.3   +17.3   not run +17.6   not run +16.6
-model_agreement        <= 20 %      +6.73   +5.78   +5.06   -0.24   +15.7   +13.1
+model_agreement        <= 20 %      +14.9   +14.7   +15.1   +13.8   +19.1   +18.6
 lock_typical           >= 1         +0      +0      not run +0      not run +0
 lock_corners           >= 1         +0      +0      +0      +0      +0      +0
 reference_spur         >= 35 dB     +20.8   +26.4   +34.8   +34     +26.5   +25.5
@@ -427,7 +428,7 @@ pfd_on_time_high       <= 40 ps     +6.04   +5.96   +2.02   +0.42   +7.44   +8.9
 switch_timeout         <= 8 cycles  +1.89   +1.88   +1.62   +1.61   +1.94   +1.93
 ====================== ============ ======= ======= ======= ======= ======= =======
 
-Every row met at 1x is met at 2x except model_agreement at ss, which misses by 0.24 %: 20.24 % against 20 %. There the transistors' phase error settles near 9.5 to 9.8 ps from 80 ns on, against 4.7 to 5.2 ps at 1x, while the model undershoots to -9.0 ps at 116 ns, as at 1x, so the difference grows with the larger static error. The loop still locks there, with a static phase error of 10.84 ps (its tail's time constant at its bound). Study runs at ss with the wire loads of one group of blocks kept single place the cause in the detector and the pump together: with both and their nets at 1x and everything else at 2x the loop settles to 2.37 ps and agrees within 13.3 %, and with either alone at 1x it agrees within 16.1 and 19.8 % (failure notes, 9.26). The design is not yet mended for it, so the row stays listed under wire_loads on the pending list. supply_ripple, a stretch row, stays missed by the same amount.
+Every row met at 1x is met at 2x. At ss the static phase error settles at 10.84 ps against 4.95 ps at 1x (its tail's time constant at its bound), and model_agreement reads 6.22 % against 4.89 %. The pump's switching charge grows with the wire loads on up, dn and the switch nodes, from -0.165 to -0.239 fC a cycle at ss, and holds the loop further from zero. Study runs at ss with the wire loads of one group of blocks kept single place that rise in the detector and the pump together (failure notes, 9.26). Before the model took the switching charge (failure notes, 9.27), model_agreement at ss and 2x read 20.24 % against 20 % (loop bench on commit 9a4a6a7). supply_ripple, a stretch row, stays missed by the same amount at both wire loads.
 
 The detector's own rows keep their margin at 2x (30.43 to 39.58 ps over the corners and the crossings that the model bench adds), after the reset resistor was trimmed to centre that span (failure notes, 2.8). The benches without rows gave, at 2x: pump headroom 5.13, 14.63 and 3.98 % at tt, ss and ff and up-down mismatch sigma 7.36, 5.91 and 8.53 % over the 20 seeds, as at 1x, with reset on-times of 30.0 to 37.2, 36.1 to 45.2 and 27.6 to 36.1 ps over the seeds; divider no count error at any case, exact up to 11.75 GHz at every corner.
 

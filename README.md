@@ -20,7 +20,7 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 72a8526, named in the datasheet (doc/datasheet.rst, section 8). Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending.
+The figures below come from the clean-clone CI run of commit 72a8526, except model_agreement, which comes from the loop bench on commit 013dc6e, whose model takes the pump's switching charge; both runs are named in the datasheet (doc/datasheet.rst, section 8). Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, and the logic rows from the controller's testbench. Rows not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below come from the clean-clone CI run of commit 72a8526, named in t
 | logic_reset | no unknown | 0 | - | - | RTL, logic |
 | lock_typical, lock_corners | locked (1) | 1 | 1 | 1 | transistors, loop |
 | static_phase_error | at most 25 ps | 3.81 ps | 4.95 ps | 0.20 ps | transistors, loop |
-| model_agreement | at most 20 % | 13.3 % | 14.9 % | 4.3 % | model and transistors, loop |
+| model_agreement | at most 20 % | 5.05 % | 4.89 % | 0.86 % | model and transistors, loop |
 | power | at most 20 mW | 2.66 mW | - | - | transistors, loop |
 | duty_low | at least 48.5 % | 49.59 % | 49.64 % | 49.58 % | transistors, duty |
 | duty_high | at most 51.5 % | 50.64 % | 50.68 % | 50.65 % | transistors, duty |
@@ -48,7 +48,7 @@ The figures below come from the clean-clone CI run of commit 72a8526, named in t
 | reference_spur (stretch) | at least 35 dB | 55.8 dB | 69.8 dB | 61.5 dB | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | transistors, ripple (unmet) |
 
-The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults takes 161.1 core-minutes against the 200 aimed at (datasheet, section 8). With every wire load doubled each row stays met except model_agreement at ss (20.24 % against 20 %), and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults takes 161.1 core-minutes against the 200 aimed at (datasheet, section 8). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
 
 ## 3. Use
 
