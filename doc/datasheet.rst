@@ -281,7 +281,7 @@ bandwidth (MHz)              8.58  8.12  11.61
 ring L(1 MHz), free (dBc/Hz) -88.0 -87.2 -88.5
 ============================ ===== ===== =====
 
-The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 5.05 % of the step (run of 013dc6e). At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 4.89 %. The pump leaves -0.167, -0.165 and -0.078 fC on nbias each cycle at zero phase error at tt, ss and ff, of which -0.188, -0.188 and -0.113 fC come from its switch edges and the rest from its DC mismatch over the on-time (loop bench on commit 013dc6e). That charge alone would hold the loop at 6.09, 7.46 and 2.17 ps (pump_charge_error_ps in that run; the bench now prints model_settled_error_ps, which also counts the static load on nbias, about 0.02 ps more). The settling run at ff settles there, and the whole loop at tt and ss settles 2.3 and 2.5 ps lower, for a reason not yet known (failure notes, 9.27). Before the model took the switching charge, it undershot to -8.6 and -9.0 ps at tt and ss where the transistors did not, and agreed only within 13.3 and 14.9 %. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 0.86 % of its step (4.3 % before the switching charge), and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
+The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 5.05 % of the step (run of 013dc6e). At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 4.89 %. The pump leaves -0.167, -0.165 and -0.078 fC on nbias each cycle at zero phase error at tt, ss and ff, of which -0.188, -0.188 and -0.113 fC come from its switch edges and the rest from its DC mismatch over the on-time (loop bench on commit 013dc6e). That charge alone would hold the loop at 6.09, 7.46 and 2.17 ps (pump_charge_error_ps in that run; the bench now prints model_settled_error_ps, which also counts the static load on nbias, up to 0.02 ps more). The settling run at ff settles there, and the whole loop at tt and ss settles 2.3 and 2.5 ps lower, for a reason not yet known (failure notes, 9.27). Before the model took the switching charge, it undershot to -8.6 and -9.0 ps at tt and ss where the transistors did not, and agreed only within 13.3 and 14.9 %. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 0.86 % of its step (4.3 % before the switching charge), and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -428,7 +428,7 @@ pfd_on_time_high       <= 40 ps     +6.04   +5.96   +2.02   +0.42   +7.44   +8.9
 switch_timeout         <= 8 cycles  +1.89   +1.88   +1.62   +1.61   +1.94   +1.93
 ====================== ============ ======= ======= ======= ======= ======= =======
 
-Every row met at 1x is met at 2x. At ss the static phase error settles at 10.84 ps against 4.95 ps at 1x (its tail's time constant at its bound), and model_agreement reads 6.22 % against 4.89 %. The pump's switching charge grows with the wire loads on up, dn and the switch nodes, from -0.165 to -0.239 fC a cycle at ss, and holds the loop further from zero. Study runs at ss with the wire loads of one group of blocks kept single place that rise in the detector and the pump together (failure notes, 9.26). Before the model took the switching charge (failure notes, 9.27), model_agreement at ss and 2x read 20.24 % against 20 % (loop bench on commit 9a4a6a7). supply_ripple, a stretch row, stays missed by the same amount at both wire loads.
+Every row met at 1x is met at 2x. At ss the static phase error settles at 10.84 ps against 4.95 ps at 1x (its tail's time constant at its bound), and model_agreement reads 6.22 % against 4.89 %. The pump's switching charge grows when every wire load of the detector and pump is doubled, from -0.165 to -0.239 fC a cycle at ss, and holds the loop further from zero. Study runs at ss with the wire loads of one group of blocks kept single place that rise in the detector and the pump together (failure notes, 9.26). Before the model took the switching charge (failure notes, 9.27), model_agreement at ss and 2x read 20.24 % against 20 % (loop bench on commit 9a4a6a7). supply_ripple, a stretch row, stays missed by the same amount at both wire loads.
 
 The detector's own rows keep their margin at 2x (30.43 to 39.58 ps over the corners and the crossings that the model bench adds), after the reset resistor was trimmed to centre that span (failure notes, 2.8). The benches without rows gave, at 2x: pump headroom 5.13, 14.63 and 3.98 % at tt, ss and ff and up-down mismatch sigma 7.36, 5.91 and 8.53 % over the 20 seeds, as at 1x, with reset on-times of 30.0 to 37.2, 36.1 to 45.2 and 27.6 to 36.1 ps over the seeds; divider no count error at any case, exact up to 11.75 GHz at every corner.
 

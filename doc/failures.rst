@@ -351,7 +351,7 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
    With every wire load doubled the loop at ss settles near 9.5 to 9.8 ps instead of 4.7 to 5.2 ps, and model_agreement reads 20.24 % against its 20 % (loop bench at 2x wire load on commit 9a4a6a7). The model undershoots to -9.0 ps through the replica's slow pole at both wire loads and the transistors do not, so the larger static error takes the difference over the limit. Loop runs at ss with the wire loads of one group of blocks kept single and the rest doubled (study runs in scratch copies of commit c96e87d, loop bench at ss) placed the cause: with the detector, the reference buffers and the pump and their nets at 1x the loop settles to 2.37 ps and agrees within 13.3 %; with only the detector and reference buffers at 1x, 8.50 ps and 16.1 %; with only the pump and the up and dn nets at 1x, 10.75 ps and 19.8 %; with bias, filter and pbias_gen at 1x, 10.84 ps and 20.24 %; with the ring, divider and corrector at 1x, 8.33 ps and 18.5 %. Keeping the detector's wire loads single takes most of the rise away, keeping the pump's takes little, and keeping both takes all of it, so the two act together on the charge that each reference cycle leaves on the filter. The pump's net charge per cycle at the detector's own edges, measured at both wire loads, gave the cause and the mend (9.27).
 
 9.27 Model without the pump's switching charge
-   The model's phase-step response took the pump's charge at zero phase error from its DC currents only, UP less DN over the on-time, +0.02 to +0.03 fC a cycle, which held the model's loop near -1 ps. A transient of the detector and pump, with aligned edges from two reference buffers and out held at the lock nbias, gives -0.167, -0.165 and -0.078 fC a cycle at tt, ss and ff, and -0.246, -0.239 and -0.139 fC with the wire loads doubled (loop bench on commit 013dc6e). The switch edges inject charge and the switch nodes share it, which no DC deck sees, and more of it with more wire load on up, dn and the switch nodes. Taken out of nbias each cycle, that charge holds the loop where UP pulses return it: 6.1, 7.5 and 2.2 ps at 1x and 9.0, 10.8 and 3.9 ps at 2x. The model's undershoot to -8.6 and -9.0 ps at tt and ss, which the transistors never showed, was that missing charge (9.26). A constant current fitted into the model had already brought the difference to about 5 % at tt and ss with 75 to 100 nA, 0.3 to 0.4 fC a cycle (scratch fit to the loop runs of 9.26). The loop bench now measures the charge at the lock point in a deck of four reference cycles (about 20 s of CPU), and the model adds what the DC currents do not give once a cycle, in the reset (junrail/model.py, step_events). model_agreement is now 5.05, 4.89 and 0.86 % at 1x and 5.27, 6.22 and 1.36 % at 2x (loop bench, signoff sim on commit 013dc6e), against 13.3, 14.9 and 4.3 % and 14.2, 20.24 and 6.9 % before. No transistor figure moved.
+   The model's phase-step response took the pump's charge at zero phase error from its DC currents only, UP less DN over the on-time, +0.021 to +0.035 fC a cycle, which held the model's loop near -1 ps. A transient of the detector and pump, with aligned edges from two reference buffers and out held at the lock nbias, gives -0.167, -0.165 and -0.078 fC a cycle at tt, ss and ff, and -0.246, -0.239 and -0.139 fC with the wire loads doubled (loop bench on commit 013dc6e). The switch edges inject charge and the switch nodes share it, which no DC deck sees, and there is more of it with every wire load of that deck doubled; which nets add it was not separated there, and the study runs of 9.26 place the rise in the detector and pump together. Taken out of nbias each cycle, that charge holds the loop where UP pulses return it: 6.1, 7.5 and 2.2 ps at 1x and 9.0, 10.8 and 3.9 ps at 2x. The model's undershoot to -8.6 and -9.0 ps at tt and ss, which the transistors never showed, was that missing charge (9.26). A constant current fitted into the model had already brought the difference to about 5 % at tt and ss with 75 to 100 nA, 0.3 to 0.4 fC a cycle (scratch fit to the loop runs of 9.26). The loop bench now measures the charge at the lock point in a deck of four reference cycles (about 20 s of CPU), and the model adds what the DC currents do not give once a cycle, in the reset (junrail/model.py, step_events). model_agreement is now 5.05, 4.89 and 0.86 % at 1x and 5.27, 6.22 and 1.36 % at 2x (loop bench, signoff sim on commit 013dc6e), against 13.3, 14.9 and 4.3 % and 14.2, 20.24 and 6.9 % before. No transistor figure moved.
 
    In the settling run at ff the transistors settle where the charge puts them (2.09 and 3.87 ps against 2.17 and 3.88 ps), and so does the whole loop at ss with doubled wire loads (10.84 against 10.82 ps). The whole loop at tt, and at ss with single wire loads, settles lower by 2.3 to 4.6 ps: 3.81 and 4.36 ps against 6.09 and 8.97 ps at tt, and 4.95 against 7.46 ps at ss. Why is not yet known. A closed run of the tt deck at 2x carried on to 400 ns (scratch) was still rising, from 4.34 ps at 123 ns to 4.99 ps at 383 ns. Over that run pbias fell by 35 uV and nfix rose by 13 uV, and C1 fell by 0.49 mV from 60 ns on, so the bias chain and C1 were still moving at its end. Which part of that the model's replica pole carries is not yet separated. Every one of these figures lies well inside the 25 ps limit.
 
