@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------
 # Makefile  Junrail PLL tests, sign-off and plots
 # ------------------------------------------------------------------
-PYTHON  ?= python3
-CONFIG  := signoff/junrail.toml
-CORNER  ?= tt
-PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIG     := signoff/junrail.toml
+CORNER     ?= tt
+PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic tables wires crossings settling plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic sim-flow tables wires crossings settling plots clean
 
 all: test
 
@@ -26,6 +27,9 @@ sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim
 
 sim-logic: setup
 	signoff sim $(CONFIG) logic
+
+sim-flow: setup
+	signoff sim $(CONFIG) flow
 
 # ---------------------------------------------------------------- loop tables
 # The logic bench's oscillator tables are written by the model bench at
@@ -69,8 +73,11 @@ settling: setup
 	-DUTY_SETTLING=1 signoff sim $(CONFIG) duty --corner tt,ss,ff -j 3 --out build/settling
 	grep -h "settle_" build/settling/spec/duty/*/command.log
 
+# The layout plot needs the klayout module of $(PYTHON_EXE) and a flow
+# run under build/ (make sim-flow or make signoff).
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON_EXE) doc/plots/layout_plot.py
 
 clean:
 	rm -rf build
