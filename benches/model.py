@@ -657,6 +657,7 @@ WHOLE_LIMIT_MIN = 30.0
 # disagrees, and the form stays.
 FORMS = {"tt": "whole", "ss": "whole", "ff": "two-run"}
 POWER_CYCLES = 10
+POWER_SPLIT_TOLERANCE = 0.005    # of power_mw, the blocks' sum
 # At ff the ring's dummy loads switch in a few picoseconds, and with a
 # 5 ps largest step the transient stops at one of them with "timestep too
 # small" within 2 ns. The settling run, which has no ring, stopped the
@@ -730,8 +731,11 @@ BALANCE = {}
 
 
 def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=None, columns=(), clears=(),
-            fixed=False):
-    """One loop deck, trying the starting-value sets in turn, or only the last good one when fixed."""
+            fixed=False, split=False):
+    """One loop deck, trying the starting-value sets in turn, or only the last good one when fixed.
+
+    split gives every block of pll.sp its own supply source (decks.split_supply).
+    """
     output = f"{name}.txt"
     sets = [STARTS["set"]] if fixed else list(range(len(decks.START_SETS)))
     seed = pump_seed()
@@ -740,7 +744,7 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
         text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
                          output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
                          clears=clears, start_set=index, keep=() if seed is None else PUMP_BLOCKS,
-                         start_values=decks.corrector_start(BALANCE, ph0, corner.vdd))
+                         start_values=decks.corrector_start(BALANCE, ph0, corner.vdd), split=split)
         if seed is not None:
             text = seeded(text, seed)
         try:
@@ -950,7 +954,7 @@ def whole_loop(corner, lock, loop, currents, on_time, switching, starts):
 
     # closed loop, reference leading the feedback by the step
     run, wave = run_pll(corner, "loop", lock, 0, nbias, run_ns(), (first - PHASE_STEP - delay) * 1e9, phases,
-                        clears=clears, fixed=True)
+                        clears=clears, fixed=True, split=True)
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     check_early_edges(corner, wave, first, early)
     reference = rising(wave, "v(xpll.ref)", vmid)
@@ -996,11 +1000,26 @@ def compare_step(corner, lock, loop, currents, on_time, switching, times, errors
 
 
 def loop_tail(corner, wave, reference, tail_from):
-    """Power over the last reference cycles and the reference spur of the locked tail."""
+    """Power over the last reference cycles, whole and by block, and the reference spur of the locked tail."""
     vmid = corner.vdd / 2
     cycles = min(POWER_CYCLES, len(reference) - 1)
-    power = measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd, reference[-1 - cycles], reference[-1])
+    span = (reference[-1 - cycles], reference[-1])
+    power = measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd, *span)
     print(f"power_mw = {power * 1e3:.4f}")
+
+    # power by block
+    shares = {}
+    for block in decks.supply_blocks():
+        column = decks.supply_column(block)
+        if column not in wave:
+            raise measure.MeasureError(f"the locked run saved no {column}, so the power of {block} is unknown")
+        shares[block] = measure.average_power(wave["time"], wave[column], corner.vdd, *span, drawn=False)
+        print(f"power_{block}_mw = {shares[block] * 1e3:.4f}")
+    total = sum(shares.values())
+    print(f"# power by block sums to {total * 1e3:.4f} mW")
+    if abs(total / power - 1) > POWER_SPLIT_TOLERANCE:
+        raise measure.MeasureError(f"power by block sums to {total * 1e3:.4f} mW against power_mw "
+                                   f"{power * 1e3:.4f} mW, more than {100 * POWER_SPLIT_TOLERANCE:g} % apart")
     clock = rising(wave, "v(xpll.vco_clk)", vmid)
     spur = measure.reference_spur_dbc(clock, F_REF, tail_from)
     print(f"spur_dbc = {spur:.2f}")
@@ -1065,7 +1084,8 @@ def two_run(corner, lock, loop, currents, on_time, switching, starts):
     nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, HELD_TOLERANCE, final)
     stop_ns = (first + (HELD_CYCLES + 0.5) / F_REF) * 1e9
     ref_delay = first - final - delay
-    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clears=clears, fixed=True)
+    run, wave = run_pll(corner, "held", lock, 0, nbias, stop_ns, ref_delay * 1e9, phases, clears=clears, fixed=True,
+                        split=True)
     check_early_edges(corner, wave, first, early)
     print(f"held_cpu_min = {run.cpu_seconds / 60:.1f}")
     reference = rising(wave, "v(xpll.ref)", vmid)

@@ -3,60 +3,12 @@ Junrail controller
 
 The controller is synthesizable SystemVerilog in rtl/, with the top module junrail_ctrl. It runs on the buffered reference (ref_clk, 250 MHz), with a feedback counter and the lost-reference detector on the divided clock (fb_clk). After reset it starts the PLL without any register access: it waits for bias and replica to settle, searches the oscillator band with nbias forced to vmid, closes the loop and asserts lock. It then watches for loss of lock and of the reference, and it selects the clock that clk_out carries.
 
-1. Ports
---------
+1. Ports and registers
+----------------------
 
-The ports of junrail_ctrl are listed below. The analog controls connect to the ports of the same name on the PLL top netlist (force_vmid drives force).
+The ports of junrail_ctrl and its register map are given in the datasheet (sections 2.2 and 2.3). The analog controls connect to the ports of the same name on the PLL top netlist, and force_vmid drives force.
 
-============== ====== ========= ==========================================================
-Port           Width  Direction Function
-============== ====== ========= ==========================================================
-ref_clk        1      in        buffered reference, clocks the sequencer and the registers
-fb_clk         1      in        divided oscillator clock at the PFD
-rst_n          1      in        asynchronous reset, active low, released through a synchroniser in each domain
-reg_write      1      in        register write strobe, sampled on ref_clk
-reg_address    4      in        register address
-reg_write_data 8      in        register write data (bits 7 to 5 reserved)
-reg_read_data  8      out       register read data, combinational from reg_address
-band           3      out       oscillator band
-icp            4      out       pump code
-div_sel        2      out       feedback divider, N = 12, 14, 16, 18 for 0 to 3
-force_vmid     1      out       holds nbias at vmid and stops the pump (analog port force)
-park           1      out       stops the pump, C1 holds nbias
-sel            1      out       clk_out source of the clock switch, 1 for the PLL clock
-lock           1      out       loop in lock
-lol            1      out       loss of lock since the last clear (sticky)
-lor            1      out       reference lost, from a feedback-domain flop with no reference clock in its path
-cal_done       1      out       the sequence has ended, in lock or in failure
-cal_fail       1      out       the sequence ended without lock
-============== ====== ========= ==========================================================
-
-2. Registers
-------------
-
-The registers sit on ref_clk. A write takes effect on the reference edge that samples reg_write. The pump code table holds one code for each N, and its reset values are the code table of the loop design (datasheet, pump code table). The parameters PUMP_N12 to PUMP_N18 of junrail_ctrl carry them.
-
-======= ========= ======================================================= ====================== ======
-Address Name      Bits                                                    Reset                  Access
-======= ========= ======================================================= ====================== ======
-0x0     ctrl      0 enable, 1 bypass, 2 start_cal, 3 band_manual,          0x01 (enable set)      RW
-                  4 icp_manual
-0x1     div_sel   1:0 divider for the next sequence                       2 (N = 16)             RW
-0x2     band      2:0 band used when band_manual is set                   4                      RW
-0x3     icp       3:0 pump code used when icp_manual is set               14                     RW
-0x4     lock_cfg  2:0 exact windows for lock, 2 to 7 (0 and 1 act as 2)   3                      RW
-0x5     status    0 lock, 1 lol, 2 lor, 3 cal_done, 4 cal_fail            0                      R, W1C
-0x6     applied   2:0 band in use, 5:4 div_sel in use                     4, 2                   R
-0x7     pump      3:0 pump code in use                                    14                     R
-0x8     pump_n12  3:0 pump code for N = 12                                14                     RW
-0x9     pump_n14  3:0 pump code for N = 14                                14                     RW
-0xa     pump_n16  3:0 pump code for N = 16                                14                     RW
-0xb     pump_n18  3:0 pump code for N = 18                                14                     RW
-======= ========= ======================================================= ====================== ======
-
-start_cal reads as 0 and restarts the sequence when written as 1. A write to div_sel also restarts the sequence, and only the restart applies the new value. Writing 1 to status bit 1 or 2 clears the sticky lol or lor bit. The register table of "Junrail architecture" (section 6) gives ctrl a reset value of 0. ctrl resets with enable set instead, so that the PLL starts from reset alone, as a clock source of the chip must.
-
-3. Sequence
+2. Sequence
 -----------
 
 The sequence runs in the states below. Times are in reference cycles of 4 ns. The start wait covers the settling of bias, replica and forced nbias from power-up at the slowest corner (model bench, start_settle_ns), so a reset may be released as soon as the supply is up.
@@ -77,19 +29,19 @@ fail        until restart        cal_fail set                                   
 
 The feedback count is a 7-bit Gray counter on fb_clk. It is sampled on the falling edge of ref_clk, which lies half a reference period from every feedback edge in lock, then retimed on the rising edge and decoded. A window count is the difference of two decoded samples 32 cycles apart, and the sampling latency cancels.
 
-4. Band search
+3. Band search
 --------------
 
 Search decides the band bits from the top with nbias forced to vmid. A trial band is kept while its count is at most 32, so the final band b and band b + 1 bracket the target, and the band whose count is nearer 32 is used (the lower on a tie). The counts of both are known from the trials except when search ends at band 0, and then one more window counts band 0. Search never rejects an end band by its count, because an end band tunes well beyond its vmid frequency. When the target lies beyond band 0 or band 7, only the lock timeout ends the sequence in cal_fail. The count of a 32-cycle window is exact to one count, so search can keep a neighbour of the band nearest in frequency when the two lie within about one count (3 %) of each other.
 
-5. Lock and loss of lock
+4. Lock and loss of lock
 ------------------------
 
 The loop closes when force and park fall. Lock is asserted after lock_cfg consecutive windows that count exactly 32. If lock is not asserted within 128 + 32 x (lock_cfg + 2) cycles of closing, cal_done and cal_fail are set and the pump is parked. The PLL clock is selected on the first lock of a sequence.
 
 In lock, the signed error of every window (its count less 32) is added up. lol is set and lock cleared when one window is off by 2 or more or when the sum reaches +2 or -2, so a steady error of a fraction of a count a window is caught as well. The sequencer then counts exact windows again with the loop still closed and the PLL clock still selected. If lock does not return within the timeout, the sequence restarts through the handover of section 7.
 
-6. Loss of reference
+5. Loss of reference
 --------------------
 
 A flop toggled on the falling reference edge is synchronised into the feedback domain, where three fb_clk cycles without a toggle set the lor flop. The toggle falls half a period from the feedback edges in lock, so samples near a coinciding edge cannot repeat the same level for several cycles. The detector is armed only while the loop is closed, where fb_clk lies within a few percent of the reference. During search it can run above twice the reference, and one toggle resolved a cycle late would then leave three quiet cycles.
@@ -98,12 +50,12 @@ The lor flop drives the lor output directly, parks the pump and clears the lock 
 
 When the reference returns, the reference domain sees lor through a synchroniser, sets the sticky status bit and enters hold. The pump stays parked for at least 8 cycles while the feedback-domain flag is cleared by a handshake. The loop then closes again in the same band, without a search, and lock returns through the same window count. If it does not return within the lock timeout, the sequence restarts with a search. A reference that is lost while the loop is open (start wait, search, fail) is not flagged, and the sequence simply stops with its clock.
 
-7. Restart and clock handover
+6. Restart and clock handover
 -----------------------------
 
 A restart comes from a start_cal or div_sel write, from a change of enable, or from a failed return to lock. It clears lock, lol, cal_done and cal_fail. If clk_out carries the PLL clock at that moment, sel falls first, and band, force, park and div_sel hold for 16 cycles, longer than the switch takes to hand over between two running clocks (two edges of each) or to clear a stopped PLL side (at most 8 reference cycles). Only then is the new div_sel applied and the start wait begun. With sel already low the restart applies at once. clk_out carries the reference while bypass is set or lock has not been asserted since the sequence started.
 
-8. Status
+7. Status
 ---------
 
 The status bits are set and cleared as follows.
@@ -119,7 +71,7 @@ cal_done lock or cal_fail at the end of a sequence        restart
 cal_fail lock timeout after a search                      restart
 ======== ================================================ ====================================================
 
-9. Verification
+8. Verification
 ---------------
 
 The controller is clean under verilator --lint-only -Wall and synthesises in Yosys with no latch (tests/test_rtl.py). The logic bench (benches/logic.py, tb/logic_bench.sv) closes it around the real-number loop of tb/analog_loop.sv and runs the cases below, each in its own Icarus run. Every case also counts the output bits at X or Z during and after its resets. A failed check is counted in logic.failures, and a case that fails stays in the bench.

@@ -6,10 +6,13 @@ Junrail PLL datasheet
 
 Junrail multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to give a 3.0 to 4.5 GHz clock for system-on-chip use. It is a type II, third-order charge-pump loop on the ASAP7 FinFET kit at 0.7 V. The oscillator is a five-stage ring of matched-current inverters, in the form of "Low Power Clock Generator Design With CMOS Signaling" (section II), carried to FinFETs with stacked fins in place of long channels. A replica half cell and an amplifier referenced to VDD/2 set pbias, so that the pull-up current of every stage equals its pull-down current and the nominal duty cycle is near 50 %. Under the specification's threshold mismatch the ring's and the replica's single-instance devices spread the duty cycle by about 2 % sigma, so a continuous duty-cycle corrector at the output buffer holds clk at 50 % (section 3).
 
-The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller (rtl/, junrail_ctrl) is synthesizable SystemVerilog on the reference clock. It starts the PLL from reset, searches the band, closes the loop and flags lock, loss of lock and loss of reference. Its ports, registers and sequence are in doc/controller.rst. The transistor loop bench presets the controller's outputs as static inputs through 1 kohm source impedances, and the controller is verified in its own logic bench around a real-number model of the loop.
+The design is pre-layout on the kit's predictive BSIM-CMG models, and nothing is drawn. Every analog block is a hand-written ngspice subcircuit, with a 0.15 fF wire load on every net and the corner's spread on every resistor and capacitor. The controller (rtl/, junrail_ctrl) is synthesizable SystemVerilog on the reference clock. It starts the PLL from reset, searches the band, closes the loop and flags lock, loss of lock and loss of reference. Its ports and registers are in section 2, and its sequence in doc/controller.rst. The transistor loop bench presets the controller's outputs as static inputs through 1 kohm source impedances, and the controller is verified in its own logic bench around a real-number model of the loop.
 
-2. Ports
---------
+2. Ports and registers
+----------------------
+
+2.1 PLL
+~~~~~~~
 
 The top netlist (circuits/pll.sp) has the ports below.
 
@@ -27,6 +30,59 @@ sel         in        high selects the PLL clock at clk_out
 rst_n       in        low clears the PLL side of the clock switch and selects the reference
 vdd, vss    supply    0.7 V +-5 %
 =========== ========= ====================================================================================
+
+2.2 Controller
+~~~~~~~~~~~~~~
+
+The controller (junrail_ctrl) has the ports below. Its analog controls connect to the ports of the same name on the PLL top netlist, and force_vmid drives force.
+
+============== ====== ========= ==========================================================
+Port           Width  Direction Function
+============== ====== ========= ==========================================================
+ref_clk        1      in        buffered reference, clocks the sequencer and the registers
+fb_clk         1      in        divided oscillator clock at the PFD
+rst_n          1      in        asynchronous reset, active low, released through a synchroniser in each domain
+reg_write      1      in        register write strobe, sampled on ref_clk
+reg_address    4      in        register address
+reg_write_data 8      in        register write data (bits 7 to 5 reserved)
+reg_read_data  8      out       register read data, combinational from reg_address
+band           3      out       oscillator band
+icp            4      out       pump code
+div_sel        2      out       feedback divider, N = 12, 14, 16, 18 for 0 to 3
+force_vmid     1      out       holds nbias at vmid and stops the pump (analog port force)
+park           1      out       stops the pump, C1 holds nbias
+sel            1      out       clk_out source of the clock switch, 1 for the PLL clock
+lock           1      out       loop in lock
+lol            1      out       loss of lock since the last clear (sticky)
+lor            1      out       reference lost, from a feedback-domain flop with no reference clock in its path
+cal_done       1      out       the sequence has ended, in lock or in failure
+cal_fail       1      out       the sequence ended without lock
+============== ====== ========= ==========================================================
+
+2.3 Registers
+~~~~~~~~~~~~~
+
+The registers sit on ref_clk. A write takes effect on the reference edge that samples reg_write. Registers pump_n12 to pump_n18 hold one pump code for each N, and their reset values, the codes of section 4, are the parameters PUMP_N12 to PUMP_N18 of junrail_ctrl.
+
+======= ========= ======================================================= ====================== ======
+Address Name      Bits                                                    Reset                  Access
+======= ========= ======================================================= ====================== ======
+0x0     ctrl      0 enable, 1 bypass, 2 start_cal, 3 band_manual,          0x01 (enable set)      RW
+                  4 icp_manual
+0x1     div_sel   1:0 divider for the next sequence                       2 (N = 16)             RW
+0x2     band      2:0 band used when band_manual is set                   4                      RW
+0x3     icp       3:0 pump code used when icp_manual is set               14                     RW
+0x4     lock_cfg  2:0 exact windows for lock, 2 to 7 (0 and 1 act as 2)   3                      RW
+0x5     status    0 lock, 1 lol, 2 lor, 3 cal_done, 4 cal_fail            0                      R, W1C
+0x6     applied   2:0 band in use, 5:4 div_sel in use                     4, 2                   R
+0x7     pump      3:0 pump code in use                                    14                     R
+0x8     pump_n12  3:0 pump code for N = 12                                14                     RW
+0x9     pump_n14  3:0 pump code for N = 14                                14                     RW
+0xa     pump_n16  3:0 pump code for N = 16                                14                     RW
+0xb     pump_n18  3:0 pump code for N = 18                                14                     RW
+======= ========= ======================================================= ====================== ======
+
+start_cal reads as 0 and restarts the sequence when written as 1. A write to div_sel also restarts the sequence, and only the restart applies the new value. Writing 1 to status bit 1 or 2 clears the sticky lol or lor bit. The register table of "Junrail architecture" (section 6) gives ctrl a reset value of 0. ctrl resets with enable set instead, so that the PLL starts from reset alone, as a clock source of the chip must.
 
 3. Blocks
 ---------
@@ -194,7 +250,7 @@ The model bench also runs the detector's on-time deck at the crossings that its 
 
 The model bench's time-domain rows use the real-number loop of tb/analog_loop.sv around the controller RTL, run by Icarus. Its equations are the model's (a pytest case compares a phase step with the event model of section 5 cycle by cycle), with a tri-state PFD of the measured on-time, the measured UP and DN current of every pump code at vmid, the filter solved exactly between events, the fast share and replica pole of N = 16, and each band's settled f(nbias) points. The model bench writes that table into its own run folder from its own measurements: one point at vmid in every band, the lock points, points at 0.10 and 0.55 V in the bands that search keeps and their neighbours, and a point 20 mV above vmid in every other band, which search only counts at vmid. For each N it releases reset with C1 and nbias at 0 V and times the lock flag (lock_time_us, worst over N), then stops the reference in lock and times lor from the last reference edge (lor_periods). A start-up run of the bias without the ring (supply ramped in 50 ns, force high) gives the ring's frequency settling through its held-bias sensitivities at N = 16 (start_settle_ns). Where it passes the controller's start wait, the difference is added to the lock time.
 
-The logic bench (benches/logic.py) compiles the controller with the real-number loop and runs its named cases, one Icarus run each, with the tables of tt, ss and ff in tb/tables/, which make tables copies from model bench runs. It prints the number of failed checks over all cases and the number of output bits at X or Z during and after each reset. The cases are listed in doc/controller.rst, section 9.
+The logic bench (benches/logic.py) compiles the controller with the real-number loop and runs its named cases, one Icarus run each, with the tables of tt, ss and ff in tb/tables/, which make tables copies from model bench runs. It prints the number of failed checks over all cases and the number of output bits at X or Z during and after each reset. The cases are listed in doc/controller.rst, section 8.
 
 8. Results
 ----------
@@ -378,8 +434,6 @@ The following cuts were made, none of which removes a row, a corner or a case th
 4. Every nominal block deck of the model, loop, vco, pbias and ripple benches joins the identical parallel units of each subcircuit into one device with m = k, as the loop decks already did. Without offsets the joined device carries exactly the units' summed currents, charges and noise (a .noise case of three parallel devices against one with m = 3 agreed within 1e-6), so nothing is lost. A tuning deck then evaluates 445 devices instead of 545, and the split units' failing operating points at ss and -40 C went with them (failure notes, 9.21 and 9.22).
 5. The model bench's tuning and held-bias runs take 3 ps steps instead of 2, 83 steps a cycle at 4.0 GHz and at least 50 up to 6.7 GHz, which is what a frequency needs. Against 2 ps steps the band frequencies at vmid moved by at most 0.1 %, a common shift that the Kv differences remove, and every bandwidth and peaking figure by under 1 % (model bench at tt on commit b8db539 and just before it). The ring's impulse sensitivity run keeps its 200 steps a cycle, but it starts from the lock point, which moved by 0.5 mV, and the ring's jitter share moved with it from 1.22 to 1.15 ps (total 1.57 to 1.52 ps), which shows how closely the kick extraction repeats.
 
-The plots doc/plots/tuning_tt.png, doc/plots/lock_tt.png and doc/plots/phase_noise_tt.png were drawn by doc/plots/make_plots.py from the run of commit feb1bef and were not redrawn. They show the settled tuning curves of all eight bands, the lock transient with the model's step response beside it, and the phase noise by source at tt.
-
 9. Wire loads and crossings
 ---------------------------
 
@@ -464,7 +518,72 @@ on-time over seeds (ps)         33.5 to 45.1  27.3 to 35.3  30.4 to 39.0  28.7 t
 
 Every row measured at a crossing is met, and so are the project's own rows (switch_timeout, the corrector's rows and the detector's on-time). The on-time at the crossings lies within 30.49 to 37.98 ps, against 93.9 ps at ss and -40 C with the detector of failure notes 2.1. The pump bench has no row; its headroom at the crossings is within the 14.6 % of ss, and the on-time over the seeds falls outside 30 to 40 ps at three crossings, as at the corners (pfd_on_time_seeds on the pending list). The loop bench was not run at the crossings.
 
-10. Open items
+10. Controller layout
+---------------------
+
+The controller is taken from its SystemVerilog to a routed layout by the kit's stock OpenROAD flow on the asap7 platform, with the settings of flow/config.mk and the constraints of flow/constraint.sdc. The flow bench (flow/run_flow.py) runs the whole flow in a clean folder on every core of the machine, then loads the final database, its SDC and the extracted parasitics in OpenSTA once for each corner alone and prints the worst setup and hold slack of each. Route violations are counted from the detailed router's DRC report, which must agree with the flow's own metrics. A missing report, an unparsed line or a slack with no constrained path fails the bench.
+
+Synthesis reads the RTL with Yosys's built-in slang frontend and maps it at the slow corner (CORNER = WC). Placement, clock-tree synthesis and the repairs after global routing see both the slow and the fast corner (CORNERS = slow fast, with the platform's WC and BC NLDM libraries), with 20 ps of setup and hold margin, because the stock flow repairs only the corner it is given. The flow's make lvs fails as installed, so it is not run and the layout has no LVS check. The only layout checks are the detailed router's DRC and the flow's own antenna check.
+
+The constraints are in ps and fF, as the platform's Liberty files are. They are listed below.
+
+======================== ============================================================================
+Constraint               Value
+======================== ============================================================================
+ref_clk                  4000 ps (250 MHz)
+fb_clk                   1846 ps, the top band at ff (about 6.5 GHz) divided by 12, its fastest
+clock uncertainty        20 ps, clock transition 25 ps at the ports
+derate                   0.95 early, 1.05 late
+register inputs          800 ps after ref_clk, driven by BUFx2
+outputs                  800 ps before the next ref_clk, 2 fF load
+rst_n                    false path, released through a synchroniser in each domain
+crossings                at most 1846 ps, clock latency ignored, no hold check
+======================== ============================================================================
+
+Every path between the two clocks ends on a synchroniser: the 7-bit Gray count of feedback edges, sampled on the falling edge of ref_clk, the 3-bit Gray count of reference cycles, synchronised bit by bit into fb_clk, and the single bits closed and the lost-reference release into fb_clk and lor back into ref_clk. The crossings are therefore held to one period of the faster clock rather than cut, so that no Gray bit is overtaken by the next. Hold between the unrelated clocks has no meaning and is not checked. lor also reaches the lor, park and lock outputs from the feedback domain without the reference clock, which the same bound covers.
+
+The routed block gives the figures below (flow bench, signoff sim on commit 2ee2181). Fill cells are excluded from the count and area.
+
+============================== ==========================================
+Figure                         Value
+============================== ==========================================
+route violations               0
+setup slack, slow and fast     0.702 ns and 0.889 ns
+hold slack, slow and fast      0.064 ns and 0.020 ns
+cells                          1823 (232 flip-flops, 236 tie cells, 152 taps)
+cell area                      217.1 um2
+die                            22.75 um x 22.75 um, 45 % core utilization
+CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes
+============================== ==========================================
+
+The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The layout fault (tests/faults/flow_fb_period_ns.patch) writes fb_clk's period in ns, 1.846, in the SDC's ps, so every feedback path and crossing must close in under 2 ps. With it the flow gives a setup slack of -1.118 ns at slow and -0.945 ns at fast (run of the flow bench on a copy of commit 2ee2181 with the patch applied), and flow_setup fails.
+
+.. image:: plots/layout_ctrl.png
+   :width: 60 %
+
+The routing metals M1 to M7 of the routed controller are drawn above by doc/plots/layout_plot.py with klayout, from the GDS of the flow run named in the table.
+
+11. Plots
+---------
+
+The plots below were drawn by doc/plots/make_plots.py from the clean-clone CI run of commit COMMIT_CI.
+
+.. image:: plots/tuning_tt.png
+   :width: 70 %
+
+The settled tuning curves of all eight bands at tt, transistors (vco bench).
+
+.. image:: plots/lock_tt.png
+   :width: 70 %
+
+The lock transient of the whole transistor loop at tt after a 100 ps phase step, with the model's step response beside it (loop bench).
+
+.. image:: plots/phase_noise_tt.png
+   :width: 70 %
+
+The phase noise at 4.0 GHz by source at tt, an estimate of the model from simulated sensitivities and device noise (model bench).
+
+12. Open items
 --------------
 
 Every row that is not met, and every part of the specification that is not built, is listed with its reason in signoff/pending, which CI prints after every run. The controller's rules from the design review are kept in doc/controller.rst, and each design failure met so far is in doc/failures.rst.

@@ -355,6 +355,9 @@ The notes below were met while the loop was taken to ss and ff, the duty cycle a
 
    In the settling run at ff the transistors settle where the charge puts them (2.09 and 3.87 ps against 2.17 and 3.88 ps), and so does the whole loop at ss with doubled wire loads (10.84 against 10.82 ps). The whole loop at tt, and at ss with single wire loads, settles lower by 2.3 to 4.6 ps: 3.81 and 4.36 ps against 6.09 and 8.97 ps at tt, and 4.95 against 7.46 ps at ss. Why is not yet known. A closed run of the tt deck at 2x carried on to 400 ns (scratch) was still rising, from 4.34 ps at 123 ns to 4.99 ps at 383 ns. Over that run pbias fell by 35 uV and nfix rose by 13 uV, and C1 fell by 0.49 mV from 60 ns on, so the bias chain and C1 were still moving at its end. Which part of that the model's replica pole carries is not yet separated. Every one of these figures lies well inside the 25 ps limit.
 
+9.28 Settled phase error moved by the deck's numerics
+   Power by block needs a supply source for every block of pll.sp, so the loop bench's closed run now includes pll.sp with a 0 V source between vdd and each block. The node voltages are unchanged, but the 13 added branches and their 1 Gohm shunts change ngspice's step sequence from 1.165 ns on. At tt the feedback edges then moved by up to 0.7 ps while the loop settled and by 0.03 to 0.06 ps in the tail, and the figures read 3.588 ps of static phase error (fit time constant 62.65 ns) against 3.812 ps (at its bound of 429 ns), 5.082 % of model agreement against 5.052 % and a spur 54.65 dB below the carrier against 55.75 dB (loop bench at tt with the split, and its closed-run deck rerun without the sources, both on the tree of this change). The total power moved from 2.6625 to 2.6623 mW. The fit over a nearly flat tail of 140 ns carries a 0.05 ps change in the tail into a 0.22 ps change of the settled figure, and the spur's interpolated edges carry about 0.5 ps of step noise, so at tt these figures hold only to about 0.2 ps and 1 dB as far as the numerics go. The split stays in the closed run, because it gives every block's power from the locked run itself and costs no CPU that could be seen (9.37 and 9.4 minutes for the closed run without and with it). A settled figure that does not hang on the fit is the mend, not a fixed deck.
+
 10. Lock at tt and the duty-cycle corrector
 -------------------------------------------
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # decks.py  ngspice decks shared by the command benches
 # ------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -174,8 +175,82 @@ def clearing_source(vdd, clears, edge_ps=20):
     return "Vclear ref_k 0 pwl(" + " ".join(points) + ")"
 
 
+# ---------------------------------------------------------------- supply by block
+def statements(lines):
+    """Physical line numbers of each statement, continuations joined to the line they continue."""
+    groups = []
+    for index, line in enumerate(lines):
+        if line.lstrip().startswith("+"):
+            if not groups:
+                raise spice.SpiceError(f"line {index + 1} continues nothing")
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def split_supply(text):
+    """pll.sp with every instance on its own vdd node, fed from vdd by a 0 V source.
+
+    Returns the text and the block names, each an instance name less its X.
+    A line that is no instance, capacitor, resistor or comment fails, and
+    so does a passive part on vdd, because either would draw a share that
+    no block source reads.
+    """
+    lines = text.splitlines()
+    blocks, state = [], "before"
+    for group in statements(lines):
+        words = " ".join(lines[index].lstrip("+ ") for index in group).split()
+        first = words[0].lower() if words else ""
+        where = f"pll.sp line {group[0] + 1}"
+        if not first or first.startswith("*"):
+            continue
+        if state == "before" and first == ".subckt" and [word.lower() for word in words[1:2]] == ["pll"]:
+            state = "inside"
+        elif state == "inside" and first == ".ends":
+            state = "after"
+            ends = group[0]
+        elif state == "inside" and first[0] in "cr":
+            if "vdd" in (word.lower() for word in words[1:3]):
+                raise spice.SpiceError(f"{where}: {words[0]} sits on vdd outside every block")
+        elif state == "inside" and first[0] == "x":
+            terminals = [word.lower() for word in words[1:-1]]
+            if terminals.count("vdd") != 1 or terminals[-2:-1] != ["vdd"]:
+                raise spice.SpiceError(f"{where}: {words[0]} has no vdd terminal of its own ahead of vss")
+            block = first[1:]
+            last = group[-1]
+            replaced = re.subn(r"(?<!\S)vdd(?=\s+\S+\s+\S+\s*$)", f"vdd_{block}", lines[last], flags=re.IGNORECASE)
+            if replaced[1] != 1:
+                raise spice.SpiceError(f"{where}: {words[0]} has its vdd terminal apart from vss and its cell")
+            lines[last] = replaced[0]
+            blocks.append(block)
+        else:
+            raise spice.SpiceError(f"{where}: '{words[0]}' is not a line the supply split knows")
+    if state != "after":
+        raise spice.SpiceError("pll.sp has no .subckt pll ... .ends")
+    if len(set(blocks)) != len(blocks):
+        raise spice.SpiceError("pll.sp repeats an instance name")
+
+    # The sources read the supplying current negative, as i(vdd) does.
+    width = max(len(block) for block in blocks)
+    sources = ["", f"* {'-' * 64} supply by block"]
+    sources += [f"{'Vsup_' + block:<{width + 5}} {'vdd_' + block:<{width + 4}} vdd 0" for block in blocks]
+    lines[ends:ends] = sources
+    return "\n".join(lines) + "\n", blocks
+
+
+def supply_blocks():
+    """The block names of pll.sp, in netlist order."""
+    return split_supply((ROOT / "circuits" / "pll.sp").read_text())[1]
+
+
+def supply_column(block):
+    return f"i(v.xpll.vsup_{block})"
+
+
+# ---------------------------------------------------------------- whole loop deck
 def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6, max_step="5p", phases=None,
-        columns=(), clears=(), start_set=0, start_values=None, merge=True, keep=()):
+        columns=(), clears=(), start_set=0, start_values=None, merge=True, keep=(), split=False):
     """The whole PLL from its operating point, with the ring's phases held there at phases.
 
     clears adds reference pulses, each (start_ns, width_ns), before the
@@ -183,7 +258,9 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     divider's starting state gives before the edge the step is set against.
     start_values holds further node voltages for the .ic line. merge
     joins parallel units except in the subcircuits named in keep, which
-    are the ones a deck that gets offsets later must have whole.
+    are the ones a deck that gets offsets later must have whole. split
+    holds pll.sp in the deck with a supply source for every block
+    (split_supply) and saves their currents.
     """
     vdd = corner.vdd
     if phases is None:
@@ -193,6 +270,10 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
     extra_start = "".join(f"\n+ {parts[name]}" for name in START_SETS[start_set])
     if start_values:
         extra_start += "\n+ " + " ".join(f"v({net})={value:.5f}" for net, value in start_values.items())
+    netlist = PLL
+    if split:
+        netlist, blocks = split_supply((ROOT / "circuits" / "pll.sp").read_text())
+        columns = tuple(columns) + tuple(supply_column(block) for block in blocks)
     extra = "".join(f" {column}" for column in columns)
     period_ns = 1e9 / f_ref
     if ref_delay_ns is None:
@@ -202,7 +283,7 @@ def pll(corner, title, levels, nbias, stop_ns, ref_delay_ns, output, f_ref=250e6
                      f"{period_ns / 2 - 0.02:.4f}n {period_ns}n)\n")
         reference += clearing_source(vdd, clears)
     text = f"""{title}
-{spice.include_lines(corner)}{PARENTS}{PLL}
+{spice.include_lines(corner)}{PARENTS}{netlist}
 Vdd vdd 0 {vdd}
 {reference}
 Rref ref_s ref_in 200

@@ -344,8 +344,12 @@ def lock_decision(ref_edges, fb_edges, window_cycles=8, windows=2, settle_ps=5.0
 # Power and worst case
 # ------------------------------------------------------------------
 
-def average_power(t, i_supply, vdd, t_from, t_to):
-    """Mean power drawn from a supply source over [t_from, t_to], in watts."""
+def average_power(t, i_supply, vdd, t_from, t_to, drawn=True):
+    """Mean power drawn from a supply source over [t_from, t_to], in watts.
+
+    drawn=False accepts a mean of zero or below, which a block that draws
+    next to nothing can give over a few cycles.
+    """
     t, i_supply = _waveform(t, i_supply)
     if not t[0] <= t_from < t_to <= t[-1]:
         raise MeasureError(f"power window {t_from:.6e} to {t_to:.6e} s lies outside the data, {t[0]:.6e} to {t[-1]:.6e} s")
@@ -357,7 +361,7 @@ def average_power(t, i_supply, vdd, t_from, t_to):
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(times))
     mean = energy / (t_to - t_from)
 
-    if not (np.isfinite(mean) and mean > 0):
+    if not np.isfinite(mean) or (drawn and mean <= 0):
         raise MeasureError(f"supply power is {mean:.6e} W, not positive (check the probe and its sign)")
     return float(mean)
 

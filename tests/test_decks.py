@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------
 # test_decks.py  whole-loop and settling-run decks
 # ------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
 
-from junrail import decks, spice
+from junrail import decks, mismatch, spice
 
 OSCILLATOR = decks.Oscillator(nbias=0.39, frequency=4.0e9, kv=5.0e9, kv_fast=3.5e9, tau=300e-9, n=16)
 
@@ -99,3 +100,56 @@ def test_balance_deck_holds_the_activity_node_low(tmp_path):
     text = decks.corrector_balance(with_cells(tmp_path), "title")
     assert "Vidle xcorrector.idle 0 0" in text and "Eclk clk 0 value=" in text
     assert "print v(dcc) v(xcorrector.avg)" in text and "m=160" in text
+
+
+# ---------------------------------------------------------------- supply by block
+PLL_TEXT = (decks.ROOT / "circuits" / "pll.sp").read_text()
+BLOCKS = ["refbuf", "pfd", "bias", "pump", "filter", "decoder", "pbias", "ring", "buffer", "corrector", "div2",
+          "counter", "switch"]
+
+
+def test_every_instance_gets_its_own_supply_source():
+    text, blocks = decks.split_supply(PLL_TEXT)
+    assert blocks == BLOCKS
+    for block in blocks:
+        assert f"vdd_{block} vss " in text
+        assert re.search(rf"^Vsup_{block}\s+vdd_{block}\s+vdd 0$", text, re.MULTILINE)
+
+    # only the vdd terminals change, and the sources come ahead of .ends
+    added = [line for line in text.splitlines() if line.startswith("Vsup_") or "supply by block" in line]
+    assert len(added) == len(blocks) + 1
+    restored = [re.sub(r"vdd_\w+", "vdd", line) for line in text.splitlines() if line not in added]
+    assert [line for line in restored if line.strip()] == [line for line in PLL_TEXT.splitlines() if line.strip()]
+    assert text.splitlines()[-1] == ".ends pll"
+
+
+@pytest.mark.parametrize("before, after", [
+    ("vdd vss pfd", "vss vss pfd"),
+    ("vco_clk                                       vdd vss out_buffer", "vco_clk vdd\n+ vss out_buffer"),
+    ("Cw_ref     ref     vss", "Cw_ref     ref     vdd"),
+    ("Cload      vco_clk vss", "Nload      vco_clk vss"),
+    (".ends pll", "Vextra vdd vss 0\n.ends pll"),
+    (".ends pll", ".ends pll\nRspare vdd vss 1k"),
+    (".ends pll", ""),
+])
+def test_supply_split_refuses_what_it_does_not_know(before, after):
+    assert before in PLL_TEXT
+    with pytest.raises(spice.SpiceError):
+        decks.split_supply(PLL_TEXT.replace(before, after))
+
+
+def test_split_loop_deck_saves_every_block_and_keeps_its_offsets(tmp_path):
+    here = corner(tmp_path)
+    here.netlist.write_text("".join(f".include {path}\n" for path in sorted((decks.ROOT / "circuits").glob("*.sp"))
+                                    if path.name not in ("pll.sp", "ring_vco.sp")))
+    split = decks.pll(here, "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt", split=True)
+    plain = decks.pll(here, "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt")
+    columns = " ".join(decks.supply_column(block) for block in BLOCKS)
+    assert f"i(vdd) {columns}\n" in split and re.search(r"^Vsup_ring\s+vdd_ring\s+vdd 0$", split, re.MULTILINE)
+    assert "vsup" not in plain and split.count("m=160") == plain.count("m=160")
+
+    # A seeded run draws the same offsets with the supply split.
+    pump_path = ("charge_pump", "bias", "pfd")
+    offsets = [mismatch.scatter(decks.pll(here, "title", {"park": 0}, 0.39, 10.0, 3.8, "out.txt", keep=pump_path,
+                                          split=divided), pump_path, 120)[1] for divided in (False, True)]
+    assert offsets[0] and offsets[0] == offsets[1]

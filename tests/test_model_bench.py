@@ -4,6 +4,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from junrail.measure import MeasureError
@@ -146,3 +147,41 @@ def test_charge_deck_draws_the_loop_decks_offsets(tmp_path):
     assert {path.split(".")[1] for path in offsets} == {"xpfd", "xbias", "xpump"}
     assert all(path.startswith("xpll.") for path in offsets)
     assert ".ic v(xpll.xpfd.fired_up)=0.7000 v(xpll.xpfd.fired_dn)=0.7000" in text
+
+
+# ---------------------------------------------------------------- power by block
+SHARES_MA = {"refbuf": 0.001, "pfd": 0.045, "bias": 0.416, "pump": 0.042, "filter": 0.0, "decoder": 0.0,
+             "pbias": 1.1, "ring": 1.975, "buffer": 0.11, "corrector": 0.026, "div2": 0.005, "counter": 0.004,
+             "switch": 0.078}
+
+
+def locked_tail(shares):
+    time = np.linspace(0.0, 48e-9, 4801)
+    wave = {"time": time, "v(xpll.vco_clk)": np.zeros_like(time), "i(vdd)": np.full_like(time, -3.802e-3)}
+    for block, current in shares.items():
+        wave[model_bench.decks.supply_column(block)] = np.full_like(time, -current * 1e-3)
+    return wave
+
+
+@pytest.fixture
+def tail(monkeypatch):
+    monkeypatch.setattr(model_bench.measure, "reference_spur_dbc", lambda *args: -60.0)
+    corner = model_bench.spice.Corner("tt", 0.7, None, None, None)
+    reference = np.arange(1, 12) * 4e-9
+    return lambda wave: model_bench.loop_tail(corner, wave, reference, reference[1])
+
+
+def test_power_by_block_adds_up(tail, capsys):
+    tail(locked_tail(SHARES_MA))
+    printed = capsys.readouterr().out
+    assert "power_mw = 2.6614\n" in printed
+    assert "power_ring_mw = 1.3825\n" in printed and "power_filter_mw = 0.0000\n" in printed
+    assert printed.count("power_") == len(SHARES_MA) + 1
+    assert "spur_dbc = -60.00" in printed
+
+
+def test_power_by_block_missing_share_fails(tail):
+    with pytest.raises(MeasureError, match="sums to"):
+        tail(locked_tail(SHARES_MA | {"switch": 0.0}))
+    with pytest.raises(MeasureError, match="saved no"):
+        tail(locked_tail({block: current for block, current in SHARES_MA.items() if block != "pump"}))

@@ -62,11 +62,11 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias or divider), or `make sim-BENCH CORNER=tt`. The logic bench has no corner: `make sim-logic`. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias or divider), or `make sim-BENCH CORNER=tt`. The logic bench and the flow bench have no corner: `make sim-logic` and `make sim-flow`. The flow bench takes the controller through the kit's stock OpenROAD flow (flow/) and times the routed block at the slow and fast corners. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
 
 `make settling` runs the duty bench at tt, ss and ff with the duty corrector's settling from each clamp at the worst seed (DUTY_SETTLING=1), into build/settling/. Two more studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/.
 
-Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts.
+Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts. `make plots` also needs the klayout module of the Python named by PYTHON_EXE, for the layout plot.
 
 ## 4. Files
 
@@ -76,11 +76,12 @@ The table below lists the folders of the project.
 |-------------|-------------------------------------------------------------------|
 | circuits/   | one subcircuit a file, and the top netlist pll.sp                  |
 | rtl/        | the controller in SystemVerilog, one module a file, listed in sources.f |
+| flow/       | the controller's OpenROAD flow settings, its SDC, and the script that runs the flow and times the layout |
 | tb/         | the controller's testbench, the real-number loop, and the oscillator tables of tt, ss and ff |
 | benches/    | the command benches (model, whose second form is the loop bench, duty, vco, ripple, pump, pbias, divider and logic) and the switch deck |
 | junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, per-instance mismatch, start-up settling, real-number loop runs, register reset values, the wire-load margin table |
 | signoff/    | sign-off configuration, the copied locked limits, the pending list |
 | tests/      | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/        | datasheet, controller, design review, failure notes, plots         |
+| doc/        | datasheet, port note, controller, design review, failure notes, plots |
 
 Python 3.11 with numpy and scipy runs the benches and the model, pytest runs the tests, and matplotlib draws the plots (`make plots`).
