@@ -13,19 +13,19 @@ The ports of junrail_ctrl and its register map are given in the datasheet (secti
 
 The sequence runs in the states below. Times are in reference cycles of 4 ns. The start wait covers the settling of bias, replica and forced nbias from power-up at the slowest corner (model bench, start_settle_ns), so a reset may be released as soon as the supply is up.
 
-=========== ==================== ==================================================== ===== ====
-State       Length               Action                                               force park
-=========== ==================== ==================================================== ===== ====
-reset       while rst_n is low   outputs at reset values, band 4, div_sel 2           1     1
-start wait  START_CYCLES (128)   bias and replica settle                              1     1
-search      3 x (8 + 32)         one trial band a step, 8 cycles to settle, 32 counted 1     1
-pair        0 or 8 + 32          count of band 0, only when search ends there         1     1
-acquire     to lock or timeout   loop closed, exact windows counted                   0     0
-locked      until lol or lor     signed window errors accumulated                     0     0
-hold        8 or more            reference back after lor, lor cleared                0     1
-handover    16                   clk_out back to the reference before a restart       held  held
-fail        until restart        cal_fail set                                         0     1
-=========== ==================== ==================================================== ===== ====
+=========== ==================== ====================================================== ===== ====
+State       Length               Action                                                 force park
+=========== ==================== ====================================================== ===== ====
+reset       while rst_n is low   outputs at reset values, band 4, div_sel 2             1     1
+start wait  START_CYCLES (128)   bias and replica settle                                1     1
+search      3 x (8 + 32)         one trial band a step, 8 cycles to settle, 32 counted  1     1
+pair        0 or 8 + 32          count of band 0, only when search ends there           1     1
+acquire     to lock or timeout   loop closed, exact windows counted                     0     0
+locked      until lol or lor     signed window errors accumulated                       0     0
+hold        8 or more            reference back after lor, lor cleared                  0     1
+handover    16                   clk_out back to the reference before a restart         held  held
+fail        until restart        cal_fail set                                           0     1
+=========== ==================== ====================================================== ===== ====
 
 The feedback count is a 7-bit Gray counter on fb_clk. It is sampled on the falling edge of ref_clk, which lies half a reference period from every feedback edge in lock, then retimed on the rising edge and decoded. A window count is the difference of two decoded samples 32 cycles apart, and the sampling latency cancels.
 

@@ -110,6 +110,27 @@ clock_switch   94      two falling-edge flops a domain, output gate and buffer p
 
 The whole PLL has 1597 BSIM-CMG devices, 639 of them in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 713 devices to evaluate. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
+The power of each block in the locked transistor loop at N = 16 is listed below, averaged over the last ten reference cycles of the loop bench's locked run (clean-clone CI run of commit 743b38a, the ten transistor cycles of the two-run form at ff). Each block of pll.sp is fed from vdd through its own 0 V source in that run, and the shares add up to the total within 0.01 %. The 20 fF load at clk_out is charged by the clock switch. The filter and the band decoder draw under 0.1 uW.
+
+=================== ====== ====== ======
+Block (mW)          tt     ss     ff
+=================== ====== ====== ======
+ring_vco            1.383  1.271  1.697
+pbias_gen           0.770  0.692  1.004
+bias                0.292  0.225  0.400
+out_buffer          0.077  0.075  0.081
+clock_switch        0.055  0.055  0.046
+pfd                 0.032  0.025  0.042
+charge_pump         0.030  0.022  0.039
+duty_corrector      0.018  0.016  0.022
+tspc_div2           0.004  0.003  0.004
+prog_counter        0.003  0.003  0.004
+ref_buffer          0.000  0.000  0.000
+total               2.662  2.386  3.339
+=================== ====== ====== ======
+
+The ring's current is set by the jitter budget (section 5). pbias_gen draws the next largest share, because its replica half cell, one mc_inverter held at VDD/2, conducts its legs' current at all times. The controller is not in the transistor netlist, and its power is not included.
+
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
 pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
@@ -145,6 +166,17 @@ The corrector's noise comes mostly from its averaging resistor and the reference
 -------
 
 The loop filter and the pump code table come from the model of section 5, fed with the model bench's measured Kv, pump currents and nbias-to-frequency dynamics at tt, ss and ff. Band search keeps Kv/f nearly the same in every band, so Icp Kv / N hardly moves with N, and one code, 14 (Icp = 28 uA at tt), serves N = 12 to 18. The resistor and C1 were chosen for the least worst-corner jitter among the filters whose bandwidth lies within 6 to 12 MHz and peaking within 1.5 dB for every N and corner. The zero lies near 570 kHz and the ripple pole near 46 MHz. The register reset values are in junrail/registers.py, which the benches read.
+
+The pump code table gives the reset value of pump_n12 to pump_n18, with the band that search keeps, Icp, and the model's closed-loop bandwidth and peaking at each corner (model bench, clean-clone CI run of commit 743b38a). Icp is the mean of UP and DN at the lock nbias.
+
+==== ======= ==== ============= ===================== ==================== ==================
+N    div_sel Code Band tt ss ff Icp tt, ss, ff (uA)   Bandwidth (MHz)      Peaking (dB)
+==== ======= ==== ============= ===================== ==================== ==================
+12   0       14   3  4  2       27.4  21.9  35.8      8.17  6.61  10.85    0.77  0.76  0.91
+14   1       14   4  6  4       27.4  22.1  35.8      8.43  8.20  11.65    0.75  0.72  1.05
+16   2       14   5  7  5       27.4  22.1  35.8      8.58  8.12  11.61    0.74  0.72  1.03
+18   3       14   6  7  5       27.4  21.9  35.8      8.45  6.94  10.34    0.73  0.67  0.89
+==== ======= ==== ============= ===================== ==================== ==================
 
 5. Model
 --------
@@ -198,7 +230,7 @@ The loop bench decides lock from the rising edges at the two PFD inputs. Every r
 7. Benches
 ----------
 
-The benches are run by the sign-off command at tt, ss and ff. The table lists them with the figures they print. Every command bench also prints its own CPU time (bench_cpu_min).
+The benches are run by the sign-off command at tt, ss and ff, except logic and flow, which have no corner. The table lists them with the figures they print. Every command bench also prints its own CPU time (bench_cpu_min).
 
 ======= ============= ===================================================================================================
 Bench   Kind          Figures
@@ -221,6 +253,8 @@ pbias   command       unity-gain frequency and phase margin of the replica loop 
 divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 7.0 GHz for every div_sel, and the
                       highest input frequency that still counts exactly
 logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
+flow    command       route violations of the controller after the stock OpenROAD flow, worst setup and hold slack
+                      at the slow and fast corners, cell count and area (section 10)
 ======= ============= ===================================================================================================
 
 The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. The bands rise in frequency at vmid, so it measures them at vmid from band 5 towards 4.0 GHz until the target is bracketed, which finds the band nearest in frequency, as search keeps it, with two or three settled points instead of eight. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
@@ -255,35 +289,40 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit 72a8526, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone), except model_agreement, which comes from the loop bench run by signoff sim at tt, ss and ff on commit 013dc6e. That commit adds the pump's switching charge to the model (failure notes, 9.27), and every other figure of its loop runs equals the CI run's.
+The figures below come from the clean-clone CI run of commit 743b38a, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone). The margin is the distance to the limit at the worst corner, positive where the row is met, in the row's unit.
 
-========================== ================= ======== ======== ========= ===========================
-Row                        Limit             tt       ss       ff        Source, bench
-========================== ================= ======== ======== ========= ===========================
-range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  transistors, vco
-range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  transistors, vco
-band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    transistors, vco
-pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  transistors, pbias
-jitter                     at most 4 ps      1.51 ps  1.79 ps  1.25 ps   model, model
-bandwidth_low              at least 5 MHz    8.17 MHz 6.61 MHz 10.34 MHz model, model
-bandwidth_high             at most 15 MHz    8.58 MHz 8.20 MHz 11.65 MHz model, model
-peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   model, model
-cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   model and RTL, model
-lost_reference             at most 8 periods 6.73     6.57     6.94      model and RTL, model
-logic_bench                no failed check   0        \-       \-        RTL, logic
-logic_reset                no unknown        0        \-       \-        RTL, logic
-lock_typical, lock_corners locked (1)        1        1        1         transistors, loop
-static_phase_error         at most 25 ps     3.81 ps  4.95 ps  0.20 ps   transistors, loop
-model_agreement            at most 20 %      5.05 %   4.89 %   0.86 %    model and transistors, loop
-power                      at most 20 mW     2.66 mW  \-       \-        transistors, loop
-duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   transistors, duty
-duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   transistors, duty
-mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     duty
-mismatch_seeds             at least 20       20       20       20        duty
-switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   transistors, switch
-reference_spur (stretch)   at least 35 dB    55.8 dB  69.8 dB  61.5 dB   transistors, loop
-supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    transistors, ripple (unmet)
-========================== ================= ======== ======== ========= ===========================
+========================== ================= ======== ======== ========= ========= ===========================
+Row                        Limit             tt       ss       ff        Margin    Source, bench
+========================== ================= ======== ======== ========= ========= ===========================
+range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  1.09 ff   transistors, vco
+range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  0.46 ss   transistors, vco
+band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    45.8 ss   transistors, vco
+pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  41.0 ff   transistors, pbias
+jitter                     at most 4 ps      1.51 ps  1.79 ps  1.25 ps   2.21 ss   model, model
+bandwidth_low              at least 5 MHz    8.17 MHz 6.61 MHz 10.34 MHz 1.61 ss   model, model
+bandwidth_high             at most 15 MHz    8.58 MHz 8.20 MHz 11.65 MHz 3.35 ff   model, model
+peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   0.95 ff   model, model
+cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   0.48 tt   model and RTL, model
+lost_reference             at most 8 periods 6.73     6.57     6.94      1.06 ff   model and RTL, model
+logic_bench                no failed check   0        \-       \-        0         RTL, logic
+logic_reset                no unknown        0        \-       \-        0         RTL, logic
+flow_violations            none              0        \-       \-        0         layout, flow
+flow_setup                 at least 0 ns     0.702 ns \-       \-        0.702     layout, flow
+flow_hold                  at least 0 ns     0.020 ns \-       \-        0.020     layout, flow
+lock_typical, lock_corners locked (1)        1        1        1         0         transistors, loop
+static_phase_error         at most 25 ps     3.59 ps  4.96 ps  0.56 ps   20.0 ss   transistors, loop
+model_agreement            at most 20 %      5.08 %   4.89 %   0.86 %    14.9 tt   model and transistors, loop
+power                      at most 20 mW     2.66 mW  \-       \-        17.3 tt   transistors, loop
+duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   1.08 ff   transistors, duty
+duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   0.82 ss   transistors, duty
+mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     0         duty
+mismatch_seeds             at least 20       20       20       20        0         duty
+switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   2.64 ss   transistors, switch
+reference_spur (stretch)   at least 35 dB    54.7 dB  69.8 dB  61.7 dB   19.7 tt   transistors, loop
+supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    -160 tt   transistors, ripple (unmet)
+========================== ================= ======== ======== ========= ========= ===========================
+
+The flow rows come from the routed controller, timed at the flow's slow and fast corners (section 10), and the sign-off run reports them under tt. The loop bench also prints the power at ss and ff, 2.39 and 3.34 mW, although the row holds at tt only.
 
 The project's own rows for the duty corrector, the detector's on-time and the clock switch are listed below, from the same run.
 
@@ -337,7 +376,7 @@ bandwidth (MHz)              8.58  8.12  11.61
 ring L(1 MHz), free (dBc/Hz) -88.0 -87.2 -88.5
 ============================ ===== ===== =====
 
-The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.81 ps; its tail's time constant stands at its bound of 429 ns, 1.5 times the model's slowest closed-loop mode (section 6), with 0.26 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 5.05 % of the step (run of 013dc6e). At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.6 ps, the loop settles to 4.95 ps with a time constant of 2.8 ns, and the model agrees within 4.89 %. The pump leaves -0.167, -0.165 and -0.078 fC on nbias each cycle at zero phase error at tt, ss and ff, of which -0.188, -0.188 and -0.113 fC come from its switch edges and the rest from its DC mismatch over the on-time (loop bench on commit 013dc6e). That charge alone would hold the loop at 6.09, 7.46 and 2.17 ps (pump_charge_error_ps in that run; the bench now prints model_settled_error_ps, which also counts the static load on nbias, up to 0.02 ps more). The settling run at ff settles there, and the whole loop at tt and ss settles 2.3 and 2.5 ps lower, for a reason not yet known (failure notes, 9.27). Before the model took the switching charge, it undershot to -8.6 and -9.0 ps at tt and ss where the transistors did not, and agreed only within 13.3 and 14.9 %. At ff (band 5) the whole loop projects 25 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 0.86 % of its step (4.3 % before the switching charge), and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.20 ps over their last window (spread 0.48 ps, drift 0.60 ps). The closed runs took 10.9 and 10.7 minutes of one core at tt and ss, and the loop bench's CPU was 15.8, 16.0 and 18.6 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 55.8, 69.8 and 61.5 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
+The whole transistor loop, with the duty corrector started at its balance, locks at tt and ss, and the two-run form at ff. At tt (N = 16, band 5, pump code 14) the last pre-run's feedback edges are 3.5743, 7.5748 and 11.5752 ns, the step is set against the edge at 3.5743 ns, and no clearing pulse is needed. The closed run starts with a step of 91.3 ps and settles to 3.59 ps, with a tail time constant of 62.7 ns and 0.015 ps still to come after the last edge, and the largest difference of the model's and the transistors' phase error is 5.08 % of the step. At ss (band 7) the last pre-run's edges are 0.0540, 4.0928, 8.0931 and 12.0935 ns, one clearing pulse follows the edge at 54 ps, the step is 92.7 ps, the loop settles to 4.96 ps with a time constant of 2.9 ns, and the model agrees within 4.89 %. The settled figures at tt and ss come from a fit over 140 ns of tail, which is shorter than the loop's slowest mode (286 to 405 ns), and at tt they moved by 0.22 ps when supply sources were added for the power by block, with no change to any node (failure notes, 9.28). The pump leaves -0.167, -0.165 and -0.078 fC on nbias each cycle at zero phase error at tt, ss and ff, of which -0.188, -0.188 and -0.113 fC come from its switch edges and the rest from its DC mismatch over the on-time (loop bench on commit 013dc6e). With the static load on nbias, that charge alone would hold the loop at 6.12, 7.48 and 2.18 ps (model_settled_error_ps). The settling run at ff settles there, and the whole loop at tt and ss settles 2.5 ps lower, for a reason not yet known (failure notes, 9.27). Before the model took the switching charge, it undershot to -8.6 and -9.0 ps at tt and ss where the transistors did not, and agreed only within 13.3 and 14.9 %. At ff (band 5) the whole loop projects 26 minutes, close to the limit of 30, so the bench keeps the two-run form fixed for that corner. The settling run starts with a step of 102.4 ps, settles to 2.09 ps and agrees with the model within 0.86 % of its step (4.3 % before the switching charge), and the ten reference cycles on transistors, started there, hold lock with a mean \|e\| of 0.56 ps over their last window (spread 0.26 ps, drift 1.01 ps). The closed runs took 9.8 and 9.6 minutes of one core at tt and ss, and the loop bench's CPU was 14.5, 14.7 and 17.1 minutes at tt, ss and ff, its model part included. The reference spur from the settled tail is 54.7, 69.8 and 61.7 dB below the carrier at tt, ss and ff (ten cycles at ff). The detector's reset on-time is 31.45 to 37.41 ps at the three corners, before the crossings that the model bench adds.
 
 The controller's time-domain figures of run 6a320ae are listed below. Lock time runs from reset release, with C1 and nbias at 0 V, to the lock flag, and it includes the register write of div_sel for N other than 16. The start-up figure is the time after a 50 ns supply ramp at which the ring's frequency, read from the settling bias through its held-bias sensitivities at N = 16, stays within 0.5 % of its final value.
 
@@ -406,25 +445,27 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 72a8526, in minutes of one core, and the faults of the same run, which rerun the logic, switch and model benches at every corner.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 743b38a, in minutes of one core, and the faults of the same run, which rerun the logic, switch, model and flow benches at every corner they have.
 
 =========================== ===== ===== ===== =====
 Bench or fault (CPU min)    tt    ss    ff    sum
 =========================== ===== ===== ===== =====
-loop                        15.78 16.02 18.58 50.4
-model                       9.41  7.30  9.32  26.0
-duty                        6.71  9.52  7.02  23.3
-switch                      1.91  2.13  1.93  6.0
-vco                         4.23  2.61  3.37  10.2
-ripple                      1.88  1.64  2.93  6.5
-pbias                       2.70  0.80  1.15  4.7
-logic                       1.70  \-    \-    1.7
-logic fault                 1.54  \-    \-    1.5
-switch fault                1.96  1.96  1.92  5.8
-model fault                 8.83  6.89  9.36  25.1
+loop                        14.47 14.66 17.14 46.3
+model                       8.52  6.73  8.82  24.1
+duty                        5.99  8.49  6.35  20.8
+switch                      1.93  2.00  1.85  5.8
+vco                         3.76  2.33  3.13  9.2
+ripple                      1.68  1.61  2.74  6.0
+pbias                       2.53  0.76  1.14  4.4
+logic                       1.62  \-    \-    1.6
+flow                        9.33  \-    \-    9.3
+logic fault                 1.53  \-    \-    1.5
+switch fault                1.92  1.79  1.89  5.6
+model fault                 8.65  8.72  6.82  24.2
+flow fault                  9.90  \-    \-    9.9
 =========================== ===== ===== ===== =====
 
-The benches and faults took 161.1 core-minutes, within the 200 aimed at, which leaves 38.9 for the flow and its fault (8 in the budget) and for benches still to come. Every bench is within its budget of the plan (loop 50.4 against 55, model 26.0 against 30, model fault 25.1 against 30, switch and its fault 11.8 against 20, vco 10.2 against 15, duty 23.3 against 25, ripple 6.5 against 8, pbias 4.7 against 5, logic and its fault 3.2 against 4). In the CI run of commit 36e34d8 the same benches and faults took 203.7 core-minutes; cuts 4 and 5 below made most of the difference. The whole CI run, from clone to its last line, took 35 minutes on eight cores, 1116 s of it for the benches and 976 s for the faults.
+The benches and faults took 168.8 core-minutes against the 170 of the plan's budget, which has 15 more for the seeded mismatch bench that is not built yet. Against their own budgets the loop (46.3 against 48), switch and its fault (11.4 against 12), vco (9.2 against 10), duty (20.8 against 23) and logic and its fault (3.1 against 4) are within, and ripple (6.0 against 6) is at its budget. The model bench (24.1 against 24), pbias (4.4 against 4), the model fault (24.2 against 6, because it still reruns the whole model bench) and the flow and its fault (19.2 against 16) are over. The flow's share was spent by OpenMP threads that spun on the loaded machine. With them set to sleep, as the flow script now does, a loaded study run read 6.68 core-minutes against 9.72 (failure notes, 11.2). The whole CI run, from clone to its last line, took 34 minutes on eight cores, 1064 s of it for the benches and 960 s for the faults.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 
@@ -542,7 +583,7 @@ crossings                at most 1846 ps, clock latency ignored, no hold check
 
 Every path between the two clocks ends on a synchroniser: the 7-bit Gray count of feedback edges, sampled on the falling edge of ref_clk, the 3-bit Gray count of reference cycles, synchronised bit by bit into fb_clk, and the single bits closed and the lost-reference release into fb_clk and lor back into ref_clk. The crossings are therefore held to one period of the faster clock rather than cut, so that no Gray bit is overtaken by the next. Hold between the unrelated clocks has no meaning and is not checked. lor also reaches the lor, park and lock outputs from the feedback domain without the reference clock, which the same bound covers.
 
-The routed block gives the figures below (flow bench, signoff sim on commit 2ee2181). Fill cells are excluded from the count and area.
+The routed block gives the figures below (flow bench, clean-clone CI run of commit 743b38a, with the same figures in a signoff sim on commit 2ee2181). Fill cells are excluded from the count and area.
 
 ============================== ==========================================
 Figure                         Value
@@ -553,10 +594,13 @@ hold slack, slow and fast      0.064 ns and 0.020 ns
 cells                          1823 (232 flip-flops, 236 tie cells, 152 taps)
 cell area                      217.1 um2
 die                            22.75 um x 22.75 um, 45 % core utilization
-CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes
+wire length, vias              3987 um, 13351
+CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes alone
 ============================== ==========================================
 
-The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The layout fault (tests/faults/flow_fb_period_ns.patch) writes fb_clk's period in ns, 1.846, in the SDC's ps, so every feedback path and crossing must close in under 2 ps. With it the flow gives a setup slack of -1.118 ns at slow and -0.945 ns at fast (run of the flow bench on a copy of commit 2ee2181 with the patch applied), and flow_setup fails.
+The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The flow's own power report gives 0.19 mW for the controller at its corner with the flow's default switching activity, an estimate that no simulation of the controller's activity backs. On a loaded machine the flow read 9.33 core-minutes in the CI run, because OpenMP threads spun while they waited, and the flow script now lets them sleep (failure notes, 11.2).
+
+The layout fault (tests/faults/flow_fb_period_ns.patch) writes fb_clk's period in ns, 1.846, in the SDC's ps, so every feedback path and crossing must close in under 2 ps. With it the flow gives a setup slack of -1.118 ns, and flow_setup fails (faults of the same CI run). Left out, the CORNERS line was not caught, and the reason is in failure notes, 11.1.
 
 .. image:: plots/layout_ctrl.png
    :width: 60 %
@@ -566,7 +610,7 @@ The routing metals M1 to M7 of the routed controller are drawn above by doc/plot
 11. Plots
 ---------
 
-The plots below were drawn by doc/plots/make_plots.py from the clean-clone CI run of commit COMMIT_CI.
+The plots below were drawn by doc/plots/make_plots.py from the clean-clone CI run of commit 743b38a.
 
 .. image:: plots/tuning_tt.png
    :width: 70 %

@@ -392,3 +392,12 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 10.10 Pre-runs of two lengths
    To save one pre-run, the corrected pre-runs were started 12 ns long where the first is 8 ns. The ring's mean frequency from 2 ns to the end then differs between the two lengths, because the ring is still settling, and in the clean-clone CI run of commit d301b31 the pre-runs at tt measured 4.0022, 4.0024, 4.0016 and 4.0024 GHz for nbias steps of 0.07 to 0.17 mV, never came within the 0.03 % tolerance, and the secant ran off. Every pre-run again starts 8 ns long, and only the last is extended.
+
+11. Controller layout
+---------------------
+
+11.1 One flow corner closes hold at both
+   Left out of the flow settings, CORNERS = slow fast makes the stock flow repair only the slow corner. It was the first candidate for the layout fault, but the controller still closed hold at the fast corner with 3.6 ps to spare, because the 20 ps hold margin at slow covers the short synchroniser paths (flow run in a scratch copy of the tree of commit 2ee2181). A slip that the flow rows do not catch is no fault for them, so the fault writes fb_clk's period in ns instead, which flow_setup catches at -1.118 ns.
+
+11.2 Flow CPU on a loaded machine
+   In the clean-clone CI run of commit 743b38a the flow bench read 9.33 core-minutes and its fault 9.90, against 6.2 when the flow ran alone. With six busy processes beside it, global placement took 100 and 104 CPU seconds in its two runs where it takes 4 and 8 alone, because OpenMP threads spin while they wait for a core. With OMP_WAIT_POLICY=PASSIVE in the flow's environment the same loaded run read 6.68 core-minutes against 9.72 without it, with the same slack to the last digit (flow bench runs in scratch copies of commit 743b38a). The flow script sets it.

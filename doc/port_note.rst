@@ -99,7 +99,7 @@ pbias follows vdd within 0.01 mV, as the seed intends, but the ring's own freque
 
 The seed spends 3 mA, 3.3 mW, at typical. In Junrail's first transistor loop the ring drew 41 uW, and its thermal floor alone gave about 2 ps of jitter outside an 8 MHz loop (design review, section 3, T2). The ring's current is therefore set by the jitter budget and not by power, and it was raised until the model's ring share met that budget, to about 2 mA at 4 GHz (block runs, datasheet, section 3). The ring is still the largest share of the jitter, and the total is 1.51, 1.79 and 1.25 ps at tt, ss and ff against the 4 ps row (section 6, model estimates).
 
-The whole PLL draws 2.66 mW at tt (loop bench, clean-clone CI run of commit 72a8526), against the seed's 3.3 mW and the specification's 20 mW. Power is a row of the typical corner, and at ss and ff it was not measured at single wire load. With every wire load doubled the loop bench left 17.6 and 16.6 mW of margin to the limit at ss and ff (loop bench on commit 013dc6e, datasheet, section 9.1). The duty corrector draws 0.0179 mW at tt (model bench on commit 247d23a). A breakdown of the total by block was not measured.
+The whole PLL draws 2.66, 2.39 and 3.34 mW at tt, ss and ff in the locked transistor loop (loop bench, clean-clone CI run of commit 743b38a), against the seed's 3.3 mW and the specification's 20 mW, which is a row of the typical corner. Of the 2.66 mW at tt the ring draws 1.38 mW, pbias_gen 0.77 mW and the bias block 0.29 mW, and every other block under 0.08 mW (the same run, datasheet, section 3). The ring and the replica half cell of pbias_gen, which conducts its legs' current at all times, are where the jitter budget's current goes.
 
 8. Duty-cycle corrector
 -----------------------
@@ -125,7 +125,7 @@ The corrector's offset is nearly all of the spread that is left. The nominal dut
 9. Seed and Junrail
 -------------------
 
-The table sets the seed's published figures (section II-B, simulated) beside Junrail's. Junrail's figures come from the clean-clone CI run of commit 72a8526, except the nominal duty (duty bench on commit 02ea23e) and the corners, which are those of the sign-off limits.
+The table sets the seed's published figures (section II-B, simulated) beside Junrail's. Junrail's figures come from the clean-clone CI run of commit 743b38a, which gives the same duty, cold start, jitter and bandwidth figures as that of commit 72a8526 cited above, except the nominal duty (duty bench on commit 02ea23e) and the corners, which are those of the sign-off limits.
 
 ========================== ======================= ============== ============== ==============
 Figure                     Seed, 45 nm             Junrail tt     Junrail ss     Junrail ff
@@ -141,11 +141,11 @@ nominal duty (%)           50.05, 49.82 slow,      50 +- 0.02     50 +- 0.05    
                            50.11 fast
 duty over 20 seeds (%)     not reported            49.59 to 50.64 49.64 to 50.68 49.58 to 50.65
 duty-cycle corrector       none                    yes            yes            yes
-power (mW)                 3.3 (3 mA)              2.66           not measured   not measured
+power (mW)                 3.3 (3 mA)              2.66           2.39           3.34
 acquisition                under 100 ns            not measured   not measured   not measured
 cold start to lock (us)    not reported            1.52           1.40           1.52
 jitter, model (ps)         not reported            1.51           1.79           1.25
 bandwidth, model (MHz)     not reported            8.17 to 8.58   6.61 to 8.20   10.34 to 11.65
 ========================== ======================= ============== ============== ==============
 
-The seed's lock time is its simulated acquisition at 3.2 GHz. Junrail's acquisition of the transistor loop from a frequency error was not measured, and the pending list holds that check (pfd_large_error). Its cold start is timed from reset with C1 at 0 V, through the start wait and band search, in the real-number loop around the controller RTL, so the two figures do not compare directly. Junrail's power at ss and ff at single wire load and its power by block were not measured either.
+The seed's lock time is its simulated acquisition at 3.2 GHz. Junrail's acquisition of the transistor loop from a frequency error was not measured, and the pending list holds that check (pfd_large_error). Its cold start is timed from reset with C1 at 0 V, through the start wait and band search, in the real-number loop around the controller RTL, so the two figures do not compare directly. Junrail's power comes from the locked transistor loop of the clean-clone CI run of commit 743b38a, and at ff from the ten transistor cycles of its two-run form.

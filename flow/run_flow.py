@@ -141,8 +141,11 @@ def main():
         if shutil.which(tool) is None:
             raise FlowError(f"missing tool: {tool}")
 
-    # Yosys's abc stalls on a long TMPDIR.
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(os.cpu_count() or 1), FLOW_HOME=flow_home)
+    # Yosys's abc stalls on a long TMPDIR. OpenMP threads that spin while
+    # they wait burned 3 more core-minutes in global placement on a loaded
+    # machine, so they sleep instead; the layout is the same.
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(os.cpu_count() or 1), FLOW_HOME=flow_home,
+                       OMP_WAIT_POLICY="PASSIVE")
     flow_make(work, environment, log=folder / "flow.log")
 
     results = work / "results" / "asap7" / DESIGN / "base"

@@ -22,8 +22,8 @@ COLOURS = {19: 0x4f8fff, 20: 0xff4f4f, 30: 0x4fdf4f, 40: 0xffaf2f, 50: 0xcf6fff,
 
 
 def layout_file():
-    """The newest routed layout that a sign-off run or signoff sim of the flow bench left."""
-    found = sorted(ROOT.glob(f"build/**/flow/**/{RESULT}"), key=lambda path: path.stat().st_mtime)
+    """The newest routed layout of a sign-off run or signoff sim of the flow bench, faults aside."""
+    found = sorted(ROOT.glob(f"build/signoff/*/spec/flow/*/{RESULT}"), key=lambda path: path.stat().st_mtime)
     if not found:
         raise SystemExit("no flow run under build/ holds 6_final.gds")
     return found[-1]
