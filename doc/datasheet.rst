@@ -562,9 +562,9 @@ Every row measured at a crossing is met, and so are the project's own rows (swit
 10. Controller layout
 ---------------------
 
-The controller is taken from its SystemVerilog to a routed layout by the kit's stock OpenROAD flow on the asap7 platform, with the settings of flow/config.mk and the constraints of flow/constraint.sdc. The flow bench (flow/run_flow.py) runs the whole flow in a clean folder on every core of the machine, then loads the final database, its SDC and the extracted parasitics in OpenSTA once for each corner alone and prints the worst setup and hold slack of each. Route violations are counted from the detailed router's DRC report, which must agree with the flow's own metrics. A missing report, an unparsed line or a slack with no constrained path fails the bench.
+The controller is taken from its SystemVerilog to a routed layout by the kit's stock OpenROAD flow on the asap7 platform, with the settings of flow/config.mk and the constraints of flow/constraint.sdc. The flow bench (flow/run_flow.py) runs the whole flow in a clean folder on every core of the machine, then loads the final database, its SDC and the extracted parasitics in OpenSTA once for each corner alone and prints the worst setup and hold slack of each. Route violations are counted from the detailed router's DRC report, which must agree with the flow's own metrics. A missing report, an unparsed line, or an endpoint that OpenSTA finds unclocked or unconstrained (check_setup) fails the bench.
 
-Synthesis reads the RTL with Yosys's built-in slang frontend and maps it at the slow corner (CORNER = WC). Placement, clock-tree synthesis and the repairs after global routing see both the slow and the fast corner (CORNERS = slow fast, with the platform's WC and BC NLDM libraries), with 20 ps of setup and hold margin, because the stock flow repairs only the corner it is given. The flow's make lvs fails as installed, so it is not run and the layout has no LVS check. The only layout checks are the detailed router's DRC and the flow's own antenna check.
+Synthesis reads the RTL with Yosys's built-in slang frontend and maps it at the slow corner (CORNER = WC). Placement, clock-tree synthesis and the repairs after global routing see both the slow and the fast corner (CORNERS = slow fast, with the platform's WC and BC NLDM libraries), with 20 ps of setup and hold margin, because the stock flow repairs only the corner it is given. The flow's make lvs fails as installed, so it is not run and the layout has no LVS check. The bench judges the detailed router's DRC. The flow's own antenna check runs and found no violation, but the bench does not read it.
 
 The constraints are in ps and fF, as the platform's Liberty files are. They are listed below.
 
@@ -583,7 +583,7 @@ crossings                at most 1846 ps, clock latency ignored, no hold check
 
 Every path between the two clocks ends on a synchroniser: the 7-bit Gray count of feedback edges, sampled on the falling edge of ref_clk, the 3-bit Gray count of reference cycles, synchronised bit by bit into fb_clk, and the single bits closed and the lost-reference release into fb_clk and lor back into ref_clk. The crossings are therefore held to one period of the faster clock rather than cut, so that no Gray bit is overtaken by the next. Hold between the unrelated clocks has no meaning and is not checked. lor also reaches the lor, park and lock outputs from the feedback domain without the reference clock, which the same bound covers.
 
-The routed block gives the figures below (flow bench, clean-clone CI run of commit 743b38a, with the same figures in a signoff sim on commit 2ee2181). Fill cells are excluded from the count and area.
+The routed block gives the figures below (flow bench, clean-clone CI run of commit 743b38a, with the same figures in a signoff sim on commit 2ee2181, which gives the CPU of a flow run alone on the machine). Fill cells are excluded from the count and area.
 
 ============================== ==========================================
 Figure                         Value
@@ -595,7 +595,7 @@ cells                          1823 (232 flip-flops, 236 tie cells, 152 taps)
 cell area                      217.1 um2
 die                            22.75 um x 22.75 um, 45 % core utilization
 wire length, vias              3987 um, 13351
-CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes alone
+CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes (alone)
 ============================== ==========================================
 
 The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The flow's own power report gives 0.19 mW for the controller at its corner with the flow's default switching activity, an estimate that no simulation of the controller's activity backs. On a loaded machine the flow read 9.33 core-minutes in the CI run, because OpenMP threads spun while they waited, and the flow script now lets them sleep (failure notes, 11.2).

@@ -401,3 +401,9 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 11.2 Flow CPU on a loaded machine
    In the clean-clone CI run of commit 743b38a the flow bench read 9.33 core-minutes and its fault 9.90, against 6.2 when the flow ran alone. With six busy processes beside it, global placement took 100 and 104 CPU seconds in its two runs where it takes 4 and 8 alone, because OpenMP threads spin while they wait for a core. With OMP_WAIT_POLICY=PASSIVE in the flow's environment the same loaded run read 6.68 core-minutes against 9.72 without it, with the same slack to the last digit (flow bench runs in scratch copies of commit 743b38a). The flow script sets it.
+
+11.3 Layout plot drawn from the fault's layout
+   The first layout plot took the newest 6_final.gds anywhere under build/, which after a sign-off run is the layout of the flow fault, routed against a 1.846 ps feedback clock. The plot script now looks only in the spec runs of a sign-off run or signoff sim (build/signoff/*/spec/flow/), and the committed plot is drawn from the clean-clone CI run of commit 743b38a.
+
+11.4 Unconstrained endpoints printed but not judged
+   The slack script printed OpenSTA's check_setup report into the log, and nothing read it, so a block with a clock left off its registers would still have given a positive worst slack. check_setup's result (1 only when every endpoint is clocked and constrained, 0 with 34 unconstrained endpoints once fb_clk was deleted in a scratch check) is now printed as a figure line, and the flow bench fails unless it is 1 at both corners.

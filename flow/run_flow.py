@@ -65,7 +65,7 @@ def corner_slack(log_text):
         fields = line.split()
         if fields[:1] != ["slack"]:
             continue
-        if len(fields) != 3 or fields[1] not in ("setup_ns", "hold_ns"):
+        if len(fields) != 3 or fields[1] not in ("setup_ns", "hold_ns", "constrained"):
             raise FlowError(f"unparsed slack line: {line}")
         try:
             value = float(fields[2])
@@ -76,9 +76,11 @@ def corner_slack(log_text):
         if not abs(value) < UNCONSTRAINED_NS:
             raise FlowError(f"slack {fields[1]} is {value}: no path is constrained")
         slack[fields[1]] = value
-    for name in ("setup_ns", "hold_ns"):
+    for name in ("setup_ns", "hold_ns", "constrained"):
         if name not in slack:
             raise FlowError(f"slack {name} is missing")
+    if slack.pop("constrained") != 1:
+        raise FlowError("check_setup found unconstrained endpoints, an unclocked register or a loop")
     return slack
 
 

@@ -77,6 +77,7 @@ def test_garbled_metrics_fail(tmp_path):
 LOG = """OpenROAD 26Q2
 slack setup_ns 0.7024
 slack hold_ns -0.0125
+slack constrained 1
 Startpoint: counter.count[5]
 """
 
@@ -103,6 +104,16 @@ def test_slack_of_an_unconstrained_design_fails():
 def test_slack_printed_twice_fails():
     with pytest.raises(FlowError):
         run_flow.corner_slack(LOG + "slack setup_ns 0.5\n")
+
+
+def test_unconstrained_endpoints_fail():
+    with pytest.raises(FlowError):
+        run_flow.corner_slack(LOG.replace("slack constrained 1", "slack constrained 0"))
+
+
+def test_missing_setup_check_fails():
+    with pytest.raises(FlowError):
+        run_flow.corner_slack(LOG.replace("slack constrained 1\n", ""))
 
 
 def test_empty_log_fails():
