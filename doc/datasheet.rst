@@ -445,27 +445,27 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 743b38a, in minutes of one core, and the faults of the same run, which rerun the logic, switch, model and flow benches at every corner they have.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 9cb01bf, in minutes of one core, and the faults of the same run, which rerun the logic, switch, model and flow benches at every corner they have. Every row figure of that run equals the run of commit 743b38a, and 9cb01bf differs from it only in the flow script's thread waits and its check of unconstrained endpoints.
 
 =========================== ===== ===== ===== =====
 Bench or fault (CPU min)    tt    ss    ff    sum
 =========================== ===== ===== ===== =====
-loop                        14.47 14.66 17.14 46.3
-model                       8.52  6.73  8.82  24.1
-duty                        5.99  8.49  6.35  20.8
-switch                      1.93  2.00  1.85  5.8
-vco                         3.76  2.33  3.13  9.2
-ripple                      1.68  1.61  2.74  6.0
-pbias                       2.53  0.76  1.14  4.4
-logic                       1.62  \-    \-    1.6
-flow                        9.33  \-    \-    9.3
-logic fault                 1.53  \-    \-    1.5
-switch fault                1.92  1.79  1.89  5.6
-model fault                 8.65  8.72  6.82  24.2
-flow fault                  9.90  \-    \-    9.9
+loop                        14.80 15.03 17.89 47.7
+model                       8.86  6.88  9.02  24.8
+duty                        6.33  8.91  6.60  21.8
+switch                      1.99  2.11  1.92  6.0
+vco                         4.11  2.48  3.31  9.9
+ripple                      1.64  1.49  2.67  5.8
+pbias                       2.63  0.76  1.25  4.6
+logic                       1.64  \-    \-    1.6
+flow                        6.33  \-    \-    6.3
+logic fault                 1.49  \-    \-    1.5
+switch fault                1.87  1.87  1.82  5.6
+model fault                 8.94  6.85  8.68  24.5
+flow fault                  5.95  \-    \-    6.0
 =========================== ===== ===== ===== =====
 
-The benches and faults took 168.8 core-minutes against the 170 of the plan's budget, which has 15 more for the seeded mismatch bench that is not built yet. Against their own budgets the loop (46.3 against 48), switch and its fault (11.4 against 12), vco (9.2 against 10), duty (20.8 against 23) and logic and its fault (3.1 against 4) are within, and ripple (6.0 against 6) is at its budget. The model bench (24.1 against 24), pbias (4.4 against 4), the model fault (24.2 against 6, because it still reruns the whole model bench) and the flow and its fault (19.2 against 16) are over. The flow's share was spent by OpenMP threads that spun on the loaded machine. With them set to sleep, as the flow script now does, a loaded study run read 6.68 core-minutes against 9.72 (failure notes, 11.2). The whole CI run, from clone to its last line, took 34 minutes on eight cores, 1064 s of it for the benches and 960 s for the faults.
+The benches and faults took 166.1 core-minutes against the 170 of the plan's budget, which has 15 more for the seeded mismatch bench that is not built yet. Against their own budgets the loop (47.7 against 48), switch and its fault (11.6 against 12), vco (9.9 against 10), duty (21.8 against 23), ripple (5.8 against 6), logic and its fault (3.1 against 4) and the flow and its fault (12.3 against 16) are within. The model bench (24.8 against 24), pbias (4.6 against 4) and the model fault (24.5 against 6, because it still reruns the whole model bench) are over. In the run of commit 743b38a, before the flow's threads slept while they waited, the flow and its fault took 19.2 (failure notes, 11.2). The whole CI run, from clone to its last line, took 34 minutes on eight cores, against the 30 aimed at, 1093 s of it for the benches and 941 s for the faults.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 
@@ -598,7 +598,7 @@ wire length, vias              3987 um, 13351
 CPU, wall time on eight cores  6.2 core-minutes, 2.9 minutes (alone)
 ============================== ==========================================
 
-The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The flow's own power report gives 0.19 mW for the controller at its corner with the flow's default switching activity, an estimate that no simulation of the controller's activity backs. On a loaded machine the flow read 9.33 core-minutes in the CI run, because OpenMP threads spun while they waited, and the flow script now lets them sleep (failure notes, 11.2).
+The worst hold slack lies at the fast corner on the feedback domain's synchronisers, where the flow stopped its repair at its 20 ps margin. The flow's own power report gives 0.19 mW for the controller at its corner with the flow's default switching activity, an estimate that no simulation of the controller's activity backs. On a loaded machine the flow read 9.33 core-minutes in the CI run of commit 743b38a, because OpenMP threads spun while they waited. The flow script now lets them sleep, and the flow read 6.33 in the CI run of commit 9cb01bf (failure notes, 11.2).
 
 The layout fault (tests/faults/flow_fb_period_ns.patch) writes fb_clk's period in ns, 1.846, in the SDC's ps, so every feedback path and crossing must close in under 2 ps. With it the flow gives a setup slack of -1.118 ns, and flow_setup fails (faults of the same CI run). Left out, the CORNERS line was not caught, and the reason is in failure notes, 11.1.
 

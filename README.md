@@ -51,7 +51,7 @@ The figures below come from the clean-clone CI run of commit 743b38a, which the 
 | reference_spur (stretch) | at least 35 dB | 54.7 dB | 69.8 dB | 61.7 dB | 19.7 tt | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | -160 tt | transistors, ripple (unmet) |
 
-The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults took 168.8 core-minutes and 34 minutes on eight cores (datasheet, section 8). The loop bench also gives the power of every block from the locked run (datasheet, section 3), and the controller routes to a 22.75 um square with no violation and 0.70 ns of setup and 0.020 ns of hold slack (datasheet, section 10). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults took 166.1 core-minutes and 34 minutes on eight cores in the clean-clone CI run of commit 9cb01bf, against the 170 core-minutes and 30 minutes aimed at (datasheet, section 8). The loop bench also gives the power of every block from the locked run (datasheet, section 3), and the controller routes to a 22.75 um square with no violation and 0.70 ns of setup and 0.020 ns of hold slack (datasheet, section 10). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
 
 ## 3. Use
 
