@@ -7,7 +7,7 @@ CONFIG     := signoff/junrail.toml
 CORNER     ?= tt
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-logic sim-flow tables wires crossings settling plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch sim-logic sim-flow tables worst-seed wires crossings settling plots clean
 
 all: test
 
@@ -22,7 +22,7 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider: setup
+sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch: setup
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER)
 
 sim-logic: setup
@@ -72,6 +72,22 @@ crossings: setup
 settling: setup
 	-DUTY_SETTLING=1 signoff sim $(CONFIG) duty --corner tt,ss,ff -j 3 --out build/settling
 	grep -h "settle_" build/settling/spec/duty/*/command.log
+
+# The whole transistor loop at ss with the mismatch bench's worst seed for
+# the pump's charge on every device of bias, charge_pump, pfd, pbias_gen
+# and the ring, run long enough to settle past the filter zero and the
+# replica pole. The duty corrector keeps its units joined, because apart
+# they run about 35 times slower. SEED defaults to the worst seed of the
+# last sign-off run.
+SEED_RUN   ?= build/signoff/junrail/spec/mismatch/ss/command.log
+SEED       ?= $(shell sed -n 's/^charge_worst_seed = //p' $(SEED_RUN) 2>/dev/null)
+SEED_NS    ?= 1200
+
+worst-seed: setup
+	test -n "$(SEED)" || { echo "no worst seed: run make signoff or give SEED=" >&2; exit 1; }
+	JUNRAIL_SEED=$(SEED) JUNRAIL_SEED_BLOCKS="charge_pump bias pfd pbias_gen ring_vco" JUNRAIL_RUN_NS=$(SEED_NS) \
+	    signoff sim $(CONFIG) loop --corner ss --out build/worst_seed
+	grep -h "spe_\|locked\|study run" build/worst_seed/spec/loop/ss/command.log
 
 # The layout plot needs the klayout module of $(PYTHON_EXE) and a flow
 # run under build/ (make sim-flow or make signoff).

@@ -664,10 +664,11 @@ POWER_SPLIT_TOLERANCE = 0.005    # of power_mw, the blocks' sum
 # same way at 545 ns with 5 ps, so it runs at 2 ps there too.
 MAX_STEP = {"ff": "2p"}
 # A study run with --seed (or JUNRAIL_SEED) offsets every device of these
-# blocks, as the pump bench's seeds do. Their units stay apart, and every
-# other block's units are merged, because the duty corrector unmerged runs
-# about 35 times slower.
+# blocks, or of those that JUNRAIL_SEED_BLOCKS names. Their units stay
+# apart, and every other block's units are merged, because the duty
+# corrector unmerged runs about 35 times slower.
 PUMP_BLOCKS = ("charge_pump", "bias", "pfd")
+SEED_BLOCKS = ("charge_pump", "bias", "pfd", "pbias_gen", "ring_vco")
 
 
 def loop_inputs(lock, park):
@@ -692,9 +693,33 @@ def pump_seed():
     return int(sys.argv[index])
 
 
+def seed_blocks():
+    """The blocks that a study run offsets, PUMP_BLOCKS unless JUNRAIL_SEED_BLOCKS names some of SEED_BLOCKS."""
+    named = tuple(os.environ.get("JUNRAIL_SEED_BLOCKS", "").split())
+    if not named:
+        return PUMP_BLOCKS
+    if set(named) - set(SEED_BLOCKS):
+        raise measure.MeasureError(f"JUNRAIL_SEED_BLOCKS names {sorted(set(named) - set(SEED_BLOCKS))}, "
+                                   f"not among {', '.join(SEED_BLOCKS)}")
+    return named
+
+
 def seeded(text, seed):
-    """The deck with the pump path offset by seed, less devices whose names start as JUNRAIL_SEED_HOLD lists."""
-    text, _ = mismatch.scatter(text, PUMP_BLOCKS, seed)
+    """The deck with the seed's blocks offset, less devices whose names start as JUNRAIL_SEED_HOLD lists.
+
+    Only the seed's blocks that the deck holds are offset, because the
+    settling run and the pump's charge deck have no ring.
+    """
+    library = mismatch.subcircuits(text)
+    tops, depth = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        depth += (keyword == ".subckt") - (keyword == ".ends")
+        if depth == 0 and keyword.startswith("x"):
+            tops.append(words[-1].lower())
+    held_blocks = [block for block in seed_blocks() if any(mismatch.contains(library, top, {block}) for top in tops)]
+    text, _ = mismatch.scatter(text, held_blocks, seed)
     held = tuple(prefix.lower() for prefix in os.environ.get("JUNRAIL_SEED_HOLD", "").split())
     if not held:
         return text
@@ -743,7 +768,7 @@ def run_pll(corner, name, lock, park, nbias, stop_ns, ref_delay_ns=None, phases=
     for index in sets:
         text = decks.pll(corner, f"Junrail loop bench, {name}", loop_inputs(lock, park), nbias, stop_ns, ref_delay_ns,
                          output, max_step=MAX_STEP.get(corner.name, "5p"), phases=phases, columns=columns,
-                         clears=clears, start_set=index, keep=() if seed is None else PUMP_BLOCKS,
+                         clears=clears, start_set=index, keep=() if seed is None else seed_blocks(),
                          start_values=decks.corrector_start(BALANCE, ph0, corner.vdd), split=split)
         if seed is not None:
             text = seeded(text, seed)
@@ -789,7 +814,7 @@ def run_loop(corner, lock, loop, currents, on_time):
     vmid = corner.vdd / 2
     print(f"# whole transistor loop: band {lock.band}, pump code {registers.PUMP_CODE[lock.n]}, N = {lock.n}")
     if pump_seed() is not None:
-        print(f"# study run: charge_pump, bias and pfd offset by seed {pump_seed()}")
+        print(f"# study run: {', '.join(seed_blocks())} offset by seed {pump_seed()}")
         if os.environ.get("JUNRAIL_SEED_HOLD", "").strip():
             print(f"# study run: no offsets on devices named {os.environ['JUNRAIL_SEED_HOLD']}*")
 

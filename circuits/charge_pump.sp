@@ -144,12 +144,317 @@ Cdnb    dn_bias  vss      {50f*cscale}
 * ------------------------------------------------------------------
 * Dummy replica amplifier
 * ------------------------------------------------------------------
-Nbufinp buf_load out      buf_tail vss  nmos_slvt l=20n nfin=4   $ slvt so the pair still works with out at 0.2 V
-Nbufinn dummy    dummy    buf_tail vss  nmos_slvt l=20n nfin=4
-Nbufld  buf_load buf_load vdd      vdd  pmos_rvt  l=20n nfin=4   $ rvt puts the balanced output near vmid
-Nbufout dummy    buf_load vdd      vdd  pmos_rvt  l=20n nfin=4
-Nbuftl  buf_tail ncp      vss      vss  nmos_lvt  l=20n nfin=6   $ tail current follows Icp at every code
-Cdummy  dummy    vss      {200f*cscale}
+* input pair
+* Any gap between dummy and out is shared through up_sw and dn_sw at
+* every reset, 0.0026 fC a millivolt at ss. Each side is therefore
+* built from one-fin units, and 64 bring the pair's own offset to about
+* 3 mV sigma. A side shares all its nodes and is joined into one device
+* in nominal decks.
+Nbufinp1   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp2   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp3   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp4   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp5   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp6   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp7   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp8   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp9   buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp10  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp11  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp12  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp13  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp14  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp15  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp16  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp17  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp18  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp19  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp20  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp21  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp22  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp23  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp24  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp25  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp26  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp27  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp28  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp29  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp30  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp31  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp32  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp33  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp34  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp35  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp36  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp37  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp38  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp39  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp40  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp41  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp42  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp43  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp44  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp45  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp46  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp47  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp48  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp49  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp50  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp51  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp52  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp53  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp54  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp55  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp56  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp57  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp58  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp59  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp60  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp61  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp62  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp63  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinp64  buf_load     out          buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64, slvt works with out at 0.2 V
+Nbufinn1   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn2   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn3   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn4   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn5   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn6   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn7   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn8   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn9   dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn10  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn11  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn12  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn13  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn14  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn15  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn16  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn17  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn18  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn19  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn20  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn21  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn22  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn23  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn24  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn25  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn26  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn27  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn28  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn29  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn30  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn31  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn32  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn33  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn34  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn35  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn36  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn37  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn38  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn39  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn40  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn41  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn42  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn43  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn44  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn45  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn46  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn47  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn48  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn49  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn50  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn51  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn52  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn53  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn54  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn55  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn56  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn57  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn58  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn59  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn60  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn61  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn62  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn63  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+Nbufinn64  dummy        dummy        buf_tail     vss  nmos_slvt l=20n nfin=1  $ 1 of 64
+
+* loads
+* One-fin loads run in weak inversion, so their gm nearly equals the
+* pair's and they need as many units. Stacked units had a lower share
+* but left their mid nodes floating with DN steered into dummy, and the
+* pump bench's DC sweep then lost its operating point.
+Nbufld1    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld2    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld3    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld4    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld5    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld6    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld7    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld8    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld9    buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld10   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld11   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld12   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld13   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld14   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld15   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld16   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld17   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld18   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld19   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld20   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld21   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld22   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld23   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld24   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld25   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld26   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld27   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld28   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld29   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld30   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld31   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld32   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld33   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld34   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld35   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld36   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld37   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld38   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld39   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld40   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld41   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld42   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld43   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld44   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld45   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld46   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld47   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld48   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld49   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld50   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld51   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld52   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld53   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld54   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld55   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld56   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld57   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld58   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld59   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld60   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld61   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld62   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld63   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufld64   buf_load     buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64, rvt puts the balanced output near vmid
+Nbufout1   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout2   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout3   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout4   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout5   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout6   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout7   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout8   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout9   dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout10  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout11  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout12  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout13  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout14  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout15  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout16  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout17  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout18  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout19  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout20  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout21  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout22  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout23  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout24  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout25  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout26  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout27  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout28  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout29  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout30  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout31  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout32  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout33  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout34  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout35  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout36  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout37  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout38  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout39  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout40  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout41  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout42  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout43  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout44  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout45  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout46  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout47  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout48  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout49  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout50  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout51  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout52  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout53  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout54  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout55  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout56  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout57  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout58  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout59  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout60  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout61  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout62  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout63  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+Nbufout64  dummy        buf_load     vdd          vdd  pmos_rvt  l=20n nfin=1  $ 1 of 64
+
+* tail
+* Units of the ncp diode, 16 against its 24, give 2/3 Icp at every code.
+* 16 rather than 12 lower the pair's 1/gm by a quarter, and with it the
+* offset that the pump's own UP-DN mismatch leaves on dummy (below).
+Nbuftl1a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl1b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl2a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl2b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl3a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl3b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl4a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl4b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl5a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl5b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl6a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl6b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl7a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl7b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl8a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl8b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl9a   buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl9b   buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl10a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl10b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl11a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl11b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl12a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl12b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl13a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl13b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl14a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl14b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl15a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl15b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl16a  buf_tail     ncp          buf_tail_mid vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+Nbuftl16b  buf_tail_mid ncp          vss          vss  nmos_lvt  l=20n nfin=1  $ 1 of 16
+
+* output
+* While idle both currents run into dummy, so the pump's UP-DN mismatch
+* offsets dummy by that current times the pair's 1/gm (about 3 kohm
+* at tt). More pair units do not cut this share.
+Cdummy     dummy        vss          {200f*cscale}
 
 * ------------------------------------------------------------------
 * Force to vmid
@@ -172,24 +477,25 @@ Nstfn   stiff_bot force   vss      vss  nmos_rvt  l=20n nfin=48
 * ------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------
-Cw_up_mid    up_mid    vss {cwire}
-Cw_up_src    up_src    vss {cwire}
-Cw_up_hold   up_hold   vss {cwire}
-Cw_up_cas    up_cas    vss {cwire}
-Cw_up_sw     up_sw     vss {cwire}
-Cw_dn_mid    dn_mid    vss {cwire}
-Cw_dn_src    dn_src    vss {cwire}
-Cw_dn_sw     dn_sw     vss {cwire}
-Cw_dn_hold   dn_hold   vss {cwire}
-Cw_dn_cas    dn_cas    vss {cwire}
-Cw_parkb     parkb     vss {cwire}
-Cw_up_bias   up_bias   vss {cwire}
-Cw_dn_bias   dn_bias   vss {cwire}
-Cw_dummy     dummy     vss {cwire}
-Cw_buf_load  buf_load  vss {cwire}
-Cw_buf_tail  buf_tail  vss {cwire}
-Cw_forceb    forceb    vss {cwire}
-Cw_stiff_top stiff_top vss {cwire}
-Cw_stiff_bot stiff_bot vss {cwire}
+Cw_up_mid       up_mid       vss {cwire}
+Cw_up_src       up_src       vss {cwire}
+Cw_up_hold      up_hold      vss {cwire}
+Cw_up_cas       up_cas       vss {cwire}
+Cw_up_sw        up_sw        vss {cwire}
+Cw_dn_mid       dn_mid       vss {cwire}
+Cw_dn_src       dn_src       vss {cwire}
+Cw_dn_sw        dn_sw        vss {cwire}
+Cw_dn_hold      dn_hold      vss {cwire}
+Cw_dn_cas       dn_cas       vss {cwire}
+Cw_parkb        parkb        vss {cwire}
+Cw_up_bias      up_bias      vss {cwire}
+Cw_dn_bias      dn_bias      vss {cwire}
+Cw_dummy        dummy        vss {cwire}
+Cw_buf_load     buf_load     vss {cwire}
+Cw_buf_tail     buf_tail     vss {cwire}
+Cw_buf_tail_mid buf_tail_mid vss {cwire}
+Cw_forceb       forceb       vss {cwire}
+Cw_stiff_top    stiff_top    vss {cwire}
+Cw_stiff_bot    stiff_bot    vss {cwire}
 
 .ends charge_pump

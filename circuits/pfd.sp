@@ -112,21 +112,42 @@ Cw_hold_tail_dn  hold_tail_dn  vss  {cwire}
 * at ss and ff against the logic delay, and the lvt legs, whose share
 * of the current grows with temperature, pull in the hot corners. Every
 * matching device is a unit instance, so per-unit offsets average.
+* The mirror input is 48 units because its offset moves every leg at
+* once. The reference current is four times that of a 12-unit input, at
+* the same density, to keep bias_g where the legs were centred.
 * Doubled wire loads lengthen the on-time at ss (ramp and reset nets) and
 * shorten it at ff (charge from the source node), so Rref centres the
 * span of both wire loads at the corners and crossings in 30 to 40 ps.
 
 * reference
-Rref             bias_x        vss  {14.1e3*rscale}  $ on-time trim, centres 30.4 to 39.6 ps over 1x and 2x wire loads
+Rref             bias_x        vss  {3.45e3*rscale}  $ on-time trim, centres 30.6 to 39.6 ps over 1x and 2x wire loads
 Rstart           vdd           bias_y  {2e6*rscale}  $ leaves the zero-current state, 0.1 uA
-Nvgs0            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ sets Vgs, 6 units
+Nvgs0            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ sets Vgs, 24 units at about 3 uA each
 Nvgs1            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs2            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs3            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs4            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs5            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
-Nfollow          bias_g        bias_y       bias_x        vss  nmos_slvt  l=20n  nfin=24  $ wide, low Vgs for headroom, its offset does not set the current
-Npdiode0         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ mirror input, 12 units
+Nvgs6            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs7            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs8            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs9            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs10           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs11           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs12           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs13           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs14           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs15           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs16           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs17           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs18           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs19           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs20           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs21           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs22           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nvgs23           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
+Nfollow          bias_g        bias_y       bias_x        vss  nmos_slvt  l=20n  nfin=96  $ wide, low Vgs for headroom, its offset does not set the current
+Npdiode0         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ mirror input, 48 units, its offset moves every leg
 Npdiode1         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npdiode2         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npdiode3         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
@@ -138,7 +159,43 @@ Npdiode8         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n 
 Npdiode9         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npdiode10        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npdiode11        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed0          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ feeds Nvgs with the Rref current
+Npdiode12        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode13        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode14        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode15        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode16        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode17        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode18        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode19        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode20        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode21        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode22        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode23        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode24        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode25        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode26        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode27        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode28        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode29        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode30        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode31        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode32        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode33        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode34        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode35        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode36        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode37        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode38        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode39        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode40        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode41        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode42        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode43        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode44        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode45        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode46        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode47        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed0          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ feeds Nvgs with the Rref current, 48 units as the input
 Npfeed1          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npfeed2          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npfeed3          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
@@ -150,9 +207,45 @@ Npfeed8          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n 
 Npfeed9          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npfeed10         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Npfeed11         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed12         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed13         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed14         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed15         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed16         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed17         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed18         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed19         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed20         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed21         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed22         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed23         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed24         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed25         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed26         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed27         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed28         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed29         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed30         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed31         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed32         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed33         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed34         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed35         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed36         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed37         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed38         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed39         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed40         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed41         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed42         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed43         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed44         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed45         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed46         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed47         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 
 * ramp current
-Npslvt_leg0      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ 2 of 12 input units, about 1.6 uA at tt
+Npslvt_leg0      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ 2 units against 48 at the input, about 1.6 uA at tt
 Npslvt_leg1      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 Nplvt_leg0       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ lvt, about 0.6 uA each at tt, more when hot
 Nplvt_leg1       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above

@@ -407,3 +407,36 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 11.4 Unconstrained endpoints printed but not judged
    The slack script printed OpenSTA's check_setup report into the log, and nothing read it, so a block with a clock left off its registers would still have given a positive worst slack. check_setup's result (1 only when every endpoint is clocked and constrained, 0 with 34 unconstrained endpoints once fb_clk was deleted in a scratch check) is now printed as a figure line, and the flow bench fails unless it is 1 at both corners.
+
+12. Mismatch bench
+------------------
+
+12.1 Detector transient held to its largest step
+   The seeded detector and pump deck first ran with 1 and 2 ps largest steps, at 50 to 90 CPU seconds a seed on a loaded machine, which over 20 seeds and three corners is four times the bench's budget. With 5 ps steps it ran in 20 s, but the charge moved 1.1 ps and the DN on-time 0.45 ps from the 2 ps figures (seed 102 at tt, commit 18a2b41 circuits). ngspice's default charge tolerance (10 fC) is larger than every charge on the detector's nodes, so the step had followed only its bound. With chgtol at 0.01 fC, 20 ps steps ran in 8 s and gave the charge and both on-times within 0.1 ps of 2 ps steps, and 10 and 40 ps steps agreed with them within 0.07 ps (scratch runs of the bench's deck).
+
+12.2 Detector deck's start by seed
+   With the tighter charge tolerance, seed 115 at tt stopped at the first reference edge with "timestep too small" at ref_in, and Gear's method ran it with the charge and on-times of seed 102 within 0.05 ps of the trapezoidal rule at 2 ps steps. With the unit-built references, seeds 102 and 108 at tt stopped at the first time point from the detector's starting values and ran without them, and seed 103 at ff had no operating point without them and ran from them with the trapezoidal rule (scratch runs of the bench's decks). The bench tries these three starts in turn, prints which one ran, and judges every seed by the same check that its last two aligned cycles agree.
+
+12.3 Band edge at a seed's operating point
+   With every device of bias, pbias_gen and the ring offset, the bottom band at 0.20 V had no operating point at seed 113 at tt (gmin and source stepping failed), while 0.2005 V converged. The band edge moves its level half a millivolt at a time into the tuning range, at most twice, as the model bench does for its settled points, which can only make the figure worse, and prints the level it ran.
+
+12.4 Unit amplifiers at a sixteenth of their current density
+   The first unit-built amplifiers of bias kept their 80 kohm tails, so each unit ran at a sixteenth of the former density. The mirror load's voltage fell, the DAC amplifier took a 14 mV systematic offset and the nominal Icp fell 3 % (4.5 % at code 15). Tails scaled to keep 1 uA a fin (5 and 3.333 kohm) brought every code's Icp back within 0.011 % and nfix within 0.5 mV at tt, ss and ff (scratch decks on commit 18a2b41 with the new bias).
+
+12.5 Detector on-time spread set by the ramp mirror
+   Shifting one group of the detector's units by its averaged sigma at a time put 48, 31 and 54 % of the on-time variance at tt, ss and ff in the 12-unit mirror input, and 28 to 37 % in the ramp legs, while the arm stage, fire holder and keeper gave 1 % or less (scratch runs of the pump bench's on-time deck on commit 18a2b41). The input, its feed and the Vgs units were made four times as many at the same densities, with Rref at 3.45 kohm, which narrowed the spread by under 1 ps. The legs cannot take more units without adding capacitance on the source node, which upsets the wire-load balance of 2.8, so a narrower spread needs a different ramp source.
+
+12.6 Replica amplifier with three equilibria under offsets
+   Seeded loop-gain runs of pbias_gen at ss (seed 102) and ff (seed 105) found no loop gain above one. The slow amplifier has a latched state near pbias = 0.04 V, where the 12-fin load mirror saturates under the large tail that pbias drives, an unstable state near 0.29 V (ss) and 0.25 V (ff), and the working one. The operating point from the bench's starting values fell on the middle one, and with pbias forced to the working state (0.488 and 0.439 V) the loop gain and margin were normal. A slow ramp of force at ss and seed 102 ends in the latched state (scratch runs on commit 18a2b41). Whether a start-up transient can reach it was not simulated, and the latched state is not removed.
+
+12.7 Unit-built bias in seeded decks
+   Built from about 900 unit devices, bias made each seeded deck that holds it several times slower, because offset units cannot be joined: a pump bench seed took about 4 minutes where it took 30 s, and the mismatch bench's currents deck about 20 s a seed. The mismatch bench holds the detector and pump's bias at the seed's own DC levels instead of running bias in its transient, and runs each seed's currents at vmid alone.
+
+12.8 Pump current sigma above 3 % with the pump's own units
+   With the DAC's source built from 108 unit stacks, its amplifier from 32 unit pairs and the DN reference doubled to 36 and 48 units, the pump current at the lock code still moves 4.83, 3.85 and 5.67 % sigma at tt, ss and ff (mismatch bench, seed 116 worst at every corner). With bias left nominal and the pump alone offset, it moves 3.99 % at tt (scratch decks), because the pump's 18 UP and 24 DN unit stacks alone take the whole 3 % budget. The row needs more units in the pump's sources, which is not yet done.
+
+12.9 Worst seed in the whole loop
+   A study run of the loop bench at ss with seed 120 on every device of bias, charge_pump, pfd, pbias_gen and the ring (JUNRAIL_SEED_BLOCKS, a 1200 ns closed run asked for, on the references before this rework) measured its lock point with nominal devices, and the seeded pre-runs then asked for nbias at 0.74 V and later 1.08 V with no operating point, as in 3.11. The run was stopped. With the unit-built references the fixed current's worst seed moves it 4.3 to 6.0 %, against 22 % for seed 120 before, but the whole seeded loop was not run again: with about 1,500 offset units that cannot be joined, it would take several hours of one core at ss.
+
+12.10 Top band short of 4.5 GHz at a seed
+   At the seed of lowest fixed current the top band at 0.5 V reaches 4.450 GHz at tt (seed 110, 5.3 % low fixed current) and 4.474 GHz at ss (seed 102), against 5.84 and 4.93 GHz nominal (mismatch bench). A 5 % lower fixed current cannot take 24 % off the frequency. On the earlier references seed 102 gave 7.99 GHz at ss with pbias at 0.29 V against 0.43 V nominal, so pbias_gen's offsets, chiefly its single input pair and load mirrors (17 to 20 mV sigma at the replica, about 8 mV at pbias), and the ring's own set the band edge. Unit-built input pair and mirrors in pbias_gen are the next step, and the seed for this row should then be chosen by the band edge itself.
