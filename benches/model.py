@@ -617,7 +617,15 @@ def pump_charge(corner, code, output):
     text, _ = mismatch.merged_units(text, corner.folder, keep=() if seed is None else PUMP_BLOCKS)
     if seed is not None:
         text = seeded(text, seed)
-    spice.run_deck(corner.folder, "charge", text, ["charge.txt"])
+    # With the unit-built replica amplifier the trapezoidal rule stopped at
+    # ss on the third reference edge (timestep too small at the ideal
+    # source on out), so the run is made again with Gear's method.
+    try:
+        spice.run_deck(corner.folder, "charge", text, ["charge.txt"])
+    except spice.SpiceError as error:
+        print(f"# charge: {error}, run again with Gear's method")
+        text = re.sub(r"^(\.tran .*)$", r".options method=gear\n\1", text, count=1, flags=re.MULTILINE)
+        spice.run_deck(corner.folder, "charge", text, ["charge.txt"])
     wave = measure.read_wrdata(corner.folder / "charge.txt", t_stop=period_ns * CHARGE_CYCLES * 1e-9)
     time, current = wave["time"], wave["i(Vout)"]
     charges = []
