@@ -93,12 +93,12 @@ Each block is one subcircuit file in circuits/. The table gives the devices of e
 Block          Devices Design
 ============== ======= ================================================================================================
 ref_buffer     4       two inverters, with a series resistor that sets 16 to 22 ps edges at tt
-pfd            135     dynamic arm and fire stages, reset ramp from a Vgs-over-R unit reference and unit mirrors
-charge_pump    107     current steering, 18 UP and 24 DN unit stacks, series park and force switches, replica on dummy
-bias           109     unit current (VDD/2)/R, pump DAC, DN reference as the pump's units, nfix diode and 16 kHz filter
+pfd            225     dynamic arm and fire stages, reset ramp from a Vgs-over-R unit reference and unit mirrors
+charge_pump    390     current steering, 18 UP and 24 DN unit stacks, series park and force switches, unit replica on dummy
+bias           911     pump DAC of 108 unit stacks, DN reference as the pump's units, nfix of 100 unit diode stacks, filter
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
 band_decoder   48      binary to seven thermometer enables, both polarities
-pbias_gen      87      replica half cell (one mc_inverter), two-mode amplifier, start legs, 200 pF to vdd
+pbias_gen      384     replica half cell (one mc_inverter), two-mode amplifier with a unit tail, start legs, 200 pF
 mc_inverter    53      four pull-up unit stacks, slvt switches, base leg and seven band legs, split
 ring_vco       273     five mc_inverter stages and equal dummy loads on ph1 to ph4
 out_buffer     28      four-stage taper, the first two stages from six parallel unit instances, first stage AC-coupled
@@ -108,7 +108,7 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 1597 BSIM-CMG devices, 639 of them in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 713 devices to evaluate. The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 3069 BSIM-CMG devices, 911 of them in bias and 639 in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 708 devices to evaluate (loop deck of the loop bench at tt). The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 The power of each block in the locked transistor loop at N = 16 is listed below, averaged over the last ten reference cycles of the loop bench's locked run (clean-clone CI run of commit 743b38a, the ten transistor cycles of the two-run form at ff). Each block of pll.sp is fed from vdd through its own 0 V source in that run, and the shares add up to the total within 0.01 %. The 20 fF load at clk_out is charged by the clock switch. The filter and the band decoder draw under 0.1 uW.
 
@@ -137,7 +137,7 @@ pbias_gen holds a replica half cell (one mc_inverter with its input tied to its 
 
 nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
-The detector's reset on-time is set by a ramp, charged once both halves have fired and sensed by a skewed inverter that drives the reset of both halves. The ramp current is the Vgs of six lvt units over a resistor, mirrored through twelve unit devices to two slvt and thirteen lvt legs, whose share rises when hot, into a MOS capacitor that tracks the gate oxide. The resistor is 14.1 kohm, which centres the on-time over single and doubled wire loads. A keeper holds the ramp high once the sense has tripped, until both halves have cleared, so a half left part-way after a runt reads as fired and never holds its output. The on-time lies within 30.49 to 37.98 ps at tt, ss, ff and the four crossings of the supply and temperature ranges, and within 30.43 to 39.58 ps with the wire loads doubled (model bench at the corners and crossings, sections 8 and 9, and failure notes, 2.7 and 2.8). The reference draws about 40 uA at tt.
+The detector's reset on-time is set by a ramp, charged once both halves have fired and sensed by a skewed inverter that drives the reset of both halves. The ramp current is the Vgs of 24 lvt units over a resistor, mirrored through 48 unit devices to two slvt and thirteen lvt legs, whose share rises when hot, into a MOS capacitor that tracks the gate oxide. The resistor is 3.45 kohm, which centres the on-time over single and doubled wire loads. A keeper holds the ramp high once the sense has tripped, until both halves have cleared, so a half left part-way after a runt reads as fired and never holds its output. The on-time lies within 30.81 to 38.27 ps at tt, ss, ff and the four crossings of the supply and temperature ranges, and within 30.60 to 39.64 ps with the wire loads doubled (scratch runs of the model bench's on-time deck with this detector, failure notes, 2.7, 2.8 and 12.5). The mirror input was made four times as many units at four times the reference current, about 40 uA at tt before, which narrowed the spread over the seeds by under 1 ps. The model bench at the corners gives the on-time of each sign-off run (section 8).
 
 The duty-cycle corrector (duty_corrector) closes a slow loop around out_buffer. ph0 reaches the buffer's first stage through a 10 fF coupling capacitor onto the node gate, which is biased 600 kohm from dcc and 1.5 Mohm to each rail, so gate's DC level is VDD/2 plus 0.556 of dcc's distance from VDD/2. The corrector averages clk over about 3 ns (300 kohm and 10 fF), compares the average with VDD/2 from a resistor divider, which is exact by construction, on a pair of 160 single-fin units a side with resistor loads, and integrates the difference onto dcc through a second pair and mirror of 64 units a side and a Miller stage (470 fF, with its zero near 28 MHz). Raising dcc raises gate's level and clk's duty, by about 40 % of duty a volt at 4 GHz, so the loop settles where clk is high half the time. The sense pair's units set the corrector's own offset, 15 mV over the square root of half the unit count. With dcc at either rail the first stage's threshold stays between 18 and 81 % of ph0's swing, so clk toggles full swing at either clamp and the divider never loses an edge. The corrector has no control input and runs in every mode. Because the divider counts clk's rising edges, a correction moves the feedback edge by about half its size, which the loop follows as a slow phase drift.
 
@@ -416,7 +416,7 @@ settled duty after it (%)        50.66, 50.66   50.72, 50.77   50.67, 50.67
 
 The settling runs start the worst seed (101) with dcc at each clamp and run 300 ns, and the times are those after which the duty of every period stays within 0.1 % of its final value. The straight tail exceeds 0.1 % at tt and ff because it ignores the loop's pull back to its balance, which the worst seed reaches well within 300 ns. With pbias held at vdd, clk makes two edges in the 100 ns pre-run and none in the 200 ns after it, and rests within 0.1 mV of vss at every corner, with dcc parked at about 4 mV.
 
-The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on commit 9a4a6a7, whose pump, bias and detector are the released ones, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 120 is the worst at every corner. A loop bench run at ss with it (JUNRAIL_SEED=120, every device of charge_pump, bias and pfd offset, on commit b3cf7eb, a study outside the sign-off run) did not reach 4.0 GHz, because the seed's offsets in the nfix regulator slow the ring so far that band 7 would need nbias at 0.744 V (failure notes, 3.11). The worst mismatch at ss is that of seed 116 at 0.50 V, where the UP current of every seed is short by the headroom figure. The detector's on-time over the seeds reaches outside 30 to 40 ps at every corner, although its nominal value holds at every corner and crossing, and it stays on the pending list (pfd_on_time_seeds).
+The sign-off run leaves out the pump and divider benches, because no row uses them. The pump bench was run by signoff sim at tt, ss and ff on commit 9a4a6a7, whose pump, bias and detector are the released ones, and gives the figures below. Code 14 serves every N. Its static phase error figures are those of the pump and detector alone, from t_on (I_dn - I_up) / min(I_up, I_dn). Seed 120 is the worst at every corner. A loop bench run at ss with it (JUNRAIL_SEED=120, every device of charge_pump, bias and pfd offset, on commit b3cf7eb, a study outside the sign-off run) did not reach 4.0 GHz, because the seed's offsets in the nfix regulator slow the ring so far that band 7 would need nbias at 0.744 V (failure notes, 3.11). The worst mismatch at ss is that of seed 116 at 0.50 V, where the UP current of every seed is short by the headroom figure. The detector's on-time over the seeds reached outside 30 to 40 ps at every corner with those references, although its nominal value held at every corner and crossing.
 
 =============================== ============ ============ ============
 Pump bench                      tt           ss           ff
@@ -430,6 +430,28 @@ static phase error sigma (ps)   2.53         2.29         2.89
 static phase error, worst (ps)  5.38         4.46         6.21
 worst seed                      120          120          120
 =============================== ============ ============ ============
+
+The pump bench's table above is that of the references before they were built from units. The mismatch bench now gives the figures under mismatch. It offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 named seeds (101 to 120) at 15 mV sigma. Each seed's pump current at the lock code and the current of one nominal ring leg unit on nfix come from an operating point with out at vmid. One transient of the detector and pump, with out held at vmid and the bias held at the seed's own levels, gives the net charge of a reference cycle at zero phase error, referred to picoseconds at the nominal Icp, the UP and DN on-times, and whether DN is released after a feedback pulse 600 ps ahead of the reference. The top band at 0.5 V runs at the seed of lowest fixed current and the bottom band at 0.2 V at the seed of highest, with every device of bias, pbias_gen and the ring offset. The model's bandwidth and peaking at every N come from the pump currents of the seeds of lowest and highest Icp, with the lock points and replica dynamics of the corner's loop table (tb/tables, model bench at commit 38e8475). The table gives the figures of signoff sim of the mismatch bench on the tree of commit ba5e985, at ff with the bench as released and at tt and ss with its earlier order of starts for the detector deck (failure notes, 12.2).
+
+=============================== ============ ============ ============ ==========
+Mismatch bench                  tt           ss           ff           Limit
+=============================== ============ ============ ============ ==========
+Icp sigma, code 14 (%)          4.83         3.85         5.67         3 (unmet)
+Icp worst seed (%)              +10.4 (116)  +8.5 (116)   +12.0 (116)
+fixed current sigma (%)         2.17         2.00         2.27         3
+fixed current worst seed (%)    -5.3 (110)   -4.3 (102)   -6.0 (110)
+on-time over seeds (ps)         28.93-35.46  33.36-39.34  27.97-37.49  30 to 40
+DN held after early feedback    0            0            0            0
+pump charge sigma (ps)          3.01         3.78         3.39
+pump charge worst (ps)          9.76 (116)   15.58 (105)  8.14 (105)   25
+top band at 0.5 V (GHz)         4.450 (110)  4.474 (102)  5.015 (110)  4.5
+bottom band at 0.2 V (GHz)      1.857 (114)  1.564 (114)  2.071 (114)  3.0
+bandwidth, extreme seeds (MHz)  7.70-9.76    5.55-8.82    8.96-15.10   5 to 15
+peaking, extreme seeds (dB)     0.80         0.96         0.98         2
+bench CPU (core-minutes)        13.9         12.9         15.0
+=============================== ============ ============ ============ ==========
+
+The fixed current, the DN release, the pump's charge, the bottom band and the peaking hold at every seed. The pump current's sigma is above 3 %, because the pump's own 18 UP and 24 DN unit stacks give 3.99 % at tt by themselves, and with it the bandwidth at ff reaches 15.10 MHz at seed 116 (failure notes, 12.8). The on-time over the seeds falls below 30 ps at tt and ff (failure notes, 12.5). The top band at the seed of lowest fixed current falls short of 4.5 GHz at tt and ss, through the offsets of pbias_gen's input pair and mirrors and of the ring rather than the fixed current (failure notes, 12.10). These rows stand on signoff/pending. The bench took 41.8 core-minutes over the three corners, against the 15 of its budget, because the offset units of bias, pump and detector cannot be joined (failure notes, 12.7). The whole loop at ss with the worst seed on every device (make worst-seed) has not been run with these references (failure notes, 12.9).
 
 The switch bench on commit 129f446, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
 
@@ -557,7 +579,7 @@ pump mismatch sigma (%)         8.92          5.74          7.54          7.22
 on-time over seeds (ps)         33.5 to 45.1  27.3 to 35.3  30.4 to 39.0  28.7 to 36.9
 =============================== ============= ============= ============= ==============
 
-Every row measured at a crossing is met, and so are the project's own rows (switch_timeout, the corrector's rows and the detector's on-time). The on-time at the crossings lies within 30.49 to 37.98 ps, against 93.9 ps at ss and -40 C with the detector of failure notes 2.1. The pump bench has no row; its headroom at the crossings is within the 14.6 % of ss, and the on-time over the seeds falls outside 30 to 40 ps at three crossings, as at the corners (pfd_on_time_seeds on the pending list). The loop bench was not run at the crossings.
+Every row measured at a crossing is met, and so are the project's own rows (switch_timeout, the corrector's rows and the detector's on-time). The on-time at the crossings lies within 30.49 to 37.98 ps, against 93.9 ps at ss and -40 C with the detector of failure notes 2.1. The pump bench has no row; its headroom at the crossings is within the 14.6 % of ss, and the on-time over the seeds falls outside 30 to 40 ps at three crossings, as at the corners (seed_on_time_low on the pending list, mismatch bench). The loop bench was not run at the crossings.
 
 10. Controller layout
 ---------------------

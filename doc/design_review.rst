@@ -69,7 +69,7 @@ The table below lists every finding with its failing case, its severity, the fix
      - Pump mismatch near 15.7 % sigma gives 28 ps of static phase error at 3 sigma with a 60 ps reset.
      - major
      - Reset on-time held at 30 to 40 ps, mirror devices from 18 and 24 parallel unit stacks.
-     - pump bench at tt, ss and ff on commit 9a4a6a7 (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error). The mismatch sigma is 5.9 to 8.5 %. The reset on-time at the corners and crossings is the own rows pfd_on_time_low and pfd_on_time_high of the model bench: 30.49 to 37.98 ps in the clean-clone CI run of commit 72a8526 and at the four crossings, 30.43 to 39.58 ps with the wire loads doubled (datasheet, section 9). Over the seeds it still spreads 27.7 to 42.8 ps (pfd_on_time_seeds on the pending list). The loop bench at ss with the worst seed (120) in a study run does not reach 4.0 GHz, because of the seed's nfix offset (nfix_mismatch on the pending list).
+     - pump bench at tt, ss and ff on commit 9a4a6a7 (20 seeds: UP to DN mismatch at 0.20 V, vmid and 0.50 V, reset on-time and static phase error). The mismatch sigma is 5.9 to 8.5 %. The reset on-time at the corners and crossings is the own rows pfd_on_time_low and pfd_on_time_high of the model bench: 30.49 to 37.98 ps in the clean-clone CI run of commit 72a8526 and at the four crossings, 30.43 to 39.58 ps with the wire loads doubled (datasheet, section 9). Over the seeds it still spreads 27.7 to 42.8 ps (seed_on_time_low on the pending list, mismatch bench). The loop bench at ss with the worst seed (120) in a study run does not reach 4.0 GHz, because of the seed's nfix offset (nfix_mismatch on the pending list, now with the fixed current at 2.0 to 2.3 % sigma, design review, M2).
    * - R11
      - CI target of 45 minutes against the specification's 30.
      - minor
@@ -196,7 +196,47 @@ The corner runs met every binding row at tt, ss and ff except lock at tt and the
      - A met row stays a gate, and the bench is mended instead.
      - signoff/pending holds no loop row, and the loop bench shows lock_typical, lock_corners, static_phase_error, power and model_agreement with the corrector in the loop (signoff sim on commits 8b7461d and 247d23a).
 
-5. Checked and sound
+5. Review of mismatch across the loop
+-------------------------------------
+
+With 15 mV of threshold offset on every device instance, a reference that sets a binding row must average its offsets over many unit instances, because a wide single device does not. The table lists the findings of that review. The mismatch bench offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 named seeds at tt, ss and ff, and its rows are in the sign-off configuration. Its figures are those of signoff sim of the mismatch bench on the tree of commit ba5e985 (datasheet, section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The pump DAC sourced from three stacks and a single amplifier pair moved Icp 11.2, 10.2 and 12.8 % sigma at tt, ss and ff, enough to move the bandwidth out of 5 to 15 MHz at a seed.
+     - major
+     - The DAC source is 108 unit stacks of the pump's UP size, its amplifier 32 unit pairs and loads a side, and the DN reference 36 and 48 units. Icp now moves 4.83, 3.85 and 5.67 % sigma, because the pump's own 18 UP and 24 DN unit stacks give 3.99 % at tt by themselves.
+     - mismatch bench: seed_icp_sigma (not met, pending), seed_bandwidth_low, seed_bandwidth_high (15.10 MHz at ff, pending) and seed_peaking (failure notes, 12.8).
+   * - M2
+     - The nfix regulator's single pair and two diode stacks moved the fixed current 18 to 20 % sigma, and one seed cut it 36 %.
+     - major
+     - 100 unit diode stacks on a shared mid node, and a 48-unit regulator referred to 3/5 VDD, so the offset divides by 0.4 VDD. The fixed current moves 2.17, 2.00 and 2.27 % sigma.
+     - mismatch bench: seed_fixed_sigma, seed_range_low and seed_range_high. The top band at the lowest-current seed falls to 4.45 GHz at tt and 4.47 GHz at ss through pbias_gen's and the ring's offsets (pending, failure notes, 12.10).
+   * - M3
+     - The pump's single replica pair left out and dummy about 30 mV apart, and the charge they share was estimated at 8 ps of static phase error sigma at ss.
+     - major
+     - The replica amplifier is built from unit pairs and loads. The net charge per reference cycle at zero phase error, from a transient with out held at vmid, is at most 15.6 ps at ss over the seeds.
+     - mismatch bench: seed_pump_charge.
+   * - M4
+     - The detector's reset ramp from single devices spread the on-time from 25.9 to 56.4 ps over the seeds at ff, and a seed could invert the keeper-sense and clear thresholds.
+     - major
+     - The ramp current comes from a unit Vgs reference through unit mirrors, with the mirror input at 48 units (failure notes, 2.7 and 12.5). Over the seeds the on-time lies within 27.97 to 39.34 ps, and DN is released after a feedback pulse 600 ps ahead at every seed and corner.
+     - mismatch bench: seed_on_time_low (not met, pending), seed_on_time_high and seed_dn_release.
+   * - M5
+     - pbias_gen's single tail devices could stretch the replica's time constant 2.8 times at 2 sigma.
+     - minor
+     - The tail mirror and both sources are unit devices. The slow mirror current now spreads 1.62, 1.41 and 1.87 times at 2 sigma, against 3.30, 1.94 and 5.43 before, and the phase margin stays above 80 deg at every seed (scratch runs of the pbias bench's deck on commit 18a2b41 with the new pbias_gen). The input pair and load mirrors are still single devices (failure notes, 12.6 and 12.10).
+     - pbias bench (nominal) and mismatch bench through the band edges; the seeded phase margin has no sign-off row.
+
+6. Checked and sound
 --------------------
 
 The reviews also checked and found sound the frequency table and counter rates, the Gray counter range, the unit current tracking resistor spread, the third pole, the reference noise share, the power budget, the cold-start sum, harmonic and false lock, and the handover between two running clocks.

@@ -31,7 +31,7 @@ The loop keeps nbias well inside that range. At N = 16 the lock point lies at 0.
 
 The seed locks 3.2 GHz to a 200 MHz reference. Junrail takes a 250 MHz reference and N = 12, 14, 16 or 18, and 4.0 GHz uses N = 16, the same ratio as the seed's. The faster reference shortens the period to 4 ns.
 
-The detector's reset on-time is a fixed time, and at 250 MHz it is a larger part of each period than at 200 MHz. The model carries the pump's noise as its output noise during the on-time times t_on f_ref, and the static phase error from pump mismatch is t_on times the mismatch. The on-time is therefore held to 30 to 40 ps at every corner and crossing (design review, section 2, R10). An inverter delay spreads 1.65 to 1.84 times from ss to ff, which no plain delay chain can hold (failure notes, 2.1), and the first ramp gave 93.9 ps at ss and -40 C (failure notes, 2.7). The released detector charges its reset ramp from a unit Vgs-over-R reference, and its on-time lies within 30.49 to 37.98 ps at tt, ss, ff and the four crossings (model bench, clean-clone CI run of commit 72a8526, and its crossing runs on commits 9a4a6a7 and 72a8526, datasheet, section 9.2). Over the 20 mismatch seeds it still spreads 27.65 to 42.81 ps (pump bench on commit 9a4a6a7), which is on the pending list as pfd_on_time_seeds. The pump's jitter share is 0.21, 0.25 and 0.22 ps at tt, ss and ff (model estimates), and the reference spur of the transistor loop lies 55.8, 69.8 and 61.5 dB below the carrier (loop bench, clean-clone CI run of commit 72a8526).
+The detector's reset on-time is a fixed time, and at 250 MHz it is a larger part of each period than at 200 MHz. The model carries the pump's noise as its output noise during the on-time times t_on f_ref, and the static phase error from pump mismatch is t_on times the mismatch. The on-time is therefore held to 30 to 40 ps at every corner and crossing (design review, section 2, R10). An inverter delay spreads 1.65 to 1.84 times from ss to ff, which no plain delay chain can hold (failure notes, 2.1), and the first ramp gave 93.9 ps at ss and -40 C (failure notes, 2.7). The released detector charges its reset ramp from a unit Vgs-over-R reference, and its on-time lies within 30.49 to 37.98 ps at tt, ss, ff and the four crossings (model bench, clean-clone CI run of commit 72a8526, and its crossing runs on commits 9a4a6a7 and 72a8526, datasheet, section 9.2). Over the 20 mismatch seeds it still spreads 27.65 to 42.81 ps (pump bench on commit 9a4a6a7), which is on the pending list as seed_on_time_low (mismatch bench, datasheet, section 8). The pump's jitter share is 0.21, 0.25 and 0.22 ps at tt, ss and ff (model estimates), and the reference spur of the transistor loop lies 55.8, 69.8 and 61.5 dB below the carrier (loop bench, clean-clone CI run of commit 72a8526).
 
 The paper gives no loop bandwidth for the seed. Junrail's filter (R 7 kohm, C1 40 pF, C2 0.5 pF) and its single pump code (14) were chosen for the least worst-corner jitter among loops whose bandwidth lies within 6 to 12 MHz (datasheet, section 4). The table below gives the loop (model bench, clean-clone CI run of commit 72a8526, estimates).
 

@@ -51,6 +51,22 @@ The figures below come from the clean-clone CI run of commit 743b38a, which the 
 | reference_spur (stretch) | at least 35 dB | 54.7 dB | 69.8 dB | 61.7 dB | 19.7 tt | transistors, loop |
 | supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | -160 tt | transistors, ripple (unmet) |
 
+The rows of the project's own configuration under mismatch come from the mismatch bench, which offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 seeds (signoff sim on the tree of commit ba5e985, datasheet, section 8).
+
+| Row | Limit | tt | ss | ff | Margin | Source, bench |
+|---|---|---|---|---|---|---|
+| seed_icp_sigma | at most 3 % | 4.83 % | 3.85 % | 5.67 % | -2.67 ff | transistors, mismatch (unmet) |
+| seed_fixed_sigma | at most 3 % | 2.17 % | 2.00 % | 2.27 % | 0.73 ff | transistors, mismatch |
+| seed_on_time_low | at least 30 ps | 28.93 ps | 33.36 ps | 27.97 ps | -2.03 ff | transistors, mismatch (unmet) |
+| seed_on_time_high | at most 40 ps | 35.46 ps | 39.34 ps | 37.49 ps | 0.66 ss | transistors, mismatch |
+| seed_dn_release | no seed holds DN | 0 | 0 | 0 | 0 | transistors, mismatch |
+| seed_pump_charge | at most 25 ps | 9.76 ps | 15.58 ps | 8.14 ps | 9.42 ss | transistors, mismatch |
+| seed_range_high | at least 4.5 GHz | 4.450 GHz | 4.474 GHz | 5.015 GHz | -0.050 tt | transistors, mismatch (unmet) |
+| seed_range_low | at most 3.0 GHz | 1.857 GHz | 1.564 GHz | 2.071 GHz | 0.929 ff | transistors, mismatch |
+| seed_bandwidth_low | at least 5 MHz | 7.70 MHz | 5.55 MHz | 8.96 MHz | 0.55 ss | model, mismatch |
+| seed_bandwidth_high | at most 15 MHz | 9.76 MHz | 8.82 MHz | 15.10 MHz | -0.10 ff | model, mismatch (unmet) |
+| seed_peaking | at most 2 dB | 0.80 dB | 0.96 dB | 0.98 dB | 1.02 ff | model, mismatch |
+
 The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults took 166.1 core-minutes and 34 minutes on eight cores in the clean-clone CI run of commit 9cb01bf, against the 170 core-minutes and 30 minutes aimed at (datasheet, section 8). The loop bench also gives the power of every block from the locked run (datasheet, section 3), and the controller routes to a 22.75 um square with no violation and 0.70 ns of setup and 0.020 ns of hold slack (datasheet, section 10). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
 
 ## 3. Use
@@ -65,9 +81,9 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias or divider), or `make sim-BENCH CORNER=tt`. The logic bench and the flow bench have no corner: `make sim-logic` and `make sim-flow`. The flow bench takes the controller through the kit's stock OpenROAD flow (flow/) and times the routed block at the slow and fast corners. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias, divider or mismatch), or `make sim-BENCH CORNER=tt`. The logic bench and the flow bench have no corner: `make sim-logic` and `make sim-flow`. The flow bench takes the controller through the kit's stock OpenROAD flow (flow/) and times the routed block at the slow and fast corners. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
 
-`make settling` runs the duty bench at tt, ss and ff with the duty corrector's settling from each clamp at the worst seed (DUTY_SETTLING=1), into build/settling/. Two more studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/.
+`make settling` runs the duty bench at tt, ss and ff with the duty corrector's settling from each clamp at the worst seed (DUTY_SETTLING=1), into build/settling/. Two more studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/. `make worst-seed` runs the whole transistor loop at ss with the mismatch bench's worst seed for the pump's charge on every device of bias, charge_pump, pfd, pbias_gen and the ring, for 1200 ns, into build/worst_seed/.
 
 Both `make test` and `make signoff` first install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) with pip. Beyond them they need ngspice, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with its built-in read_slang, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, the sign-off command and the ASAP7 kit under PDK_ROOT, all of which .ci/run checks before it starts. `make plots` also needs the klayout module of the Python named by PYTHON_EXE, for the layout plot.
 
@@ -81,7 +97,7 @@ The table below lists the folders of the project.
 | rtl/        | the controller in SystemVerilog, one module a file, listed in sources.f |
 | flow/       | the controller's OpenROAD flow settings, its SDC, and the script that runs the flow and times the layout |
 | tb/         | the controller's testbench, the real-number loop, and the oscillator tables of tt, ss and ff |
-| benches/    | the command benches (model, whose second form is the loop bench, duty, vco, ripple, pump, pbias, divider and logic) and the switch deck |
+| benches/    | the command benches (model, whose second form is the loop bench, duty, vco, ripple, pump, pbias, divider, mismatch and logic) and the switch deck |
 | junrail/    | Python package: the phase-domain loop model, waveform extractors, ngspice runs, bench decks, per-instance mismatch, start-up settling, real-number loop runs, register reset values, the wire-load margin table |
 | signoff/    | sign-off configuration, the copied locked limits, the pending list |
 | tests/      | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
