@@ -119,6 +119,10 @@ class Bench:
         """Operating point of bias and pbias_gen, pbias_gen offset by seed when given."""
         listing = f"{name}_op.txt"
         text = duty.bias_deck(self.corner, band, nbias, listing, start)
+        # bias's units are joined, as in every nominal deck. Built from about
+        # 900 units apart, its operating point failed from the band below's
+        # solution at tt and ff (band 1, gmin and source stepping).
+        text, _ = mismatch.merged_units(text, self.corner.folder, keep=BIASED if seed is not None else ())
         if seed is not None:
             text, drawn = mismatch.scatter(text, BIASED, seed)
             self.drawn |= {(seed, path): value for path, value in drawn.items()}

@@ -86,32 +86,37 @@ def currents(corner, clock, code, levels, seed, start=None):
 
 # The detector has no DC state of its own, and with some seeds the
 # transient stops at its first point (timestep too small) from one start
-# and runs from another. Each start must pass the check that the last two
-# aligned cycles agree.
+# and runs from another. The third start adds the nominal run's initial
+# transient solution as a nodeset, without which seed 102 at ff had no
+# operating point from any other. Each start must pass the check that the
+# last two aligned cycles agree.
 STARTS = (
-    (True, "gear"),              # the loop decks' starting values
-    (True, "trap"),              # the same with the trapezoidal rule
-    (False, "gear"),             # no starting values
+    (True, "gear", False),       # the loop decks' starting values
+    (True, "trap", False),       # the same with the trapezoidal rule
+    (True, "gear", True),        # the same with the nominal solution as a nodeset
+    (False, "gear", False),      # no starting values
 )
 
 
-def charge(corner, clock, code, levels, seed):
-    """Charge, on-times and DN release of one seed, nominal for None."""
+def charge(corner, clock, code, levels, seed, nominal=None):
+    """Charge, on-times and DN release of one seed, nominal for None, and the run's log."""
     name = "charge" if seed is None else f"charge_{seed}"
-    for attempt, (start, method) in enumerate(STARTS):
-        text = spread.charge_deck(corner, code, levels, name, start=start, method=method)
+    starts = [start for start in STARTS if nominal or not start[2]]
+    for attempt, (start, method, with_nodes) in enumerate(starts):
+        text = spread.charge_deck(corner, code, levels, name, start=start, method=method,
+                                  nodes=nominal if with_nodes else None)
         if seed is not None:
             text, _ = mismatch.scatter(text, PATH_BLOCKS, seed)
         else:
             text, _ = mismatch.merged_units(text, corner.folder)
         try:
-            run(corner, clock, "detector and pump", name, text, [f"{name}.txt"])
+            result = run(corner, clock, "detector and pump", name, text, [f"{name}.txt"])
             break
         except spice.SpiceError:
-            if attempt == len(STARTS) - 1:
+            if attempt == len(starts) - 1:
                 raise
-            print(f"# {name}: no transient from start {attempt + 1} of {len(STARTS)}, run again from the next")
-    return spread.read_charge(corner.folder / f"{name}.txt", corner.vdd)
+            print(f"# {name}: no transient from start {attempt + 1} of {len(starts)}, run again from the next")
+    return spread.read_charge(corner.folder / f"{name}.txt", corner.vdd), result.log
 
 
 def band_edge(corner, clock, band, level, inward, seed):
@@ -162,7 +167,8 @@ def main():
     # ratio at vmid.
     levels = [vmid] + [nbias for _, nbias, _ in locks.values()]
     nominal_icp, nominal_fixed, held_levels = currents(corner, clock, code, levels, None)
-    nominal_charge, on_up, on_dn, released = charge(corner, clock, code, held_levels, None)
+    (nominal_charge, on_up, on_dn, released), log = charge(corner, clock, code, held_levels, None)
+    solution = {node: value for node, value in duty.initial_solution(log, prefixes=("",)).items() if "#" not in node}
     if not released:
         raise measure.MeasureError("nominal devices: DN not released after the early feedback pulse")
     print(f"icp_nominal_ua = {1e6 * nominal_icp[0]:.4f}")
@@ -177,7 +183,7 @@ def main():
         seed_icp, fixed[seed], seed_levels = currents(corner, clock, code, [vmid], seed, start=held_levels["start"])
         icp[seed] = seed_icp[0]
         icp_at[seed] = {n: current * icp[seed] / nominal_icp[0] for n, current in zip(locks, nominal_icp[1:])}
-        seed_charge, up, dn, released = charge(corner, clock, code, seed_levels, seed)
+        (seed_charge, up, dn, released), _ = charge(corner, clock, code, seed_levels, seed, nominal=solution)
         errors[seed] = seed_charge / nominal_icp[0]
         widths += [up, dn]
         if not released:

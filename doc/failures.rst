@@ -415,7 +415,7 @@ The notes below were met while the loop was brought back to lock at tt and the d
    The seeded detector and pump deck first ran with 1 and 2 ps largest steps, at 50 to 90 CPU seconds a seed on a loaded machine, which over 20 seeds and three corners is four times the bench's budget. With 5 ps steps it ran in 20 s, but the charge moved 1.1 ps and the DN on-time 0.45 ps from the 2 ps figures (seed 102 at tt, commit 18a2b41 circuits). ngspice's default charge tolerance (10 fC) is larger than every charge on the detector's nodes, so the step had followed only its bound. With chgtol at 0.01 fC, 20 ps steps ran in 8 s and gave the charge and both on-times within 0.1 ps of 2 ps steps, and 10 and 40 ps steps agreed with them within 0.07 ps (scratch runs of the bench's deck).
 
 12.2 Detector deck's start by seed
-   With the tighter charge tolerance, seed 115 at tt stopped at the first reference edge with "timestep too small" at ref_in, and Gear's method ran it with the charge and on-times of seed 102 within 0.05 ps of the trapezoidal rule at 2 ps steps. With the unit-built references, seeds 102 and 108 at tt stopped at the first time point from the detector's starting values and ran without them, and seed 103 at ff had no operating point without them and ran from them with the trapezoidal rule (scratch runs of the bench's decks). The bench tries these three starts in turn, prints which one ran, and judges every seed by the same check that its last two aligned cycles agree.
+   With the tighter charge tolerance, seed 115 at tt stopped at the first reference edge with "timestep too small" at ref_in, and Gear's method ran it with the charge and on-times of seed 102 within 0.05 ps of the trapezoidal rule at 2 ps steps. With the unit-built references, seeds 102 and 108 at tt stopped at the first time point from the detector's starting values and ran without them, and seed 103 at ff had no operating point without them and ran from them with the trapezoidal rule (scratch runs of the bench's decks). In the clean-clone CI run of commit be89255, seed 102 at ff had no operating point from any of these three starts, and ran from the starting values with the nominal run's initial transient solution as a nodeset beside them, within 0.2 ps of the figures that a signoff sim of the tree of commit ba5e985 gave from its first start (scratch run of the CI deck). The bench tries the four starts in turn, prints which one ran, and judges every seed by the same check that its last two aligned cycles agree.
 
 12.3 Band edge at a seed's operating point
    With every device of bias, pbias_gen and the ring offset, the bottom band at 0.20 V had no operating point at seed 113 at tt (gmin and source stepping failed), while 0.2005 V converged. The band edge moves its level half a millivolt at a time into the tuning range, at most twice, as the model bench does for its settled points, which can only make the figure worse, and prints the level it ran.
@@ -440,3 +440,9 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 12.10 Top band short of 4.5 GHz at a seed
    At the seed of lowest fixed current the top band at 0.5 V reaches 4.450 GHz at tt (seed 110, 5.3 % low fixed current) and 4.474 GHz at ss (seed 102), against 5.84 and 4.93 GHz nominal (mismatch bench). A 5 % lower fixed current cannot take 24 % off the frequency. On the earlier references seed 102 gave 7.99 GHz at ss with pbias at 0.29 V against 0.43 V nominal, so pbias_gen's offsets, chiefly its single input pair and load mirrors (17 to 20 mV sigma at the replica, about 8 mV at pbias), and the ring's own set the band edge. Unit-built input pair and mirrors in pbias_gen are the next step, and the seed for this row should then be chosen by the band edge itself.
+
+12.11 Loop bench's charge deck at ss with the unit replica
+   In the clean-clone CI run of commit ba5e985 the loop bench at ss stopped in the pump's charge deck, whose trapezoidal rule hit "timestep too small" at the ideal source on out on the third reference edge, once the replica amplifier was built from 64 units a side. The same deck with Gear's method ran in 31 s, and its four cycles gave -0.1565, -0.1556, -0.1556 and -0.1556 fC. The bench now runs the deck again with Gear's method when the trapezoidal rule stops, and prints that it did.
+
+12.12 Duty bench's bias operating point with the unit-built bias
+   In the clean-clone CI run of commit be89255 the duty bench stopped at tt and ff in the operating point of band 1 (search1), which starts from band 0's solution: gmin and source stepping failed with bias's 911 units apart, because the duty bench's bias deck was the only nominal deck that did not join units. With the units joined the same deck solved in 2.7 s. The bias deck now joins every block's units, and keeps pbias_gen's apart in a seeded run so that the seed's offsets fall on each unit.

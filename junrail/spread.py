@@ -113,8 +113,8 @@ def pulse_train(vdd, pulses):
     return "pwl(" + " ".join(points) + ")"
 
 
-def charge_deck(corner, code, levels, prefix, start=True, method="gear", period_ns=PERIOD_NS, lead_ps=LEAD_PS,
-                width_ps=LEAD_WIDTH_PS):
+def charge_deck(corner, code, levels, prefix, start=True, method="gear", nodes=None, period_ns=PERIOD_NS,
+                lead_ps=LEAD_PS, width_ps=LEAD_WIDTH_PS):
     """Detector and pump with out held at vmid: aligned cycles, then a feedback pulse well ahead.
 
     pcp, ncp and vmid are held at the levels that the currents deck gave
@@ -122,7 +122,8 @@ def charge_deck(corner, code, levels, prefix, start=True, method="gear", period_
     would double the deck. The path sits in xpll with the PLL's own
     instance names, so a seed draws the offsets that it draws in the
     loop deck. start gives the detector the loop decks' starting values,
-    and method is the integration method.
+    method is the integration method, and nodes holds node voltages for a
+    .nodeset.
     """
     vdd = corner.vdd
     ref, fb = edges(period_ns, lead_ps, width_ps)
@@ -151,6 +152,7 @@ Vforce force 0 0
 Vout out 0 {vdd / 2:.5f}
 Xpll ref_in fb_in out up dn vmid pcp ncp park force vdd charge_path
 {f".ic {decks.detector_start(vdd)}" if start else ""}
+{duty.nodeset(nodes) if nodes else ""}
 {blocks.SHUNT}.options chgtol={CHARGE_TOL:g} method={method}
 .tran 1p {stop:.3f}n 0 {MAX_STEP_PS}p
 .control
