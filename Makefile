@@ -7,7 +7,7 @@ CONFIG     := signoff/junrail.toml
 CORNER     ?= tt
 PIP        := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch sim-logic sim-flow tables worst-seed wires crossings settling plots clean
+.PHONY: all setup test signoff sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch sim-filter sim-logic sim-flow tables worst-seed wires crossings settling plots clean
 
 all: test
 
@@ -22,7 +22,7 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch: setup
+sim-vco sim-model sim-loop sim-pbias sim-switch sim-duty sim-ripple sim-pump sim-divider sim-mismatch sim-filter: setup
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER)
 
 sim-logic: setup

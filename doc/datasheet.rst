@@ -232,30 +232,35 @@ The loop bench decides lock from the rising edges at the two PFD inputs. Every r
 
 The benches are run by the sign-off command at tt, ss and ff, except logic and flow, which have no corner. The table lists them with the figures they print. Every command bench also prints its own CPU time (bench_cpu_min).
 
-======= ============= ===================================================================================================
-Bench   Kind          Figures
-======= ============= ===================================================================================================
-loop    command       the model's inputs at N = 16, then the transistor loop in the form its run time allows: locked,
-                      settled phase error, power, reference spur, and in the whole form the model's and the
-                      transistors' phase error per cycle
-model   command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source,
-                      the start-up settling, the cold start and lost reference of the real-number loop, and the
-                      detector's on-time at the corner and its crossings
-duty    command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
-                      nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
-switch  deck and post narrowest clk_out pulse over 18 cases as a share of the faster clock's period, the steady PLL
-                      pulses through the switch, the timeout of a stopped PLL clock and the deck's own CPU
-vco     command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
-ripple  command       peak-to-peak time error at clk for 10 mV of 50 MHz ripple on every supply, nbias held
-pump    command       pump headroom over 0.20 to 0.50 V, and over 20 mismatch seeds the UP to DN mismatch, the
-                      reset on-time and the static phase error they give
-pbias   command       unity-gain frequency and phase margin of the replica loop in every band and both modes
-divider command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 7.0 GHz for every div_sel, and the
-                      highest input frequency that still counts exactly
-logic   command       failed checks of the controller's testbench cases and outputs unknown after reset
-flow    command       route violations of the controller after the stock OpenROAD flow, worst setup and hold slack
-                      at the slow and fast corners, cell count and area (section 10)
-======= ============= ===================================================================================================
+======== ============= ===================================================================================================
+Bench    Kind          Figures
+======== ============= ===================================================================================================
+loop     command       the model's inputs at N = 16, then the transistor loop in the form its run time allows: locked,
+                       settled phase error, power, reference spur, and in the whole form the model's and the
+                       transistors' phase error per cycle
+model    command       the measured inputs of section 5, bandwidth and peaking per N, jitter and its share by source,
+                       the start-up settling, the cold start and lost reference of the real-number loop, and the
+                       detector's on-time at the corner and its crossings
+duty     command       clk duty cycle over 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz, each in its search band, the
+                       nominal duty, the ring's own duty at ph0, and the share of the spread from ring, replica and buffer
+switch   deck and post narrowest clk_out pulse over 18 cases as a share of the faster clock's period, the steady PLL
+                       pulses through the switch, the timeout of a stopped PLL clock and the deck's own CPU
+vco      command       per band fmin, fmax, f and Kv at vmid from settled points, reach from vmid, overlap, ring duty
+ripple   command       peak-to-peak time error at clk for 10 mV of 50 MHz ripple on every supply, nbias held
+pump     command       pump headroom over 0.20 to 0.50 V, and over 20 mismatch seeds the UP to DN mismatch, the
+                       reset on-time and the static phase error they give
+pbias    command       unity-gain frequency and phase margin of the replica loop in every band and both modes
+divider  command       exact count of tspc_div2 and prog_counter at 1.4, 4.0 and 7.0 GHz for every div_sel, and the
+                       highest input frequency that still counts exactly
+logic    command       failed checks of the controller's testbench cases and outputs unknown after reset
+flow     command       route violations of the controller after the stock OpenROAD flow, worst setup and hold slack
+                       at the slow and fast corners, cell count and area (section 10)
+mismatch command       over 20 seeds, pump current and fixed current sigma, detector on-time, DN release, pump charge
+                       at zero phase error, band edges at the extreme fixed-current seeds, and the model's bandwidth
+                       and peaking at the extreme pump-current seeds (section 8)
+filter   command       R1, C1 and C2 fitted to the netlisted filter's impedance, and bandwidth and peaking per N with
+                       Kv, the lock code's pump current and the replica dynamics of the committed loop table
+======== ============= ===================================================================================================
 
 The loop bench is the model bench's second form (benches/model.py --loop). It measures the model's inputs for N = 16 alone and presets the band that search would keep and the register pump code. The bands rise in frequency at vmid, so it measures them at vmid from band 5 towards 4.0 GHz until the target is bracketed, which finds the band nearest in frequency, as search keeps it, with two or three settled points instead of eight. A 2 ns probe and a 4 ns snapshot run of the whole netlist, both open loop with the pump parked, give the simulation rate as the difference of their CPU, and the bench projects the whole run from it, one operating point a run included. The form is fixed by corner from recorded runs and printed: the whole transistor loop at tt and ss, whose closed runs took 17.1 and 15.4 minutes of one core in the clean-clone run of commit dcb01e9, and the two-run form at ff, where the whole loop projected 55 minutes there against the specification's limit of 30. A projection moves by about a quarter with the machine's load, so a choice made in every run would change the form from run to run near the limit, and the bench only says when the projection disagrees. Every run starts the ring's phases from a rising edge of ph0 in the snapshot, because a ring started from a static pattern puts about 5 mV on nbias in its first cycles (failure notes, 7.17), and starts the divide-by-2 in its precharge state and the detector with neither half fired. Open-loop pre-runs of 8 ns then find the nbias that gives 4.0 GHz and the delay of the reference buffer. The last pre-run is extended by a reference period at a time until two consecutive feedback periods after an edge equal N/f within 1 ps, with at least 1 ns from the edge before it, and the step is set against that edge. The divider's starting state gives one or more feedback edges ahead of it, and the closed run gets a clearing reference pulse just after each, so the detector starts the step idle (failure notes, 10.2). The bench prints the pre-run's feedback edges, the chosen edge, its two periods and the clearing pulses, checks that the closed run gives the same early edges, and prints v(vco_clk) at the operating point of every deck of the whole netlist.
 

@@ -254,6 +254,15 @@ def read_table(path):
     return scalars, {band: sorted(rows) for band, rows in points.items()}, source
 
 
+def table_icp(path, code):
+    """UP and DN currents of one pump code at vmid, from a committed loop table."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "icp" and fields[1] == str(code):
+            return float(fields[2]), float(fields[3])
+    raise MeasureError(f"{path}: no pump currents of code {code}")
+
+
 def table_locks(scalars, points, targets, step=0.020):
     """Band, nbias and Kv at the lock point of each target frequency, from the table's lock pairs.
 

@@ -81,7 +81,7 @@ The tests of the project's own code (measurements and benches), which CI runs fi
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias, divider or mismatch), or `make sim-BENCH CORNER=tt`. The logic bench and the flow bench have no corner: `make sim-logic` and `make sim-flow`. The flow bench takes the controller through the kit's stock OpenROAD flow (flow/) and times the routed block at the slow and fast corners. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
+One bench at one corner while designing: `signoff sim signoff/junrail.toml BENCH --corner tt` (BENCH is loop, model, duty, switch, vco, ripple, pump, pbias, divider, mismatch or filter), or `make sim-BENCH CORNER=tt`. The logic bench and the flow bench have no corner: `make sim-logic` and `make sim-flow`. The flow bench takes the controller through the kit's stock OpenROAD flow (flow/) and times the routed block at the slow and fast corners. `make tables` reruns the model bench at tt, ss and ff and copies the oscillator tables that it writes into tb/tables/, where the logic bench reads them.
 
 `make settling` runs the duty bench at tt, ss and ff with the duty corrector's settling from each clamp at the worst seed (DUTY_SETTLING=1), into build/settling/. Two more studies run outside CI, after `make signoff` on the same commit. `make wires` reruns every bench at tt, ss and ff with the wire load doubled (cwire = 0.3 fF) and prints each row's margin at 1x and 2x (build/wires/margins.rst). `make crossings` runs the shortest bench of each block at the crossings of the ranges (ss at -40 C, ff at 125 C, tt at 0.665 V and at 0.735 V) into build/crossings/. `make worst-seed` runs the whole transistor loop at ss with the mismatch bench's worst seed for the pump's charge on every device of bias, charge_pump, pfd, pbias_gen and the ring, for 1200 ns, into build/worst_seed/.
 
