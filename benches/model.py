@@ -985,9 +985,20 @@ def whole_loop(corner, lock, loop, currents, on_time, switching, starts):
     vmid = corner.vdd / 2
     nbias, phases, first, delay, clears, early = open_loop(corner, lock, starts, FREQUENCY_TOLERANCE, PHASE_STEP)
 
-    # closed loop, reference leading the feedback by the step
-    run, wave = run_pll(corner, "loop", lock, 0, nbias, run_ns(), (first - PHASE_STEP - delay) * 1e9, phases,
-                        clears=clears, fixed=True, split=True)
+    # closed loop, reference leading the feedback by the step. As in the
+    # pre-runs, a failed operating point is tried again with nbias half a
+    # millivolt away, which moves the early feedback edges by about 2 ps.
+    for shift in (0.0, NUDGE, -NUDGE):
+        try:
+            run, wave = run_pll(corner, "loop", lock, 0, nbias + shift, run_ns(), (first - PHASE_STEP - delay) * 1e9,
+                                phases, clears=clears, fixed=True, split=True)
+            break
+        except spice.SpiceError:
+            if shift == -NUDGE:
+                raise
+            print(f"# the closed run's operating point failed at nbias {nbias + shift:.5f} V")
+    if shift:
+        print(f"closed_nbias_v = {nbias + shift:.5f}")
     print(f"run_cpu_min = {run.cpu_seconds / 60:.1f}")
     check_early_edges(corner, wave, first, early)
     reference = rising(wave, "v(xpll.ref)", vmid)
