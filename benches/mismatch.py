@@ -89,34 +89,42 @@ def currents(corner, clock, code, levels, seed, start=None):
 # and runs from another. The third start adds the nominal run's initial
 # transient solution as a nodeset, without which seed 102 at ff had no
 # operating point from any other. Each start must pass the check that the
-# last two aligned cycles agree.
+# last two aligned cycles agree, and a start that fails it (seed 103 at ff
+# with the bias of twice the units) is run again from the next. Seed 116
+# at ff with the degenerated ramp had no operating point from any start
+# (singular matrix at a ramp device's thermal node) and ran with out held
+# half a millivolt higher, so every start is tried again there and then
+# half a millivolt lower, as the loop bench moves nbias.
 STARTS = (
     (True, "gear", False),       # the loop decks' starting values
     (True, "trap", False),       # the same with the trapezoidal rule
     (True, "gear", True),        # the same with the nominal solution as a nodeset
     (False, "gear", False),      # no starting values
 )
+OUT_SHIFTS = (0.0, 0.0005, -0.0005)     # V, out's level off vmid
 
 
 def charge(corner, clock, code, levels, seed, nominal=None):
     """Charge, on-times and DN release of one seed, nominal for None, and the run's log."""
     name = "charge" if seed is None else f"charge_{seed}"
-    starts = [start for start in STARTS if nominal or not start[2]]
-    for attempt, (start, method, with_nodes) in enumerate(starts):
+    starts = [(shift, *start) for shift in OUT_SHIFTS for start in STARTS if nominal or not start[2]]
+    for attempt, (shift, start, method, with_nodes) in enumerate(starts):
+        if attempt and shift != starts[attempt - 1][0]:
+            print(f"# {name}: out held {1e3 * shift:+.1f} mV off vmid from here on")
         text = spread.charge_deck(corner, code, levels, name, start=start, method=method,
-                                  nodes=nominal if with_nodes else None)
+                                  nodes=nominal if with_nodes else None, out_shift=shift)
         if seed is not None:
             text, _ = mismatch.scatter(text, PATH_BLOCKS, seed)
         else:
             text, _ = mismatch.merged_units(text, corner.folder)
         try:
             result = run(corner, clock, "detector and pump", name, text, [f"{name}.txt"])
-            break
-        except spice.SpiceError:
+            return spread.read_charge(corner.folder / f"{name}.txt", corner.vdd), result.log
+        except (spice.SpiceError, measure.MeasureError) as error:
             if attempt == len(starts) - 1:
                 raise
-            print(f"# {name}: no transient from start {attempt + 1} of {len(starts)}, run again from the next")
-    return spread.read_charge(corner.folder / f"{name}.txt", corner.vdd), result.log
+            why = "no transient" if isinstance(error, spice.SpiceError) else "cycles not regular"
+            print(f"# {name}: {why} from start {attempt + 1} of {len(starts)}, run again from the next")
 
 
 def band_edge(corner, clock, band, level, inward, seed):

@@ -109,19 +109,15 @@ Cw_hold_tail_dn  hold_tail_dn  vss  {cwire}
 
 * The ramp is charged by a mirrored reference current I = Vgs/Rref, with
 * Vgs that of the lvt units at about 3 uA a fin. Rref sets the on-time
-* at ss and ff against the logic delay, and the lvt legs, whose share
-* of the current grows with temperature, pull in the hot corners. Every
-* matching device is a unit instance, so per-unit offsets average.
-* The mirror input is 48 units because its offset moves every leg at
-* once. The reference current is four times that of a 12-unit input, at
-* the same density, to keep bias_g where the legs were centred.
-* Doubled wire loads lengthen the on-time at ss (ramp and reset nets) and
-* shorten it at ff (charge from the source node), so Rref centres the
-* span of both wire loads at the corners and crossings in 30 to 40 ps.
+* at ss and ff against the logic delay. Every matching device is a unit
+* instance, so per-unit offsets average. The mirror input is 48 units
+* because its offset moves every leg at once.
 
 * reference
-Rref             bias_x        vss  {3.45e3*rscale}  $ on-time trim, centres 30.6 to 39.6 ps over 1x and 2x wire loads
+Rref             bias_x        vss  {3.45e3*rscale}  $ on-time trim
 Rstart           vdd           bias_y  {2e6*rscale}  $ leaves the zero-current state, 0.1 uA
+Rdeg_diode       diode_top     vdd  {550*rscale}  $ 50 mV at tt
+Rdeg_feed        feed_top      vdd  {550*rscale}  $ as Rdeg_diode, so the feed keeps its ratio
 Nvgs0            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ sets Vgs, 24 units at about 3 uA each
 Nvgs1            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs2            bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
@@ -147,119 +143,148 @@ Nvgs21           bias_y        bias_x       vss           vss  nmos_lvt   l=20n 
 Nvgs22           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nvgs23           bias_y        bias_x       vss           vss  nmos_lvt   l=20n  nfin=1  $ unit, as above
 Nfollow          bias_g        bias_y       bias_x        vss  nmos_slvt  l=20n  nfin=96  $ wide, low Vgs for headroom, its offset does not set the current
-Npdiode0         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ mirror input, 48 units, its offset moves every leg
-Npdiode1         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode2         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode3         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode4         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode5         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode6         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode7         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode8         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode9         bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode10        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode11        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode12        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode13        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode14        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode15        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode16        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode17        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode18        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode19        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode20        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode21        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode22        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode23        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode24        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode25        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode26        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode27        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode28        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode29        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode30        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode31        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode32        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode33        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode34        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode35        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode36        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode37        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode38        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode39        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode40        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode41        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode42        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode43        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode44        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode45        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode46        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npdiode47        bias_g        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed0          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ feeds Nvgs with the Rref current, 48 units as the input
-Npfeed1          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed2          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed3          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed4          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed5          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed6          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed7          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed8          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed9          bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed10         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed11         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed12         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed13         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed14         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed15         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed16         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed17         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed18         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed19         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed20         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed21         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed22         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed23         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed24         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed25         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed26         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed27         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed28         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed29         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed30         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed31         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed32         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed33         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed34         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed35         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed36         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed37         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed38         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed39         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed40         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed41         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed42         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed43         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed44         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed45         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed46         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Npfeed47         bias_y        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode0         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ mirror input, 48 units, its offset moves every leg
+Npdiode1         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode2         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode3         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode4         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode5         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode6         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode7         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode8         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode9         bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode10        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode11        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode12        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode13        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode14        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode15        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode16        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode17        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode18        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode19        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode20        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode21        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode22        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode23        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode24        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode25        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode26        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode27        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode28        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode29        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode30        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode31        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode32        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode33        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode34        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode35        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode36        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode37        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode38        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode39        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode40        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode41        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode42        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode43        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode44        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode45        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode46        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npdiode47        bias_g        bias_g       diode_top     vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed0          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ feeds Nvgs with the Rref current, 48 units as the input
+Npfeed1          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed2          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed3          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed4          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed5          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed6          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed7          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed8          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed9          bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed10         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed11         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed12         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed13         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed14         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed15         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed16         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed17         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed18         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed19         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed20         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed21         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed22         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed23         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed24         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed25         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed26         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed27         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed28         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed29         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed30         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed31         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed32         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed33         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed34         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed35         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed36         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed37         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed38         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed39         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed40         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed41         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed42         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed43         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed44         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed45         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed46         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
+Npfeed47         bias_y        bias_g       feed_top      vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
 
 * ramp current
-Npslvt_leg0      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ 2 units against 48 at the input, about 1.6 uA at tt
-Npslvt_leg1      source        bias_g       vdd           vdd  pmos_slvt  l=20n  nfin=1  $ unit, as above
-Nplvt_leg0       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ lvt, about 0.6 uA each at tt, more when hot
-Nplvt_leg1       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg2       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg3       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg4       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg5       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg6       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg7       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg8       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg9       source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg10      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg11      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
-Nplvt_leg12      source        bias_g       vdd           vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+* The legs and the mirror input are degenerated by about 50 mV across
+* resistors in the ratio of their currents. The ideal resistors carry no
+* offset, so every leg's offset and the input's move the ramp current
+* about half as much as from bare units. The rvt legs restore the rise
+* of current with temperature that the degeneration takes away.
+Rdeg_leg         leg_top       vdd  {5.3e3*rscale}  $ 50 mV at tt, ratio to Rdeg_diode as the currents
+Nplvt_leg0       source        bias_g       leg_top       vdd  pmos_lvt   l=20n  nfin=1  $ lvt, trims the hot and cold corners
+Nplvt_leg1       source        bias_g       leg_top       vdd  pmos_lvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg0       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ rvt, 36 units, each offset averages over the group
+Nprvt_leg1       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg2       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg3       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg4       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg5       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg6       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg7       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg8       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg9       source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg10      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg11      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg12      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg13      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg14      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg15      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg16      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg17      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg18      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg19      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg20      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg21      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg22      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg23      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg24      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg25      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg26      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg27      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg28      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg29      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg30      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg31      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg32      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg33      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg34      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
+Nprvt_leg35      source        bias_g       leg_top       vdd  pmos_rvt   l=20n  nfin=1  $ unit, as above
 
 * ramp, charged when both halves have fired
 Npnor_up_0       nor_tail      fired_up     source        vdd  pmos_slvt  l=20n  nfin=1  $ drops little of the ramp current
@@ -307,6 +332,9 @@ Nnrestore_dn_1   restore_mid   cleared_dn   vss           vss  nmos_slvt  l=20n 
 Cw_bias_x        bias_x        vss  {cwire}
 Cw_bias_y        bias_y        vss  {cwire}
 Cw_bias_g        bias_g        vss  {cwire}
+Cw_diode_top     diode_top     vss  {cwire}
+Cw_feed_top      feed_top      vss  {cwire}
+Cw_leg_top       leg_top       vss  {cwire}
 Cw_source        source        vss  {cwire}
 Cw_nor_tail      nor_tail      vss  {cwire}
 Cw_ramp          ramp          vss  {cwire}

@@ -446,3 +446,13 @@ The notes below were met while the loop was brought back to lock at tt and the d
 
 12.12 Duty bench's bias operating point with the unit-built bias
    In the clean-clone CI run of commit be89255 the duty bench stopped at tt and ff in the operating point of band 1 (search1), which starts from band 0's solution: gmin and source stepping failed with bias's 911 units apart, because the duty bench's bias deck was the only nominal deck that did not join units. With the units joined the same deck solved in 2.7 s. The bias deck now joins every block's units, and keeps pbias_gen's apart in a seeded run so that the seed's offsets fall on each unit.
+
+
+12.13 Pump current sigma, second attempt
+   Shifting one group at a time by its averaged sigma (scratch decks, units joined) put the pump current's variance at ff chiefly in the UP stacks (7.46 %^2), the DN stacks (6.15), the DAC source (4.55), the DN reference (3.37), the ncp diode (2.93) and the DAC amplifier (1.23). The UP stack acts as one device at about 21 /V, so only the number of devices is left to turn. The DAC source and the DN reference were rebuilt from one-fin stacks, twice as many at the same density (432 and 144 devices), with the reference cascode as 8 units. Every code's current stayed within 0.002 % at tt, ss and ff, and the sigma fell from 4.83 to 4.43 % at tt and from 3.85 to 3.62 % at ss (mismatch bench, signoff sim on the tree of commit 16b7b1b with the new bias). More pump units did not fit within 1 % of today's currents: one-fin two-deep UP units at the same density stop at 72 devices, at half the density gm/Id rises from 21 to 27 /V and the gain halves, and three- or four-deep units moved code 1 by 2 to 5 % at ss because the stack's drain sits higher at low codes. Three-deep UP units with the DAC trimmed to 322 stacks gave 2.89 % at tt in the currents deck, but the detector deck of seed 101 then stopped from every start, so that design was not taken. 64 amplifier pairs on the same tail halved the amplifier's share but added a systematic -0.7 to -1.3 %, as in 12.4.
+
+12.14 Detector on-time spread, second attempt
+   The seed spread of the on-time was 1.50, 1.39 and 2.36 ps sigma at tt, ss and ff, most of it in the ramp legs (two slvt units gave 21 % at tt and 39 % at ff) and the mirror input. The mirror input, its feed and the legs now sit on ideal resistors to vdd with 50 mV of degeneration (550 ohm, 550 ohm and 5.3 kohm), which carry no offset, and the legs are 2 lvt and 36 rvt units, because degeneration flattened the fall of on-time with temperature that holds the crossings. Sigma fell to 1.05 ps at tt, and the bench at tt gives 29.65 to 33.48 ps, against 28.92 to 35.42 ps, still 0.35 ps under 30 ps because the nominal moved down 0.45 ps (mismatch bench at tt, signoff sim on the tree of commit 16b7b1b with the new detector). The crossings of the model bench's on-time deck give 31.28 to 39.18 ps (scratch runs). Degeneration of all three groups with the legs unchanged gave a span of 27.8 to 40.5 ps, because on-time then rose with temperature. A reference or capacitor of other flavours left ss about 6 ps above ff at the same temperature, and every-leg lvt held that gap to 2.2 ps but took ff at 125 C to 29.39 ps. A window of 10 ps over the seeds and corners needs about 1 ps sigma with the ss and ff centres within 5 ps, and the sense NMOS is now the largest share.
+
+12.15 Top band at a seed, second attempt
+   pbias_gen's input pair is now 24 stacks a side, its slow load mirror 12 one-fin stacks a side and its wide-mirror switches 48 units each. With the pair and mirror unit-built, the operating point of seed 102 at ss fell at pbias = 0.098 V, the latched state of 12.6: a sweep of pbias through a 1 GH inductor found stable roots at 0.098 and 0.438 V with an unstable one at 0.187 V, because below about 0.19 V the slow tail outgrows the mirror. An 18-fin rvt limiter with its gate on vmid caps the slow tail near 26 uA, against about 5 uA in operation, and the sweep then had the working root alone at tt and ss (at ff the sweep did not converge). With the limiter, seed 110 at ss still gave 3.53 GHz with the replica 34 mV under vmid. The two 2400-fin switches, off in slow mode, leaked into pbias at 125 C. Built as units they left +3 mV. The replica's own offsets moved pbias 10 mV more, so a second replica cell now runs beside the first, at about 0.75 mW. The vco bench at ff then lost one tuning level's operating point, with the limiter at 18 fins and again at 36, and a 1 Mohm resistor across the 36-fin limiter brought it back. The top band at 0.5 V at the bench's seed is now 5.82 GHz at tt (seed 110, was 4.450) and 4.90 GHz at ss (seed 102, was 4.474), and no seed landed in the latched state. The figures over 20 seeds come from scratch band-edge runs with the 18-fin limiter and no resistor, and the mismatch bench at tt on the final block (tree of commit 16b7b1b with the new pbias_gen) repeats seed 110 within 0.1 MHz. Over all 20 seeds at ss, seeds 113, 101 and 112 still give 4.414, 4.432 and 4.493 GHz, which the replica's and the ring's own mc_inverter offsets now set.

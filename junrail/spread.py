@@ -117,7 +117,7 @@ def pulse_train(vdd, pulses):
 
 
 def charge_deck(corner, code, levels, prefix, start=True, method="gear", nodes=None, period_ns=PERIOD_NS,
-                lead_ps=LEAD_PS, width_ps=LEAD_WIDTH_PS):
+                lead_ps=LEAD_PS, width_ps=LEAD_WIDTH_PS, out_shift=0.0):
     """Detector and pump with out held at vmid: aligned cycles, then a feedback pulse well ahead.
 
     pcp, ncp and vmid are held at the levels that the currents deck gave
@@ -125,8 +125,8 @@ def charge_deck(corner, code, levels, prefix, start=True, method="gear", nodes=N
     would double the deck. The path sits in xpll with the PLL's own
     instance names, so a seed draws the offsets that it draws in the
     loop deck. start gives the detector the loop decks' starting values,
-    method is the integration method, and nodes holds node voltages for a
-    .nodeset.
+    method is the integration method, nodes holds node voltages for a
+    .nodeset, and out_shift moves out off vmid (V).
     """
     vdd = corner.vdd
     ref, fb = edges(period_ns, lead_ps, width_ps)
@@ -152,7 +152,7 @@ Vncp ncp 0 {levels["ncp"]:.6f}
 Vvmid vmid 0 {levels["vmid"]:.6f}
 Vpark park 0 0
 Vforce force 0 0
-Vout out 0 {vdd / 2:.5f}
+Vout out 0 {vdd / 2 + out_shift:.5f}
 Xpll ref_in fb_in out up dn vmid pcp ncp park force vdd charge_path
 {f".ic {decks.detector_start(vdd)}" if start else ""}
 {duty.nodeset(nodes) if nodes else ""}

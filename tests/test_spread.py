@@ -129,3 +129,14 @@ def test_sigma_and_extremes():
     assert spread.extremes(values) == (101, 103)
     with pytest.raises(MeasureError):
         spread.sigma([1.0], 1.0)
+
+
+# ---------------------------------------------------------------- detector deck
+@pytest.mark.parametrize("shift", [0.0, 0.0005, -0.0005])
+def test_charge_deck_holds_out_off_vmid_by_the_shift(tmp_path, shift):
+    from junrail import spice
+
+    corner = spice.Corner("tt", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    levels = {"pcp": 0.41, "ncp": 0.29, "vmid": 0.35}
+    text = spread.charge_deck(corner, 14, levels, "charge", out_shift=shift)
+    assert f"Vout out 0 {VDD / 2 + shift:.5f}" in text
