@@ -4,117 +4,21 @@
 .subckt pbias_gen nbias nfix vmid en1 en2 en3 en4 en5 en6 en7 force pbias vdd vss
 
 * ---------------------------------------------------------------- replica half cell
-* Two cells in parallel, so that their offsets average. With one cell its
-* own offsets moved pbias by up to 10 mV at a seed, more than the unit-built
-* amplifier, and the top band fell below 4.5 GHz at ss. The second cell
-* costs its own current, about 0.7 mW.
-Xrep1   rep    rep    nbias  nfix   pbias  en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
-Xrep2   rep    rep    nbias  nfix   pbias  en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
+Xrep    rep    rep    nbias  nfix   pbias  en1 en2 en3 en4 en5 en6 en7 vdd vss mc_inverter
 
 * ---------------------------------------------------------------- mode
 Nfrcp   forceb force  vdd    vdd  pmos_lvt   l=20n nfin=1
 Nfrcn   forceb force  vss    vss  nmos_lvt   l=20n nfin=1
 
 * ---------------------------------------------------------------- input pair
-* The pair and the slow mirror are built from unit stacks on shared mid
-* nodes, because each instance draws its own threshold offset. As two
-* wide stacks a side they left the replica 17 to 20 mV sigma off vmid.
-Nia1a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 24 stacks a side, 3 mV pair offset sigma
-Nia1b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 1 of 24
-Nia2a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 2 of 24
-Nia2b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 2 of 24
-Nia3a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 3 of 24
-Nia3b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 3 of 24
-Nia4a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 4 of 24
-Nia4b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 4 of 24
-Nia5a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 5 of 24
-Nia5b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 5 of 24
-Nia6a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 6 of 24
-Nia6b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 6 of 24
-Nia7a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 7 of 24
-Nia7b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 7 of 24
-Nia8a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 8 of 24
-Nia8b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 8 of 24
-Nia9a   da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 9 of 24
-Nia9b   ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 9 of 24
-Nia10a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 10 of 24
-Nia10b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 10 of 24
-Nia11a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 11 of 24
-Nia11b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 11 of 24
-Nia12a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 12 of 24
-Nia12b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 12 of 24
-Nia13a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 13 of 24
-Nia13b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 13 of 24
-Nia14a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 14 of 24
-Nia14b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 14 of 24
-Nia15a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 15 of 24
-Nia15b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 15 of 24
-Nia16a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 16 of 24
-Nia16b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 16 of 24
-Nia17a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 17 of 24
-Nia17b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 17 of 24
-Nia18a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 18 of 24
-Nia18b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 18 of 24
-Nia19a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 19 of 24
-Nia19b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 19 of 24
-Nia20a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 20 of 24
-Nia20b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 20 of 24
-Nia21a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 21 of 24
-Nia21b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 21 of 24
-Nia22a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 22 of 24
-Nia22b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 22 of 24
-Nia23a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 23 of 24
-Nia23b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 23 of 24
-Nia24a  da     rep    ia     vss  nmos_slvt  l=20n nfin=20   $ 24 of 24
-Nia24b  ia     rep    tail   vss  nmos_slvt  l=20n nfin=20   $ 24 of 24
-Nib1a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 1 of 24
-Nib1b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 1 of 24
-Nib2a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 2 of 24
-Nib2b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 2 of 24
-Nib3a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 3 of 24
-Nib3b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 3 of 24
-Nib4a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 4 of 24
-Nib4b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 4 of 24
-Nib5a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 5 of 24
-Nib5b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 5 of 24
-Nib6a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 6 of 24
-Nib6b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 6 of 24
-Nib7a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 7 of 24
-Nib7b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 7 of 24
-Nib8a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 8 of 24
-Nib8b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 8 of 24
-Nib9a   pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 9 of 24
-Nib9b   ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 9 of 24
-Nib10a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 10 of 24
-Nib10b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 10 of 24
-Nib11a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 11 of 24
-Nib11b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 11 of 24
-Nib12a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 12 of 24
-Nib12b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 12 of 24
-Nib13a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 13 of 24
-Nib13b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 13 of 24
-Nib14a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 14 of 24
-Nib14b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 14 of 24
-Nib15a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 15 of 24
-Nib15b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 15 of 24
-Nib16a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 16 of 24
-Nib16b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 16 of 24
-Nib17a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 17 of 24
-Nib17b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 17 of 24
-Nib18a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 18 of 24
-Nib18b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 18 of 24
-Nib19a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 19 of 24
-Nib19b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 19 of 24
-Nib20a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 20 of 24
-Nib20b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 20 of 24
-Nib21a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 21 of 24
-Nib21b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 21 of 24
-Nib22a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 22 of 24
-Nib22b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 22 of 24
-Nib23a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 23 of 24
-Nib23b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 23 of 24
-Nib24a  pbias  vmid   ib     vss  nmos_slvt  l=20n nfin=20   $ 24 of 24
-Nib24b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 24 of 24
+Nia1    da     rep    ia1    vss  nmos_slvt  l=20n nfin=240 $ wide: low input noise, and tail headroom in fast mode
+Nia2    ia1    rep    tail   vss  nmos_slvt  l=20n nfin=240
+Nia3    da     rep    ia3    vss  nmos_slvt  l=20n nfin=240
+Nia4    ia3    rep    tail   vss  nmos_slvt  l=20n nfin=240
+Nib1    pbias  vmid   ib1    vss  nmos_slvt  l=20n nfin=240
+Nib2    ib1    vmid   tail   vss  nmos_slvt  l=20n nfin=240
+Nib3    pbias  vmid   ib3    vss  nmos_slvt  l=20n nfin=240
+Nib4    ib3    vmid   tail   vss  nmos_slvt  l=20n nfin=240
 
 * ---------------------------------------------------------------- load mirror
 * The slow mirror runs near the ring's pull-up current density, so the
@@ -122,153 +26,14 @@ Nib24b  ib     vmid   tail   vss  nmos_slvt  l=20n nfin=20   $ 24 of 24
 * mirror joins it only in fast mode. Left on in slow mode, it would run
 * far below that density, and at 125 C the offset would move pbias by
 * several millivolts between the modes.
-Nma1a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 12 one-fin stacks a side, all the fins at this density
-Nma1b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 1 of 12
-Nma2a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 2 of 12
-Nma2b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 2 of 12
-Nma3a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 3 of 12
-Nma3b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 3 of 12
-Nma4a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 4 of 12
-Nma4b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 4 of 12
-Nma5a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 5 of 12
-Nma5b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 5 of 12
-Nma6a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 6 of 12
-Nma6b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 6 of 12
-Nma7a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 7 of 12
-Nma7b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 7 of 12
-Nma8a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 8 of 12
-Nma8b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 8 of 12
-Nma9a   ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 9 of 12
-Nma9b   da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 9 of 12
-Nma10a  ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 10 of 12
-Nma10b  da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 10 of 12
-Nma11a  ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 11 of 12
-Nma11b  da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 11 of 12
-Nma12a  ma     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 12 of 12
-Nma12b  da     da     ma     vdd  pmos_lvt   l=20n nfin=1    $ 12 of 12
-Nmb1a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 1 of 12
-Nmb1b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 1 of 12
-Nmb2a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 2 of 12
-Nmb2b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 2 of 12
-Nmb3a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 3 of 12
-Nmb3b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 3 of 12
-Nmb4a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 4 of 12
-Nmb4b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 4 of 12
-Nmb5a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 5 of 12
-Nmb5b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 5 of 12
-Nmb6a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 6 of 12
-Nmb6b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 6 of 12
-Nmb7a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 7 of 12
-Nmb7b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 7 of 12
-Nmb8a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 8 of 12
-Nmb8b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 8 of 12
-Nmb9a   mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 9 of 12
-Nmb9b   pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 9 of 12
-Nmb10a  mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 10 of 12
-Nmb10b  pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 10 of 12
-Nmb11a  mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 11 of 12
-Nmb11b  pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 11 of 12
-Nmb12a  mb     da     vdd    vdd  pmos_lvt   l=20n nfin=1    $ 12 of 12
-Nmb12b  pbias  da     mb     vdd  pmos_lvt   l=20n nfin=1    $ 12 of 12
-
-Nwsa1   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 48 units, as one device its leakage at 125 C moved rep 34 mV
-Nwsa2   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 2 of 48
-Nwsa3   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 3 of 48
-Nwsa4   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 4 of 48
-Nwsa5   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 5 of 48
-Nwsa6   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 6 of 48
-Nwsa7   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 7 of 48
-Nwsa8   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 8 of 48
-Nwsa9   wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 9 of 48
-Nwsa10  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 10 of 48
-Nwsa11  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 11 of 48
-Nwsa12  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 12 of 48
-Nwsa13  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 13 of 48
-Nwsa14  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 14 of 48
-Nwsa15  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 15 of 48
-Nwsa16  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 16 of 48
-Nwsa17  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 17 of 48
-Nwsa18  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 18 of 48
-Nwsa19  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 19 of 48
-Nwsa20  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 20 of 48
-Nwsa21  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 21 of 48
-Nwsa22  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 22 of 48
-Nwsa23  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 23 of 48
-Nwsa24  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 24 of 48
-Nwsa25  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 25 of 48
-Nwsa26  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 26 of 48
-Nwsa27  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 27 of 48
-Nwsa28  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 28 of 48
-Nwsa29  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 29 of 48
-Nwsa30  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 30 of 48
-Nwsa31  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 31 of 48
-Nwsa32  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 32 of 48
-Nwsa33  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 33 of 48
-Nwsa34  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 34 of 48
-Nwsa35  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 35 of 48
-Nwsa36  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 36 of 48
-Nwsa37  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 37 of 48
-Nwsa38  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 38 of 48
-Nwsa39  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 39 of 48
-Nwsa40  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 40 of 48
-Nwsa41  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 41 of 48
-Nwsa42  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 42 of 48
-Nwsa43  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 43 of 48
-Nwsa44  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 44 of 48
-Nwsa45  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 45 of 48
-Nwsa46  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 46 of 48
-Nwsa47  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 47 of 48
-Nwsa48  wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 48 of 48
+Nma1    ma     da     vdd    vdd  pmos_lvt   l=20n nfin=12
+Nma2    da     da     ma     vdd  pmos_lvt   l=20n nfin=12
+Nmb1    mb     da     vdd    vdd  pmos_lvt   l=20n nfin=12
+Nmb2    pbias  da     mb     vdd  pmos_lvt   l=20n nfin=12
+Nwa0    wa0    forceb vdd    vdd  pmos_rvt   l=20n nfin=2400 $ rvt, low leakage at 125 C while off
 Nwa1    wa1    da     wa0    vdd  pmos_lvt   l=20n nfin=2400
 Nwa2    da     da     wa1    vdd  pmos_lvt   l=20n nfin=2400
-Nwsb1   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 1 of 48
-Nwsb2   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 2 of 48
-Nwsb3   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 3 of 48
-Nwsb4   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 4 of 48
-Nwsb5   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 5 of 48
-Nwsb6   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 6 of 48
-Nwsb7   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 7 of 48
-Nwsb8   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 8 of 48
-Nwsb9   wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 9 of 48
-Nwsb10  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 10 of 48
-Nwsb11  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 11 of 48
-Nwsb12  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 12 of 48
-Nwsb13  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 13 of 48
-Nwsb14  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 14 of 48
-Nwsb15  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 15 of 48
-Nwsb16  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 16 of 48
-Nwsb17  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 17 of 48
-Nwsb18  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 18 of 48
-Nwsb19  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 19 of 48
-Nwsb20  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 20 of 48
-Nwsb21  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 21 of 48
-Nwsb22  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 22 of 48
-Nwsb23  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 23 of 48
-Nwsb24  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 24 of 48
-Nwsb25  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 25 of 48
-Nwsb26  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 26 of 48
-Nwsb27  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 27 of 48
-Nwsb28  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 28 of 48
-Nwsb29  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 29 of 48
-Nwsb30  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 30 of 48
-Nwsb31  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 31 of 48
-Nwsb32  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 32 of 48
-Nwsb33  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 33 of 48
-Nwsb34  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 34 of 48
-Nwsb35  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 35 of 48
-Nwsb36  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 36 of 48
-Nwsb37  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 37 of 48
-Nwsb38  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 38 of 48
-Nwsb39  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 39 of 48
-Nwsb40  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 40 of 48
-Nwsb41  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 41 of 48
-Nwsb42  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 42 of 48
-Nwsb43  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 43 of 48
-Nwsb44  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 44 of 48
-Nwsb45  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 45 of 48
-Nwsb46  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 46 of 48
-Nwsb47  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 47 of 48
-Nwsb48  wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=50   $ 48 of 48
+Nwb0    wb0    forceb vdd    vdd  pmos_rvt   l=20n nfin=2400
 Nwb1    wb1    da     wb0    vdd  pmos_lvt   l=20n nfin=2400
 Nwb2    pbias  da     wb1    vdd  pmos_lvt   l=20n nfin=2400
 
@@ -289,83 +54,78 @@ Nwb2    pbias  da     wb1    vdd  pmos_lvt   l=20n nfin=2400
 * loop's unity-gain frequency with it. The units bring this to 1.6 (1.9).
 
 * slow source
-* Nsl keeps the slow tail below what the slow mirror can carry. Without
-* it some seeds gave pbias a second stable state near 0.1 V, where the
-* tail outgrows the mirror and the pair holds pbias low.
 Nsa1    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 36 units of 1 fin, slow mode, unity gain 0.3 to 1.4 MHz
-Nsb1    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 1 of 36
+Nsb1    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 1 of 36
 Nsa2    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 2 of 36
-Nsb2    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 2 of 36
+Nsb2    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 2 of 36
 Nsa3    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 3 of 36
-Nsb3    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 3 of 36
+Nsb3    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 3 of 36
 Nsa4    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 4 of 36
-Nsb4    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 4 of 36
+Nsb4    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 4 of 36
 Nsa5    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 5 of 36
-Nsb5    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 5 of 36
+Nsb5    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 5 of 36
 Nsa6    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 6 of 36
-Nsb6    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 6 of 36
+Nsb6    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 6 of 36
 Nsa7    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 7 of 36
-Nsb7    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 7 of 36
+Nsb7    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 7 of 36
 Nsa8    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 8 of 36
-Nsb8    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 8 of 36
+Nsb8    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 8 of 36
 Nsa9    sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 9 of 36
-Nsb9    sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 9 of 36
+Nsb9    tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 9 of 36
 Nsa10   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 10 of 36
-Nsb10   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 10 of 36
+Nsb10   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 10 of 36
 Nsa11   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 11 of 36
-Nsb11   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 11 of 36
+Nsb11   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 11 of 36
 Nsa12   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 12 of 36
-Nsb12   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 12 of 36
+Nsb12   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 12 of 36
 Nsa13   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 13 of 36
-Nsb13   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 13 of 36
+Nsb13   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 13 of 36
 Nsa14   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 14 of 36
-Nsb14   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 14 of 36
+Nsb14   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 14 of 36
 Nsa15   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 15 of 36
-Nsb15   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 15 of 36
+Nsb15   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 15 of 36
 Nsa16   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 16 of 36
-Nsb16   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 16 of 36
+Nsb16   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 16 of 36
 Nsa17   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 17 of 36
-Nsb17   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 17 of 36
+Nsb17   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 17 of 36
 Nsa18   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 18 of 36
-Nsb18   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 18 of 36
+Nsb18   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 18 of 36
 Nsa19   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 19 of 36
-Nsb19   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 19 of 36
+Nsb19   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 19 of 36
 Nsa20   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 20 of 36
-Nsb20   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 20 of 36
+Nsb20   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 20 of 36
 Nsa21   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 21 of 36
-Nsb21   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 21 of 36
+Nsb21   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 21 of 36
 Nsa22   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 22 of 36
-Nsb22   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 22 of 36
+Nsb22   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 22 of 36
 Nsa23   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 23 of 36
-Nsb23   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 23 of 36
+Nsb23   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 23 of 36
 Nsa24   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 24 of 36
-Nsb24   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 24 of 36
+Nsb24   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 24 of 36
 Nsa25   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 25 of 36
-Nsb25   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 25 of 36
+Nsb25   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 25 of 36
 Nsa26   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 26 of 36
-Nsb26   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 26 of 36
+Nsb26   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 26 of 36
 Nsa27   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 27 of 36
-Nsb27   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 27 of 36
+Nsb27   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 27 of 36
 Nsa28   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 28 of 36
-Nsb28   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 28 of 36
+Nsb28   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 28 of 36
 Nsa29   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 29 of 36
-Nsb29   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 29 of 36
+Nsb29   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 29 of 36
 Nsa30   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 30 of 36
-Nsb30   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 30 of 36
+Nsb30   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 30 of 36
 Nsa31   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 31 of 36
-Nsb31   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 31 of 36
+Nsb31   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 31 of 36
 Nsa32   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 32 of 36
-Nsb32   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 32 of 36
+Nsb32   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 32 of 36
 Nsa33   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 33 of 36
-Nsb33   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 33 of 36
+Nsb33   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 33 of 36
 Nsa34   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 34 of 36
-Nsb34   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 34 of 36
+Nsb34   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 34 of 36
 Nsa35   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 35 of 36
-Nsb35   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 35 of 36
+Nsb35   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 35 of 36
 Nsa36   sa     pbias  vdd    vdd  pmos_rvt   l=20n nfin=1    $ 36 of 36
-Nsb36   sl     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 36 of 36
-Nsl     tb     vmid   sl     vdd  pmos_rvt   l=20n nfin=36   $ caps the slow tail at several times its working current
-Rsl     sl     tb     {1meg*rscale}                        $ lets the operating point at -40 C converge, adds under 1 uA to the cap
+Nsb36   tb     pbias  sa     vdd  pmos_rvt   l=20n nfin=1    $ 36 of 36
 
 * fast source
 Nfs     fs     forceb vdd    vdd  pmos_rvt   l=20n nfin=3400 $ switch, its offset barely moves the current
@@ -680,8 +440,10 @@ Cp      pbias  vdd    {200p*cscale}                         $ dominant pole, and
 * ---------------------------------------------------------------- wire load
 Cw_rep    rep    vss {cwire}
 Cw_forceb forceb vss {cwire}
-Cw_ia     ia     vss {cwire}
-Cw_ib     ib     vss {cwire}
+Cw_ia1    ia1    vss {cwire}
+Cw_ia3    ia3    vss {cwire}
+Cw_ib1    ib1    vss {cwire}
+Cw_ib3    ib3    vss {cwire}
 Cw_tail   tail   vss {cwire}
 Cw_da     da     vss {cwire}
 Cw_ma     ma     vss {cwire}
@@ -692,7 +454,6 @@ Cw_wb0    wb0    vss {cwire}
 Cw_wb1    wb1    vss {cwire}
 Cw_sa     sa     vss {cwire}
 Cw_tb     tb     vss {cwire}
-Cw_sl     sl     vss {cwire}
 Cw_fs     fs     vss {cwire}
 Cw_fa     fa     vss {cwire}
 Cw_td     td     vss {cwire}

@@ -98,7 +98,7 @@ charge_pump    390     current steering, 18 UP and 24 DN unit stacks, series par
 bias           1206    pump DAC of 216 one-fin unit stacks, DN reference of 72, nfix of 100 unit diode stacks, filter
 loop_filter    4       R 7 kohm, C1 40 pF, C2 0.5 pF, each scaled by the corner, and a switch across R1 closed by force
 band_decoder   48      binary to seven thermometer enables, both polarities
-pbias_gen      611     two replica half cells (mc_inverter), two-mode amplifier built from units, tail limiter, 200 pF
+pbias_gen      384     replica half cell (one mc_inverter), two-mode amplifier with a unit tail, start legs, 200 pF
 mc_inverter    53      four pull-up unit stacks, slvt switches, base leg and seven band legs, split
 ring_vco       273     five mc_inverter stages and equal dummy loads on ph1 to ph4
 out_buffer     28      four-stage taper, the first two stages from six parallel unit instances, first stage AC-coupled
@@ -108,7 +108,7 @@ prog_counter   56      four TSPC flops with next-state gates in the first stage,
 clock_switch   94      two falling-edge flops a domain, output gate and buffer pair, charge-sharing timeout
 ============== ======= ================================================================================================
 
-The whole PLL has 3667 BSIM-CMG devices, 1206 of them in bias and 639 in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 708 devices to evaluate (loop deck of the loop bench at tt). The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
+The whole PLL has 3387 BSIM-CMG devices, 1206 of them in bias and 639 in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 708 devices to evaluate (loop deck of the loop bench at tt). The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
 The power of each block in the locked transistor loop at N = 16 is listed below, averaged over the last ten reference cycles of the loop bench's locked run (clean-clone CI run of commit 743b38a, the ten transistor cycles of the two-run form at ff). Each block of pll.sp is fed from vdd through its own 0 V source in that run, and the shares add up to the total within 0.01 %. The 20 fF load at clk_out is charged by the clock switch. The filter and the band decoder draw under 0.1 uW.
 
@@ -133,7 +133,7 @@ The ring's current is set by the jitter budget (section 5). pbias_gen draws the 
 
 Every leg of every stage is split, as the plan has it: a fixed part, two stacked lvt devices on nfix, and a tuned part, two stacked slvt devices on nbias over a degeneration resistor. The base leg carries the lowest band and seven enabled band legs add to it. The enables sit below the stacks, so every leg hangs on the pull-down node in every band and the duty cycle does not move with the band. The ring draws about 2 mA at 4 GHz, which the model's ring noise share set (section 5). The pull-up is four parallel unit stacks on pbias and every base leg two, so that mismatch averages.
 
-pbias_gen holds two replica half cells in parallel (each one mc_inverter with its input tied to its output) at vmid, so that their own offsets average. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. Its input pair, slow load mirror and the wide mirror's switches are built from units. An rvt device with its gate on vmid limits the slow tail to about five times its working current, which removes a second stable state near pbias = 0.1 V where the tail outgrew the mirror (failure notes, 12.6 and 12.15). One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
+pbias_gen holds a replica half cell (one mc_inverter with its input tied to its output) at vmid. Its amplifier has two modes. In fast mode, while force is high, a wide mirror and a tail 260 times the slow one make it settle in tens of nanoseconds for band search. In slow mode, with the loop closed, its unity-gain frequency lies near 0.5 MHz, so that its noise and the replica's lie far below the loop bandwidth. The tail is copied from pbias, so the amplifier's gain follows the band. One nfix unit always feeds the tail, so the amplifier starts with pbias at vdd, and 320 more feed it in fast mode, so pbias comes within 2 mV of its level 148, 187 and 93 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef).
 
 nfix comes from a diode of 160 unit currents through a 100 kohm, 100 pF filter (pole near 16 kHz), which force bypasses during the start wait and band search. While force is high, a 500 ohm divider stiffens vmid and a switch across R1 precharges C1, so the ring's frequency settles within 0.5 % 210, 302 and 131 ns after a supply ramp at tt, ss and ff (model bench, run feb1bef, and failure notes, 8.3). vmid comes from a 10 kohm divider with 50 pF (pole near 640 kHz). Both poles lie far below the loop bandwidth, where the loop removes the frequency noise they pass.
 
