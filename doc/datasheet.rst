@@ -110,23 +110,23 @@ clock_switch   94      two falling-edge flops a domain, output gate and buffer p
 
 The whole PLL has 3387 BSIM-CMG devices, 1206 of them in bias and 639 in the duty corrector. The loop decks join parallel units that share their nodes, which leaves 708 devices to evaluate (loop deck of the loop bench at tt). The design figures in this section come from block runs made while the blocks were designed, in scratch decks that are not kept in the project; the figures of sections 5 and 9 come from the benches.
 
-The power of each block in the locked transistor loop at N = 16 is listed below, averaged over the last ten reference cycles of the loop bench's locked run (clean-clone CI run of commit 743b38a, the ten transistor cycles of the two-run form at ff). Each block of pll.sp is fed from vdd through its own 0 V source in that run, and the shares add up to the total within 0.01 %. The 20 fF load at clk_out is charged by the clock switch. The filter and the band decoder draw under 0.1 uW.
+The power of each block in the locked transistor loop at N = 16 is listed below, averaged over the last ten reference cycles of the loop bench's locked run (clean-clone CI run of commit 38419b8, the ten transistor cycles of the two-run form at ff). Each block of pll.sp is fed from vdd through its own 0 V source in that run, and the shares add up to the total within 0.01 %. The 20 fF load at clk_out is charged by the clock switch. The filter and the band decoder draw under 0.1 uW.
 
 =================== ====== ====== ======
 Block (mW)          tt     ss     ff
 =================== ====== ====== ======
-ring_vco            1.383  1.271  1.697
-pbias_gen           0.770  0.692  1.004
-bias                0.292  0.225  0.400
-out_buffer          0.077  0.075  0.081
+ring_vco            1.383  1.272  1.699
+pbias_gen           0.771  0.691  0.958
+bias                0.498  0.382  0.681
+pfd                 0.124  0.095  0.168
+out_buffer          0.078  0.075  0.081
 clock_switch        0.055  0.055  0.046
-pfd                 0.032  0.025  0.042
-charge_pump         0.030  0.022  0.039
+charge_pump         0.033  0.025  0.045
 duty_corrector      0.018  0.016  0.022
 tspc_div2           0.004  0.003  0.004
 prog_counter        0.003  0.003  0.004
 ref_buffer          0.000  0.000  0.000
-total               2.662  2.386  3.339
+total               2.966  2.617  3.708
 =================== ====== ====== ======
 
 The ring's current is set by the jitter budget (section 5). pbias_gen draws the next largest share, because its replica half cell, one mc_inverter held at VDD/2, conducts its legs' current at all times. The controller is not in the transistor netlist, and its power is not included.
@@ -294,75 +294,78 @@ The logic bench (benches/logic.py) compiles the controller with the real-number 
 8. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit 743b38a, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone). The margin is the distance to the limit at the worst corner, positive where the row is met, in the row's unit.
+The figures below come from the clean-clone CI run of commit 38419b8, one sign-off run of every bench at tt, ss and ff (HOME empty, in a fresh clone). The margin is the distance to the limit at the worst corner, positive where the row is met, in the row's unit.
 
 ========================== ================= ======== ======== ========= ========= ===========================
 Row                        Limit             tt       ss       ff        Margin    Source, bench
 ========================== ================= ======== ======== ========= ========= ===========================
-range_low (fmin)           at most 3.0 GHz   1.72 GHz 1.49 GHz 1.91 GHz  1.09 ff   transistors, vco
-range_high (fmax)          at least 4.5 GHz  5.81 GHz 4.96 GHz 6.49 GHz  0.46 ss   transistors, vco
-band_overlap               at least 10 %     63.0 %   55.8 %   66.6 %    45.8 ss   transistors, vco
+range_low (fmin)           at most 3.0 GHz   1.73 GHz 1.48 GHz 1.93 GHz  1.07 ff   transistors, vco
+range_high (fmax)          at least 4.5 GHz  5.83 GHz 4.93 GHz 6.53 GHz  0.43 ss   transistors, vco
+band_overlap               at least 10 %     62.8 %   56.1 %   66.3 %    46.1 ss   transistors, vco
 pbias_phase_margin         at least 45 deg   87.7 deg 88.7 deg 86.0 deg  41.0 ff   transistors, pbias
-jitter                     at most 4 ps      1.51 ps  1.79 ps  1.25 ps   2.21 ss   model, model
-bandwidth_low              at least 5 MHz    8.17 MHz 6.61 MHz 10.34 MHz 1.61 ss   model, model
-bandwidth_high             at most 15 MHz    8.58 MHz 8.20 MHz 11.65 MHz 3.35 ff   model, model
-peaking                    at most 2 dB      0.77 dB  0.76 dB  1.05 dB   0.95 ff   model, model
-cold_start                 at most 2 us      1.52 us  1.40 us  1.52 us   0.48 tt   model and RTL, model
-lost_reference             at most 8 periods 6.73     6.57     6.94      1.06 ff   model and RTL, model
+jitter                     at most 4 ps      1.50 ps  1.78 ps  1.32 ps   2.22 ss   model, model
+bandwidth_low              at least 5 MHz    8.43 MHz 6.77 MHz 9.97 MHz  1.77 ss   model, model
+bandwidth_high             at most 15 MHz    8.73 MHz 8.24 MHz 11.51 MHz 3.49 ff   model, model
+peaking                    at most 2 dB      0.76 dB  0.81 dB  1.07 dB   0.93 ff   model, model
+cold_start                 at most 2 us      1.52 us  1.65 us  1.52 us   0.35 ss   model and RTL, model
+lost_reference             at most 8 periods 6.70     6.58     6.84      1.16 ff   model and RTL, model
 logic_bench                no failed check   0        \-       \-        0         RTL, logic
 logic_reset                no unknown        0        \-       \-        0         RTL, logic
 flow_violations            none              0        \-       \-        0         layout, flow
 flow_setup                 at least 0 ns     0.702 ns \-       \-        0.702     layout, flow
 flow_hold                  at least 0 ns     0.020 ns \-       \-        0.020     layout, flow
 lock_typical, lock_corners locked (1)        1        1        1         0         transistors, loop
-static_phase_error         at most 25 ps     3.59 ps  4.96 ps  0.56 ps   20.0 ss   transistors, loop
-model_agreement            at most 20 %      5.08 %   4.89 %   0.86 %    14.9 tt   model and transistors, loop
-power                      at most 20 mW     2.66 mW  \-       \-        17.3 tt   transistors, loop
-duty_low                   at least 48.5 %   49.59 %  49.64 %  49.58 %   1.08 ff   transistors, duty
-duty_high                  at most 51.5 %    50.64 %  50.68 %  50.65 %   0.82 ss   transistors, duty
+static_phase_error         at most 25 ps     3.80 ps  5.62 ps  2.36 ps   19.4 ss   transistors, loop
+model_agreement            at most 20 %      5.23 %   6.08 %   2.44 %    13.9 ss   model and transistors, loop
+power                      at most 20 mW     2.97 mW  \-       \-        17.0 tt   transistors, loop
+duty_low                   at least 48.5 %   49.59 %  49.63 %  49.58 %   1.08 ff   transistors, duty
+duty_high                  at most 51.5 %    50.64 %  50.68 %  50.68 %   0.82 ss   transistors, duty
 mismatch_sigma             at least 15 mV    15 mV    15 mV    15 mV     0         duty
 mismatch_seeds             at least 20       20       20       20        0         duty
 switch_pulse               at least 45 %     48.29 %  47.64 %  48.55 %   2.64 ss   transistors, switch
-reference_spur (stretch)   at least 35 dB    54.7 dB  69.8 dB  61.7 dB   19.7 tt   transistors, loop
-supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   179 ps    -160 tt   transistors, ripple (unmet)
+reference_spur (stretch)   at least 35 dB    55.4 dB  68.4 dB  64.0 dB   20.4 tt   transistors, loop
+supply_ripple (stretch)    at most 20 ps     180 ps   166 ps   186 ps    -166 ff   transistors, ripple (unmet)
 ========================== ================= ======== ======== ========= ========= ===========================
 
-The flow rows come from the routed controller, timed at the flow's slow and fast corners (section 10), and the sign-off run reports them under tt. The loop bench also prints the power at ss and ff, 2.39 and 3.34 mW, although the row holds at tt only.
+The flow rows come from the routed controller, timed at the flow's slow and fast corners (section 10), and the sign-off run reports them under tt. The loop bench also prints the power at ss and ff, 2.62 and 3.71 mW, although the row holds at tt only.
 
-The project's own rows for the duty corrector, the detector's on-time and the clock switch are listed below, from the same run.
+The project's own rows for the duty corrector, the detector's on-time, the clock switch and the filter are listed below, from the same run.
 
-====================== ================ ======== ======== ======== ======
-Row                    Limit            tt       ss       ff       Bench
-====================== ================ ======== ======== ======== ======
-corrector_phase_margin at least 45 deg  72.0 deg 77.0 deg 67.7 deg model
-corrector_stopped_gain at most 0.01     2e-26    5e-18    1e-32    model
-corrector_jitter       at most 0.3 ps   0.086 ps 0.084 ps 0.079 ps model
-duty_drift             at most 0.1 %    0.041 %  0.035 %  0.053 %  duty
-duty_clamp_swing       at least 90 %    101.8 %  101.3 %  102.0 %  duty
-duty_clamp_count       at most 0        0        0        0        duty
-duty_stopped_edges     at most 0        0        0        0        duty
-duty_stopped_rail      at most 7 mV     0.001 mV 0.060 mV 0.000 mV duty
-pfd_on_time_low        at least 30 ps   31.50 ps 37.15 ps 30.49 ps model
-pfd_on_time_high       at most 40 ps    33.96 ps 37.98 ps 32.56 ps model
-switch_timeout         at most 8 cycles 6.11     6.38     6.06     switch
-====================== ================ ======== ======== ======== ======
+====================== ================ ======== ======== ========= ======
+Row                    Limit            tt       ss       ff        Bench
+====================== ================ ======== ======== ========= ======
+corrector_phase_margin at least 45 deg  72.0 deg 77.0 deg 67.2 deg  model
+corrector_stopped_gain at most 0.01     2e-26    5e-18    1e-32     model
+corrector_jitter       at most 0.3 ps   0.086 ps 0.084 ps 0.084 ps  model
+duty_drift             at most 0.1 %    0.038 %  0.034 %  0.081 %   duty
+duty_clamp_swing       at least 90 %    101.7 %  101.2 %  102.1 %   duty
+duty_clamp_count       at most 0        0        0        0         duty
+duty_stopped_edges     at most 0        0        0        0         duty
+duty_stopped_rail      at most 7 mV     0.001 mV 0.060 mV 0.000 mV  duty
+pfd_on_time_low        at least 30 ps   31.41 ps 37.84 ps 31.28 ps  model
+pfd_on_time_high       at most 40 ps    34.26 ps 39.18 ps 33.02 ps  model
+switch_timeout         at most 8 cycles 6.11     6.38     6.06      switch
+filter_bandwidth_low   at least 5 MHz   8.57 MHz 6.07 MHz 10.06 MHz filter
+filter_bandwidth_high  at most 15 MHz   8.81 MHz 8.08 MHz 13.42 MHz filter
+filter_peaking         at most 2 dB     0.74 dB  0.90 dB  0.89 dB   filter
+====================== ================ ======== ======== ========= ======
 
 The jitter is integrated from 10 kHz to 100 MHz at 4.0 GHz (N = 16), with the reference floor assumed at -150 dBc/Hz. Its shares by source, each the rms jitter of that source alone, are in the table below (the same run).
 
 ========= ======= ======= =======
 Source    tt (ps) ss (ps) ff (ps)
 ========= ======= ======= =======
-ring      1.15    1.36    0.94
-resistor  0.74    0.93    0.66
-pbias_gen 0.52    0.55    0.35
-nfix      0.26    0.26    0.23
-pump      0.21    0.25    0.22
-vmid      0.15    0.19    0.08
-reference 0.10    0.09    0.12
+ring      1.14    1.36    1.01
+resistor  0.74    0.93    0.61
+pbias_gen 0.51    0.55    0.47
+nfix      0.24    0.23    0.25
+pump      0.19    0.22    0.18
+vmid      0.15    0.19    0.12
+reference 0.10    0.09    0.11
 corrector 0.09    0.08    0.08
 ========= ======= ======= =======
 
-The model's inputs at N = 16, from the same model bench runs, are listed below.
+The model's inputs at N = 16 are listed below from the model bench runs of the clean-clone CI run of commit 743b38a, before the references were built from units. They were not tabulated again.
 
 ============================ ===== ===== =====
 Input at N = 16              tt    ss    ff
@@ -436,27 +439,27 @@ static phase error, worst (ps)  5.38         4.46         6.21
 worst seed                      120          120          120
 =============================== ============ ============ ============
 
-The pump bench's table above is that of the references before they were built from units. The mismatch bench now gives the figures under mismatch. It offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 named seeds (101 to 120) at 15 mV sigma. Each seed's pump current at the lock code and the current of one nominal ring leg unit on nfix come from an operating point with out at vmid. One transient of the detector and pump, with out held at vmid and the bias held at the seed's own levels, gives the net charge of a reference cycle at zero phase error, referred to picoseconds at the nominal Icp, the UP and DN on-times, and whether DN is released after a feedback pulse 600 ps ahead of the reference. The top band at 0.5 V runs at the seed of lowest fixed current and the bottom band at 0.2 V at the seed of highest, with every device of bias, pbias_gen and the ring offset. The model's bandwidth and peaking at every N come from the pump currents of the seeds of lowest and highest Icp, with the lock points and replica dynamics of the corner's loop table (tb/tables, model bench at commit 38e8475). The table gives the figures of signoff sim of the mismatch bench on the tree of commit ba5e985, at ff with the bench as released and at tt and ss with its earlier order of starts for the detector deck (failure notes, 12.2).
+The pump bench's table above is that of the references before they were built from units. The mismatch bench now gives the figures under mismatch. It offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 named seeds (101 to 120) at 15 mV sigma. Each seed's pump current at the lock code and the current of one nominal ring leg unit on nfix come from an operating point with out at vmid. One transient of the detector and pump, with out held at vmid and the bias held at the seed's own levels, gives the net charge of a reference cycle at zero phase error, referred to picoseconds at the nominal Icp, the UP and DN on-times, and whether DN is released after a feedback pulse 600 ps ahead of the reference. The top band at 0.5 V runs at the seed of lowest fixed current and the bottom band at 0.2 V at the seed of highest, with every device of bias, pbias_gen and the ring offset. The model's bandwidth and peaking at every N come from the pump currents of the seeds of lowest and highest Icp, with the lock points and replica dynamics of the corner's loop table (tb/tables, model bench at commit 38e8475). The table gives the figures of the clean-clone CI run of commit 38419b8.
 
 =============================== ============ ============ ============ ==========
 Mismatch bench                  tt           ss           ff           Limit
 =============================== ============ ============ ============ ==========
-Icp sigma, code 14 (%)          4.83         3.85         5.67         3 (unmet)
-Icp worst seed (%)              +10.4 (116)  +8.5 (116)   +12.0 (116)
+Icp sigma, code 14 (%)          4.43         3.62         5.12         3 (unmet)
+Icp worst seed (%)              -11.3 (113)  -9.5 (113)   -12.7 (113)
 fixed current sigma (%)         2.17         2.00         2.27         3
-fixed current worst seed (%)    -5.3 (110)   -4.3 (102)   -6.0 (110)
-on-time over seeds (ps)         28.93-35.46  33.36-39.34  27.97-37.49  30 to 40
+fixed current worst seed (%)    -5.3 (110)   -4.2 (102)   -6.0 (110)
+on-time over seeds (ps)         29.58-33.49  34.29-38.96  29.40-33.73  30 to 40
 DN held after early feedback    0            0            0            0
-pump charge sigma (ps)          3.01         3.78         3.39
-pump charge worst (ps)          9.76 (116)   15.58 (105)  8.14 (105)   25
-top band at 0.5 V (GHz)         4.450 (110)  4.474 (102)  5.015 (110)  4.5
-bottom band at 0.2 V (GHz)      1.857 (114)  1.564 (114)  2.071 (114)  3.0
-bandwidth, extreme seeds (MHz)  7.70-9.76    5.55-8.82    8.96-15.10   5 to 15
-peaking, extreme seeds (dB)     0.80         0.96         0.98         2
-bench CPU (core-minutes)        13.9         12.9         15.0
+pump charge sigma (ps)          3.03         4.07         3.27
+pump charge worst (ps)          10.40 (105)  16.23 (105)  8.76 (105)   25
+top band at 0.5 V (GHz)         4.450 (110)  4.474 (102)  5.014 (110)  4.5
+bottom band at 0.2 V (GHz)      1.857 (114)  1.563 (114)  2.071 (114)  3.0
+bandwidth, extreme seeds (MHz)  7.55-9.56    5.44-8.67    8.81-14.74   5 to 15
+peaking, extreme seeds (dB)     0.81         0.97         0.99         2
+bench CPU (core-minutes)        13.3         10.2         15.0
 =============================== ============ ============ ============ ==========
 
-The fixed current, the DN release, the pump's charge, the bottom band and the peaking hold at every seed. The pump current's sigma is above 3 %, because the pump's own 18 UP and 24 DN unit stacks give 3.99 % at tt by themselves, and with it the bandwidth at ff reaches 15.10 MHz at seed 116 (failure notes, 12.8). The on-time over the seeds falls below 30 ps at tt and ff (failure notes, 12.5). The top band at the seed of lowest fixed current falls short of 4.5 GHz at tt and ss, through the offsets of pbias_gen's input pair and mirrors and of the ring rather than the fixed current (failure notes, 12.10). These rows stand on signoff/pending. The bench took 41.8 core-minutes over the three corners, against the 15 of its budget, because the offset units of bias, pump and detector cannot be joined (failure notes, 12.7). The whole loop at ss with the worst seed on every device (make worst-seed) has not been run with these references (failure notes, 12.9).
+The fixed current, the DN release, the pump's charge, the bottom band, the bandwidth and the peaking hold at every seed. The pump current's sigma is above 3 % at every corner, after the DAC's source and DN reference were rebuilt from twice as many one-fin units, because the pump's own 18 UP and 24 DN unit stacks give about 4 % by themselves (failure notes, 12.8 and 12.13). The on-time over the seeds falls below 30 ps at tt and ff, by 0.4 and 0.6 ps, after the ramp's mirrors were degenerated (failure notes, 12.5 and 12.14). The top band at the seed of lowest fixed current falls short of 4.5 GHz at tt and ss, through the offsets of pbias_gen's input pair and mirrors and of the ring. A pbias_gen with these built from units met it, but stopped the vco and duty benches in their operating points and was put back (failure notes, 12.10 and 12.15). These three rows stand on signoff/pending with two recorded attempts each. The bench took 38.5 core-minutes over the three corners, against the 15 of its budget, because the offset units of bias, pump and detector cannot be joined (failure notes, 12.1 and 12.7). The detector deck of some seeds has no operating point from its first start, and the bench tries four starts and then out held 0.5 mV either side of vmid, printing which one ran (failure notes, 12.2). The whole loop at ss with seed 105, the worst for the pump's charge, on every device of the five blocks (a study run of the loop bench as make worst-seed starts it, whose closed run was finished by hand after its operating point failed, references of commit 16b7b1b), locked and gave 8.3 ps at 576 ns, still rising, which the bench's fit carries to 11.9 ps. No settled figure is recorded, because 1200 ns would take about four hours of one core (failure notes, 12.16).
 
 The switch bench on commit 129f446, the ripple bench on commit 891d6f7, and the divider bench run by signoff sim on the circuits of commit 2db5f99 (three counted periods a case at tt, six at ss and ff), give the figures below. The switch's timeout is a charge-sharing counter, so it clears a stopped PLL side after the range shown, not after exactly 8 reference cycles. The controller holds its settings for 16 cycles while the switch hands over, which covers it.
 
@@ -472,27 +475,29 @@ divider count errors            0            0            0
 divider exact up to (GHz)       11.75        11.75        11.75
 =============================== ============ ============ ============
 
-Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 9cb01bf, in minutes of one core, and the faults of the same run, which rerun the logic, switch, model and flow benches at every corner they have. Every row figure of that run equals the run of commit 743b38a, and 9cb01bf differs from it only in the flow script's thread waits and its check of unconstrained endpoints.
+Every bench prints its own CPU (bench_cpu_min, simulators included). The table lists what each printed in the clean-clone CI run of commit 38419b8, in minutes of one core, and the faults of the same run, which rerun the logic, switch, filter and flow benches at every corner they have.
 
 =========================== ===== ===== ===== =====
 Bench or fault (CPU min)    tt    ss    ff    sum
 =========================== ===== ===== ===== =====
-loop                        14.80 15.03 17.89 47.7
-model                       8.86  6.88  9.02  24.8
-duty                        6.33  8.91  6.60  21.8
-switch                      1.99  2.11  1.92  6.0
-vco                         4.11  2.48  3.31  9.9
-ripple                      1.64  1.49  2.67  5.8
-pbias                       2.63  0.76  1.25  4.6
-logic                       1.64  \-    \-    1.6
-flow                        6.33  \-    \-    6.3
-logic fault                 1.49  \-    \-    1.5
-switch fault                1.87  1.87  1.82  5.6
-model fault                 8.94  6.85  8.68  24.5
-flow fault                  5.95  \-    \-    6.0
+loop                        21.16 19.70 25.92 66.8
+model                       11.59 8.92  11.28 31.8
+duty                        8.04  11.78 8.39  28.2
+mismatch                    13.32 10.25 15.03 38.6
+switch                      2.41  2.57  2.49  7.5
+vco                         5.26  3.34  4.24  12.8
+ripple                      2.30  1.97  3.55  7.8
+pbias                       3.00  1.11  2.05  6.2
+filter                      0.02  0.02  0.02  0.1
+logic                       2.09  \-    \-    2.1
+flow                        7.93  \-    \-    7.9
+logic fault                 2.50  \-    \-    2.5
+switch fault                3.23  3.29  2.52  9.0
+filter fault                0.02  0.03  0.02  0.1
+flow fault                  9.72  \-    \-    9.7
 =========================== ===== ===== ===== =====
 
-The benches and faults took 166.1 core-minutes against the 170 of the plan's budget, which has 15 more for the seeded mismatch bench that is not built yet. Against their own budgets the loop (47.7 against 48), switch and its fault (11.6 against 12), vco (9.9 against 10), duty (21.8 against 23), ripple (5.8 against 6), logic and its fault (3.1 against 4) and the flow and its fault (12.3 against 16) are within. The model bench (24.8 against 24), pbias (4.6 against 4) and the model fault (24.5 against 6, because it still reruns the whole model bench) are over. In the run of commit 743b38a, before the flow's threads slept while they waited, the flow and its fault took 19.2 (failure notes, 11.2). The whole CI run, from clone to its last line, took 34 minutes on eight cores, against the 30 aimed at, 1093 s of it for the benches and 941 s for the faults.
+The benches and faults took 231.1 core-minutes, against the 185 of the plan's budget with the mismatch bench's 15 and against 200 at most. Every bench but the flow, the filter and the logic took more than in the run of commit 9cb01bf (166.1 in all): the loop 66.8 against 47.7, the model 31.8 against 24.8 and the duty bench 28.2 against 21.8. The mismatch bench took 38.6 against its 15. The same mismatch bench read 10.95 core-minutes at tt in a signoff sim alongside four other simulations, against 13.32 here alongside seven, so part of the rise comes with the machine's load, which was not measured further. The filter's planted fault (C1 written 4 pF) now runs in the filter bench, which fits the netlisted filter and takes about a second a corner, where it reran the whole model bench before (24.5 core-minutes in the run of commit 9cb01bf). The whole CI run, from clone to its last line, took 41 minutes on eight cores, against the 30 aimed at, 2107 s of it for the benches and 358 s for the faults.
 
 The following cuts were made, none of which removes a row, a corner or a case that covers a review finding:
 

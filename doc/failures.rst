@@ -455,7 +455,7 @@ The notes below were met while the loop was brought back to lock at tt and the d
    The seed spread of the on-time was 1.50, 1.39 and 2.36 ps sigma at tt, ss and ff, most of it in the ramp legs (two slvt units gave 21 % at tt and 39 % at ff) and the mirror input. The mirror input, its feed and the legs now sit on ideal resistors to vdd with 50 mV of degeneration (550 ohm, 550 ohm and 5.3 kohm), which carry no offset, and the legs are 2 lvt and 36 rvt units, because degeneration flattened the fall of on-time with temperature that holds the crossings. Sigma fell to 1.05 ps at tt, and the bench at tt gives 29.65 to 33.48 ps, against 28.92 to 35.42 ps, still 0.35 ps under 30 ps because the nominal moved down 0.45 ps (mismatch bench at tt, signoff sim on the tree of commit 16b7b1b with the new detector). The crossings of the model bench's on-time deck give 31.28 to 39.18 ps (scratch runs). Degeneration of all three groups with the legs unchanged gave a span of 27.8 to 40.5 ps, because on-time then rose with temperature. A reference or capacitor of other flavours left ss about 6 ps above ff at the same temperature, and every-leg lvt held that gap to 2.2 ps but took ff at 125 C to 29.39 ps. A window of 10 ps over the seeds and corners needs about 1 ps sigma with the ss and ff centres within 5 ps, and the sense NMOS is now the largest share.
 
 12.15 Top band at a seed, second attempt
-   pbias_gen's input pair is now 24 stacks a side, its slow load mirror 12 one-fin stacks a side and its wide-mirror switches 48 units each. With the pair and mirror unit-built, the operating point of seed 102 at ss fell at pbias = 0.098 V, the latched state of 12.6: a sweep of pbias through a 1 GH inductor found stable roots at 0.098 and 0.438 V with an unstable one at 0.187 V, because below about 0.19 V the slow tail outgrows the mirror. An 18-fin rvt limiter with its gate on vmid caps the slow tail near 26 uA, against about 5 uA in operation, and the sweep then had the working root alone at tt and ss (at ff the sweep did not converge). With the limiter, seed 110 at ss still gave 3.53 GHz with the replica 34 mV under vmid. The two 2400-fin switches, off in slow mode, leaked into pbias at 125 C. Built as units they left +3 mV. The replica's own offsets moved pbias 10 mV more, so a second replica cell now runs beside the first, at about 0.75 mW. The vco bench at ff then lost one tuning level's operating point, with the limiter at 18 fins and again at 36, and a 1 Mohm resistor across the 36-fin limiter brought it back. The top band at 0.5 V at the bench's seed is now 5.82 GHz at tt (seed 110, was 4.450) and 4.90 GHz at ss (seed 102, was 4.474), and no seed landed in the latched state. The figures over 20 seeds come from scratch band-edge runs with the 18-fin limiter and no resistor, and the mismatch bench at tt on the final block (tree of commit 16b7b1b with the new pbias_gen) repeats seed 110 within 0.1 MHz. Over all 20 seeds at ss, seeds 113, 101 and 112 still give 4.414, 4.432 and 4.493 GHz, which the replica's and the ring's own mc_inverter offsets now set. With this pbias_gen the clean-clone CI run of commit 89b3dca stopped in the vco bench at ff, where one tuning level of band 1 had no operating point, and in the duty bench at ss and ff, where seeded operating points of the buffer's bias failed (seeds 109 and 118). It also doubled pbias_gen's power (1.53 mW at tt in a loop bench run). There was no time for a further CI run with the operating points mended, so pbias_gen was put back as it was at commit 16b7b1b, and the rework is kept for the next attempt.
+   pbias_gen's input pair is now 24 stacks a side, its slow load mirror 12 one-fin stacks a side and its wide-mirror switches 48 units each. With the pair and mirror unit-built, the operating point of seed 102 at ss fell at pbias = 0.098 V, the latched state of 12.6: a sweep of pbias through a 1 GH inductor found stable roots at 0.098 and 0.438 V with an unstable one at 0.187 V, because below about 0.19 V the slow tail outgrows the mirror. An 18-fin rvt limiter with its gate on vmid caps the slow tail near 26 uA, against about 5 uA in operation, and the sweep then had the working root alone at tt and ss (at ff the sweep did not converge). With the limiter, seed 110 at ss still gave 3.53 GHz with the replica 34 mV under vmid. The two 2400-fin switches, off in slow mode, leaked into pbias at 125 C. Built as units they left +3 mV. The replica's own offsets moved pbias 10 mV more, so a second replica cell now runs beside the first, at about 0.75 mW. The vco bench at ff then lost one tuning level's operating point, with the limiter at 18 fins and again at 36, and a 1 Mohm resistor across the 36-fin limiter brought it back. The top band at 0.5 V at the bench's seed is now 5.82 GHz at tt (seed 110, was 4.450) and 4.90 GHz at ss (seed 102, was 4.474), and no seed landed in the latched state. The figures over 20 seeds come from scratch band-edge runs with the 18-fin limiter and no resistor, and the mismatch bench at tt on the final block (tree of commit 16b7b1b with the new pbias_gen) repeats seed 110 within 0.1 MHz. Over all 20 seeds at ss, seeds 113, 101 and 112 still give 4.414, 4.432 and 4.493 GHz, which the replica's and the ring's own mc_inverter offsets now set. With this pbias_gen the clean-clone CI run of commit 89b3dca stopped in the vco bench at ff, where one tuning level of band 1 had no operating point, and in the duty bench at ss and ff, where seeded operating points of the buffer's bias failed (seeds 109 and 118). It also doubled pbias_gen's power (1.53 mW at tt in a loop bench run). There was no time for a further CI run with the operating points mended, so pbias_gen was put back as it was at commit 16b7b1b. The rework stays in the history at commit 89b3dca for the next attempt.
 
 12.16 Worst seed in the whole loop with the unit-built references
    The loop bench at ss with seed 105, the worst for the pump's charge at ss, on every device of bias, charge_pump, pfd, pbias_gen and the ring (JUNRAIL_SEED_BLOCKS, a 600 ns closed run, signoff sim on the tree of commit 16b7b1b) found its pre-runs at 4.0 GHz with nbias at 0.2813 V in band 7, against 0.2929 V nominal, and the seeded pump's charge of -0.2271 fC a cycle gives 10.3 ps in the model. The closed run then had no operating point: gmin and source stepping failed with NaN on the detector's ramp nodes and a singular matrix at a device's thermal node. The same deck with nbias and the filter's zero started 0.5 mV higher solved, and the bench now tries half a millivolt either side, as its pre-runs do. That deck, run by hand for 600 ns (7638 s of one core on a loaded machine), locked. Its phase error in windows of eight reference cycles was 6.1 ps at 384 ns, 7.8 ps at 512 ns and 8.3 ps at 576 ns, still rising 0.2 to 0.3 ps a window, and the bench's fit from 60 ns on gives 11.9 ps with a 224 ns time constant and 2.5 ps still to come. The figure is not settled, and 1200 ns would take about four hours of one core. The run used the references before this round's bias, detector and pbias_gen changes.

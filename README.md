@@ -20,54 +20,54 @@ Junrail is a 4.0 GHz integer-N charge-pump PLL for system-on-chip clocking, on t
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 743b38a, which the datasheet (doc/datasheet.rst, section 8) names with every figure. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, the logic rows from the controller's testbench, and the flow rows from the controller routed by the stock OpenROAD flow and timed at its slow and fast corners. The margin is the distance to the limit at the worst corner, positive where the row is met. Rows not met are listed in signoff/pending.
+The figures below come from the clean-clone CI run of commit 38419b8, which the datasheet (doc/datasheet.rst, section 8) names with every figure. Range, phase margin, lock, phase error, power, duty, switch, spur and ripple figures are from transistors in ngspice. Jitter, bandwidth and peaking are from the phase-domain model, fed with that run's transistor measurements, with the reference floor assumed at -150 dBc/Hz. Cold start and lost reference come from the real-number loop around the controller RTL with the same run's measurements, the logic rows from the controller's testbench, and the flow rows from the controller routed by the stock OpenROAD flow and timed at its slow and fast corners. The margin is the distance to the limit at the worst corner, positive where the row is met. Rows not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Margin | Source, bench |
 |---|---|---|---|---|---|---|
-| range_low (fmin) | at most 3.0 GHz | 1.72 GHz | 1.49 GHz | 1.91 GHz | 1.09 ff | transistors, vco |
-| range_high (fmax) | at least 4.5 GHz | 5.81 GHz | 4.96 GHz | 6.49 GHz | 0.46 ss | transistors, vco |
-| band_overlap | at least 10 % | 63.0 % | 55.8 % | 66.6 % | 45.8 ss | transistors, vco |
+| range_low (fmin) | at most 3.0 GHz | 1.73 GHz | 1.48 GHz | 1.93 GHz | 1.07 ff | transistors, vco |
+| range_high (fmax) | at least 4.5 GHz | 5.83 GHz | 4.93 GHz | 6.53 GHz | 0.43 ss | transistors, vco |
+| band_overlap | at least 10 % | 62.8 % | 56.1 % | 66.3 % | 46.1 ss | transistors, vco |
 | pbias_phase_margin | at least 45 deg | 87.7 deg | 88.7 deg | 86.0 deg | 41.0 ff | transistors, pbias |
-| jitter | at most 4 ps | 1.51 ps | 1.79 ps | 1.25 ps | 2.21 ss | model, model |
-| bandwidth_low | at least 5 MHz | 8.17 MHz | 6.61 MHz | 10.34 MHz | 1.61 ss | model, model |
-| bandwidth_high | at most 15 MHz | 8.58 MHz | 8.20 MHz | 11.65 MHz | 3.35 ff | model, model |
-| peaking | at most 2 dB | 0.77 dB | 0.76 dB | 1.05 dB | 0.95 ff | model, model |
-| cold_start | at most 2 us | 1.52 us | 1.40 us | 1.52 us | 0.48 tt | model and RTL, model |
-| lost_reference | at most 8 periods | 6.73 | 6.57 | 6.94 | 1.06 ff | model and RTL, model |
+| jitter | at most 4 ps | 1.50 ps | 1.78 ps | 1.32 ps | 2.22 ss | model, model |
+| bandwidth_low | at least 5 MHz | 8.43 MHz | 6.77 MHz | 9.97 MHz | 1.77 ss | model, model |
+| bandwidth_high | at most 15 MHz | 8.73 MHz | 8.24 MHz | 11.51 MHz | 3.49 ff | model, model |
+| peaking | at most 2 dB | 0.76 dB | 0.81 dB | 1.07 dB | 0.93 ff | model, model |
+| cold_start | at most 2 us | 1.52 us | 1.65 us | 1.52 us | 0.35 ss | model and RTL, model |
+| lost_reference | at most 8 periods | 6.70 | 6.58 | 6.84 | 1.16 ff | model and RTL, model |
 | logic_bench | no failed check | 0 | - | - | 0 | RTL, logic |
 | logic_reset | no unknown | 0 | - | - | 0 | RTL, logic |
 | flow_violations | none | 0 | - | - | 0 | layout, flow |
 | flow_setup | at least 0 ns | 0.702 ns | - | - | 0.702 | layout, flow |
 | flow_hold | at least 0 ns | 0.020 ns | - | - | 0.020 | layout, flow |
 | lock_typical, lock_corners | locked (1) | 1 | 1 | 1 | 0 | transistors, loop |
-| static_phase_error | at most 25 ps | 3.59 ps | 4.96 ps | 0.56 ps | 20.0 ss | transistors, loop |
-| model_agreement | at most 20 % | 5.08 % | 4.89 % | 0.86 % | 14.9 tt | model and transistors, loop |
-| power | at most 20 mW | 2.66 mW | - | - | 17.3 tt | transistors, loop |
-| duty_low | at least 48.5 % | 49.59 % | 49.64 % | 49.58 % | 1.08 ff | transistors, duty |
-| duty_high | at most 51.5 % | 50.64 % | 50.68 % | 50.65 % | 0.82 ss | transistors, duty |
+| static_phase_error | at most 25 ps | 3.80 ps | 5.62 ps | 2.36 ps | 19.4 ss | transistors, loop |
+| model_agreement | at most 20 % | 5.23 % | 6.08 % | 2.44 % | 13.9 ss | model and transistors, loop |
+| power | at most 20 mW | 2.97 mW | - | - | 17.0 tt | transistors, loop |
+| duty_low | at least 48.5 % | 49.59 % | 49.63 % | 49.58 % | 1.08 ff | transistors, duty |
+| duty_high | at most 51.5 % | 50.64 % | 50.68 % | 50.68 % | 0.82 ss | transistors, duty |
 | mismatch_sigma | at least 15 mV | 15 mV | 15 mV | 15 mV | 0 | duty |
 | mismatch_seeds | at least 20 | 20 | 20 | 20 | 0 | duty |
 | switch_pulse | at least 45 % | 48.29 % | 47.64 % | 48.55 % | 2.64 ss | transistors, switch |
-| reference_spur (stretch) | at least 35 dB | 54.7 dB | 69.8 dB | 61.7 dB | 19.7 tt | transistors, loop |
-| supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 179 ps | -160 tt | transistors, ripple (unmet) |
+| reference_spur (stretch) | at least 35 dB | 55.4 dB | 68.4 dB | 64.0 dB | 20.4 tt | transistors, loop |
+| supply_ripple (stretch) | at most 20 ps | 180 ps | 166 ps | 186 ps | -166 ff | transistors, ripple (unmet) |
 
-The rows of the project's own configuration under mismatch come from the mismatch bench, which offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 seeds (signoff sim on the tree of commit ba5e985, datasheet, section 8).
+The rows of the project's own configuration under mismatch come from the mismatch bench, which offsets every device of bias, charge_pump, pfd, pbias_gen and the ring over the 20 seeds (clean-clone CI run of commit 38419b8, datasheet, section 8).
 
 | Row | Limit | tt | ss | ff | Margin | Source, bench |
 |---|---|---|---|---|---|---|
-| seed_icp_sigma | at most 3 % | 4.83 % | 3.85 % | 5.67 % | -2.67 ff | transistors, mismatch (unmet) |
+| seed_icp_sigma | at most 3 % | 4.43 % | 3.62 % | 5.12 % | -2.12 ff | transistors, mismatch (unmet) |
 | seed_fixed_sigma | at most 3 % | 2.17 % | 2.00 % | 2.27 % | 0.73 ff | transistors, mismatch |
-| seed_on_time_low | at least 30 ps | 28.93 ps | 33.36 ps | 27.97 ps | -2.03 ff | transistors, mismatch (unmet) |
-| seed_on_time_high | at most 40 ps | 35.46 ps | 39.34 ps | 37.49 ps | 0.66 ss | transistors, mismatch |
+| seed_on_time_low | at least 30 ps | 29.58 ps | 34.29 ps | 29.40 ps | -0.60 ff | transistors, mismatch (unmet) |
+| seed_on_time_high | at most 40 ps | 33.49 ps | 38.96 ps | 33.73 ps | 1.04 ss | transistors, mismatch |
 | seed_dn_release | no seed holds DN | 0 | 0 | 0 | 0 | transistors, mismatch |
-| seed_pump_charge | at most 25 ps | 9.76 ps | 15.58 ps | 8.14 ps | 9.42 ss | transistors, mismatch |
-| seed_range_high | at least 4.5 GHz | 4.450 GHz | 4.474 GHz | 5.015 GHz | -0.050 tt | transistors, mismatch (unmet) |
-| seed_range_low | at most 3.0 GHz | 1.857 GHz | 1.564 GHz | 2.071 GHz | 0.929 ff | transistors, mismatch |
-| seed_bandwidth_low | at least 5 MHz | 7.70 MHz | 5.55 MHz | 8.96 MHz | 0.55 ss | model, mismatch |
-| seed_bandwidth_high | at most 15 MHz | 9.76 MHz | 8.82 MHz | 15.10 MHz | -0.10 ff | model, mismatch (unmet) |
-| seed_peaking | at most 2 dB | 0.80 dB | 0.96 dB | 0.98 dB | 1.02 ff | model, mismatch |
+| seed_pump_charge | at most 25 ps | 10.40 ps | 16.23 ps | 8.76 ps | 8.77 ss | transistors, mismatch |
+| seed_range_high | at least 4.5 GHz | 4.450 GHz | 4.474 GHz | 5.014 GHz | -0.050 tt | transistors, mismatch (unmet) |
+| seed_range_low | at most 3.0 GHz | 1.857 GHz | 1.563 GHz | 2.071 GHz | 0.929 ff | transistors, mismatch |
+| seed_bandwidth_low | at least 5 MHz | 7.55 MHz | 5.44 MHz | 8.81 MHz | 0.44 ss | model, mismatch |
+| seed_bandwidth_high | at most 15 MHz | 9.56 MHz | 8.67 MHz | 14.74 MHz | 0.26 ff | model, mismatch |
+| seed_peaking | at most 2 dB | 0.81 dB | 0.97 dB | 0.99 dB | 1.01 ff | model, mismatch |
 
-The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults took 166.1 core-minutes and 34 minutes on eight cores in the clean-clone CI run of commit 9cb01bf, against the 170 core-minutes and 30 minutes aimed at (datasheet, section 8). The loop bench also gives the power of every block from the locked run (datasheet, section 3), and the controller routes to a 22.75 um square with no violation and 0.70 ns of setup and 0.020 ns of hold slack (datasheet, section 10). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
+The duty corrector holds every one of the 20 mismatch seeds at 3.0, 4.0 and 4.5 GHz within 49.58 to 50.68 %, against 45.3 to 57.6 % without it, and its own offset (0.27 % sigma) is nearly all of what is left. Its loop has a unity-gain frequency of 6.1, 3.3 and 10.5 MHz with 72, 77 and 68 deg of phase margin at tt, ss and ff, it settles within 0.1 % 88 to 254 ns after starting from either clamp, and it adds 0.08 to 0.09 ps to the jitter and about 0.02 mW. The whole transistor loop with the corrector locks at tt and ss, and the two-run form at ff. Every bench prints its own CPU, and a sign-off run with its faults took 231.1 core-minutes and 41 minutes on eight cores in the clean-clone CI run of commit 38419b8, against the 200 core-minutes and 30 minutes aimed at (datasheet, section 8). The loop bench also gives the power of every block from the locked run (datasheet, section 3), and the controller routes to a 22.75 um square with no violation and 0.70 ns of setup and 0.020 ns of hold slack (datasheet, section 10). With every wire load doubled each row stays met, and at the four crossings of the supply and temperature ranges every row measured is met, the detector's reset on-time included (datasheet, section 9).
 
 ## 3. Use
 
