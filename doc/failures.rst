@@ -415,7 +415,7 @@ The notes below were met while the loop was brought back to lock at tt and the d
    The seeded detector and pump deck first ran with 1 and 2 ps largest steps, at 50 to 90 CPU seconds a seed on a loaded machine, which over 20 seeds and three corners is four times the bench's budget. With 5 ps steps it ran in 20 s, but the charge moved 1.1 ps and the DN on-time 0.45 ps from the 2 ps figures (seed 102 at tt, commit 18a2b41 circuits). ngspice's default charge tolerance (10 fC) is larger than every charge on the detector's nodes, so the step had followed only its bound. With chgtol at 0.01 fC, 20 ps steps ran in 8 s and gave the charge and both on-times within 0.1 ps of 2 ps steps, and 10 and 40 ps steps agreed with them within 0.07 ps (scratch runs of the bench's deck). Later the detector step still took most of the bench's 14 core-minutes a corner, at about 10 Newton iterations a time point. With the bound at 250 ps, five seeds at tt (101, 105, 110, 116 and 120, decks of the clean-clone CI run of commit be89255) gave the charge within 0.001 fC and the on-times within 0.05 ps of 20 ps, at half the CPU, and a signoff sim of the bench at tt on the tree of commit 8b49789 with the new bound gave every figure within 0.13 ps and 0.01 % of that CI run, in 10.95 core-minutes.
 
 12.2 Detector deck's start by seed
-   With the tighter charge tolerance, seed 115 at tt stopped at the first reference edge with "timestep too small" at ref_in, and Gear's method ran it with the charge and on-times of seed 102 within 0.05 ps of the trapezoidal rule at 2 ps steps. With the unit-built references, seeds 102 and 108 at tt stopped at the first time point from the detector's starting values and ran without them, and seed 103 at ff had no operating point without them and ran from them with the trapezoidal rule (scratch runs of the bench's decks). In the clean-clone CI run of commit be89255, seed 102 at ff had no operating point from any of these three starts, and ran from the starting values with the nominal run's initial transient solution as a nodeset beside them, within 0.2 ps of the figures that a signoff sim of the tree of commit ba5e985 gave from its first start (scratch run of the CI deck). The bench tries the four starts in turn, prints which one ran, and judges every seed by the same check that its last two aligned cycles agree.
+   With the tighter charge tolerance, seed 115 at tt stopped at the first reference edge with "timestep too small" at ref_in, and Gear's method ran it with the charge and on-times of seed 102 within 0.05 ps of the trapezoidal rule at 2 ps steps. With the unit-built references, seeds 102 and 108 at tt stopped at the first time point from the detector's starting values and ran without them, and seed 103 at ff had no operating point without them and ran from them with the trapezoidal rule (scratch runs of the bench's decks). In the clean-clone CI run of commit be89255, seed 102 at ff had no operating point from any of these three starts, and ran from the starting values with the nominal run's initial transient solution as a nodeset beside them, within 0.2 ps of the figures that a signoff sim of the tree of commit ba5e985 gave from its first start (scratch run of the CI deck). The bench tries the four starts in turn, prints which one ran, and judges every seed by the same check that its last two aligned cycles agree. With the degenerated detector, seed 116 at ff had no operating point from any of the four starts, with a singular matrix at a ramp device's thermal node, and ran from the starting values with out held 0.5 mV above vmid (scratch runs of the bench's deck). The bench now tries every start again with out 0.5 mV above and then below vmid, and a start whose cycles are not regular goes on to the next, as seed 103 at ff needed with the bias of 12.13.
 
 12.3 Band edge at a seed's operating point
    With every device of bias, pbias_gen and the ring offset, the bottom band at 0.20 V had no operating point at seed 113 at tt (gmin and source stepping failed), while 0.2005 V converged. The band edge moves its level half a millivolt at a time into the tuning range, at most twice, as the model bench does for its settled points, which can only make the figure worse, and prints the level it ran.
