@@ -16,14 +16,14 @@ ALIGNED = 3                      # aligned cycles ahead of the early feedback pu
 # of the detector's nodes, so the time step would follow only its upper
 # bound. At 0.01 fC the step follows the edges, and 20 ps steps gave
 # charge and on-time within 0.1 ps of 2 ps steps at a fifth of the CPU.
-# With the bound at 250 ps, five seeds at tt gave the same charge within
-# 0.001 fC and on-times within 0.05 ps of 20 ps, in half the CPU, because
-# Newton needs fewer iterations a point between the edges.
 # The trapezoidal rule then stopped at one seed's first reference edge
 # (timestep too small at ref_in), where Gear's method ran with figures
 # within 0.05 ps of the trapezoidal rule at 2 ps steps. Other seeds stop
 # with Gear's method and run with the trapezoidal rule, so the bench
 # tries both.
+# A 250 ps bound gave the charge within 0.001 fC and the on-times within
+# 0.05 ps of 20 ps at five seeds at tt, in half the CPU, because Newton
+# needs fewer iterations a point between the edges.
 CHARGE_TOL = 1e-17               # C
 MAX_STEP_PS = 250
 LEAD_PS = 600.0                  # feedback rise ahead of the reference
