@@ -27,7 +27,9 @@ div_sel0..1 in        N = 12, 14, 16, 18 for div_sel = 0 to 3
 force       in        connects nbias and C1 to vmid and parks the pump, for the start wait and band search
 park        in        opens both pump current switches, so C1 holds nbias
 sel         in        high selects the PLL clock at clk_out
-rst_n       in        low clears the PLL side of the clock switch and selects the reference
+rst_n       in        low clears the PLL side of the clock switch and selects the reference at once.
+                      Asserted while the PLL clock is selected, it can cut the pulse in progress, so
+                      sel must fall first where clk_out has to stay clean
 vdd, vss    supply    0.7 V +-5 %
 =========== ========= ====================================================================================
 

@@ -142,10 +142,10 @@ nominal duty (%)           50.05, 49.82 slow,      50 +- 0.02     50 +- 0.05    
 duty over 20 seeds (%)     not reported            49.59 to 50.64 49.64 to 50.68 49.58 to 50.65
 duty-cycle corrector       none                    yes            yes            yes
 power (mW)                 3.3 (3 mA)              2.66           2.39           3.34
-acquisition                under 100 ns            not measured   not measured   not measured
+acquisition                under 100 ns            not measured   fails          not measured
 cold start to lock (us)    not reported            1.52           1.40           1.52
 jitter, model (ps)         not reported            1.51           1.79           1.25
 bandwidth, model (MHz)     not reported            8.17 to 8.58   6.61 to 8.20   10.34 to 11.65
 ========================== ======================= ============== ============== ==============
 
-The seed's lock time is its simulated acquisition at 3.2 GHz. Junrail's acquisition of the transistor loop from a frequency error was not measured, and the pending list holds that check (pfd_large_error). Its cold start is timed from reset with C1 at 0 V, through the start wait and band search, in the real-number loop around the controller RTL, so the two figures do not compare directly. Junrail's power comes from the locked transistor loop of the clean-clone CI run of commit 743b38a, and at ff from the ten transistor cycles of its two-run form.
+The seed's lock time is its simulated acquisition at 3.2 GHz. Junrail's acquisition of the transistor loop from a frequency error fails at ss, as the pending list says under pfd_large_error, and was not timed at tt and ff. Its cold start is timed from reset with C1 at 0 V, through the start wait and band search, in the real-number loop around the controller RTL, so the two figures do not compare directly. Junrail's power comes from the locked transistor loop of the clean-clone CI run of commit 743b38a, and at ff from the ten transistor cycles of its two-run form.
